@@ -1,0 +1,67 @@
+# oswirepath flow. Every ngspice job is one target with its own folder, so make -j is the job control.
+
+PYTHON3 ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+OSW := $(PYTHON) -m oswirepath.cli
+RUN ?=
+
+FLAVOURS := R L SL
+BUILT := INVx1 NAND2xp33
+CELLS := $(foreach flavour,$(FLAVOURS),$(foreach base,$(BUILT),$(base)_ASAP7_75t_$(flavour)))
+
+# CI sample: a fixed list, never chosen by the commit
+SAMPLE := INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_SL
+
+LIBS := $(foreach flavour,$(FLAVOURS),build/lib/oswirepath_$(flavour)_tt.lib)
+
+.PHONY: all lib cells merge sample test bench signoff clean
+.SECONDARY:
+.DELETE_ON_ERROR:
+
+all: lib
+
+$(VENV)/stamp: pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+# characterisation and per-cell Liberty
+build/char/%/measure.csv: $(VENV)/stamp
+	$(RUN) $(OSW) characterize $* --out build/char/$*
+
+build/cells/%.lib: build/char/%/measure.csv
+	$(OSW) liberty $* --char build/char/$* --out $@
+
+# the committed per-cell files come from a full run
+cells: $(addprefix build/cells/,$(addsuffix .lib,$(CELLS)))
+	mkdir -p lib/cells
+	cp $^ lib/cells/
+
+lib: cells
+	$(MAKE) merge
+
+# libraries of each flavour from the committed cells
+build/lib/oswirepath_%_tt.head: $(VENV)/stamp
+	$(OSW) header $* --out $@
+
+.SECONDEXPANSION:
+build/lib/oswirepath_%_tt.lib: build/lib/oswirepath_%_tt.head $$(sort $$(wildcard lib/cells/*_$$*.lib))
+	cat $^ > $@
+	echo "}" >> $@
+
+merge: $(LIBS)
+
+sample: $(addprefix build/cells/,$(addsuffix .lib,$(SAMPLE)))
+
+test: $(VENV)/stamp
+	$(PYTHON) -m pytest -q tests
+
+bench: $(addprefix build/char/,$(addsuffix /measure.csv,$(CELLS)))
+	$(OSW) bench $(CELLS)
+
+signoff: merge sample
+	signoff run signoff/oswirepath.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Characterisation and path correlation for ASAP7 cells under raised wire resistance."""
