@@ -15,7 +15,7 @@ SAMPLE := INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_SL
 
 LIBS := $(foreach flavour,$(FLAVOURS),build/lib/oswirepath_$(flavour)_tt.lib)
 
-.PHONY: all lib cells merge sample test bench signoff clean
+.PHONY: all lib cells merge sample test bench bench-sample signoff clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -59,6 +59,9 @@ test: $(VENV)/stamp
 
 bench: $(addprefix build/char/,$(addsuffix /measure.csv,$(CELLS)))
 	$(OSW) bench $(CELLS)
+
+bench-sample: $(addprefix build/char/,$(addsuffix /measure.csv,$(SAMPLE)))
+	$(OSW) bench $(SAMPLE)
 
 signoff: merge sample
 	signoff run signoff/oswirepath.toml

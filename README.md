@@ -1,0 +1,41 @@
+# oswirepath
+
+oswirepath asks whether OpenSTA still tracks SPICE on ASAP7 paths once local wire resistance rises well above its nominal value. It characterises its own NLDM tables for the path cells in ngspice, so that the timing models and the reference simulator share one device model, and later times generated paths in OpenSTA and plays the worst ones back in ngspice under the resistivity scenarios of the 7 nm size-effects study.
+
+Built so far: INVx1 and NAND2xp33 in the R, L and SL flavours, with their Liberty in `lib/cells/`. The design is described in `doc/design.rst`, and what is still open stands in `signoff/pending`.
+
+## Set-up
+
+Both commands create a virtual environment in `.venv` inside the checkout and work with an empty HOME.
+
+| Command | What it does |
+|---|---|
+| `make lib` | characterises every built cell with ngspice, writes `lib/cells/CELL.lib` and merges one library per flavour into `build/lib/oswirepath_{R,L,SL}_tt.lib` |
+| `make test` | runs the unit tests |
+
+`make -j8 lib` runs one ngspice process per cell on eight cores. The user who outgrows one machine can pass a scheduler prefix, for example `make -j RUN="srun -n1 -c1" lib`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 with OSDI | every simulation |
+| OpenSTA (`sta`) | reading the libraries, later path timing |
+| Yosys | reading the libraries, later mapping |
+| `signoff` | the project's sign-off |
+| Python 3.11, make | the flow |
+
+The kit is found through `$FLOW_HOME` (OpenROAD-flow-scripts, for the ASAP7 Liberty, LEF and `setRC.tcl`) and `$PDK_ROOT` (the ASAP7 cell netlists and BSIM-CMG models).
+
+## Sign-off
+
+`signoff run signoff/oswirepath.toml` judges the libraries against fresh ngspice runs and against the kit's own tables. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make signoff` characterises the CI sample, merges the libraries and runs it.
+
+## Other targets
+
+| Target | What it does |
+|---|---|
+| `make cells` | characterises every built cell into `build/` and copies the Liberty into `lib/cells/` |
+| `make sample` | characterises the fixed CI sample (INVx1 in R, NAND2xp33 in SL) into `build/cells/` for the sign-off's rebuilt check |
+| `make merge` | merges the committed cells into one library per flavour |
+| `make bench` | prints transients, rounds and CPU seconds per cell and fails above the count cap |
