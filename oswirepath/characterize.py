@@ -106,6 +106,9 @@ def run_ngspice(deck: str, folder: Path, name: str, osdi: Path, stats: Stats | N
     return output
 
 
+MEASURES = ("d1", "t1", "s1", "d2", "t2", "s2", "q1", "q2")
+
+
 def parse_results(output: str) -> dict[int, dict[str, float | None]]:
     """Read the '@ ID name value ...' lines; a measurement that failed has no value."""
     results = {}
@@ -118,18 +121,18 @@ def parse_results(output: str) -> dict[int, dict[str, float | None]]:
         except ValueError:
             raise CharacterizeError(f"unparsed result line: {line!r}") from None
         values: dict[str, float | None] = {}
-        index = 1
-        while index < len(words):
-            name = words[index]
-            value = None
-            if index + 1 < len(words):
-                try:
-                    value = float(words[index + 1])
-                    index += 1
-                except ValueError:
-                    value = None
-            values[name] = value
-            index += 1
+        name = None
+        for word in words[1:]:
+            if word in MEASURES:
+                name = word
+                values[name] = None
+                continue
+            if name is None or values[name] is not None:
+                raise CharacterizeError(f"unparsed result line: {line!r}")
+            try:
+                values[name] = float(word)
+            except ValueError:
+                raise CharacterizeError(f"garbled value {word!r} for {name} in {line!r}") from None
         results[run_id] = values
     return results
 
@@ -268,6 +271,8 @@ class Characterizer:
                 row["rise_capacitance"] = -values["q1"] / vdd * 1e15
                 row["fall_capacitance"] = values["q2"] / vdd * 1e15
             results.append(row)
+        missing = sum(row is None for row in results)
+        print(f"{self.setup.cell}: {name}, {len(points)} transients, {missing} to run again", flush=True)
         return results
 
     def points(self) -> list[Point]:
@@ -334,6 +339,8 @@ def write_results(folder: Path, measures: pd.DataFrame, pincaps: pd.DataFrame, s
 
 def pin_capacitance(pincaps: pd.DataFrame, pin: str) -> tuple[float, float]:
     """Largest rise and fall charge over swing of a pin across its side states."""
+    if "pin" not in pincaps.columns:
+        raise CharacterizeError(f"no pin capacitance measured for {pin}: the table has no pin column")
     rows = pincaps[pincaps["pin"] == pin]
     if rows.empty:
         raise CharacterizeError(f"no pin capacitance measured for {pin}")

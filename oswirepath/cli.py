@@ -14,7 +14,7 @@ from .characterize import CharacterizeError, Characterizer, Setup, write_results
 from .header import HeaderError, read_cell, read_header
 from .liberty import LibertyError, cell_text, header_text
 from .netlist import NetlistError, flat_cell, write_flat
-from .tables import SLEW_AXIS_PS, TableError, starting_grid
+from .tables import TableError, starting_grid
 
 
 def read_measures(folder: Path) -> tuple[pd.DataFrame, pd.DataFrame]:
@@ -67,11 +67,15 @@ def command_liberty(args):
 def command_header(args):
     kit = kitmod.find_kit(args.kit)
     cell = kitmod.cell_name("INVx1", args.flavour)
-    facts = read_header(kit.liberty(cell))
-    _, loads = starting_grid((5, 10, 20, 40, 80, 160, 320), (0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04), "NAND2xp33")
+    liberty = kit.liberty(cell)
+    facts = read_header(liberty)
+
+    # Every table carries its own index, so the template's is only INVx1's starting grid.
+    inverter = read_cell(liberty, cell)
+    slews, loads = starting_grid(inverter.slews, inverter.loads, "INVx1")
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(header_text(facts, f"oswirepath_{args.flavour}_tt", SLEW_AXIS_PS, loads))
+    out.write_text(header_text(facts, f"oswirepath_{args.flavour}_tt", slews, loads))
 
 
 def command_bench(args):
@@ -83,11 +87,17 @@ def command_bench(args):
             print(f"{cell}: no stats.json in {path.parent}", file=sys.stderr)
             failed = True
             continue
-        stats = json.loads(path.read_text())
+        try:
+            stats = json.loads(path.read_text())
+            transients, rounds, seconds = stats["transients"], stats["rounds"], stats["cpu_seconds"]
+        except (json.JSONDecodeError, KeyError) as error:
+            print(f"{cell}: {path} garbled ({error})", file=sys.stderr)
+            failed = True
+            continue
         cap = args.cap_fax1 if cell.startswith("FAx1") else args.cap
-        verdict = "ok" if stats["transients"] <= cap else "over cap"
+        verdict = "ok" if transients <= cap else "over cap"
         failed |= verdict != "ok"
-        rows.append((cell, stats["transients"], stats["rounds"], stats["cpu_seconds"], cap, verdict))
+        rows.append((cell, transients, rounds, seconds, cap, verdict))
     print(f"{'cell':28} {'transients':>10} {'rounds':>6} {'CPU s':>8} {'cap':>6}  verdict")
     for row in rows:
         print(f"{row[0]:28} {row[1]:>10} {row[2]:>6} {row[3]:>8.1f} {row[4]:>6}  {row[5]}")

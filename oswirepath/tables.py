@@ -8,6 +8,8 @@ from typing import Sequence
 
 import numpy
 
+from .kit import PATH_CELLS
+
 
 class TableError(Exception):
     pass
@@ -18,7 +20,6 @@ SLEW_AXIS_PS = (5, 10, 20, 40, 60, 80, 120, 160, 240, 320, 640, 1280, 2560)
 LOAD_FLOOR_FF = 0.36
 LOAD_CEILING_FF = 46.08
 BUFX8_LIGHT_LOADS_FF = (0.36, 0.72, 1.44, 2.88)
-BASE_CELLS = ("INVx1", "NAND2xp33", "AOI22xp33", "MAJIxp5", "XOR2xp5", "FAx1", "BUFx8")
 
 
 def _rounded(value: float) -> float:
@@ -41,7 +42,7 @@ def _check_axis(name: str, points: Sequence[float], least: int = 1) -> tuple[flo
 def starting_grid(kit_slews: Sequence[float], kit_loads: Sequence[float],
                   base: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
     """Our slew and load axes for one cell, grown from the kit's grid of the same cell."""
-    if base not in BASE_CELLS:
+    if base not in PATH_CELLS:
         raise TableError(f"no starting grid for base cell {base!r}")
     kit_slews = _check_axis(f"{base} kit slew", [_rounded(slew) for slew in kit_slews])
     kit_loads = _check_axis(f"{base} kit load", [_rounded(load) for load in kit_loads])
