@@ -431,6 +431,19 @@ The figures below come from runs on the development machine.
    * - largest transition change
      - 0.2 ps
      - the same step study
+   * - one INVx1 R transient, 20 ps or 160 ps ramp, light load
+     - 37 ms
+     - ten repeats of one point of the grid deck, ``ngspice -b`` under ``/usr/bin/time``
+   * - one INVx1 R transient, 2560 ps ramp, 46.08 fF
+     - 0.34 s
+     - the same, at the slowest grid corner
+   * - ``.ci/run`` on a fresh clone, empty HOME
+     - 2 min 43 s, SIGNOFF OPEN
+     - ``taskset -c 0,1 bash .ci/run`` on 2 cores
+
+The slowest ramps set the cost. A step limit that grew with the ramp (a twentieth of the ramp
+time, up to 10 ps) saved a quarter of the CPU time on the step study's points but moved
+transitions by up to 10% at 160 ps into 0.36 fF, so we keep the 2 ps limit.
 
 A cell's least count is one probe per arc state plus 104 grid points per state, 105
 transients for INVx1 and 210 for NAND2xp33. The rest are probes and points run again with a
