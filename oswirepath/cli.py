@@ -17,11 +17,25 @@ from .netlist import NetlistError, flat_cell, write_flat
 from .tables import TableError, starting_grid
 
 
+MEASURE_COLUMNS = ("output", "pin", "when", "sdf_cond", "sense", "slew_ps", "load_ff",
+                   "cell_rise", "cell_fall", "rise_transition", "fall_transition")
+PINCAP_COLUMNS = ("pin", "when", "rise_capacitance", "fall_capacitance")
+
+
 def read_measures(folder: Path) -> tuple[pd.DataFrame, pd.DataFrame]:
     # An arc with no side inputs has an empty when, which pandas would read as NaN.
-    measures = pd.read_csv(folder / "measure.csv", keep_default_na=False, dtype={"when": str, "sdf_cond": str})
-    pincaps = pd.read_csv(folder / "pincap.csv", keep_default_na=False, dtype={"when": str})
-    return measures, pincaps
+    frames = []
+    for name, columns in (("measure.csv", MEASURE_COLUMNS), ("pincap.csv", PINCAP_COLUMNS)):
+        path = folder / name
+        try:
+            frame = pd.read_csv(path, keep_default_na=False, dtype={"when": str, "sdf_cond": str})
+        except (FileNotFoundError, pd.errors.EmptyDataError, pd.errors.ParserError) as error:
+            raise LibertyError(f"{path}: cannot be read ({error})") from None
+        lacking = [column for column in columns if column not in frame.columns]
+        if lacking or frame.empty:
+            raise LibertyError(f"{path}: no rows or missing columns {lacking}")
+        frames.append(frame)
+    return frames[0], frames[1]
 
 
 def command_netlist(args):

@@ -173,6 +173,25 @@ def test_missing_measurement_fails_after_three_doublings(monkeypatch, tmp_path, 
     assert f"{cell} arc A->Y state {state} point slew 20 ps load 0.72 fF" in str(error.value)
 
 
+def test_probe_fails_after_three_doublings(monkeypatch, tmp_path):
+    cell = "NAND2xp33_ASAP7_75t_SL"
+    fake = install(monkeypatch, lambda name, label, first: {"t2": None} if name.startswith("probe") else {})
+    with pytest.raises(CharacterizeError) as error:
+        Characterizer(make_setup(cell), tmp_path).run()
+
+    assert fake.rounds == ["probe0", "probe1", "probe2", "probe3"]
+    assert f"{cell} arc B->Y state A point slew 5 ps load 0.72 fF" in str(error.value)
+
+
+def test_probe_passes_on_its_last_doubling(monkeypatch, tmp_path):
+    fake = install(monkeypatch, lambda name, label, first: {"t2": None} if name in ("probe0", "probe1", "probe2") else {})
+    Characterizer(make_setup("INVx1_ASAP7_75t_R"), tmp_path).run()
+
+    holds = [run[3] for run in fake.runs if run[0].startswith("probe")]
+    assert holds == [pytest.approx(holds[0] * 2 ** k) for k in range(4)]
+    assert fake.rounds[:5] == ["probe0", "probe1", "probe2", "probe3", "grid0"]
+
+
 def test_retried_point_keeps_doubled_hold(monkeypatch, tmp_path):
     cell = "INVx1_ASAP7_75t_R"
     target = f"{cell} arc A->Y state no side inputs point slew 20 ps load 0.72 fF"

@@ -224,3 +224,36 @@ def test_header_keeps_each_threshold_apart():
     lines = header_lines(distinct)
     for index, name in enumerate(names):
         assert f"{name} : {41 + index};" in lines
+
+
+# reading a characterisation folder
+
+def test_read_measures_of_a_run(tmp_path):
+    from oswirepath.cli import read_measures
+
+    (tmp_path / "measure.csv").write_text(
+        "cell,output,pin,when,sdf_cond,sense,slew_ps,load_ff,cell_rise,cell_fall,rise_transition,fall_transition\n"
+        "INVx1_ASAP7_75t_R,Y,A,,,negative_unate,5,0.36,5.2,4.7,5.7,4.5\n")
+    (tmp_path / "pincap.csv").write_text("cell,pin,output,when,rise_capacitance,fall_capacitance\n"
+                                          "INVx1_ASAP7_75t_R,A,Y,,0.62,0.61\n")
+    measures, pincaps = read_measures(tmp_path)
+    assert measures["when"].tolist() == [""] and pincaps["rise_capacitance"].tolist() == [0.62]
+
+
+@pytest.mark.parametrize("measure, pincap", [
+    (None, "pin,when,rise_capacitance,fall_capacitance\nA,,0.6,0.6\n"),
+    ("", "pin,when,rise_capacitance,fall_capacitance\nA,,0.6,0.6\n"),
+    ("output,pin\nY,A\n", "pin,when,rise_capacitance,fall_capacitance\nA,,0.6,0.6\n"),
+    ("cell,output,pin,when,sdf_cond,sense,slew_ps,load_ff,cell_rise,cell_fall,rise_transition,fall_transition\n",
+     "pin,when,rise_capacitance,fall_capacitance\nA,,0.6,0.6\n"),
+    ("cell,output,pin,when,sdf_cond,sense,slew_ps,load_ff,cell_rise,cell_fall,rise_transition,fall_transition\n"
+     "C,Y,A,,,negative_unate,5,0.36,5.2,4.7,5.7,4.5\n", ""),
+], ids=["no measure.csv", "empty measure.csv", "columns missing", "no rows", "empty pincap.csv"])
+def test_read_measures_bad_folder_fails(tmp_path, measure, pincap):
+    from oswirepath.cli import read_measures
+
+    if measure is not None:
+        (tmp_path / "measure.csv").write_text(measure)
+    (tmp_path / "pincap.csv").write_text(pincap)
+    with pytest.raises(LibertyError, match=r"\.csv"):
+        read_measures(tmp_path)
