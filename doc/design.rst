@@ -10,10 +10,11 @@ a flat ngspice subcircuit, find the arcs and side states from the function, run 
 process over every arc state and grid point, and write the cell's Liberty group to a file of
 its own. Make then joins the cells of one flavour behind a header into one library.
 
-So far INVx1 and NAND2xp33 are built in the R, L and SL flavours. AOI22xp33, MAJIxp5,
-XOR2xp5, FAx1 and BUFx8 come next, together with the interval check of the tables. Path
-correlation, the resistivity study and the boundary study follow them. Sign-off holds the
-parts not built yet open through the rows of ``signoff/pending`` (see `Sign-off`_).
+So far INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5 and BUFx8 are built in the R, L and SL
+flavours, 18 cells in all, each grown from the kit's grid by an interval check until its
+tables hold between grid points. FAx1 comes next. Path correlation, the resistivity study
+and the boundary study follow. Sign-off holds the parts not built yet open through the rows
+of ``signoff/pending`` (see `Sign-off`_).
 
 
 Kit facts
@@ -129,6 +130,11 @@ common sense or ``non_unate`` where they differ. A missing or non-finite entry s
 default arc, because a failed measurement must never pass as the worst value. An input that
 controls its output in no state stops the run, because it would leave the pin with no arc.
 
+The Liberty writer checks the measured states against the function before it writes a pin
+pair. Each ``when`` must parse as a product of the other inputs, must sensitise the pin with
+the sense that was measured, and must carry the matching ``sdf_cond``. A state of the
+function that has no measurements stops the writer too.
+
 .. list-table::
    :header-rows: 1
    :widths: 18 22 40 20
@@ -145,9 +151,26 @@ controls its output in no state stops the run, because it would leave the pin wi
      - ``(!A) + (!B)``
      - 2 (A with B high, B with A high)
      - none
+   * - AOI22xp33
+     - ``(!A1 * !B1) + (!A1 * !B2) + (!A2 * !B1) + (!A2 * !B2)``
+     - 12 (three side states for each input, all negative unate)
+     - 4
+   * - MAJIxp5
+     - ``(!A * !B) + (!A * !C) + (!B * !C)``
+     - 6 (the other two inputs differ, all negative unate)
+     - 3
+   * - XOR2xp5
+     - ``(A * !B) + (!A * B)``
+     - 4 (positive unate with the side input low, negative with it high)
+     - 2, ``non_unate``
+   * - BUFx8
+     - ``A``
+     - 1 (positive unate)
+     - none
 
-Both built cells have one state per pin pair, so their first default arcs come with
-AOI22xp33, MAJIxp5, XOR2xp5 and FAx1.
+That makes 26 arc states per flavour. For AOI22xp33 the arc from A1 in the state A2 high,
+B1 and B2 low is written with ``when : "(A2 * !B1 * !B2)"`` and
+``sdf_cond : "(A2 & ~B1 & ~B2)"``.
 
 
 Deck and measurement
@@ -215,6 +238,16 @@ twenty steps over the ramp (0.3125 ps for the 5 ps point). The floor acts only o
 below 3.2 ps, which lie off the grid. A study at a 0.05 ps step (see `Measured so far`_)
 supports these steps.
 
+Every transient runs four steps past the end of its second window, where the settled level is
+measured. The last time point of a transient can fall just short of its stop time, and a
+``find ... at=`` on the stop itself then fails as out of interval (``find v(y) at=5654.68p
+failed`` on XOR2xp5 R at 10 ps and 5.76 fF). Such a point used to be run again with a
+doubled window that ended the same way, which made the cell fail. With the margin, most
+cells run their grids without a doubling. The few points that still run again are ones where
+ngspice stops with "timestep too small" because a source breakpoint falls on a whole
+picosecond (MAJIxp5 R, B->Y at 2560 ps and 46.08 fF), and the doubled window moves that
+breakpoint.
+
 
 Pin capacitance
 ---------------
@@ -230,9 +263,41 @@ A missing or non-positive value stops the Liberty writer, and a slew axis withou
 stops the characteriser.
 
 We use charge rather than a small-signal AC value, because AC leaves out the Miller charge
-of a switching output. The second simulation that checks the charge method drives the pin
-through a series resistor and converts its 50% charging time into a capacitance. It comes
-later and is held open by ``pincap:hand_check``.
+of a switching output.
+
+The second simulation drives the pin from a 1 ps step through a 15 kohm resistor, with the
+side inputs at their state and the smallest load on the output (``templates/pincap_series.sp``,
+``oswirepath.pincap``). The run gives two figures. A linear
+capacitor reaches 50% after R C ln 2, so the 50% charging time gives C = t50 / (R ln 2), and a
+zero-volt source in series with the resistor carries the current whose integral over the
+swing, divided by the swing, gives C as well. A plain 0.6 fF capacitor in place of the cell
+comes back as 0.6 fF within 0.5% by both figures and on both edges (t50 is 6.24 ps), which is
+the hand check of the method.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - INVx1 R, pin A, 0.36 fF on Y
+     - charge method (Liberty)
+     - charge through 15 kohm
+     - 50% charging time
+   * - rise
+     - 0.616 fF
+     - 0.615 fF
+     - 0.438 fF (-29%)
+   * - fall
+     - 0.615 fF
+     - 0.615 fF
+     - 0.447 fF (-27%)
+
+The charge through the resistor agrees within 0.2%. The 50% time, which the plan names as
+the figure, misses by more than the plan's 10%. The inverter switches when its input is near
+mid-rail, so most of its Miller charge flows after the pin has passed 50%, and the 50% time
+never sees it. A larger resistor narrows the gap but does not close it (0.589 fF and 0.526 fF
+at 1 Mohm). ``pincap:hand_check`` therefore stays in ``signoff/pending`` with these figures
+until the plan chooses its figure. Its test holds the charge figure to 10% always, and holds
+the 50% figure as a listed miss: it fails as soon as that figure agrees while the row stands.
 
 
 Starting grid
@@ -263,11 +328,70 @@ slew intervals in which bilinear interpolation misses most.
      - 5.76 to 368.64, 7 points
      - 0.36, 0.72, 1.44 and 2.88 and the kit's points, 11 points
 
-Both built cells thus run 13 by 8 points, 104 per arc state. A kit slew off our axis, a kit
-load below 0.36 fF or a load axis that does not double onto 46.08 fF stops the run. The same
-module holds the bilinear lookup that the study will share. It never extrapolates, and a
-point outside the table raises ``TableError``. The interval check, which estimates the error
-between points and adds a midpoint to a table that misses, comes with the next cells.
+Every cell but BUFx8 thus starts on 13 by 8 points, 104 per arc state, and BUFx8 on 13 by 11.
+A kit slew off our axis, a kit load below 0.36 fF or a load axis that does not double onto
+46.08 fF stops the run. The same module holds the bilinear lookup that the study will share.
+It never extrapolates, and a point outside the table raises ``TableError``.
+
+
+Interval check
+--------------
+
+Sign-off compares every table with ngspice at a grid point and between points, within 5% or
+2 ps, whichever is larger. A fresh characterisation therefore checks each table between its
+points before the cell is written, and adds points where it misses
+(``oswirepath.interval``).
+
+Linear interpolation over an interval of width h misses a smooth curve at its centre by
+h\ :sup:`2`/8 times the second derivative. Bilinear interpolation is exact in the cross term,
+so the slew part and the load part of the miss add. The second derivative at each grid point
+comes from the second differences of the table, taken on the uneven axis. An end point takes
+the value of its inner neighbour, and each interval takes the larger of its two ends. The
+predicted miss over the bound at the interpolated value ranks the intervals.
+
+For each of the four tables of an arc state, and of the pin pair's default arc, we simulate
+three centres: the worst predicted interval, the worst in the last slew interval and the worst
+in the last load interval. The last intervals are always simulated because their curvature is
+borrowed from inside. Every centre runs in every state of the pin pair. One transient gives all
+four quantities, so each centre judges the four tables of each state, and the default arc
+against the largest state there. The default arc needs its own judgement because where two
+states cross inside an interval, its bilinear value overshoots the larger state. A centre that
+misses by more than 0.8 of the bound adds the midpoint of its interval on each axis that
+carries at least a quarter of the predicted miss, or on both where the prediction is flat.
+
+The new index belongs to the pin pair, not to the single table. The default arc takes the
+largest state value at each point, so every state of the pin pair must be measured there, and
+all states and the default arc share one index. Only the new points are simulated, for every
+state of the pin pair. There are at most two such rounds and at most 20 points on an axis, and
+after the last round the check runs once more. A table that still misses the bound itself at a
+checked point keeps its cell out of the library. ``oswirepath liberty`` then writes
+``build/cells/CELL.miss`` instead of the cell, holding the row for ``signoff/pending`` with the
+measured error in this form::
+
+   oswirepath:liberty:CELL/tt/present   TABLE PIN->OUTPUT when STATE at slew S ps load L fF: table T ps, ngspice N ps, R times the bound
+
+``make cells`` then runs ``oswirepath install``, which copies every written cell into
+``lib/cells``, removes the committed file of a missed cell, and fails until each missed cell's
+row stands in ``signoff/pending`` (and until the row of a cell that passes again is dropped).
+
+The results go to ``interval.csv`` in the cell's build folder (every judged point, its
+round, table value, ngspice value and ratio to the bound) and the grids to ``stats.json``.
+The second line of the cell's Liberty file records the check, as in NAND2xp33 SL::
+
+   /* interval check: worst 0.916 of the bound over 96 judged values, check rounds 3 */
+
+A cell that is rebuilt keeps its committed grid. ``make`` passes ``lib/cells/CELL.lib`` to the
+characteriser, which reads the index of every pin pair from it and simulates those points with
+no interval check, so the ``rebuilt`` check compares the same points. The rebuilt file carries
+the committed check line, and a committed file without one is refused, so a grid that was
+never checked cannot come back through a rebuild. ``make fresh-CELL`` removes the committed
+file and the build folder, and the next ``make cells`` characterises the cell afresh.
+
+Each cell has a count cap on transients, probes, doublings and checks included: 1,500, or
+3,000 for AOI22xp33 and FAx1. A refinement round is taken only if its new points and the
+largest check it can need still fit under the cap. Otherwise the last judgement stands, so a
+cell that runs out of room is still written or listed with its error. A check or doubling
+round that would pass the cap stops the run, and ``make bench`` fails a cell above it.
 
 
 Liberty files
@@ -303,11 +427,13 @@ a merge never runs ngspice.
    * - ``make`` (``lib``)
      - ``cells`` and then ``merge``
    * - ``make sample``
-     - the CI sample (``INVx1_ASAP7_75t_R``, ``NAND2xp33_ASAP7_75t_SL``) rebuilt into
-       ``build/cells`` only
+     - the CI sample (``INVx1_ASAP7_75t_R``, ``BUFx8_ASAP7_75t_R``, ``XOR2xp5_ASAP7_75t_L``,
+       ``AOI22xp33_ASAP7_75t_SL``) rebuilt on its committed grids into ``build/cells`` only
    * - ``make bench``
-     - transients, rounds and CPU seconds per cell, failing above the count cap (1,500 per
-       cell, 3,000 for FAx1)
+     - transients, table points, rounds and CPU seconds per cell, failing above the count cap
+   * - ``make recell-CELL``
+     - one committed cell written again from ``build/char/CELL`` and merged, the build of a
+       fault
    * - ``make signoff``
      - ``merge`` and ``sample``, then sign-off
    * - ``make test``
@@ -357,9 +483,10 @@ Sign-off
 
 The project's sign-off is ``signoff run signoff/oswirepath.toml``, of kind ``models`` for the
 kit ``asap7`` at the TT corner (0.7 V, 25 C). Only a last line of SIGNOFF PASS counts as
-signed off. The configuration lists all 21 path cells and the three merged libraries, and
-its two ``[[rebuilt]]`` entries compare the committed CI sample with the cells that
-``make sample`` builds afresh.
+signed off. The configuration lists all 21 path cells and the three merged libraries. Its four
+``[[rebuilt]]`` entries compare the committed CI sample with the cells that ``make sample``
+builds afresh on their committed grids, and its two ``[[fault]]`` entries plant a fault in a
+copy of the project.
 
 .. list-table::
    :header-rows: 1
@@ -370,6 +497,9 @@ its two ``[[rebuilt]]`` entries compare the committed CI sample with the cells t
    * - ``lock``
      - the locked limits file is included unchanged, and every pending row is on the
        locked list
+   * - ``spec``
+     - our own figures against the locked ``[[spec]]`` rows (paths, SPEF, boundary), open
+       until their benches exist
    * - ``liberty``
      - OpenSTA and Yosys read every library without warning, and pins, PVT and senses agree
        with the function
@@ -385,19 +515,106 @@ its two ``[[rebuilt]]`` entries compare the committed CI sample with the cells t
    * - ``faults``
      - each named fault fails a check
 
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 20 20
+
+   * - Fault
+     - Patch (``tests/faults/``)
+     - Build
+     - Caught by
+   * - ``xor2_rise_fall_swap``
+     - the Liberty writer swaps the rise and fall tables of XOR2xp5 A->Y with B high
+     - ``make recell-XOR2xp5_ASAP7_75t_L``
+     - ``arcs``, A-Y@B fall delay
+   * - ``bufx8_negative_unate``
+     - the Liberty writer gives BUFx8 ``negative_unate``
+     - ``make recell-BUFx8_ASAP7_75t_R``
+     - ``liberty``, BUFx8 R senses
+
+We chose the XOR2xp5 arc with B high because its rise and fall delays differ by more than the
+bound at every one of its grid points, so the swap is caught wherever ``arcs`` samples it.
+Each build writes the one cell again from the CI sample's characterisation and merges, so a
+fault costs no ngspice run of ours.
+
 ``signoff/pending`` names the items that may stay open, each with its reason. It holds a
-``liberty`` row for each of the 15 cells not yet characterised, ``arcs:*`` for arcs that a
-library leaves out because their model misses, one ``faults:`` row for each fault not yet
-planted, and one row for each later part (``pincap:hand_check``, ``report:histograms``,
-``paths:correlation``, ``stress:*``, ``boundary:model``, ``rank:worst_path``,
-``formats:spef_read``, ``formats:sdf`` and ``formats:yosys_map``). When a part is built its
-rows leave the list.
+``liberty`` row for each FAx1 cell, ``arcs:*`` for arcs that a library leaves out because their
+model misses, one ``faults:`` row for each fault not yet planted, ``pincap:hand_check`` with the
+measured miss of the 50% charging time (see `Pin capacitance`_), and one row for each later
+part (``report:histograms``, the four ``oswirepath:spec:`` rows, ``stress:*``,
+``rank:worst_path``, ``formats:spef_read``, ``formats:sdf`` and ``formats:yosys_map``).
+When a part is built its rows leave the list.
 
 
 Measured so far
 ---------------
 
-The figures below come from runs on the development machine.
+The characterisation figures come from one fresh run of all 18 cells with the interval check,
+eight cells at a time on the development machine
+(``oswirepath characterize CELL --out build/char/CELL`` with no committed grid). Transients
+count probes, doublings and checks, and points are the table points written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 10 12 15 15
+
+   * - Cell
+     - Transients
+     - Points
+     - Rounds
+     - CPU s
+     - Worst check
+     - Count cap
+   * - INVx1 R / L / SL
+     - 107 / 136 / 161
+     - 104 / 126 / 150
+     - 3 / 5 / 7
+     - 8 / 13 / 13
+     - 0.64 / 0.75 / 0.62
+     - 1,500
+   * - NAND2xp33 R / L / SL
+     - 278 / 401 / 410
+     - 252 / 372 / 375
+     - 5 / 7 / 7
+     - 66 / 83 / 88
+     - 0.76 / 0.69 / 0.92
+     - 1,500
+   * - AOI22xp33 R / L / SL
+     - 1,305 / 1,797 / 1,833
+     - 1,248 / 1,650 / 1,689
+     - 3 / 8 / 7
+     - 576 / 700 / 684
+     - 0.64 / 0.68 / 0.73
+     - 3,000
+   * - MAJIxp5 R / L / SL
+     - 652 / 916 / 1,078
+     - 624 / 834 / 990
+     - 4 / 7 / 7
+     - 355 / 469 / 555
+     - 0.63 / 0.69 / 0.65
+     - 1,500
+   * - XOR2xp5 R / L / SL
+     - 444 / 536 / 684
+     - 416 / 488 / 612
+     - 3 / 5 / 6
+     - 247 / 287 / 344
+     - 0.60 / 0.63 / 0.51
+     - 1,500
+   * - BUFx8 R / L / SL
+     - 150 / 149 / 151
+     - 143 / 143 / 143
+     - 3 / 3 / 3
+     - 173 / 166 / 167
+     - 0.37 / 0.47 / 0.72
+     - 1,500
+
+The worst check is the largest final ratio to the bound over the judged values of the cell's
+tables and default arcs. No cell missed, and no refinement round was cut by the cap. The six
+cells of one flavour take 1,424 CPU s in R, 1,718 in L and 1,851 in SL. Per transient
+BUFx8 costs about 1.15 s, because its 5 ps rows keep a 0.3125 ps step through windows long
+enough for 368.64 fF, MAJIxp5 and XOR2xp5 about 0.5 s and AOI22xp33 about 0.4 s. This is
+already more than the plan's 30 CPU minutes for a whole flavour before FAx1, so the budgets
+are restated with FAx1.
 
 .. list-table::
    :header-rows: 1
@@ -406,24 +623,23 @@ The figures below come from runs on the development machine.
    * - Figure
      - Value
      - Run
-   * - INVx1, per flavour
-     - 106 to 119 transients in 3 to 4 rounds, about 13 to 15 CPU s
-     - ``make -j6 cells`` on 8 cores
-   * - NAND2xp33, per flavour
-     - 215 to 218 transients in 3 to 5 rounds, 64 to 73 CPU s
-     - ``make -j6 cells`` on 8 cores
    * - sign-off verdict
      - SIGNOFF OPEN
-     - ``signoff run signoff/oswirepath.toml``
+     - ``signoff run signoff/oswirepath.toml`` on the 18 committed cells
    * - checks that pass
-     - ``lock``, ``rebuilt``, ``logic``, ``arcs`` (81 of 81 items) and ``reference``
-     - ``signoff run signoff/oswirepath.toml``
+     - ``lock``, ``rebuilt`` (4 of 4), ``logic`` (18 of 18), ``arcs`` (879 of 879),
+       ``reference`` and ``faults`` (2 of 2)
+     - the same run
    * - checks that are open
-     - ``liberty``, only for the 15 cells not yet built
-     - ``signoff run signoff/oswirepath.toml``
+     - ``liberty`` for the three FAx1 cells, ``spec`` for its four rows without a bench
+     - the same run
    * - kit median error (``kit_median_error_tt_plain_pct``)
-     - 2.52% against a bound of 25%
-     - ``signoff run signoff/oswirepath.toml``
+     - 2.18% against a bound of 25%
+     - the same run
+   * - closest ``arcs`` item
+     - 0.86 of the bound, NAND2xp33 SL B->Y fall at 1920 ps and 4.32 fF (23.37 ps against
+       21.65 ps, where the delay crosses zero)
+     - the same run
    * - largest delay change
      - 0.03 ps
      - step study at 0.05 ps against the flow's step, 13 points of INVx1 R and 26 of
@@ -437,15 +653,7 @@ The figures below come from runs on the development machine.
    * - one INVx1 R transient, 2560 ps ramp, 46.08 fF
      - 0.34 s
      - the same, at the slowest grid corner
-   * - ``.ci/run`` on a fresh clone, empty HOME
-     - 2 min 43 s, SIGNOFF OPEN
-     - ``taskset -c 0,1 bash .ci/run`` on 2 cores
 
-The slowest ramps set the cost. A step limit that grew with the ramp (a twentieth of the ramp
-time, up to 10 ps) saved a quarter of the CPU time on the step study's points but moved
-transitions by up to 10% at 160 ps into 0.36 fF, so we keep the 2 ps limit.
-
-A cell's least count is one probe per arc state plus 104 grid points per state, 105
-transients for INVx1 and 210 for NAND2xp33. The rest are probes and points run again with a
-doubled window, and each round beyond the first probe round and the first grid round is one
-such doubling.
+A step limit that grew with the ramp (a twentieth of the ramp time, up to 10 ps) saved a
+quarter of the CPU time on the step study's points but moved transitions by up to 10% at
+160 ps into 0.36 fF, so we keep the 2 ps limit.

@@ -15,8 +15,10 @@ import jinja2
 import numpy as np
 import pandas as pd
 
+from . import interval
 from .arcs import ArcState, arc_states
 from .header import CellFacts, HeaderFacts
+from .tables import Table, lookup
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
@@ -26,9 +28,37 @@ MAX_DOUBLINGS = 3
 START_PS = 10.0
 PINCAP_SLEW_PS = 20.0
 
+# The last time point of a transient can fall just short of its stop time, and a measurement
+# there fails as out of interval, so every transient runs a few steps past the settle check.
+TRAN_MARGIN_STEPS = 4
+
+QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CHECK_PREFIX = "interval check:"
+
+# Transients per cell, probes, doublings and interval checks included.
+COUNT_CAP = {"AOI22xp33": 3000, "FAx1": 3000}
+COUNT_CAP_DEFAULT = 1500
+
+Grid = tuple[tuple[float, ...], tuple[float, ...]]
+
 
 class CharacterizeError(Exception):
     pass
+
+
+def check_reserve(states: int) -> int:
+    """Most transients one check round can take for a pin pair of this many states.
+
+    Each table set gives at most three centres for each of its four tables, the default arc's set
+    adds as many, and every centre is simulated in every state.
+    """
+    table_sets = states + 1 if states > 1 else 1
+    return 12 * table_sets * states
+
+
+def count_cap(cell: str) -> int:
+    base = cell.split("_ASAP7_")[0]
+    return COUNT_CAP.get(base, COUNT_CAP_DEFAULT)
 
 
 @dataclass(frozen=True)
@@ -55,11 +85,30 @@ class Setup:
     osdi: Path
     netlist: Path
     states: list[ArcState] = field(default_factory=list)
+    grids: dict[tuple[str, str], Grid] = field(default_factory=dict)
+    check: bool = True
+    cap: int | None = None
 
     def __post_init__(self):
         if not self.states:
             for output in self.facts.outputs:
                 self.states.extend(arc_states(self.facts.functions[output], output))
+        if self.cap is None:
+            self.cap = count_cap(self.cell)
+
+        # every pin pair starts on the cell's grid unless a committed one is given
+        pairs = sorted({(state.output, state.pin) for state in self.states})
+        if not self.grids:
+            self.grids = {pair: (tuple(self.slews), tuple(self.loads)) for pair in pairs}
+        extra = sorted(set(self.grids) - set(pairs))
+        lacking = sorted(set(pairs) - set(self.grids))
+        if extra or lacking:
+            names = ", ".join(f"{pin}->{output}" for output, pin in lacking + extra)
+            raise CharacterizeError(f"{self.cell}: grids do not match the arcs of the function ({names})")
+        for (output, pin), (slews, loads) in self.grids.items():
+            if PINCAP_SLEW_PS not in slews:
+                raise CharacterizeError(f"{self.cell} {pin}->{output}: slew axis lacks the "
+                                        f"{PINCAP_SLEW_PS:g} ps pin capacitance ramp")
 
     @property
     def vdd(self) -> float:
@@ -69,7 +118,9 @@ class Setup:
 @dataclass
 class Stats:
     transients: int = 0
+    grid_points: int = 0
     rounds: int = 0
+    check_rounds: int = 0
     processes: int = 0
     cpu_seconds: float = 0.0
     wall_seconds: float = 0.0
@@ -154,6 +205,9 @@ class Characterizer:
         self.folder = Path(folder)
         self.stats = Stats()
         self.rate: dict[ArcState, float] = {}
+        self.grids: dict[tuple[str, str], Grid] = dict(setup.grids)
+        self.done: dict[Point, dict] = {}
+        self.judged: list[dict] = []
         self.template = _environment_template().get_template("characterize.sp")
 
     # deck
@@ -188,6 +242,7 @@ class Characterizer:
             "slew_ps": f"{point.slew:g}", "hold_ps": f"{hold:.6g}", "loads": {k: f"{v:g}" for k, v in loads.items()},
             "low": {k: f"{v:g}" for k, v in low.items()}, "high": {k: f"{v:g}" for k, v in high.items()},
             "step_ps": f"{step_ps(point.slew):g}", "stop_ps": f"{stop_ps:.6g}", "second_ps": f"{second_ps:.6g}",
+            "tran_stop_ps": f"{stop_ps + TRAN_MARGIN_STEPS * step_ps(point.slew):.6g}",
             "input_rise": f"{vdd * header.input_threshold_pct_rise / 100.0:g}",
             "input_fall": f"{vdd * header.input_threshold_pct_fall / 100.0:g}",
             "first": first, "second": second,
@@ -212,7 +267,8 @@ class Characterizer:
 
     def probe(self):
         """Output transition at the largest load and the fastest ramp sets each state's window."""
-        load, slew = max(self.setup.loads), min(self.setup.slews)
+        load = max(max(loads) for _, loads in self.grids.values())
+        slew = min(min(slews) for slews, _ in self.grids.values())
         hold = 200.0 + 100.0 * load
         pending = list(self.setup.states)
         for attempt in range(MAX_DOUBLINGS + 1):
@@ -235,6 +291,10 @@ class Characterizer:
 
     def _simulate(self, points: list[Point], holds: list[float], name: str, charge) -> list[dict | None]:
         """One ngspice process over the points; None where a measurement is missing or unsettled."""
+        if self.stats.transients + len(points) > self.setup.cap:
+            raise CharacterizeError(
+                f"{self.setup.cell}: {name} would bring the count to {self.stats.transients + len(points)} "
+                f"transients, past the cap of {self.setup.cap}")
         entries = []
         for run_id, (point, hold) in enumerate(zip(points, holds)):
             wants_charge = charge(point) if callable(charge) else charge
@@ -275,22 +335,24 @@ class Characterizer:
         print(f"{self.setup.cell}: {name}, {len(points)} transients, {missing} to run again", flush=True)
         return results
 
+    def grid_points(self, state: ArcState) -> list[Point]:
+        slews, loads = self.grids[(state.output, state.pin)]
+        return [Point(state, slew, load) for slew in slews for load in loads]
+
     def points(self) -> list[Point]:
-        return [Point(state, slew, load) for state in self.setup.states
-                for slew in self.setup.slews for load in self.setup.loads]
+        return [point for state in self.setup.states for point in self.grid_points(state)]
 
     def is_pincap_point(self, point: Point) -> bool:
-        return point.slew == PINCAP_SLEW_PS and point.load == min(self.setup.loads)
+        loads = self.grids[(point.state.output, point.state.pin)][1]
+        return point.slew == PINCAP_SLEW_PS and point.load == min(loads)
 
-    def run(self) -> tuple[pd.DataFrame, pd.DataFrame]:
-        if PINCAP_SLEW_PS not in self.setup.slews:
-            raise CharacterizeError(f"{self.setup.cell}: slew axis lacks the {PINCAP_SLEW_PS:g} ps pin capacitance ramp")
-        self.probe()
-        pending = self.points()
-        holds = [self.hold_ps(point) for point in pending]
+    def measure(self, points: list[Point], name: str, charge) -> dict[Point, dict]:
+        """Simulate the points, doubling the window of those that miss, at most three times."""
         done: dict[Point, dict] = {}
+        pending = list(points)
+        holds = [self.hold_ps(point) for point in pending]
         for attempt in range(MAX_DOUBLINGS + 1):
-            results = self._simulate(pending, holds, f"grid{attempt}", charge=self.is_pincap_point)
+            results = self._simulate(pending, holds, f"{name}{attempt}", charge=charge)
             failed, failed_holds = [], []
             for point, hold, row in zip(pending, holds, results):
                 if row is None:
@@ -299,12 +361,160 @@ class Characterizer:
                 else:
                     done[point] = row
             if not failed:
-                break
+                return done
             pending, holds = failed, failed_holds
-        else:
-            raise CharacterizeError("measurement missing after doubling the window three times: "
-                                    + "; ".join(p.label(self.setup.cell) for p in pending))
-        return self._frames(done)
+        raise CharacterizeError("measurement missing after doubling the window three times: "
+                                + "; ".join(p.label(self.setup.cell) for p in pending))
+
+    def run(self) -> tuple[pd.DataFrame, pd.DataFrame]:
+        self.probe()
+        self.done.update(self.measure(self.points(), "grid", charge=self.is_pincap_point))
+        if self.setup.check:
+            self.interval_check()
+        self.stats.grid_points = len(self.done)
+        return self._frames(self.done)
+
+    # interval check
+
+    def tables(self, state: ArcState) -> dict[str, Table]:
+        slews, loads = self.grids[(state.output, state.pin)]
+        tables = {}
+        for quantity in QUANTITIES:
+            values = [[self.done[Point(state, slew, load)][quantity] for load in loads] for slew in slews]
+            tables[quantity] = Table(slews, loads, np.array(values))
+        return tables
+
+    def siblings(self, pair: tuple[str, str]) -> list[ArcState]:
+        return [state for state in self.setup.states if (state.output, state.pin) == pair]
+
+    def default_tables(self, pair: tuple[str, str]) -> dict[str, Table]:
+        """The default arc of a pin pair: the largest state value at each grid point."""
+        states = [self.tables(state) for state in self.siblings(pair)]
+        slews, loads = self.grids[pair]
+        return {quantity: Table(slews, loads, np.max([tables[quantity].values for tables in states], axis=0))
+                for quantity in QUANTITIES}
+
+    def judge(self, pair, checked, round_number: int) -> list[dict]:
+        """Every check point off the grid, against the pin pair's current tables and its default arc."""
+        slews, loads = self.grids[pair]
+        output, pin = pair
+        states = self.siblings(pair)
+        subjects = [(state.when, self.tables(state), {key: [row] for key, row in checked[state].items()})
+                    for state in states]
+        if len(states) > 1:
+            # Where the states cross inside an interval the default arc's bilinear value overshoots
+            # the largest state, so it is judged at the points where every state was simulated.
+            common = set.intersection(*(set(checked[state]) for state in states))
+            subjects.append(("default", self.default_tables(pair),
+                             {key: [checked[state][key] for state in states] for key in common}))
+        records = []
+        for when, tables, rows in subjects:
+            for (slew, load), measured in sorted(rows.items()):
+                if slew in slews and load in loads:
+                    continue
+                for quantity, table in tables.items():
+                    value = lookup(table, slew, load)
+                    reference = max(row[quantity] for row in measured)
+                    records.append({
+                        "output": output, "pin": pin, "when": when, "quantity": quantity,
+                        "round": round_number, "slew_ps": slew, "load_ff": load, "table_ps": value,
+                        "ngspice_ps": reference, "error_ps": value - reference,
+                        "ratio": interval.error_ratio(value, reference),
+                    })
+        return records
+
+    def interval_check(self) -> None:
+        """Simulate predicted worst centres, and add midpoints where a table misses, in at most two rounds."""
+        checked: dict[ArcState, dict[tuple[float, float], dict]] = {state: {} for state in self.setup.states}
+        pairs = sorted(self.grids)
+        last: dict[tuple[str, str], list[dict]] = {}
+        for round_number in range(interval.MAX_ROUNDS + 1):
+
+            # centres predicted worst, simulated in every state of the pin pair
+            wanted = []
+            for pair in pairs:
+                states = self.siblings(pair)
+                centres = []
+                for state in states:
+                    subjects = list(self.tables(state).values())
+                    for table in subjects:
+                        centres += [(centre.slew, centre.load) for centre in interval.centres_to_check(table)]
+                if len(states) > 1:
+                    for table in self.default_tables(pair).values():
+                        centres += [(centre.slew, centre.load) for centre in interval.centres_to_check(table)]
+                for state in states:
+                    for slew, load in centres:
+                        point = Point(state, slew, load)
+                        if (slew, load) not in checked[state] and point not in wanted:
+                            wanted.append(point)
+            if wanted:
+                for point, row in self.measure(wanted, f"check{round_number}_", charge=False).items():
+                    checked[point.state][(point.slew, point.load)] = row
+            self.stats.check_rounds += 1
+
+            for pair in pairs:
+                last[pair] = self.judge(pair, checked, round_number)
+                self.judged += last[pair]
+            if round_number == interval.MAX_ROUNDS:
+                break
+
+            # midpoints where a centre missed the trigger
+            before = dict(self.grids)
+            grown = self.refine(last, pairs)
+            if not grown:
+                break
+            new_points = [point for pair in grown for state in self.siblings(pair)
+                          for point in self.grid_points(state) if point not in self.done]
+
+            # A round that would not leave room for its own check under the cap is not taken,
+            # and the last judgement stands.
+            reserve = sum(check_reserve(len(self.siblings(pair))) for pair in grown)
+            if self.stats.transients + len(new_points) + reserve > self.setup.cap:
+                self.grids = before
+                print(f"{self.setup.cell}: refinement round {round_number} needs {len(new_points)} transients "
+                      f"and {reserve} for its check, past the cap of {self.setup.cap}, so it is not taken",
+                      flush=True)
+                break
+            self.done.update(self.measure(new_points, f"refine{round_number}_", charge=False))
+            pairs = grown
+
+        final = {id(record) for records in last.values() for record in records}
+        for record in self.judged:
+            record["final"] = id(record) in final
+
+    def refine(self, last: dict[tuple[str, str], list[dict]], pairs) -> list[tuple[str, str]]:
+        grown = []
+        for pair in pairs:
+            misses = [record for record in last[pair] if record["ratio"] > interval.TRIGGER]
+            if not misses:
+                continue
+            slews, loads = self.grids[pair]
+            new_slews, new_loads = set(slews), set(loads)
+            blocked = False
+            defaults = self.default_tables(pair) if len(self.siblings(pair)) > 1 else {}
+            for record in misses:
+                if record["when"] == "default":
+                    table = defaults[record["quantity"]]
+                else:
+                    state = next(s for s in self.siblings(pair) if s.when == record["when"])
+                    table = self.tables(state)[record["quantity"]]
+                slew, load = interval.midpoints(table, record["slew_ps"], record["load_ff"])
+                for new, axis in ((slew, new_slews), (load, new_loads)):
+                    if new is None or new in axis:
+                        continue
+                    if len(axis) < interval.MAX_AXIS_POINTS:
+                        axis.add(new)
+                    else:
+                        blocked = True
+            if blocked:
+                output, pin = pair
+                print(f"{self.setup.cell}: {pin}->{output} has an axis at {interval.MAX_AXIS_POINTS} points, "
+                      f"so a midpoint was not added", flush=True)
+            grid = (tuple(sorted(new_slews)), tuple(sorted(new_loads)))
+            if grid != (slews, loads):
+                self.grids[pair] = grid
+                grown.append(pair)
+        return grown
 
     def _frames(self, done: dict[Point, dict]) -> tuple[pd.DataFrame, pd.DataFrame]:
         rows, caps = [], []
@@ -325,15 +535,43 @@ class Characterizer:
                              "fall_capacitance": row["fall_capacitance"]})
         return pd.DataFrame(rows), pd.DataFrame(caps)
 
+    def interval_frame(self) -> pd.DataFrame:
+        columns = ["output", "pin", "when", "quantity", "round", "slew_ps", "load_ff", "table_ps",
+                   "ngspice_ps", "error_ps", "ratio", "final"]
+        return pd.DataFrame(self.judged, columns=columns)
 
-def write_results(folder: Path, measures: pd.DataFrame, pincaps: pd.DataFrame, stats: Stats, grid) -> None:
+
+def check_line(checks: pd.DataFrame, rounds: int) -> str:
+    """One line that travels with the cell's Liberty and says how its grid was checked."""
+    final = checks[checks["final"].astype(bool)] if len(checks) else checks
+    if final.empty:
+        raise CharacterizeError("the interval check judged no point, so the grid is unchecked")
+    return (f"{CHECK_PREFIX} worst {final['ratio'].max():.3f} of the bound over {len(final)} "
+            f"judged values, check rounds {rounds}")
+
+
+def write_results(folder: Path, characterizer: Characterizer, measures: pd.DataFrame,
+                  pincaps: pd.DataFrame, committed_check: str | None = None) -> None:
+    """The run's figures; a run on a committed grid carries that grid's check line."""
     folder.mkdir(parents=True, exist_ok=True)
+    stats = characterizer.stats
+    checks = characterizer.interval_frame()
     measures.to_csv(folder / "measure.csv", index=False, float_format="%.6g")
     pincaps.to_csv(folder / "pincap.csv", index=False, float_format="%.6g")
+    checks.to_csv(folder / "interval.csv", index=False, float_format="%.6g")
+    final = checks[checks["final"].astype(bool)] if len(checks) else checks
+    if not characterizer.setup.check and not (committed_check or "").startswith(CHECK_PREFIX):
+        raise CharacterizeError(f"a run on a committed grid needs that grid's check line, got {committed_check!r}")
     (folder / "stats.json").write_text(json.dumps({
-        "transients": stats.transients, "rounds": stats.rounds, "processes": stats.processes,
+        "transients": stats.transients, "grid_points": stats.grid_points, "rounds": stats.rounds,
+        "check_rounds": stats.check_rounds, "processes": stats.processes, "cap": characterizer.setup.cap,
         "cpu_seconds": round(stats.cpu_seconds, 2), "wall_seconds": round(stats.wall_seconds, 2),
-        "slews": list(grid[0]), "loads": list(grid[1]),
+        "interval_check": (check_line(checks, stats.check_rounds) if characterizer.setup.check
+                           else committed_check),
+        "worst_ratio": round(float(final["ratio"].max()), 4) if len(final) else None,
+        "misses": int((final["ratio"] > 1.0).sum()) if len(final) else 0,
+        "grids": {f"{pin}->{output}": [list(slews), list(loads)]
+                  for (output, pin), (slews, loads) in sorted(characterizer.grids.items())},
     }, indent=1) + "\n")
 
 

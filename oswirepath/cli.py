@@ -4,14 +4,15 @@ from __future__ import annotations
 
 import argparse
 import json
+import shutil
 import sys
 from pathlib import Path
 
 import pandas as pd
 
 from . import kit as kitmod
-from .characterize import CharacterizeError, Characterizer, Setup, write_results
-from .header import HeaderError, read_cell, read_header
+from .characterize import CHECK_PREFIX, CharacterizeError, Characterizer, Setup, count_cap, write_results
+from .header import HeaderError, read_cell, read_check_line, read_grids, read_header
 from .liberty import LibertyError, cell_text, header_text
 from .netlist import NetlistError, flat_cell, write_flat
 from .tables import TableError, starting_grid
@@ -38,6 +39,38 @@ def read_measures(folder: Path) -> tuple[pd.DataFrame, pd.DataFrame]:
     return frames[0], frames[1]
 
 
+INTERVAL_COLUMNS = ("output", "pin", "when", "quantity", "slew_ps", "load_ff", "table_ps", "ngspice_ps",
+                    "error_ps", "ratio", "final")
+
+
+def interval_misses(folder: Path) -> list[str]:
+    """The final interval-check figures that miss the bound, one line each."""
+    path = folder / "interval.csv"
+    try:
+        frame = pd.read_csv(path, keep_default_na=False, dtype={"when": str})
+    except (FileNotFoundError, pd.errors.EmptyDataError, pd.errors.ParserError) as error:
+        raise LibertyError(f"{path}: cannot be read ({error})") from None
+    lacking = [column for column in INTERVAL_COLUMNS if column not in frame.columns]
+    if lacking:
+        raise LibertyError(f"{path}: missing columns {lacking}")
+    if frame.empty:
+        return []
+    try:
+        ratio = pd.to_numeric(frame["ratio"], errors="raise")
+        final = frame["final"].map({"True": True, "False": False, True: True, False: False})
+        if final.isna().any() or ratio.isna().any():
+            raise ValueError("a ratio or final flag is empty or garbled")
+    except ValueError as error:
+        raise LibertyError(f"{path}: garbled ({error})") from None
+    lines = []
+    for row, over in zip(frame[final & (ratio > 1.0)].itertuples(index=False), ratio[final & (ratio > 1.0)]):
+        when = row.when or "no side inputs"
+        lines.append(f"{row.quantity} {row.pin}->{row.output} when {when} at slew {row.slew_ps} ps "
+                     f"load {row.load_ff} fF: table {float(row.table_ps):.4g} ps, ngspice "
+                     f"{float(row.ngspice_ps):.4g} ps, {over:.3f} times the bound")
+    return lines
+
+
 def command_netlist(args):
     kit = kitmod.find_kit(args.kit)
     cells = [kitmod.cell_name(base, args.flavour) for base in kitmod.PATH_CELLS]
@@ -56,15 +89,32 @@ def command_characterize(args):
     flat = flat_cell(kit.netlist(flavour), args.cell)
     netlist = folder / "cell.sp"
     netlist.write_text(flat.text(kit.netlist(flavour).name))
+
+    # A committed cell keeps its grid and skips the interval check.
+    grids = read_grids(Path(args.grid), args.cell) if args.grid else {}
+    committed_check = read_check_line(Path(args.grid)) if args.grid else None
     setup = Setup(cell=args.cell, ports=flat.ports, facts=facts, header=header, slews=grid[0], loads=grid[1],
-                  models=kit.models(), osdi=kit.osdi, netlist=netlist.resolve())
+                  models=kit.models(), osdi=kit.osdi, netlist=netlist.resolve(), grids=grids,
+                  check=not grids)
     characterizer = Characterizer(setup, folder / "run")
-    print(f"{args.cell}: {len(setup.states)} arc states, {len(grid[0])} x {len(grid[1])} points", flush=True)
+    source = f"the committed grid of {args.grid}" if grids else f"{len(grid[0])} x {len(grid[1])} points"
+    print(f"{args.cell}: {len(setup.states)} arc states, {source}", flush=True)
     measures, pincaps = characterizer.run()
-    write_results(folder, measures, pincaps, characterizer.stats, grid)
+    write_results(folder, characterizer, measures, pincaps, committed_check)
     stats = characterizer.stats
-    print(f"{args.cell}: {stats.transients} transients in {stats.rounds} rounds, "
-          f"{stats.cpu_seconds:.1f} CPU s", flush=True)
+    print(f"{args.cell}: {stats.transients} transients ({stats.grid_points} grid points) in {stats.rounds} "
+          f"rounds, {stats.cpu_seconds:.1f} CPU s", flush=True)
+
+
+def read_check(folder: Path) -> str:
+    path = folder / "stats.json"
+    try:
+        line = json.loads(path.read_text()).get("interval_check")
+    except (OSError, json.JSONDecodeError, AttributeError) as error:
+        raise LibertyError(f"{path}: cannot be read ({error})") from None
+    if not isinstance(line, str) or not line.startswith(CHECK_PREFIX):
+        raise LibertyError(f"{path}: no interval check recorded ({line!r}), so the grid is unchecked")
+    return line
 
 
 def command_liberty(args):
@@ -72,10 +122,60 @@ def command_liberty(args):
     _, flavour = kitmod.split_cell_name(args.cell)
     facts = read_cell(kit.liberty(args.cell), args.cell)
     area = kitmod.cell_area(kit.lef(flavour), args.cell)
-    measures, pincaps = read_measures(Path(args.char))
+    folder = Path(args.char)
+    measures, pincaps = read_measures(folder)
+    check = read_check(folder)
     out = Path(args.out)
+    miss = out.with_suffix(".miss")
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(cell_text(facts, area, measures, pincaps, source=f"a characterisation run of {args.cell}"))
+
+    # A table that misses between points keeps its cell out of the library, and its row is
+    # left beside the cell file for the install step.
+    misses = interval_misses(folder)
+    if misses:
+        row = f"oswirepath:liberty:{args.cell}/tt/present   " + "; ".join(misses)
+        out.unlink(missing_ok=True)
+        miss.write_text(row + "\n")
+        print(f"{args.cell} is left out of the library, its tables miss between points:\n{row}", file=sys.stderr)
+        return
+    miss.unlink(missing_ok=True)
+    out.write_text(cell_text(facts, area, measures, pincaps, source=f"a characterisation run of {args.cell}",
+                             check=check))
+
+
+def command_install(args):
+    """Copy the written cells into lib/cells; a cell left out loses its old file and needs its row."""
+    built, target = Path(args.built), Path(args.to)
+    pending_path = Path(args.pending)
+    try:
+        listed = {line.split()[0] for line in pending_path.read_text().splitlines() if line.split()}
+    except OSError as error:
+        raise LibertyError(f"{pending_path}: cannot be read ({error})") from None
+    target.mkdir(parents=True, exist_ok=True)
+    unlisted, stale = [], []
+    for cell in args.cells:
+        key = f"oswirepath:liberty:{cell}/tt/present"
+        lib, miss = built / f"{cell}.lib", built / f"{cell}.miss"
+        if lib.exists() and miss.exists():
+            raise LibertyError(f"{cell}: both {lib} and {miss} exist")
+        if lib.exists():
+            shutil.copyfile(lib, target / lib.name)
+            if key in listed:
+                stale.append(key)
+        elif miss.exists():
+            (target / lib.name).unlink(missing_ok=True)
+            row = miss.read_text().strip()
+            print(f"left out: {row}")
+            if key not in listed:
+                unlisted.append(row)
+        else:
+            raise LibertyError(f"{cell}: neither {lib} nor {miss} was written")
+    if unlisted:
+        raise LibertyError("cells left out of the library need these rows in signoff/pending:\n"
+                           + "\n".join(unlisted))
+    if stale:
+        raise LibertyError("these cells are written now, so drop their rows from signoff/pending: "
+                           + ", ".join(stale))
 
 
 def command_header(args):
@@ -103,18 +203,20 @@ def command_bench(args):
             continue
         try:
             stats = json.loads(path.read_text())
-            transients, rounds, seconds = stats["transients"], stats["rounds"], stats["cpu_seconds"]
-        except (json.JSONDecodeError, KeyError) as error:
+            figures = [stats[key] for key in ("transients", "grid_points", "rounds", "cpu_seconds")]
+            if not all(isinstance(figure, (int, float)) and not isinstance(figure, bool) for figure in figures):
+                raise ValueError(f"figures {figures} are not all numbers")
+        except (json.JSONDecodeError, KeyError, ValueError) as error:
             print(f"{cell}: {path} garbled ({error})", file=sys.stderr)
             failed = True
             continue
-        cap = args.cap_fax1 if cell.startswith("FAx1") else args.cap
-        verdict = "ok" if transients <= cap else "over cap"
+        cap = count_cap(cell)
+        verdict = "ok" if figures[0] <= cap else "over cap"
         failed |= verdict != "ok"
-        rows.append((cell, transients, rounds, seconds, cap, verdict))
-    print(f"{'cell':28} {'transients':>10} {'rounds':>6} {'CPU s':>8} {'cap':>6}  verdict")
+        rows.append((cell, *figures, cap, verdict))
+    print(f"{'cell':28} {'transients':>10} {'points':>7} {'rounds':>6} {'CPU s':>8} {'cap':>6}  verdict")
     for row in rows:
-        print(f"{row[0]:28} {row[1]:>10} {row[2]:>6} {row[3]:>8.1f} {row[4]:>6}  {row[5]}")
+        print(f"{row[0]:28} {row[1]:>10} {row[2]:>7} {row[3]:>6} {row[4]:>8.1f} {row[5]:>6}  {row[6]}")
     if failed:
         raise SystemExit(1)
 
@@ -132,6 +234,7 @@ def main(argv=None):
     characterize = sub.add_parser("characterize", help="measure one cell's arcs and pin capacitances")
     characterize.add_argument("cell")
     characterize.add_argument("--out", required=True)
+    characterize.add_argument("--grid", help="committed cell Liberty whose grid is reused, with no interval check")
     characterize.set_defaults(run=command_characterize)
 
     liberty = sub.add_parser("liberty", help="write one cell's Liberty group")
@@ -139,6 +242,13 @@ def main(argv=None):
     liberty.add_argument("--char", required=True)
     liberty.add_argument("--out", required=True)
     liberty.set_defaults(run=command_liberty)
+
+    install = sub.add_parser("install", help="copy written cells into lib/cells and check pending rows")
+    install.add_argument("cells", nargs="+")
+    install.add_argument("--built", default="build/cells")
+    install.add_argument("--to", default="lib/cells")
+    install.add_argument("--pending", default="signoff/pending")
+    install.set_defaults(run=command_install)
 
     header = sub.add_parser("header", help="write the library header of one flavour")
     header.add_argument("flavour", choices=kitmod.FLAVOURS)
@@ -148,8 +258,6 @@ def main(argv=None):
     bench = sub.add_parser("bench", help="transients, rounds and CPU time per cell, against a count cap")
     bench.add_argument("cells", nargs="+")
     bench.add_argument("--build", default="build/char")
-    bench.add_argument("--cap", type=int, default=1500)
-    bench.add_argument("--cap-fax1", type=int, default=3000)
     bench.set_defaults(run=command_bench)
 
     args = parser.parse_args(argv)

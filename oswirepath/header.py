@@ -386,3 +386,53 @@ def _read_cell(path: Path, cell: str) -> CellFacts:
 
 def read_cell(path: Path, cell: str) -> CellFacts:
     return _read_cell(Path(path), cell)
+
+
+def read_grids(path: Path, cell: str) -> dict[tuple[str, str], tuple[tuple[float, ...], tuple[float, ...]]]:
+    """The index of every pin pair of one of our committed cell files; its states share it."""
+    path = Path(path)
+    name = path.name
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise HeaderError(f"{path}: cannot read ({error})") from None
+    library = _parse(name, "library (x) {\n" + text + "\n}\n", f"cell {cell}")
+    groups = [group for group in library.get_groups("cell") if _text(group.args[0]).strip() == cell]
+    if len(groups) != 1:
+        raise HeaderError(f"{name}: {len(groups)} cell groups named {cell}, need one")
+
+    grids: dict[tuple[str, str], tuple[tuple[float, ...], tuple[float, ...]]] = {}
+    where_first: dict[tuple[str, str], str] = {}
+    for pin in groups[0].get_groups("pin"):
+        output = _text(pin.args[0]).strip()
+        for timing in pin.get_groups("timing"):
+            related = _text(_single(timing, "related_pin", name, f"cell {cell} pin {output} ")).strip()
+            when = _text(timing.get_attribute("when", "")).strip() or "default"
+            pair = (output, related)
+            for table_name in TABLES:
+                tables = timing.get_groups(table_name)
+                where = f"cell {cell} pin {output} from {related} when {when} {table_name} "
+                if len(tables) != 1:
+                    raise HeaderError(f"{name}: {where}given {len(tables)} times, need one")
+                grid = (_index(tables[0], "index_1", name, where), _index(tables[0], "index_2", name, where))
+                if pair not in grids:
+                    grids[pair], where_first[pair] = grid, where
+                elif grid != grids[pair]:
+                    raise HeaderError(f"{name}: {where}has another index than {where_first[pair]}")
+    if not grids:
+        raise HeaderError(f"{name}: cell {cell} has no timing tables")
+    return grids
+
+
+def read_check_line(path: Path) -> str:
+    """The interval-check line that the second line of one of our cell files carries."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise HeaderError(f"{path}: cannot read ({error})") from None
+    line = lines[1].strip() if len(lines) > 1 else ""
+    if not (line.startswith("/* interval check:") and line.endswith("*/")):
+        raise HeaderError(f"{path}: the second line carries no interval check, so its grid was never "
+                          f"checked; remove it and its build folder (make fresh-CELL) to characterise afresh")
+    return line[2:-2].strip()

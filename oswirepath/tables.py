@@ -22,7 +22,7 @@ LOAD_CEILING_FF = 46.08
 BUFX8_LIGHT_LOADS_FF = (0.36, 0.72, 1.44, 2.88)
 
 
-def _rounded(value: float) -> float:
+def rounded(value: float) -> float:
     return float(f"{float(value):.6g}")
 
 
@@ -44,8 +44,8 @@ def starting_grid(kit_slews: Sequence[float], kit_loads: Sequence[float],
     """Our slew and load axes for one cell, grown from the kit's grid of the same cell."""
     if base not in PATH_CELLS:
         raise TableError(f"no starting grid for base cell {base!r}")
-    kit_slews = _check_axis(f"{base} kit slew", [_rounded(slew) for slew in kit_slews])
-    kit_loads = _check_axis(f"{base} kit load", [_rounded(load) for load in kit_loads])
+    kit_slews = _check_axis(f"{base} kit slew", [rounded(slew) for slew in kit_slews])
+    kit_loads = _check_axis(f"{base} kit load", [rounded(load) for load in kit_loads])
 
     # slews
     slews = tuple(float(slew) for slew in SLEW_AXIS_PS)
@@ -59,7 +59,7 @@ def starting_grid(kit_slews: Sequence[float], kit_loads: Sequence[float],
     else:
         loads = kit_loads if kit_loads[0] == LOAD_FLOOR_FF else (LOAD_FLOOR_FF,) + kit_loads
         while loads[-1] < LOAD_CEILING_FF:
-            loads += (_rounded(2 * loads[-1]),)
+            loads += (rounded(2 * loads[-1]),)
         if loads[-1] > LOAD_CEILING_FF and kit_loads[-1] < LOAD_CEILING_FF:
             raise TableError(f"{base} kit loads end at {kit_loads[-1]} fF, "
                              f"which does not double onto {LOAD_CEILING_FF} fF")
@@ -115,6 +115,6 @@ def lookup(table: Table, slew: float, load: float) -> float:
 def interval_centres(table: Table) -> list[tuple[float, float]]:
     """Centre (slew, load) of every interval, slew-major."""
     # Centres are rounded like the grid because a centre that misses becomes a new index point.
-    return [(_rounded((slew_low + slew_high) / 2), _rounded((load_low + load_high) / 2))
+    return [(rounded((slew_low + slew_high) / 2), rounded((load_low + load_high) / 2))
             for slew_low, slew_high in zip(table.index_1, table.index_1[1:])
             for load_low, load_high in zip(table.index_2, table.index_2[1:])]

@@ -39,7 +39,7 @@ alterparam lo_{{ pin }}={{ run.low[pin] }}
 alterparam hi_{{ pin }}={{ run.high[pin] }}
 {% endfor %}
 reset
-tran {{ run.step_ps }}p {{ run.stop_ps }}p 0 {{ run.step_ps }}p
+tran {{ run.step_ps }}p {{ run.tran_stop_ps }}p 0 {{ run.step_ps }}p
 meas tran d1 trig v({{ run.pin }}) val={{ run.input_rise }} td=0 rise=1 targ v({{ run.output }}) val={{ run.output_first }} td=0 {{ run.first }}=1
 meas tran t1 trig v({{ run.output }}) val={{ run.slew_first[0] }} td=0 {{ run.first }}=1 targ v({{ run.output }}) val={{ run.slew_first[1] }} td=0 {{ run.first }}=1
 meas tran s1 find v({{ run.output }}) at={{ run.second_ps }}p

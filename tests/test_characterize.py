@@ -1,10 +1,11 @@
+import json
 from pathlib import Path
 
 import pandas as pd
 import pytest
 
 from oswirepath import characterize
-from oswirepath.characterize import (CharacterizeError, Characterizer, Point, Setup,
+from oswirepath.characterize import (CharacterizeError, Characterizer, Point, Setup, check_reserve,
                                      parse_results, pin_capacitance, run_ngspice)
 from oswirepath.header import CellFacts
 
@@ -25,11 +26,12 @@ CELLS = {
 MEASURED = {"d1": 11e-12, "t1": 12e-12, "d2": 13e-12, "t2": 14e-12, "q1": -0.30e-15 * VDD, "q2": 0.28e-15 * VDD}
 
 
-def make_setup(cell: str) -> Setup:
+def make_setup(cell: str, check: bool = False, slews=SLEWS, loads=LOADS, **more) -> Setup:
     inputs, function = CELLS[cell]
-    facts = CellFacts(name=cell, inputs=inputs, outputs=("Y",), functions={"Y": function}, slews=SLEWS, loads=LOADS)
-    return Setup(cell=cell, ports=[*inputs, "VDD", "VSS", "Y"], facts=facts, header=HEADER, slews=SLEWS,
-                 loads=LOADS, models=Path("7nm_TT.pm"), osdi=Path("bsimcmg.osdi"), netlist=Path("cell.sp"))
+    facts = CellFacts(name=cell, inputs=inputs, outputs=("Y",), functions={"Y": function}, slews=slews, loads=loads)
+    return Setup(cell=cell, ports=[*inputs, "VDD", "VSS", "Y"], facts=facts, header=HEADER, slews=slews,
+                 loads=loads, models=Path("7nm_TT.pm"), osdi=Path("bsimcmg.osdi"), netlist=Path("cell.sp"),
+                 check=check, **more)
 
 
 class FakeSpice:
@@ -243,3 +245,241 @@ def test_pin_capacitance_bad_values_fail(rows):
 def test_pin_capacitance_empty_frame_fails():
     with pytest.raises(CharacterizeError, match="A"):
         pin_capacitance(pd.DataFrame(), "A")
+
+
+# interval check
+
+CHECK_SLEWS = (5.0, 20.0, 60.0, 160.0)
+CHECK_LOADS = (0.36, 1.44, 5.76)
+
+
+def point_of(label: str) -> tuple[float, float]:
+    words = label.split()
+    return float(words[words.index("slew") + 1]), float(words[words.index("load") + 1])
+
+
+def flat_surface(bumps=None, every_check=0.0):
+    """Bilinear delays and slews, so that only a bump can miss; bumps maps (slew, load) to ps on d1."""
+    bumps = bumps or {}
+
+    def answer(name, label, first):
+        slew, load = point_of(label)
+        extra = bumps.get((slew, load), 0.0) + (every_check if name.startswith("check") else 0.0)
+        return {"d1": (10 + slew / 10 + load + extra) * 1e-12, "t1": (12 + slew / 5 + 2 * load) * 1e-12,
+                "d2": (14 + slew / 8 + 1.5 * load) * 1e-12, "t2": (16 + slew / 4 + 3 * load) * 1e-12}
+    return answer
+
+
+def checked_run(monkeypatch, tmp_path, answer, cell="INVx1_ASAP7_75t_R", **more):
+    fake = install(monkeypatch, answer)
+    characterizer = Characterizer(make_setup(cell, check=True, slews=CHECK_SLEWS, loads=CHECK_LOADS, **more),
+                                  tmp_path)
+    measures, _ = characterizer.run()
+    return fake, characterizer, measures
+
+
+def test_flat_tables_pass_in_one_check(monkeypatch, tmp_path):
+    fake, characterizer, measures = checked_run(monkeypatch, tmp_path, flat_surface())
+    assert fake.rounds == ["probe0", "grid0", "check0_0"]
+
+    # worst predicted (a tie, so the first), last slew interval, last load interval
+    checked = [point_of(run[1]) for run in fake.runs if run[0] == "check0_0"]
+    assert checked == [(12.5, 0.9), (110.0, 0.9), (12.5, 3.6)]
+    frame = characterizer.interval_frame()
+    assert len(frame) == 3 * 4 and frame["final"].all()
+    assert frame["ratio"].max() == pytest.approx(0.0, abs=1e-6)
+    assert len(measures) == 12
+
+
+@pytest.mark.parametrize("ratio, refined", [(0.79, False), (0.81, True)])
+def test_check_triggers_just_past_its_share_of_the_bound(monkeypatch, tmp_path, ratio, refined):
+    # cell_fall near 22 ps, where the 2 ps floor is the bound
+    answer = flat_surface({(110.0, 0.9): ratio * 2.0})
+    fake, characterizer, measures = checked_run(monkeypatch, tmp_path, answer)
+    frame = characterizer.interval_frame()
+    first = frame[(frame["round"] == 0) & (frame["quantity"] == "cell_fall")
+                  & (frame["slew_ps"] == 110.0) & (frame["load_ff"] == 0.9)]
+    assert first["ratio"].tolist() == [pytest.approx(ratio, rel=1e-3)]
+
+    grid = characterizer.grids[("Y", "A")]
+    if not refined:
+        assert fake.rounds == ["probe0", "grid0", "check0_0"]
+        assert grid == (CHECK_SLEWS, CHECK_LOADS)
+        return
+
+    # no axis carries the prediction, so both get the midpoint, and only the new points run
+    assert grid == ((5.0, 20.0, 60.0, 110.0, 160.0), (0.36, 0.9, 1.44, 5.76))
+    assert fake.rounds == ["probe0", "grid0", "check0_0", "refine0_0", "check1_0"]
+    new = [point_of(run[1]) for run in fake.runs if run[0] == "refine0_0"]
+    assert len(new) == 5 * 4 - 4 * 3
+    assert all(slew == 110.0 or load == 0.9 for slew, load in new)
+    assert len(measures) == 20
+    final = frame[frame["final"]]
+    assert final["round"].eq(1).all() and final["ratio"].max() < 0.8
+
+
+def test_table_that_still_misses_is_reported(monkeypatch, tmp_path):
+    fake, characterizer, _ = checked_run(monkeypatch, tmp_path, flat_surface(every_check=10.0))
+    assert fake.rounds == ["probe0", "grid0", "check0_0", "refine0_0", "check1_0", "refine1_0", "check2_0"]
+    frame = characterizer.interval_frame()
+    final = frame[frame["final"]]
+    assert (final["round"] == 2).all()
+    assert final["ratio"].max() > 1.0
+    assert characterizer.stats.check_rounds == 3
+
+
+def test_new_points_go_to_every_state_of_the_pin_pair(monkeypatch, tmp_path):
+    # XOR2xp5: pin A has two side states; the bump is on the B-low state only
+    def answer(name, label, first):
+        values = flat_surface()(name, label, first)
+        if "arc A->Y state !B " in label and point_of(label) == (110.0, 0.9):
+            values["d1"] += 5e-12
+        return values
+
+    fake, characterizer, measures = checked_run(monkeypatch, tmp_path, answer, cell="XOR2xp5_ASAP7_75t_L")
+    assert characterizer.grids[("Y", "A")] == ((5.0, 20.0, 60.0, 110.0, 160.0), (0.36, 0.9, 1.44, 5.76))
+    assert characterizer.grids[("Y", "B")] == (CHECK_SLEWS, CHECK_LOADS)
+    refined = [run[1] for run in fake.runs if run[0] == "refine0_0"]
+    assert sum("state !B " in label for label in refined) == 8
+    assert sum("state B " in label for label in refined) == 8
+    assert len(measures) == 2 * 20 + 2 * 12
+
+
+def test_full_axis_takes_no_midpoint(monkeypatch, tmp_path):
+    slews = (5.0, 10.0, 15.0, 20.0) + tuple(float(s) for s in range(30, 190, 10))
+    assert len(slews) == 20
+    answer = flat_surface({(175.0, 0.9): 5.0})
+    fake = install(monkeypatch, answer)
+    characterizer = Characterizer(make_setup("INVx1_ASAP7_75t_R", check=True, slews=slews, loads=CHECK_LOADS),
+                                  tmp_path)
+    characterizer.run()
+    grid = characterizer.grids[("Y", "A")]
+    assert grid[0] == slews
+    assert grid[1] == (0.36, 0.9, 1.44, 5.76)
+
+
+@pytest.mark.parametrize("cap, fails", [(1 + 12 + 3, False), (1 + 12 + 3 - 1, True)])
+def test_count_cap(monkeypatch, tmp_path, cap, fails):
+    install(monkeypatch, flat_surface())
+    characterizer = Characterizer(make_setup("INVx1_ASAP7_75t_R", check=True, slews=CHECK_SLEWS,
+                                             loads=CHECK_LOADS, cap=cap), tmp_path)
+    if fails:
+        with pytest.raises(CharacterizeError, match="cap of 15"):
+            characterizer.run()
+    else:
+        characterizer.run()
+        assert characterizer.stats.transients == cap
+
+
+def test_committed_grid_is_reused_without_a_check(monkeypatch, tmp_path):
+    grids = {("Y", "A"): ((5.0, 20.0, 60.0, 110.0, 160.0), (0.36, 0.9, 1.44, 5.76))}
+    fake = install(monkeypatch, flat_surface({(110.0, 0.9): 5.0}))
+    setup = make_setup("INVx1_ASAP7_75t_R", slews=CHECK_SLEWS, loads=CHECK_LOADS, grids=grids)
+    measures, _ = Characterizer(setup, tmp_path).run()
+    assert fake.rounds == ["probe0", "grid0"]
+    assert len(measures) == 20
+
+
+@pytest.mark.parametrize("grids, problem", [
+    ({("Y", "B"): (CHECK_SLEWS, CHECK_LOADS)}, "do not match"),
+    ({("Y", "A"): ((5.0, 60.0), CHECK_LOADS)}, "20 ps"),
+], ids=["other pin", "no pin capacitance ramp"])
+def test_bad_committed_grid_fails(grids, problem):
+    with pytest.raises(CharacterizeError, match=problem):
+        make_setup("INVx1_ASAP7_75t_R", grids=grids)
+
+
+# settle check inside the transient
+
+@pytest.mark.parametrize("slew", [5.0, 20.0, 2560.0])
+def test_transient_runs_past_the_settle_check(slew):
+    characterizer = Characterizer(make_setup("XOR2xp5_ASAP7_75t_L"), Path("run"))
+    state = characterizer.setup.states[0]
+    characterizer.rate[state] = 10.0
+    point = Point(state, slew, 5.76)
+    deck = characterizer.deck([characterizer._run_entry(0, point, characterizer.hold_ps(point), False)])
+    [tran] = [line.split() for line in deck.splitlines() if line.startswith("tran ")]
+    [settle] = [line for line in deck.splitlines() if line.startswith("meas tran s2 ")]
+    step, stop = float(tran[1].rstrip("p")), float(tran[2].rstrip("p"))
+    at = float(settle.split("at=")[1].rstrip("p"))
+
+    # the deck whose last time point fell short of its stop measured s2 at the stop itself
+    assert stop - at >= 4 * step - 1e-6
+
+
+def test_default_arc_is_judged_where_states_cross(monkeypatch, tmp_path):
+    # Both XOR2xp5 states of pin A are straight in slew, so each state table is exact, but they
+    # cross at 100 ps, where the default arc's bilinear value overshoots the larger state.
+    def answer(name, label, first):
+        values = flat_surface()(name, label, first)
+        slew, _ = point_of(label)
+        if "arc A->Y state B " in label:
+            values["d1"] = (40 - slew / 5) * 1e-12
+        elif "arc A->Y state !B " in label:
+            values["d1"] = (10 + slew / 10) * 1e-12
+        return values
+
+    fake, characterizer, _ = checked_run(monkeypatch, tmp_path, answer, cell="XOR2xp5_ASAP7_75t_L")
+    frame = characterizer.interval_frame()
+    first = frame[frame["round"] == 0]
+    states = first[first["when"] != "default"]
+    default = first[first["when"] == "default"]
+    assert states["ratio"].max() == pytest.approx(0.0, abs=1e-6)
+    assert default["ratio"].max() > 0.8
+    assert 110.0 in characterizer.grids[("Y", "A")][0]
+
+    # each centre ran in both states of the pin
+    for slew, load in set(zip(default["slew_ps"], default["load_ff"])):
+        ran = [run[1] for run in fake.runs if run[0] == "check0_0" and point_of(run[1]) == (slew, load)]
+        assert sum("state B " in label for label in ran) == 1 and sum("state !B " in label for label in ran) == 1
+
+
+def test_round_past_the_cap_is_not_taken(monkeypatch, tmp_path):
+    cap = 1 + 12 + 3 + 8 + check_reserve(1) - 1
+    fake, characterizer, measures = checked_run(monkeypatch, tmp_path, flat_surface(every_check=10.0), cap=cap)
+    assert fake.rounds == ["probe0", "grid0", "check0_0"]
+    assert characterizer.grids[("Y", "A")] == (CHECK_SLEWS, CHECK_LOADS)
+    final = characterizer.interval_frame().query("final")
+    assert (final["round"] == 0).all() and final["ratio"].max() > 1.0
+    assert len(measures) == 12
+
+
+def test_round_just_inside_the_cap_is_taken(monkeypatch, tmp_path):
+    cap = 1 + 12 + 3 + 8 + check_reserve(1)
+    fake, characterizer, _ = checked_run(monkeypatch, tmp_path, flat_surface({(110.0, 0.9): 5.0}), cap=cap)
+    assert fake.rounds == ["probe0", "grid0", "check0_0", "refine0_0", "check1_0"]
+
+
+def test_check_reserve():
+    assert (check_reserve(1), check_reserve(2), check_reserve(3)) == (12, 72, 144)
+
+
+@pytest.mark.parametrize("committed, passes", [
+    ("interval check: worst 0.900 of the bound over 40 judged values, 2 rounds", True),
+    (None, False), ("checked once", False)], ids=["check line", "none", "not a check line"])
+def test_run_on_a_committed_grid_carries_its_check_line(monkeypatch, tmp_path, committed, passes):
+    from oswirepath.characterize import write_results
+
+    install(monkeypatch, flat_surface())
+    grids = {("Y", "A"): (CHECK_SLEWS, CHECK_LOADS)}
+    characterizer = Characterizer(make_setup("INVx1_ASAP7_75t_R", slews=CHECK_SLEWS, loads=CHECK_LOADS,
+                                             grids=grids), tmp_path / "run")
+    measures, pincaps = characterizer.run()
+    if passes:
+        write_results(tmp_path / "out", characterizer, measures, pincaps, committed)
+        stats = json.loads((tmp_path / "out" / "stats.json").read_text())
+        assert stats["interval_check"] == committed
+    else:
+        with pytest.raises(CharacterizeError, match="check line"):
+            write_results(tmp_path / "out", characterizer, measures, pincaps, committed)
+
+
+def test_fresh_run_writes_its_own_check_line(monkeypatch, tmp_path):
+    from oswirepath.characterize import write_results
+
+    _, characterizer, measures = checked_run(monkeypatch, tmp_path, flat_surface({(110.0, 0.9): 1.0}))
+    _, pincaps = characterizer._frames(characterizer.done)
+    write_results(tmp_path / "out", characterizer, measures, pincaps)
+    stats = json.loads((tmp_path / "out" / "stats.json").read_text())
+    assert stats["interval_check"] == ("interval check: worst 0.500 of the bound over 12 judged values, "
+                                       "check rounds 1")

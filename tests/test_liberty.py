@@ -176,19 +176,26 @@ def test_single_state_has_no_when():
 # committed cell
 
 def test_committed_nand2_reads_back():
-    cell = parse_cell((ROOT / "lib/cells/NAND2xp33_ASAP7_75t_SL.lib").read_text())
+    from oswirepath.header import read_grids
+
+    path = ROOT / "lib/cells/NAND2xp33_ASAP7_75t_SL.lib"
+    cell = parse_cell(path.read_text())
     assert cell.args == ["NAND2xp33_ASAP7_75t_SL"]
-    slews = [5, 10, 20, 40, 60, 80, 120, 160, 240, 320, 640, 1280, 2560]
-    loads = [0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+    grids = read_grids(path, "NAND2xp33_ASAP7_75t_SL")
+    assert set(grids) == {("Y", "A"), ("Y", "B")}
+
+    # the interval check only adds points to the starting grid
+    slews = {5, 10, 20, 40, 60, 80, 120, 160, 240, 320, 640, 1280, 2560}
+    loads = {0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08}
     for pin, side in (("A", "B"), ("B", "A")):
+        index_1, index_2 = grids[("Y", pin)]
+        assert slews <= set(index_1) and loads <= set(index_2)
+        assert len(index_1) <= 20 and len(index_2) <= 20
         [group] = timings(cell, pin)
         assert plain(group.get_attribute("when")) == side
         for quantity in QUANTITIES:
-            lookup = group.get_groups(quantity)[0]
-            assert lookup.get_array("index_1").ravel().tolist() == slews
-            assert lookup.get_array("index_2").ravel().tolist() == loads
-            values = lookup.get_array("values")
-            assert values.shape == (13, 8)
+            values = group.get_groups(quantity)[0].get_array("values")
+            assert values.shape == (len(index_1), len(index_2))
             assert numpy.isfinite(values).all()
 
             # A slow ramp into a small load can make the output cross 50% first, so only slews must be positive.
@@ -257,3 +264,120 @@ def test_read_measures_bad_folder_fails(tmp_path, measure, pincap):
     (tmp_path / "pincap.csv").write_text(pincap)
     with pytest.raises(LibertyError, match=r"\.csv"):
         read_measures(tmp_path)
+
+
+# measured states against the function
+
+def with_state(cell: str, old_when: str, **changes) -> pd.DataFrame:
+    frame = measure_frame(cell)
+    rows = frame["when"] == old_when
+    for column, value in changes.items():
+        frame.loc[rows, column] = value
+    return frame
+
+
+@pytest.mark.parametrize("cell, old_when, changes, problem", [
+    ("NAND2xp33_ASAP7_75t_SL", "B", {"when": "!B", "sdf_cond": "~B"}, "does not change"),
+    ("XOR2xp5_ASAP7_75t_L", "B", {"when": "B *", "sdf_cond": "B"}, "name missing"),
+    ("XOR2xp5_ASAP7_75t_L", "B", {"when": "B + C", "sdf_cond": "B"}, "not allowed"),
+    ("XOR2xp5_ASAP7_75t_L", "B", {"when": "A", "sdf_cond": "A"}, "not an input"),
+    ("XOR2xp5_ASAP7_75t_L", "B", {"sense": "positive_unate"}, "measured as positive_unate"),
+    ("XOR2xp5_ASAP7_75t_L", "!B", {"sdf_cond": "!B"}, "sdf_cond"),
+], ids=["not sensitising", "garbled when", "or in when", "pin in its own when", "wrong sense", "wrong sdf_cond"])
+def test_bad_state_fails(cell, old_when, changes, problem):
+    frame = with_state(cell, old_when, **changes)
+    with pytest.raises(LibertyError, match=problem):
+        cell_text(facts(cell), 0.0875, frame, pincap_frame(cell), "a test")
+
+
+def test_missing_state_fails():
+    cell = "XOR2xp5_ASAP7_75t_L"
+    frame = measure_frame(cell)
+    frame = frame[~((frame["pin"] == "A") & (frame["when"] == "!B"))]
+    with pytest.raises(LibertyError, match="no measurements for the states !B"):
+        cell_text(facts(cell), 0.0875, frame, pincap_frame(cell), "a test")
+
+
+# committed grids
+
+def test_committed_grids_read_back(tmp_path):
+    from oswirepath.header import read_grids
+
+    cell = "XOR2xp5_ASAP7_75t_L"
+    frame = measure_frame(cell, lambda state: (0.36, 0.9) if state.pin == "A" else LOADS)
+    path = tmp_path / f"{cell}.lib"
+    path.write_text(cell_text(facts(cell), 0.0875, frame, pincap_frame(cell), "a test"))
+    assert read_grids(path, cell) == {("Y", "A"): (SLEWS, (0.36, 0.9)), ("Y", "B"): (SLEWS, LOADS)}
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda text: text.replace('index_2 ("0.36, 0.72")', 'index_2 ("0.36, 0.9")', 1), "another index"),
+    (lambda text: text.replace('index_1 ("5, 20")', 'index_1 ("20, 5")', 1), "garbled"),
+    (lambda text: text.replace("cell (XOR2xp5_ASAP7_75t_L)", "cell (XOR2xp5_ASAP7_75t_R)"), "0 cell groups"),
+    (lambda text: text[: len(text) // 2], "does not parse"),
+], ids=["index differs in a pin pair", "index not increasing", "other cell", "cut short"])
+def test_bad_committed_grid_fails(tmp_path, change, problem):
+    from oswirepath.header import HeaderError, read_grids
+
+    cell = "XOR2xp5_ASAP7_75t_L"
+    path = tmp_path / f"{cell}.lib"
+    path.write_text(change(cell_text(facts(cell), 0.0875, measure_frame(cell), pincap_frame(cell), "a test")))
+    with pytest.raises(HeaderError, match=problem):
+        read_grids(path, cell)
+
+
+def test_missing_committed_grid_fails(tmp_path):
+    from oswirepath.header import HeaderError, read_grids
+
+    with pytest.raises(HeaderError, match="cannot read"):
+        read_grids(tmp_path / "none.lib", "INVx1_ASAP7_75t_R")
+
+
+# interval-check results
+
+INTERVAL_HEADER = "output,pin,when,quantity,round,slew_ps,load_ff,table_ps,ngspice_ps,error_ps,ratio,final\n"
+
+
+@pytest.mark.parametrize("ratio, final, missed", [
+    (1.0, True, False), (1.001, True, True), (1.5, False, False)])
+def test_interval_miss_just_past_the_bound(tmp_path, ratio, final, missed):
+    from oswirepath.cli import interval_misses
+
+    (tmp_path / "interval.csv").write_text(
+        INTERVAL_HEADER + f"Y,A,B,cell_fall,2,1920,34.56,105.0,100.0,5.0,0.5,True\n"
+        f"Y,A,!B,cell_rise,2,1920,34.56,94.9,100.0,-5.1,{ratio},{final}\n")
+    misses = interval_misses(tmp_path)
+    if missed:
+        assert misses == ["cell_rise A->Y when !B at slew 1920 ps load 34.56 fF: table 94.9 ps, "
+                          "ngspice 100 ps, 1.001 times the bound"]
+    else:
+        assert misses == []
+
+
+def test_interval_miss_near_zero_delay(tmp_path):
+    from oswirepath.cli import interval_misses
+
+    (tmp_path / "interval.csv").write_text(
+        INTERVAL_HEADER + "Y,A,default,cell_fall,1,2240,0.54,2.3,0,2.3,1.15,True\n")
+    assert interval_misses(tmp_path) == ["cell_fall A->Y when default at slew 2240 ps load 0.54 fF: "
+                                         "table 2.3 ps, ngspice 0 ps, 1.150 times the bound"]
+
+
+def test_interval_without_rows_passes(tmp_path):
+    from oswirepath.cli import interval_misses
+
+    (tmp_path / "interval.csv").write_text(INTERVAL_HEADER)
+    assert interval_misses(tmp_path) == []
+
+
+@pytest.mark.parametrize("text", [None, "", "output,pin\nY,A\n",
+                                  INTERVAL_HEADER + "Y,A,B,cell_fall,2,1920,34.56,105,100,5,high,True\n",
+                                  INTERVAL_HEADER + "Y,A,B,cell_fall,2,1920,34.56,105,100,5,0.5,maybe\n"],
+                         ids=["missing", "empty", "columns missing", "garbled ratio", "garbled flag"])
+def test_bad_interval_results_fail(tmp_path, text):
+    from oswirepath.cli import interval_misses
+
+    if text is not None:
+        (tmp_path / "interval.csv").write_text(text)
+    with pytest.raises(LibertyError, match="interval.csv"):
+        interval_misses(tmp_path)

@@ -2,7 +2,7 @@
 
 oswirepath asks whether OpenSTA still tracks SPICE on ASAP7 paths once local wire resistance rises well above its nominal value. It characterises its own NLDM tables for the path cells in ngspice, so that the timing models and the reference simulator share one device model, and later times generated paths in OpenSTA and plays the worst ones back in ngspice under the resistivity scenarios of the 7 nm size-effects study.
 
-Built so far: INVx1 and NAND2xp33 in the R, L and SL flavours, with their Liberty in `lib/cells/`. The design is described in `doc/design.rst`, and what is still open stands in `signoff/pending`.
+Built so far: INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5 and BUFx8 in the R, L and SL flavours, with their Liberty in `lib/cells/`. FAx1 comes next. The design is described in `doc/design.rst`, and what is still open stands in `signoff/pending`.
 
 ## Set-up
 
@@ -10,10 +10,10 @@ Both commands create a virtual environment in `.venv` inside the checkout and wo
 
 | Command | What it does |
 |---|---|
-| `make lib` | characterises every built cell with ngspice, writes `lib/cells/CELL.lib` and merges one library per flavour into `build/lib/oswirepath_{R,L,SL}_tt.lib` |
+| `make lib` | characterises every built cell with ngspice on its committed grid, writes `lib/cells/CELL.lib` and merges one library per flavour into `build/lib/oswirepath_{R,L,SL}_tt.lib` |
 | `make test` | runs the unit tests |
 
-`make -j8 lib` runs one ngspice process per cell on eight cores. The user who outgrows one machine can pass a scheduler prefix, for example `make -j RUN="srun -n1 -c1" lib`.
+`make -j8 lib` runs one ngspice process per cell on eight cores. A cell whose `lib/cells/CELL.lib` is removed first is characterised afresh, with the interval check that grows its grid where the tables miss between points. The user who outgrows one machine can pass a scheduler prefix, for example `make -j RUN="srun -n1 -c1" lib`.
 
 ## Tools
 
@@ -36,6 +36,7 @@ The kit is found through `$FLOW_HOME` (OpenROAD-flow-scripts, for the ASAP7 Libe
 | Target | What it does |
 |---|---|
 | `make cells` | characterises every built cell into `build/` and copies the Liberty into `lib/cells/` |
-| `make sample` | characterises the fixed CI sample (INVx1 in R, NAND2xp33 in SL) into `build/cells/` for the sign-off's rebuilt check |
+| `make sample` | characterises the fixed CI sample (INVx1 and BUFx8 in R, XOR2xp5 in L, AOI22xp33 in SL) into `build/cells/` for the sign-off's rebuilt check |
 | `make merge` | merges the committed cells into one library per flavour |
-| `make bench` | prints transients, rounds and CPU seconds per cell and fails above the count cap |
+| `make bench` | prints transients, table points, rounds and CPU seconds per cell and fails above the count cap |
+| `make recell-CELL` | writes one committed cell again from its last characterisation in `build/char/CELL` and merges (the faults' build) |
