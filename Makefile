@@ -7,11 +7,12 @@ OSW := $(PYTHON) -m oswirepath.cli
 RUN ?=
 
 FLAVOURS := R L SL
-BUILT := INVx1 NAND2xp33 AOI22xp33 MAJIxp5 XOR2xp5 BUFx8
-CELLS := $(foreach flavour,$(FLAVOURS),$(foreach base,$(BUILT),$(base)_ASAP7_75t_$(flavour)))
+# longest first, so that make -j starts them first
+BUILT := AOI22xp33 MAJIxp5 XOR2xp5 BUFx8 NAND2xp33 INVx1
+CELLS := $(foreach base,$(BUILT),$(foreach flavour,$(FLAVOURS),$(base)_ASAP7_75t_$(flavour)))
 
-# CI sample: a fixed list, never chosen by the commit
-SAMPLE := INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R XOR2xp5_ASAP7_75t_L AOI22xp33_ASAP7_75t_SL
+# CI sample: a fixed list, never chosen by the commit, longest first
+SAMPLE := AOI22xp33_ASAP7_75t_SL XOR2xp5_ASAP7_75t_L BUFx8_ASAP7_75t_R INVx1_ASAP7_75t_R
 
 LIBS := $(foreach flavour,$(FLAVOURS),build/lib/oswirepath_$(flavour)_tt.lib)
 
@@ -27,7 +28,7 @@ $(VENV)/stamp: pyproject.toml
 	touch $@
 
 # characterisation and per-cell Liberty; a committed cell keeps its grid and skips the
-# interval check, so remove lib/cells/CELL.lib to refine a cell afresh
+# interval check, and make fresh-CELL lets the next run refine it afresh
 build/char/%/measure.csv: $(VENV)/stamp
 	$(RUN) $(OSW) characterize $* --out build/char/$* $(if $(wildcard lib/cells/$*.lib),--grid lib/cells/$*.lib)
 

@@ -345,16 +345,17 @@ def test_new_points_go_to_every_state_of_the_pin_pair(monkeypatch, tmp_path):
     assert len(measures) == 2 * 20 + 2 * 12
 
 
-def test_full_axis_takes_no_midpoint(monkeypatch, tmp_path):
+@pytest.mark.parametrize("points", [19, 20])
+def test_full_axis_takes_no_midpoint(monkeypatch, tmp_path, points):
     slews = (5.0, 10.0, 15.0, 20.0) + tuple(float(s) for s in range(30, 190, 10))
-    assert len(slews) == 20
-    answer = flat_surface({(175.0, 0.9): 5.0})
-    fake = install(monkeypatch, answer)
+    slews = slews if points == 20 else slews[:4] + slews[5:]
+    assert len(slews) == points
+    fake = install(monkeypatch, flat_surface({(175.0, 0.9): 5.0}))
     characterizer = Characterizer(make_setup("INVx1_ASAP7_75t_R", check=True, slews=slews, loads=CHECK_LOADS),
                                   tmp_path)
     characterizer.run()
     grid = characterizer.grids[("Y", "A")]
-    assert grid[0] == slews
+    assert grid[0] == (slews if points == 20 else tuple(sorted(slews + (175.0,))))
     assert grid[1] == (0.36, 0.9, 1.44, 5.76)
 
 

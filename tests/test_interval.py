@@ -144,3 +144,40 @@ def test_point_outside_the_table_fails():
     with pytest.raises(IntervalError):
         midpoints(table_of(quadratic), 400.0, 3.6)
 
+
+
+@pytest.mark.parametrize("heights, worst", [((50.0, 20.0), (2, 1)), ((20.0, 50.0), (1, 2))])
+def test_worst_centre_follows_the_larger_kink_in_either_order(heights, worst):
+    # kinks at two inner grid points; the larger one sets the worst interval
+    def function(slew, load):
+        value = 10 + slew / 10 + load
+        if (slew, load) == (SLEWS[2], LOADS[1]):
+            value += heights[0]
+        if (slew, load) == (SLEWS[1], LOADS[2]):
+            value += heights[1]
+        return value
+
+    first = centres_to_check(table_of(function))[0]
+    kink = (2, 1) if worst == (2, 1) else (1, 2)
+    assert first.row in (kink[0] - 1, kink[0]) and first.column in (kink[1] - 1, kink[1])
+
+
+@pytest.mark.parametrize("load_curve, axes", [(0.01354, (True, False)), (0.01506, (True, True))])
+def test_axis_share_just_either_side_of_a_quarter(load_curve, axes):
+    # centre of 160-320 ps by 5.76-23.04 fF: the slew part is 160 * 160 / 8 * 0.002 = 6.4 ps and
+    # the load part 17.28 * 17.28 / 8 * 4 * load_curve, 2.02 or 2.25 ps, a share of 0.24 or 0.26
+    table = table_of(lambda s, l: 0.001 * s * s + 2 * load_curve * l * l + s + l)
+    cell = next(c for c in predict(table) if (c.row, c.column) == (3, 2))
+    share = cell.load_part_ps / cell.predicted_ps
+    assert (share < interval.AXIS_SHARE) == (axes == (True, False))
+    slew, load = midpoints(table, 240.0, 14.4)
+    assert (slew is not None, load is not None) == axes
+
+
+@pytest.mark.parametrize("curve, counted", [(0.9e-6, False), (1.1e-6, True)])
+def test_noise_floor_of_the_prediction(curve, counted):
+    # a load curvature whose part at the 0.36-1.44 fF centre is just under or over 1e-6 ps
+    second = curve * 8 / (1.44 - 0.36) ** 2
+    table = table_of(lambda s, l: s + l + second / 2 * l * l)
+    cell = next(c for c in predict(table) if (c.row, c.column) == (0, 0))
+    assert (cell.load_part_ps > 0) == counted
