@@ -1,11 +1,16 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, and again when our own gates moved into
-the locked sign-off. The interval check, the per-pin-pair grids and the pin-capacitance check
-of the multi-state cells were reviewed by one fresh reviewer who had the plan, the code and
-the run folders of the 18 cells. The rows below track every finding. Where a part is not
-built yet, the last column names the row of ``signoff/pending`` that holds it open.
+The first two rounds below are carried over from the architecture's own design review, which
+was held before any design work and again when our gates moved into the locked sign-off. For
+the multi-state cells one fresh reviewer read the plan, the changed code (``interval.py``, the
+interval check in ``characterize.py``, ``read_grids``, the ``liberty`` command, ``pincap.py``
+and both deck templates) and the run folders of the 18 cells, and hunted faults in three passes
+(ordinary operation, limits and errors, budgets). It reproduced findings 2 to 6, 8 and 9 with
+Python or ngspice, findings 1 and 10 in part, and reasoned finding 7. The rows below track every
+finding.
+Where a part is not built yet, the last column names the row of ``signoff/pending`` that holds
+it open.
 
 
 First round

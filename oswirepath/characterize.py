@@ -16,8 +16,9 @@ import numpy as np
 import pandas as pd
 
 from . import interval
-from .arcs import ArcState, arc_states
-from .header import CellFacts, HeaderFacts
+from .arcs import ArcState, arc_states, worst_of
+from .header import CHECK_PREFIX, CellFacts, HeaderFacts
+from .liberty import QUANTITIES
 from .tables import Table, lookup
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
@@ -31,9 +32,6 @@ PINCAP_SLEW_PS = 20.0
 # The last time point of a transient can fall just short of its stop time, and a measurement
 # there fails as out of interval, so every transient runs a few steps past the settle check.
 TRAN_MARGIN_STEPS = 4
-
-QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-CHECK_PREFIX = "interval check:"
 
 # Transients per cell, probes, doublings and interval checks included.
 COUNT_CAP = {"AOI22xp33": 3000, "FAx1": 3000}
@@ -391,7 +389,7 @@ class Characterizer:
         """The default arc of a pin pair: the largest state value at each grid point."""
         states = [self.tables(state) for state in self.siblings(pair)]
         slews, loads = self.grids[pair]
-        return {quantity: Table(slews, loads, np.max([tables[quantity].values for tables in states], axis=0))
+        return {quantity: Table(slews, loads, worst_of([tables[quantity].values for tables in states]))
                 for quantity in QUANTITIES}
 
     def judge(self, pair, checked, round_number: int) -> list[dict]:
@@ -436,8 +434,7 @@ class Characterizer:
                 states = self.siblings(pair)
                 centres = []
                 for state in states:
-                    subjects = list(self.tables(state).values())
-                    for table in subjects:
+                    for table in self.tables(state).values():
                         centres += [(centre.slew, centre.load) for centre in interval.centres_to_check(table)]
                 if len(states) > 1:
                     for table in self.default_tables(pair).values():
@@ -541,9 +538,13 @@ class Characterizer:
         return pd.DataFrame(self.judged, columns=columns)
 
 
+def final_rows(checks: pd.DataFrame) -> pd.DataFrame:
+    return checks[checks["final"].astype(bool)] if len(checks) else checks
+
+
 def check_line(checks: pd.DataFrame, rounds: int) -> str:
     """One line that travels with the cell's Liberty and says how its grid was checked."""
-    final = checks[checks["final"].astype(bool)] if len(checks) else checks
+    final = final_rows(checks)
     if final.empty:
         raise CharacterizeError("the interval check judged no point, so the grid is unchecked")
     return (f"{CHECK_PREFIX} worst {final['ratio'].max():.3f} of the bound over {len(final)} "
@@ -559,7 +560,7 @@ def write_results(folder: Path, characterizer: Characterizer, measures: pd.DataF
     measures.to_csv(folder / "measure.csv", index=False, float_format="%.6g")
     pincaps.to_csv(folder / "pincap.csv", index=False, float_format="%.6g")
     checks.to_csv(folder / "interval.csv", index=False, float_format="%.6g")
-    final = checks[checks["final"].astype(bool)] if len(checks) else checks
+    final = final_rows(checks)
     if not characterizer.setup.check and not (committed_check or "").startswith(CHECK_PREFIX):
         raise CharacterizeError(f"a run on a committed grid needs that grid's check line, got {committed_check!r}")
     (folder / "stats.json").write_text(json.dumps({

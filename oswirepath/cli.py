@@ -11,8 +11,8 @@ from pathlib import Path
 import pandas as pd
 
 from . import kit as kitmod
-from .characterize import CHECK_PREFIX, CharacterizeError, Characterizer, Setup, count_cap, write_results
-from .header import HeaderError, read_cell, read_check_line, read_grids, read_header
+from .characterize import CharacterizeError, Characterizer, Setup, count_cap, write_results
+from .header import CHECK_PREFIX, HeaderError, read_cell, read_check_line, read_grids, read_header
 from .liberty import LibertyError, cell_text, header_text
 from .netlist import NetlistError, flat_cell, write_flat
 from .tables import TableError, starting_grid

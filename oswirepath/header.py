@@ -424,6 +424,9 @@ def read_grids(path: Path, cell: str) -> dict[tuple[str, str], tuple[tuple[float
     return grids
 
 
+CHECK_PREFIX = "interval check:"
+
+
 def read_check_line(path: Path) -> str:
     """The interval-check line that the second line of one of our cell files carries."""
     path = Path(path)
@@ -432,7 +435,7 @@ def read_check_line(path: Path) -> str:
     except (OSError, UnicodeDecodeError) as error:
         raise HeaderError(f"{path}: cannot read ({error})") from None
     line = lines[1].strip() if len(lines) > 1 else ""
-    if not (line.startswith("/* interval check:") and line.endswith("*/")):
+    if not (line.startswith(f"/* {CHECK_PREFIX}") and line.endswith("*/")):
         raise HeaderError(f"{path}: the second line carries no interval check, so its grid was never "
                           f"checked; remove it and its build folder (make fresh-CELL) to characterise afresh")
     return line[2:-2].strip()

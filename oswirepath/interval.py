@@ -2,13 +2,12 @@
 
 from __future__ import annotations
 
-import bisect
 from dataclasses import dataclass
 from typing import Sequence
 
 import numpy
 
-from .tables import Table, rounded, lookup
+from .tables import Table, TableError, interval_centres, locate, lookup, rounded
 
 # Sign-off's arcs check holds each table to 5% or 2 ps of ngspice, whichever is larger. We
 # refine at 0.8 of that so that a table passes with some room on a fresh simulation.
@@ -88,6 +87,7 @@ def predict(table: Table) -> list[Interval]:
     along_slew = numpy.abs(_curvature(table.index_1, values))
     along_load = numpy.abs(_curvature(table.index_2, values.T)).T
     intervals = []
+    centres = iter(interval_centres(table))
     for row, (slew_low, slew_high) in enumerate(zip(table.index_1, table.index_1[1:])):
         for column, (load_low, load_high) in enumerate(zip(table.index_2, table.index_2[1:])):
             slew_curve = along_slew[row:row + 2, column:column + 2].max()
@@ -96,7 +96,7 @@ def predict(table: Table) -> list[Interval]:
             load_part = (load_high - load_low) ** 2 / 8.0 * load_curve
             slew_part = slew_part if slew_part > NOISE_PS else 0.0
             load_part = load_part if load_part > NOISE_PS else 0.0
-            slew, load = rounded((slew_low + slew_high) / 2), rounded((load_low + load_high) / 2)
+            slew, load = next(centres)
             expected = lookup(table, slew, load)
             intervals.append(Interval(row, column, slew, load, float(slew_part), float(load_part),
                                       float((slew_part + load_part) / bound_ps(expected))))
@@ -152,6 +152,7 @@ def midpoints(table: Table, slew: float, load: float) -> tuple[float | None, flo
 
 
 def _enclosing(axis: tuple[float, ...], value: float, name: str) -> int:
-    if not axis[0] <= value <= axis[-1]:
-        raise IntervalError(f"{name} {value:g} is outside the table ({axis[0]:g} to {axis[-1]:g})")
-    return min(bisect.bisect_right(axis, value) - 1, len(axis) - 2)
+    try:
+        return locate(axis, name, value)[0]
+    except TableError as error:
+        raise IntervalError(str(error)) from None

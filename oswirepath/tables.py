@@ -90,7 +90,8 @@ class Table:
         object.__setattr__(self, "values", values)
 
 
-def _interval(axis: tuple[float, ...], name: str, value: float) -> tuple[int, float]:
+def locate(axis: tuple[float, ...], name: str, value: float) -> tuple[int, float]:
+    """Lower index of the interval that holds the value, and the fraction along it."""
     if not (axis[0] <= value <= axis[-1]):
         raise TableError(f"{name} {value} is outside the table ({axis[0]} to {axis[-1]})")
 
@@ -103,8 +104,8 @@ def _interval(axis: tuple[float, ...], name: str, value: float) -> tuple[int, fl
 
 def lookup(table: Table, slew: float, load: float) -> float:
     """Bilinear value at one point inside the table; we never extrapolate."""
-    row, along_slew = _interval(table.index_1, "slew", float(slew))
-    column, along_load = _interval(table.index_2, "load", float(load))
+    row, along_slew = locate(table.index_1, "slew", float(slew))
+    column, along_load = locate(table.index_2, "load", float(load))
     values = table.values
     return float((1 - along_slew) * (1 - along_load) * values[row, column]
                  + along_slew * (1 - along_load) * values[row + 1, column]
