@@ -7,8 +7,8 @@ OSW := $(PYTHON) -m oswirepath.cli
 RUN ?=
 
 FLAVOURS := R L SL
-# longest first, so that make -j starts them first
-BUILT := AOI22xp33 MAJIxp5 XOR2xp5 BUFx8 NAND2xp33 INVx1
+# longest first, so that make -j starts them first; FAx1 bounds the library's wall time
+BUILT := FAx1 AOI22xp33 MAJIxp5 XOR2xp5 BUFx8 NAND2xp33 INVx1
 CELLS := $(foreach base,$(BUILT),$(foreach flavour,$(FLAVOURS),$(base)_ASAP7_75t_$(flavour)))
 
 # CI sample: a fixed list, never chosen by the commit, longest first
@@ -16,7 +16,7 @@ SAMPLE := AOI22xp33_ASAP7_75t_SL XOR2xp5_ASAP7_75t_L BUFx8_ASAP7_75t_R INVx1_ASA
 
 LIBS := $(foreach flavour,$(FLAVOURS),build/lib/oswirepath_$(flavour)_tt.lib)
 
-.PHONY: all lib cells merge sample test bench bench-sample signoff clean
+.PHONY: all lib cells merge sample test bench bench-sample signoff report clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -52,11 +52,19 @@ recell-%: $(VENV)/stamp
 	$(OSW) liberty $* --char build/char/$* --out lib/cells/$*.lib
 	$(MAKE) merge
 
-# libraries of each flavour from the committed cells
-build/lib/oswirepath_%_tt.head: $(VENV)/stamp
-	$(OSW) header $* --out $@
+# one committed cell characterised again on its committed grid, written and merged (a fault's
+# build that reaches the netlist)
+rechar-%: $(VENV)/stamp
+	rm -rf build/char/$*
+	$(RUN) $(OSW) characterize $* --out build/char/$* --grid lib/cells/$*.lib
+	$(OSW) liberty $* --char build/char/$* --out lib/cells/$*.lib
+	$(MAKE) merge
 
+# libraries of each flavour from the committed cells, with a lookup template for each table shape
 .SECONDEXPANSION:
+build/lib/oswirepath_%_tt.head: $(VENV)/stamp $$(sort $$(wildcard lib/cells/*_$$*.lib))
+	$(OSW) header $* $(filter lib/cells/%,$^) --out $@
+
 build/lib/oswirepath_%_tt.lib: build/lib/oswirepath_%_tt.head $$(sort $$(wildcard lib/cells/*_$$*.lib))
 	cat $^ > $@
 	echo "}" >> $@
@@ -76,6 +84,11 @@ bench-sample: $(addprefix build/char/,$(addsuffix /measure.csv,$(SAMPLE)))
 
 signoff: merge sample
 	signoff run signoff/oswirepath.toml
+
+# error tables and histograms from the last sign-off run; run it right after that sign-off,
+# because the commit it names is the tree's at report time
+report: $(VENV)/stamp
+	$(PYTHON) -m oswirepath.report --signoff build/signoff/oswirepath --out doc/results --run "$$(git describe --always --dirty)"
 
 clean:
 	rm -rf build

@@ -10,10 +10,12 @@ a flat ngspice subcircuit, find the arcs and side states from the function, run 
 process over every arc state and grid point, and write the cell's Liberty group to a file of
 its own. Make then joins the cells of one flavour behind a header into one library.
 
-So far INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5 and BUFx8 are built in the R, L and SL
-flavours, 18 cells in all, each grown from the kit's grid by an interval check until its
-tables hold between grid points. FAx1 comes next. Path correlation, the resistivity study
-and the boundary study follow. Sign-off holds the parts not built yet open through the rows
+Six of the seven path cells (INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5 and BUFx8) are in
+the R, L and SL libraries, 18 cells, each grown from the kit's grid by an interval check until
+its tables hold between grid points. FAx1 is characterised in all three flavours, but its
+tables still miss between points within its count cap, so it is left out and listed with its
+errors (see `Measured so far`_). Path correlation, the resistivity
+study and the boundary study follow. Sign-off holds the parts not built yet open through the rows
 of ``signoff/pending`` (see `Sign-off`_).
 
 
@@ -163,26 +165,59 @@ function that has no measurements stops the writer too.
      - ``(A * !B) + (!A * B)``
      - 4 (positive unate with the side input low, negative with it high)
      - 2, ``non_unate``
+   * - FAx1, output CON
+     - ``(!A * !B) + (!A * !CI) + (!B * !CI)``
+     - 6 (the other two inputs differ, all negative unate)
+     - 3
+   * - FAx1, output SN
+     - ``(A * B * !CI) + (A * !B * CI) + (!A * B * CI) + (!A * !B * !CI)``
+     - 12 (four side states for each input, two positive and two negative unate)
+     - 3, ``non_unate``
    * - BUFx8
      - ``A``
      - 1 (positive unate)
      - none
 
-That makes 26 arc states per flavour. For AOI22xp33 the arc from A1 in the state A2 high,
+That makes 44 arc states per flavour. For AOI22xp33 the arc from A1 in the state A2 high,
 B1 and B2 low is written with ``when : "(A2 * !B1 * !B2)"`` and
 ``sdf_cond : "(A2 & ~B1 & ~B2)"``.
+
+FAx1 drives SN through CON inside the cell, so an SN delay depends on the load on CON. Each
+output is characterised with the other output unloaded, and path designs leave the unused
+output unloaded for the same reason. The kit times SN from CON with ``combinational_rise`` and
+``combinational_fall`` arcs, but CON is an output pin whose load the table of such an arc never
+sees, so our SN arcs run from A, B and CI as the function gives them.
 
 
 Deck and measurement
 --------------------
 
-One ngspice process per cell loads the models and the flat netlist once and then loops over
-runs with ``alterparam`` and ``reset`` in the control block of ``templates/characterize.sp``.
+One ngspice process per cell reads the circuit of ``templates/characterize.sp`` (models, flat
+netlist, sources and loads) once and stays up for the whole cell. The probe, the grid, every
+window doubling and every interval-check round are fed to it in pipe mode (``ngspice -p``) as
+blocks of ``alterparam``, ``reset``, ``tran`` and ``meas`` commands from
+``templates/characterize_runs.sp``, so the models load exactly once per cell. Each block ends
+with an echo of its own end marker, and ``oswirepath.characterize.SpiceSession`` reads the
+output up to that marker. The commands go in from a second thread, because ngspice prints
+while it reads and both pipes would otherwise fill. Note that piped commands keep their case
+while the circuit text is lowered, so every parameter and node name in a block is lower case
+(``alterparam load_con=0.18f``). The commands and output of each round are kept as
+``NAME.cmd`` and ``NAME.log`` in the cell's folder, ``build/char/CELL/run``. A process that
+ends before its marker fails the cell with the round named, and so does an exit other than 0
+after ``quit``.
+
 Each input has its own PWL source whose low and high levels are parameters. The switching
 input runs from 0 to VDD and back, and a side input gets equal low and high levels at its
-state's rail, so one deck serves every arc of the cell. Each output has its own load
+state's rail, so one circuit serves every arc of the cell. Each output has its own load
 capacitor, and only the output of the arc is loaded. The process runs on one thread
-(``set num_threads=1``) in its own folder, ``build/char/CELL/run``.
+(``set num_threads=1``).
+
+The circuit asks for the KLU solver (``.option klu``). With the default Sparse solver, FAx1
+A->SN with B and CI low took 25 Newton iterations per time point at a 0.3125 ps limit and ran
+for minutes. We tried a 1 Tohm shunt on every node as well (``rshunt``), because some FAx1 states
+find their operating point only through a transient operating point of some 17,000 iterations,
+but with the shunt FAx1 R stopped on "timestep too small" within the first picosecond in 8% of
+its grid points and took 10 s on others, so the circuit has none.
 
 Each transient drives the switching input with a straight ramp up and then a straight ramp
 down, which gives both output edges in one run. A ramp runs from 0 to 100% of the swing in
@@ -222,32 +257,53 @@ load.
 A measurement that ngspice cannot find counts as missing. So does a point whose output is
 further than 2% of the swing from its rail at the start of the second ramp or at the end of
 the transient, because a second edge that starts from a half settled output gives a wrong
-delay. Every missing point is run again with its window doubled, at most three times, and
-then the run fails with the cell, arc, state and point named, as in::
+delay. Every missing point is run again with its window doubled and its step halved, at most
+three times, and then the run fails with the cell, arc, state and point named, as in::
 
    NAND2xp33_ASAP7_75t_R arc A->Y state B point slew 2560 ps load 46.08 fF
 
-The probe doubles its window in the same way.
+The probe doubles its window and halves its step in the same way. A retry also runs on Gear
+integration instead of the trapezoidal rule (``option method=gear`` before its ``tran``).
+ngspice can stop on "timestep too small" where nothing switches, and a longer window alone
+would stop at the same time point again. FAx1 R, B->CON with A low and CI high, stopped at
+3.386 ns at a 2 ps limit in every window and passed at 1 ps, and FAx1 L, SN with the other
+two inputs low, stopped within the first picosecond at any step under the trapezoidal rule and
+passed under Gear. Gear moved delays and transitions by about 0.1% where both pass, and only
+points that failed once run on it.
 
 Time step
 ~~~~~~~~~
 
-Each transient sets both its step and its step limit to slew/0.8/20, capped at 2 ps
-and floored at 0.2 ps. Ramps of 32 ps or slower therefore run at 2 ps, and faster ramps get
-twenty steps over the ramp (0.3125 ps for the 5 ps point). The floor acts only on slews
-below 3.2 ps, which lie off the grid. A study at a 0.05 ps step (see `Measured so far`_)
-supports these steps.
+The step and the step limit of a transient are the larger of two figures. The first is
+slew/0.8/20, between 0.2 and 2 ps, so ramps of 32 ps or slower run at 2 ps and faster ramps get
+twenty steps over the ramp (0.3125 ps for the 5 ps point). A study at a 0.05 ps step (see
+`Measured so far`_) supports these steps. The second is a twentieth of the fastest the output
+edge can be at the point's load, up to 5 ps. The probe gives it: the faster of its two output
+transitions at the largest load, scaled down in proportion to the load, is a lower bound on the
+output edge at any lighter load, because a transition grows with load from a positive value at
+no load. A fast ramp into a heavy load therefore runs at up to 5 ps through its long window,
+while a slow ramp into a light load, whose output can switch fast, keeps 2 ps. On INVx1 R at
+160 ps and 0.36 fF a 5 ps limit moved the fall transition by 0.35 ps against 0.05 ps, and on
+FAx1 R at 5 ps and 46.08 fF it moved no figure by more than 0.05%.
+
+Every ``tran`` has a print step of 0.05 ps, which makes ngspice take its first step at 5 fs.
+At its default first step of a tenth of the limit, FAx1 R stopped on "timestep too small"
+within the first picosecond, before the input moved, in 34 of the 117 points of A->CON with B
+high and CI low. With the small first step none stopped, and the values moved by at most
+0.03 ps.
+
+Each ramp is one straight line written as twenty PWL pieces. Their corners are breakpoints, so
+ngspice steps finely while the input moves, whatever the limit after it. Without them a 5 ps
+ramp under a 2 ps limit stopped FAx1 SL (B->SN with A and CI high) on "timestep too small" at
+13 ps, inside the ramp.
 
 Every transient runs four steps past the end of its second window, where the settled level is
 measured. The last time point of a transient can fall just short of its stop time, and a
-``find ... at=`` on the stop itself then fails as out of interval (``find v(y) at=5654.68p
-failed`` on XOR2xp5 R at 10 ps and 5.76 fF). Such a point used to be run again with a
-doubled window that ended the same way, which made the cell fail. With the margin, most
-cells run their grids without a doubling. The few points that still run again are ones where
-ngspice stops with "timestep too small" because a source breakpoint falls on a whole
-picosecond (MAJIxp5 R, B->Y at 2560 ps and 46.08 fF), and the doubled window moves that
-breakpoint.
-
+``find ... at=`` on the stop itself then fails as out of interval. The case in
+``tests/cases/settle_short.sp`` is an RC circuit whose last time point lands 8e-25 s short of
+5641.09 ps, and its test shows that the same measurement passes when the run goes on for the
+margin. Such a point used to be run again with a doubled window that ended the same way, as in
+NAND2xp33 SL (``find v(y) at=2956.53p failed``) and XOR2xp5 R (``at=5654.68p``).
 
 Pin capacitance
 ---------------
@@ -278,20 +334,21 @@ the hand check of the method.
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - INVx1 R, pin A, 0.36 fF on Y
+   * - INVx1 R, pin A, 0.18 fF on Y
      - charge method (Liberty)
      - charge through 15 kohm
      - 50% charging time
    * - rise
-     - 0.616 fF
      - 0.615 fF
-     - 0.438 fF (-29%)
+     - 0.615 fF
+     - 0.436 fF (-29%)
    * - fall
      - 0.615 fF
      - 0.615 fF
      - 0.447 fF (-27%)
 
-The charge through the resistor agrees within 0.2%. The 50% time, which the plan names as
+These figures come from ``pincap.series_capacitance`` on the committed INVx1 R file of the full
+library run. The charge through the resistor agrees within 0.1%. The 50% time, which the plan names as
 the figure, misses by more than the plan's 10%. The inverter switches when its input is near
 mid-rail, so most of its Miller charge flows after the pin has passed 50%, and the 50% time
 never sees it. A larger resistor narrows the gap but does not close it (0.589 fF and 0.526 fF
@@ -317,21 +374,29 @@ slew intervals in which bilinear interpolation misses most.
      - Our points
    * - slew (ps), every cell
      - 5 to 320, 7 points
-     - 5, 10, 20, 40, 60, 80, 120, 160, 240, 320, 640, 1280, 2560
+     - 5, 10, 20, 40, 60, 80, 120, 160, 240, 320, 640, 1280, 1920, 2560
    * - load (fF), INVx1
      - 0.72 to 46.08, 7 points
-     - 0.36 and the kit's points, 8 points
+     - 0.18, 0.36 and the kit's points, 9 points
    * - load (fF), NAND2xp33
      - 0.36 to 23.04, 7 points
-     - the kit's points and 46.08, 8 points
-   * - load (fF), BUFx8 (later)
+     - 0.18, the kit's points and 46.08, 9 points
+   * - load (fF), FAx1
+     - 0.72 to 46.08, 7 points
+     - 0.18, 0.36 and the kit's points, 9 points
+   * - load (fF), BUFx8
      - 5.76 to 368.64, 7 points
-     - 0.36, 0.72, 1.44 and 2.88 and the kit's points, 11 points
+     - 0.18, 0.36, 0.72, 1.44 and 2.88 and the kit's points, 12 points
 
-Every cell but BUFx8 thus starts on 13 by 8 points, 104 per arc state, and BUFx8 on 13 by 11.
-A kit slew off our axis, a kit load below 0.36 fF or a load axis that does not double onto
-46.08 fF stops the run. The same module holds the bilinear lookup that the study will share.
-It never extrapolates, and a point outside the table raises ``TableError``.
+Every load axis starts at 0.18 fF, below the smallest input pin (NAND2xp33, 0.33 fF), because a
+driver into that pin over metal 1 sees little more than the pin, and its effective capacitance
+behind a resistive wire is smaller still. The slew axis holds 1920 ps as well, because the
+first checks of FAx1 L and SL, AOI22xp33 L and SL and MAJIxp5 SL missed in the 1280 to 2560 ps
+interval (FAx1 SL by up to 2.44 times the bound), and FAx1 has no room under its count cap for
+a refinement round. Every cell but BUFx8 thus starts on 14 by 9 points, 126 per arc state, and
+BUFx8 on 14 by 12. A kit slew off our axis, a kit load below 0.36 fF or
+a load axis that does not double onto 46.08 fF stops the run. The same module holds the
+bilinear lookup that the study will share. It never extrapolates, and a point outside the table raises ``TableError``.
 
 
 Interval check
@@ -406,10 +471,13 @@ and starts with a comment that names its generator. A cell carries ``area`` from
 default arc), and ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``
 with their own ``index_1`` and ``index_2``. We write no power or leakage tables yet.
 
-``oswirepath header FLAVOUR`` writes the library header of a flavour. It carries the kit
-facts above, ``voltage_map`` for VDD and VSS, the operating conditions and our lookup
-template ``oswirepath_delay`` over ``input_net_transition`` and
-``total_output_net_capacitance``. Make merges the header, the committed cells of the
+``oswirepath header FLAVOUR CELL_FILES`` writes the library header of a flavour. It carries the
+kit facts above, ``voltage_map`` for VDD and VSS, the operating conditions and one lookup
+template over ``input_net_transition`` and ``total_output_net_capacitance`` for each table
+shape that the flavour's cells use (``oswirepath_delay_13x9`` for 13 slews by 9 loads). Each
+table names the template of its own shape, because ``abc -liberty`` in Yosys stops on an
+assertion (``Scl_LibertyScanTable``) when a table's own index differs in length from its
+template's, while OpenSTA reads either. Make merges the header, the committed cells of the
 flavour in name order and a closing brace into ``build/lib/oswirepath_{R,L,SL}_tt.lib``, so
 a merge never runs ngspice.
 
@@ -430,10 +498,16 @@ a merge never runs ngspice.
      - the CI sample (``INVx1_ASAP7_75t_R``, ``BUFx8_ASAP7_75t_R``, ``XOR2xp5_ASAP7_75t_L``,
        ``AOI22xp33_ASAP7_75t_SL``) rebuilt on its committed grids into ``build/cells`` only
    * - ``make bench``
-     - transients, table points, rounds and CPU seconds per cell, failing above the count cap
+     - transients, table points, their ratio, processes, CPU seconds and CPU seconds per
+       transient for each cell, failing above the count cap
    * - ``make recell-CELL``
      - one committed cell written again from ``build/char/CELL`` and merged, the build of a
-       fault
+       Liberty fault
+   * - ``make rechar-CELL``
+     - one committed cell characterised again on its committed grid, written and merged, the
+       build of a netlist fault
+   * - ``make report``
+     - the kit error tables and histograms of ``doc/results`` from the last sign-off run
    * - ``make signoff``
      - ``merge`` and ``sample``, then sign-off
    * - ``make test``
@@ -454,7 +528,7 @@ arc. In the deck both levels of B are 0.7 V, A ramps from 0 to 0.7 V and back, a
 ``load_Y`` takes the point's load. The first ramp raises A and Y falls, which gives
 ``cell_fall`` and ``fall_transition``. The second ramp lowers A and gives ``cell_rise`` and
 ``rise_transition``. The figures below are for ``NAND2xp33_ASAP7_75t_R`` at 20 ps and
-0.72 fF from the ``make -j6 cells`` run.
+0.72 fF from the full library run of this release.
 
 .. list-table::
    :header-rows: 1
@@ -464,18 +538,56 @@ arc. In the deck both levels of B are 0.7 V, A ramps from 0 to 0.7 V and back, a
      - Value
    * - ramp time (20 ps / 0.8)
      - 25 ps
-   * - time step and step limit
+   * - step limit (the load's edge bound is smaller than the ramp's)
      - 1.25 ps
    * - window after each ramp
      - 113.8 ps
    * - ``cell_fall``, ``fall_transition``
-     - 15.15 ps, 18.39 ps
+     - 15.15 ps, 18.35 ps
    * - ``cell_rise``, ``rise_transition``
-     - 20.49 ps, 26.77 ps
-   * - pin A charge over swing at 20 ps and 0.36 fF, rise and fall
-     - 0.333 fF, 0.323 fF
+     - 20.49 ps, 26.74 ps
+   * - pin A charge over swing at 20 ps and 0.18 fF, rise and fall
+     - 0.332 fF, 0.324 fF
 
-Pin A has only this side state, so its ``capacitance`` is the rise value, 0.333 fF.
+Pin A has only this side state, so its ``capacitance`` is the rise value, 0.332 fF.
+
+
+Kit error report
+----------------
+
+``make report`` runs ``oswirepath.report`` on the last sign-off run. It reads the sign-off's
+comparison of our tables with the kit's (``models/reference.tt.csv``, one row per table entry)
+and the ``table_ps`` and ``ngspice_ps`` of the ``arcs`` items in ``report.json``, and writes
+``doc/results/kit_error.rst`` with one histogram image per flavour beside it. The error against
+the kit is (ours - kit) / \|kit\|, so its sign says whether our delay is larger also where the
+kit's delay is negative. Medians and 95th percentiles are of the absolute error, the worst
+keeps its sign, and every figure is given in percent and in ps. The percent error alone
+misleads near zero: NAND2xp33 SL ``cell_fall`` reached about 1200% on a kit delay near zero
+while the median over all points was 2.5%. The histograms therefore show both, and the percent
+panel is clipped at the 99th percentile with the points beyond counted in its end bins. A
+default arc's ``ngspice_ps`` is a range over its states, and the table, which holds the largest
+state, is compared with the top of it. The generated file names its generator, the sign-off
+run (tool version, verdict and a digest of ``report.json``) and the commit given to ``--run``.
+A missing or garbled file, a report without an ``arcs`` section or a flavour with no rows stops
+the report.
+
+
+Mapping with Yosys
+------------------
+
+``tests/test_yosys_map.py`` proves that Yosys maps a design with each written library. A 4-bit
+ripple-carry adder with a carry-out in behavioural Verilog (``tests/cases/adder4.v``) is mapped
+with each whole flavour library (``read_liberty -lib``, ``synth``, ``abc -liberty``), because
+ABC needs an inverter and at least three cell classes in the library. The mapped netlist must
+hold only our cells. A miter of the RTL and the netlist, with each cell built from its Liberty
+function (``read_liberty`` without ``-lib``), must pass ``sat -prove``, and OpenSTA must read the
+netlist with the library and report its worst path with no warning. In R the adder maps onto
+4 INVx1, 4 MAJIxp5 and 8 XOR2xp5.
+
+A copy of the library whose XOR2xp5 function reads as XNOR must fail the proof. The adder
+cannot show it, because ABC builds each sum bit from two XOR2xp5 in series and the two
+inversions cancel. The test therefore maps a half adder (``tests/cases/half_adder.v``), whose
+sum is one XOR2xp5, with the true library and proves it against the changed copy.
 
 
 Sign-off
@@ -485,7 +597,7 @@ The project's sign-off is ``signoff run signoff/oswirepath.toml``, of kind ``mod
 kit ``asap7`` at the TT corner (0.7 V, 25 C). Only a last line of SIGNOFF PASS counts as
 signed off. The configuration lists all 21 path cells and the three merged libraries. Its four
 ``[[rebuilt]]`` entries compare the committed CI sample with the cells that ``make sample``
-builds afresh on their committed grids, and its two ``[[fault]]`` entries plant a fault in a
+builds afresh on their committed grids, and its three ``[[fault]]`` entries plant a fault in a
 copy of the project.
 
 .. list-table::
@@ -531,90 +643,139 @@ copy of the project.
      - the Liberty writer gives BUFx8 ``negative_unate``
      - ``make recell-BUFx8_ASAP7_75t_R``
      - ``liberty``, BUFx8 R senses
+   * - ``fax1_length_doubled``
+     - netlist preparation doubles the length of FAx1's M3, the CI nFET in series between the
+       carry pull-down and CON
+     - ``make rechar-FAx1_ASAP7_75t_R``
+     - ``arcs``, FAx1 R CI-CON@(A&!B) fall delay
 
 We chose the XOR2xp5 arc with B high because its rise and fall delays differ by more than the
 bound at every one of its grid points, so the swap is caught wherever ``arcs`` samples it.
-Each build writes the one cell again from the CI sample's characterisation and merges, so a
-fault costs no ngspice run of ours.
+The two Liberty faults write the one cell again from the CI sample's characterisation and
+merge, so they cost no ngspice run of ours. The FAx1 fault must reach the netlist, so its build
+characterises FAx1 R again on its committed grid with no interval check. While FAx1 R is left
+out of the library its build has no committed grid and fails, so the fault stands in
+``signoff/pending`` as ``faults:fax1_length_doubled``. Sign-off then
+re-simulates that cell alone. CON falls through M3 whenever CI rises, so every CI->CON fall
+delay moves. A run of the patched netlist at 20 and 160 ps and 1.44 and 11.52 fF moved the
+CI->CON fall delay with A high and B low by 13.6% to 18.3% (9.8 to 17.2 ps), and the A->CON fall
+delay with B low and CI high by 3.1% to 15.3%, while the arcs that do not pass M3 stayed within
+0.2%.
 
-``signoff/pending`` names the items that may stay open, each with its reason. It holds a
-``liberty`` row for each FAx1 cell, ``arcs:*`` for arcs that a library leaves out because their
-model misses, one ``faults:`` row for each fault not yet planted, ``pincap:hand_check`` with the
-measured miss of the 50% charging time (see `Pin capacitance`_), and one row for each later
-part (``report:histograms``, the four ``oswirepath:spec:`` rows, ``stress:*``,
-``rank:worst_path``, ``formats:spef_read``, ``formats:sdf`` and ``formats:yosys_map``).
+``signoff/pending`` names the items that may stay open, each with its reason. It holds
+``arcs:*`` for arcs that a library leaves out because their model misses, one ``faults:`` row
+for each fault not yet planted, ``pincap:hand_check`` with the measured miss of the 50%
+charging time (see `Pin capacitance`_), a ``liberty`` row with the measured misses of each FAx1
+cell and the FAx1 fault's row, and one row for each later part (the four
+``oswirepath:spec:`` rows, ``stress:*``, ``rank:worst_path``, ``formats:spef_read`` and
+``formats:sdf``).
 When a part is built its rows leave the list.
 
 
 Measured so far
 ---------------
 
-The characterisation figures come from one fresh run of all 18 cells with the interval check,
-eight cells at a time on the development machine
-(``oswirepath characterize CELL --out build/char/CELL`` with no committed grid). Transients
-count probes, doublings and checks, and points are the table points written.
+The characterisation figures come from one fresh run of all 21 cells with the interval check,
+``make -k -j8`` of every ``build/char/CELL/measure.csv`` on the development machine (8 cores),
+FAx1 first. Transients count probes, doublings and checks, points are the table points
+written, and the ratio is transients over points. The worst check is the largest final ratio
+to the bound over the judged values of the cell's tables and default arcs, and misses are the
+judged values past the bound.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 10 12 15 15
+   :widths: 16 14 14 10 12 10 10 7 7
 
-   * - Cell
+   * - Cell, R / L / SL
      - Transients
      - Points
-     - Rounds
+     - Ratio
      - CPU s
+     - CPU s per transient
      - Worst check
-     - Count cap
-   * - INVx1 R / L / SL
-     - 107 / 136 / 161
-     - 104 / 126 / 150
-     - 3 / 5 / 7
-     - 8 / 13 / 13
-     - 0.64 / 0.75 / 0.62
+     - Misses
+     - Cap
+   * - INVx1
+     - 132 / 162 / 159
+     - 126 / 150 / 150
+     - 1.05 / 1.08 / 1.06
+     - 9 / 10 / 10
+     - 0.07 / 0.06 / 0.06
+     - 0.63 / 0.64 / 0.74
+     - 0 / 0 / 0
      - 1,500
-   * - NAND2xp33 R / L / SL
-     - 278 / 401 / 410
-     - 252 / 372 / 375
-     - 5 / 7 / 7
-     - 66 / 83 / 88
-     - 0.76 / 0.69 / 0.92
+   * - NAND2xp33
+     - 271 / 371 / 443
+     - 252 / 345 / 413
+     - 1.08 / 1.08 / 1.07
+     - 30 / 41 / 49
+     - 0.11 / 0.11 / 0.11
+     - 0.80 / 0.72 / 0.77
+     - 0 / 0 / 0
      - 1,500
-   * - AOI22xp33 R / L / SL
-     - 1,305 / 1,797 / 1,833
-     - 1,248 / 1,650 / 1,689
-     - 3 / 8 / 7
-     - 576 / 700 / 684
-     - 0.64 / 0.68 / 0.73
+   * - AOI22xp33
+     - 1,623 / 1,755 / 2,013
+     - 1,512 / 1,629 / 1,854
+     - 1.07 / 1.08 / 1.09
+     - 337 / 361 / 421
+     - 0.21 / 0.21 / 0.21
+     - 0.61 / 0.74 / 0.67
+     - 0 / 0 / 0
      - 3,000
-   * - MAJIxp5 R / L / SL
-     - 652 / 916 / 1,078
-     - 624 / 834 / 990
-     - 4 / 7 / 7
-     - 355 / 469 / 555
-     - 0.63 / 0.69 / 0.65
+   * - MAJIxp5
+     - 800 / 896 / 1,104
+     - 756 / 834 / 1,020
+     - 1.06 / 1.07 / 1.08
+     - 222 / 255 / 273
+     - 0.28 / 0.28 / 0.25
+     - 0.59 / 0.70 / 0.65
+     - 0 / 0 / 0
      - 1,500
-   * - XOR2xp5 R / L / SL
-     - 444 / 536 / 684
-     - 416 / 488 / 612
-     - 3 / 5 / 6
-     - 247 / 287 / 344
-     - 0.60 / 0.63 / 0.51
+   * - XOR2xp5
+     - 556 / 580 / 740
+     - 504 / 532 / 670
+     - 1.10 / 1.09 / 1.10
+     - 144 / 148 / 188
+     - 0.26 / 0.25 / 0.25
+     - 0.57 / 0.71 / 0.51
+     - 0 / 0 / 0
      - 1,500
-   * - BUFx8 R / L / SL
-     - 150 / 149 / 151
-     - 143 / 143 / 143
-     - 3 / 3 / 3
-     - 173 / 166 / 167
-     - 0.37 / 0.47 / 0.72
+   * - FAx1
+     - 2,607 / 2,478 / 2,510
+     - 2,364 / 2,268 / 2,268
+     - 1.10 / 1.09 / 1.11
+     - 2,730 / 2,067 / 2,011
+     - 1.05 / 0.83 / 0.80
+     - 3.51 / 2.90 / 2.42
+     - 8 / 5 / 17
+     - 3,000
+   * - BUFx8
+     - 176 / 177 / 176
+     - 168 / 168 / 168
+     - 1.05 / 1.05 / 1.05
+     - 64 / 68 / 75
+     - 0.36 / 0.38 / 0.42
+     - 0.36 / 0.39 / 0.50
+     - 0 / 0 / 0
      - 1,500
 
-The worst check is the largest final ratio to the bound over the judged values of the cell's
-tables and default arcs. No cell missed, and no refinement round was cut by the cap. The six
-cells of one flavour take 1,424 CPU s in R, 1,718 in L and 1,851 in SL. Per transient
-BUFx8 costs about 1.15 s, because its 5 ps rows keep a 0.3125 ps step through windows long
-enough for 368.64 fF, MAJIxp5 and XOR2xp5 about 0.5 s and AOI22xp33 about 0.4 s. This is
-already more than the plan's 30 CPU minutes for a whole flavour before FAx1, so the budgets
-are restated with FAx1.
+The run took 45 min 42 s of wall time and 157 CPU minutes. The 18 cells other than FAx1 were
+done within 14 minutes. FAx1 took 2,011 CPU s in SL, 2,067 in L and 2,731 in R, 0.81 to 1.05 s
+per transient against the plan's 0.5 s, so FAx1 R alone sets the library's wall time, beyond the
+plan's 25 minutes. A flavour takes 3,537 CPU s in R, 2,950 in L and 3,027 in SL, against the
+plan's 30 CPU minutes. The other cells got cheaper with the new step rule: AOI22xp33 SL took
+421 CPU s against 684 s before, BUFx8 R 64 s against 173 s, with each cell in one ngspice
+process (``procs`` 1 in ``make bench``).
+
+All three FAx1 cells miss between points and are left out of the library, each listed in
+``signoff/pending`` with its misses. The worst are the SN transitions from CI at the fastest
+slews into the lightest loads (FAx1 R: CI->SN ``fall_transition`` with A low and B high, 30 ps
+and 0.27 fF, table 22.95 ps against 15.93 ps in ngspice, 3.51 times the bound) and the
+``cell_fall`` of SN from CI with A and B low between 960 and 2560 ps. The check found them, but a
+refinement round would pass FAx1's count cap of 3,000 (R: 2,607 transients used, 216 more
+points and a reserve of 240 for the next check), so the round was not taken. With 1920 ps in
+the starting axis FAx1 R took one round and stopped before its second. Getting FAx1 in needs a
+larger cap or a finer starting grid for FAx1, which are changes of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -624,21 +785,22 @@ are restated with FAx1.
      - Value
      - Run
    * - sign-off verdict
-     - SIGNOFF OPEN
-     - ``signoff run signoff/oswirepath.toml`` on the 18 committed cells
+     - SIGNOFF PARTIAL (all but ``faults`` and ``goals``)
+     - ``signoff run signoff/oswirepath.toml --only lock,liberty,logic,arcs,reference,rebuilt,spec``
+       on the 18 cells of the full library run
    * - checks that pass
-     - ``lock``, ``rebuilt`` (4 of 4), ``logic`` (18 of 18), ``arcs`` (879 of 879),
-       ``reference`` and ``faults`` (2 of 2)
+     - ``lock``, ``rebuilt`` (4 of 4), ``logic`` (18 of 18), ``arcs`` (879 of 879) and
+       ``reference``
      - the same run
    * - checks that are open
      - ``liberty`` for the three FAx1 cells, ``spec`` for its four rows without a bench
      - the same run
    * - kit median error (``kit_median_error_tt_plain_pct``)
-     - 2.18% against a bound of 25%
+     - 2.22% against a bound of 25%
      - the same run
-   * - closest ``arcs`` item
-     - 0.86 of the bound, NAND2xp33 SL B->Y fall at 1920 ps and 4.32 fF (23.37 ps against
-       21.65 ps, where the delay crosses zero)
+   * - closest ``arcs`` item, reading ``table_ps`` against the top of ``ngspice_ps``
+     - 0.81 of the bound, MAJIxp5 R B->Y with A low and C high, rise between points at
+       140 ps and 0.54 fF (32.03 ps against 33.65 ps)
      - the same run
    * - largest delay change
      - 0.03 ps

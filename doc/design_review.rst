@@ -90,7 +90,8 @@ First round
        57 minutes of CI on two cores.
      - high
      - The fault rebuilds FAx1 in R on its committed grid and names FAx1 in ``fails``.
-     - Comes with FAx1 (``faults:fax1_length_doubled``).
+     - The ``fax1_length_doubled`` fault (``make rechar-FAx1_ASAP7_75t_R``) and ``.ci/run``
+       on two cores, with each check's time from ``report.json``.
 
 
 Second round
@@ -109,8 +110,9 @@ Second round
      - NAND2xp33's input pin (0.33 fF) lies under the first load point of 0.36 fF, so a
        driver into it over metal 1 is off-table in 79% of 12-stage chains.
      - high
-     - Every load axis starts at 0.18 fF.
-     - Comes with FAx1 and the full library (``oswirepath:liberty:FAx1_*``).
+     - Every load axis starts at 0.18 fF, and all 21 cells are characterised on it.
+     - ``tests/test_tables.py`` for the axes. The stage that the plan names (BUFx8 R into
+       NAND2xp33 R pin A over 0.162 um of M1) comes with path timing (``stress:*``).
    * - 2
      - The lock changed before the multi-state cells landed, so ``signoff lock`` failed on the
        older copy.
@@ -136,7 +138,8 @@ Second round
      - Shards by input pin would load the models three or four times per cell.
      - medium
      - No shards. One piped ngspice process per cell.
-     - Comes with FAx1, which moves the characteriser to pipe mode.
+     - ``test_every_round_goes_to_one_process``, ``test_piped_rounds_in_one_ngspice_process``
+       and the ``procs`` column of ``make bench``.
 
 
 Third round: interval check and multi-state cells
@@ -177,17 +180,19 @@ Third round: interval check and multi-state cells
      - Six cells per flavour already take 1,395 to 1,830 CPU s, and BUFx8 spends 1.2 s per
        transient because its 5 ps rows keep a 0.3125 ps step through the whole window.
      - high
-     - None here. The step limit and the budgets are restated with FAx1, whose issue moves
-       the characteriser to one piped process per cell.
-     - ``make bench``, figures in `Cell characterisation` of ``doc/design.rst``
+     - The step limit follows the slowest the output edge can be at the point's load, up to
+       5 ps, and the input ramps are cut into twenty PWL pieces whose breakpoints keep the step
+       fine while the input moves. Slow ramps into light loads keep 2 ps.
+     - ``test_step``, ``test_heavy_load_runs_on_a_coarser_step``, and ``make bench`` for the
+       CPU figures
    * - 5
      - ngspice stops with "timestep too small" where a breakpoint falls on a whole
        picosecond (MAJIxp5 R, B->Y at 2560 ps and 46.08 fF). The point is run again with a
        doubled window, which moves the breakpoint.
      - medium
-     - None yet. The doubling recovers every such point, and a retry tied to the run comes
-       with pipe mode, where each run's output can be read on its own.
-     - the rounds figure of ``make bench``
+     - Each retry halves the step as well as doubling the window. FAx1 R (B->CON with A low
+       and CI high) stopped at 3.386 ns in every window at 2 ps and passed at 1 ps.
+     - ``test_probe_passes_on_its_last_doubling`` checks the halved steps
    * - 6
      - Removing a committed cell file to refine the cell afresh did nothing while its build
        folder remained.
@@ -204,7 +209,7 @@ Third round: interval check and multi-state cells
      - ``tests/test_install.py``
    * - 8
      - The 50% charging time through a series resistor misses the charge method by 29% and
-       27% on INVx1 R (0.438 and 0.447 fF against 0.616 and 0.615 fF), because the Miller
+       27% on INVx1 R (0.436 and 0.447 fF against 0.615 and 0.615 fF), because the Miller
        charge flows after the pin passes mid-rail.
      - medium
      - The same run also integrates the charge through the resistor, which agrees within
@@ -215,11 +220,127 @@ Third round: interval check and multi-state cells
      - Each round starts a new ngspice process, three to eight per cell, where the plan asks
        for one piped process. Loading the models takes 0.04 s.
      - low
-     - Comes with pipe mode in the FAx1 issue.
-     - ``processes`` in ``stats.json``
+     - One piped ngspice process per cell.
+     - ``processes`` in ``stats.json``, ``test_every_round_goes_to_one_process``
    * - 10
      - A miss was reported as a share of the ngspice value, which means nothing near zero
        (NAND2xp33 tables reach -54.9 ps), and a value of 0 divided by zero.
      - low
      - The row gives the table and ngspice values and the ratio to the bound.
      - ``test_interval_miss_near_zero_delay``
+
+
+Fourth round: pipe mode and FAx1
+--------------------------------
+
+The full library runs met rows 1 to 7 one by one. One fresh reviewer then read the plan, the
+changed code (``characterize.py`` in full, ``interval.py``, ``mapping.py``, ``report.py``, both
+deck templates, the new tests) and the run folders, ran ngspice on copies of FAx1 circuits and
+command blocks, and built one flavour library with Yosys and OpenSTA. It did not run pytest,
+make or sign-off, and did not read ``header.py``, ``arcs.py`` or the Yosys and STA templates.
+Rows 8 to 13 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 29 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - ``abc -liberty`` stopped on an assertion (``Scl_LibertyScanTable``) for every flavour,
+       because every table named one template of 13 by 9 points while carrying an index of
+       its own length.
+     - high
+     - One template per table shape, written into the header from the flavour's cells.
+     - ``test_each_table_names_a_template_of_its_shape``, ``tests/test_yosys_map.py``
+   * - 2
+     - With the default Sparse solver, FAx1 A->SN with B and CI low took 25 Newton iterations
+       per time point and minutes per transient.
+     - high
+     - ``.option klu`` in the circuit.
+     - the full library run
+   * - 3
+     - Under the new step rule a 5 ps ramp ran at a 2 ps limit into 46.08 fF, and FAx1 SL (B->SN
+       with A and CI high) stopped on "timestep too small" at 13 ps, inside the ramp.
+     - high
+     - Each ramp is written as twenty PWL pieces, whose breakpoints keep the step fine while
+       the input moves.
+     - the full library run, ``test_step`` for the limits
+   * - 4
+     - A retry doubled the window only, and a numerical stop recurred at the same time point
+       (FAx1 R B->CON at 3.386 ns).
+     - high
+     - A retry halves the step and runs on Gear integration.
+     - ``test_probe_passes_on_its_last_doubling``
+   * - 5
+     - A 1 Tohm shunt on every node (``rshunt``) cut the FAx1 operating points that fall back to
+       a transient operating point (about 17,000 iterations, 3 to 5 s), but made FAx1 R stop
+       near t = 0.5 ps in 8% of its grid points and run two states at 7 to 11 s per point.
+     - medium
+     - No shunt. The fallback stays, at 0.5 to 5 s where it occurs (FAx1 R B->CON with A low
+       and CI high averages 2.3 s per point). One operating point per arc state, reused by its
+       points, is the remedy we have not built.
+     - ``make bench`` CPU figures
+   * - 6
+     - FAx1 could never take a refinement round under its count cap of 3,000: 2,106 grid
+       points, 18 probes and a first check of about 160 leave less than the check reserve of
+       792 to 936. FAx1 L and SL missed in the 1280 to 2560 ps interval by up to 2.90 and 2.44
+       times the bound and were left out.
+     - high
+     - 1920 ps joins the starting slew axis of every cell, which costs FAx1 162 points. The
+       reserve stays the worst case (12 centres per table set and state), because a smaller
+       guess could let the last check pass the cap. FAx1 still misses in all three flavours
+       (worst 3.51, 2.90 and 2.42 times the bound in R, L and SL) and stays out, listed in
+       ``signoff/pending``; a larger cap or a finer FAx1 start is a change of the plan.
+     - the full library run and the ``liberty`` check
+   * - 7
+     - The settled level was read at the stop time, where the last time point can land just
+       short of the stop.
+     - medium
+     - Every transient runs four steps past the settle measurement.
+     - ``tests/test_settle.py`` on ``tests/cases/settle_short.sp``, whose last point lands
+       8e-25 s short
+   * - 8
+     - Runs stopped on "timestep too small" before the input moved (36 of the first 250 FAx1 R
+       grid runs, 45 FAx1 L runs), and halving the step did not cure them (FAx1 R at 5 ps and
+       0.18 fF passed at 0.3125 ps and failed at 0.078 ps). Gear passed 4 of 5 such points.
+     - high
+     - Every ``tran`` has a 0.05 ps print step, so ngspice starts at 5 fs. FAx1 R A->CON with B
+       high and CI low then failed 0 of 117 runs (34 before), with values within 0.03 ps.
+     - the full library run, whose rounds figure shows the retries left
+   * - 9
+     - The plan's budgets assume 0.5 s per FAx1 transient. FAx1 took 0.68 to 0.81 s in L and
+       SL and more in R, so the library's wall time is set by FAx1 R at 40 to 60 minutes, and
+       the FAx1 fault's build alone takes most of CI's 45 minutes on two cores.
+     - high
+     - None here beyond rows 5 and 8. The budgets are the plan's, and the measured figures
+       stand in `Cell characterisation` of ``doc/design.rst``.
+     - ``make bench``, ``.ci/run`` under ``taskset -c 0,1``
+   * - 10
+     - The FAx1 fault moved the A->CON fall delay with B low and CI high by only 0.27 to 0.82
+       of the bound at some points, so its catch depended on the point that ``arcs`` samples.
+     - medium
+     - The fault names the CI->CON fall delay with A high and B low, which passes M3 on every
+       edge and moved by 13.6% to 18.3% at the four points run.
+     - the ``faults`` check, once FAx1 R is in the library (``faults:fax1_length_doubled``)
+   * - 11
+     - A piped command that ngspice could not apply (an unknown parameter) was skipped with an
+       error, and the run went on with the old value and a complete result line.
+     - medium
+     - A round whose output reports a skipped command fails, naming the block.
+     - ``test_skipped_command_fails_the_round``
+   * - 12
+     - A session that hangs hangs make, because ``readline`` waits with no time-out.
+     - medium
+     - None. Our limits are counts, and ngspice in pipe mode has not hung in any run.
+     - none
+   * - 13
+     - Readline history expansion drops piped lines that hold "!", which every label comment
+       of a state with an inverted side input does ("!B: event not found"). A FAx1 transient
+       also logs about 19 kB.
+     - low
+     - None. Only comment lines carry "!", and the logs stay in ``build/``.
+     - none

@@ -7,6 +7,7 @@ import os
 import resource
 import shutil
 import subprocess
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -32,6 +33,18 @@ PINCAP_SLEW_PS = 20.0
 # The last time point of a transient can fall just short of its stop time, and a measurement
 # there fails as out of interval, so every transient runs a few steps past the settle check.
 TRAN_MARGIN_STEPS = 4
+
+
+def tran_stop_ps(settle_ps: float, step: float) -> float:
+    """Stop time of a transient whose settled level is read at settle_ps."""
+    return settle_ps + TRAN_MARGIN_STEPS * step
+
+# A long round is fed in blocks of this many transients, each with its own marker, so that a
+# FAx1 grid of some 2,000 transients shows its progress.
+ROUND_CHUNK = 250
+
+# What ngspice prints where a piped command did not take.
+SKIPPED_COMMAND = ("skipped", "no such command", "not found, command")
 
 # Transients per cell, probes, doublings and interval checks included.
 COUNT_CAP = {"AOI22xp33": 3000, "FAx1": 3000}
@@ -155,6 +168,106 @@ def run_ngspice(deck: str, folder: Path, name: str, osdi: Path, stats: Stats | N
     return output
 
 
+class SpiceSession:
+    """One ngspice process in pipe mode, kept for a whole cell so that the models load once.
+
+    Each round is a block of commands ending in an echo of its own end marker; the round's output
+    is everything printed up to that marker. The commands and the output of each round are kept
+    in the folder as NAME.cmd and NAME.log.
+    """
+
+    CIRCUIT = "circuit.sp"
+
+    def __init__(self, circuit: str, folder: Path, osdi: Path, stats: Stats | None = None):
+        if shutil.which("ngspice") is None:
+            raise CharacterizeError("ngspice is not on PATH")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(f"osdi {osdi}\n")
+        (self.folder / self.CIRCUIT).write_text(circuit)
+        self.stats = stats
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.start = time.monotonic()
+        self.proc = subprocess.Popen(["ngspice", "-p", self.CIRCUIT], cwd=self.folder, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                     env=_environment())
+        self.closed = False
+        if stats is not None:
+            stats.processes += 1
+
+    def _write(self, text: str) -> None:
+        try:
+            self.proc.stdin.write(text)
+            self.proc.stdin.flush()
+        except (BrokenPipeError, ValueError, OSError):
+            # ngspice has gone; the reader meets the end of its output and says so
+            pass
+
+    def run(self, commands: str, name: str) -> str:
+        """Feed one round of commands and return what ngspice printed for it."""
+        if self.closed:
+            raise CharacterizeError(f"ngspice session in {self.folder} is closed, cannot run {name}")
+        marker = f"@ end {name}"
+        (self.folder / f"{name}.cmd").write_text(commands)
+        # The commands go in from a thread, because ngspice prints while it reads and both pipes
+        # would fill if one side waited for the other.
+        writer = threading.Thread(target=self._write, args=(commands + f'echo "{marker}"\n',), daemon=True)
+        writer.start()
+        lines = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                break
+            lines.append(line)
+            if line.rstrip("\n") == marker:
+                break
+        writer.join()
+        output = "".join(lines)
+        (self.folder / f"{name}.log").write_text(output)
+        if not lines or lines[-1].rstrip("\n") != marker:
+            code = self.proc.wait()
+            self.closed = True
+            self._account()
+            raise CharacterizeError(f"ngspice stopped during {name} in {self.folder} (exit {code}); "
+                                    f"see {self.folder / (name + '.log')}")
+        return output
+
+    def _account(self) -> None:
+        if self.stats is None:
+            return
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.stats.cpu_seconds += ((after.ru_utime - self.before.ru_utime)
+                                   + (after.ru_stime - self.before.ru_stime))
+        self.stats.wall_seconds += time.monotonic() - self.start
+
+    def kill(self) -> None:
+        """Stop ngspice after a failure elsewhere, keeping that failure as the one reported."""
+        if self.closed:
+            return
+        self.closed = True
+        self.proc.kill()
+        self.proc.wait()
+        self._account()
+
+    def close(self) -> None:
+        """Quit ngspice; an exit other than 0 after quit fails."""
+        if self.closed:
+            return
+        self.closed = True
+        self._write("quit\n")
+        try:
+            self.proc.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        rest = self.proc.stdout.read()
+        code = self.proc.wait()
+        self._account()
+        with open(self.folder / "quit.log", "w") as log:
+            log.write(rest)
+        if code != 0:
+            raise CharacterizeError(f"ngspice in {self.folder} exited {code} on quit; see {self.folder / 'quit.log'}")
+
+
 MEASURES = ("d1", "t1", "s1", "d2", "t2", "s2", "q1", "q2")
 
 
@@ -162,7 +275,7 @@ def parse_results(output: str) -> dict[int, dict[str, float | None]]:
     """Read the '@ ID name value ...' lines; a measurement that failed has no value."""
     results = {}
     for line in output.splitlines():
-        if not line.startswith("@ ") or line.strip() == "@ end":
+        if not line.startswith("@ ") or line.split()[:2] == ["@", "end"]:
             continue
         words = line.split()[1:]
         try:
@@ -192,9 +305,35 @@ def _environment_template() -> jinja2.Environment:
                               keep_trailing_newline=True)
 
 
-def step_ps(slew: float) -> float:
-    """Largest time step: 2 ps, finer for the fastest ramps."""
-    return min(2.0, max(0.2, slew / 0.8 / 20.0))
+STEP_FLOOR_PS = 0.2
+STEP_RAMP_CAP_PS = 2.0
+STEP_CAP_PS = 5.0
+
+
+def step_ps(slew: float, edge_ps: float | None = None) -> float:
+    """Largest time step: a twentieth of the input ramp, between 0.2 and 2 ps, or a twentieth of
+    the fastest the output edge can be at this load, up to 5 ps, whichever is larger.
+
+    The 2 ps limit holds wherever the output may switch fast, which a slow ramp into a light load
+    does (INVx1 R at 160 ps and 0.36 fF: a 5 ps limit moved the fall transition by 0.35 ps). A fast
+    ramp into a heavy load gives a slow output, and there a fine step through its long window only
+    lengthens the run. The input ramp is cut into pieces whose corners are breakpoints, so ngspice
+    steps finely while the input moves whatever this limit is.
+    """
+    ramp = min(STEP_RAMP_CAP_PS, max(STEP_FLOOR_PS, slew / 0.8 / 20.0))
+    if edge_ps is None:
+        return ramp
+    return max(ramp, min(STEP_CAP_PS, edge_ps / 20.0))
+
+
+# The probe only sizes the windows, so it runs on the coarsest step.
+PROBE_STEP_PS = STEP_CAP_PS
+
+# Print step of every transient, which sets ngspice's first step to a tenth of it.
+FIRST_STEP_PS = 0.05
+
+# Pieces of each input ramp; the breakpoints between them keep the step to a twentieth of the ramp.
+RAMP_SEGMENTS = 20
 
 
 class Characterizer:
@@ -203,15 +342,33 @@ class Characterizer:
         self.folder = Path(folder)
         self.stats = Stats()
         self.rate: dict[ArcState, float] = {}
+        self.edge_rate: dict[ArcState, float] = {}
         self.grids: dict[tuple[str, str], Grid] = dict(setup.grids)
         self.done: dict[Point, dict] = {}
         self.judged: list[dict] = []
-        self.template = _environment_template().get_template("characterize.sp")
+        templates = _environment_template()
+        self.circuit_template = templates.get_template("characterize.sp")
+        self.runs_template = templates.get_template("characterize_runs.sp")
+        self.spice: SpiceSession | None = None
 
     # deck
 
-    def _run_entry(self, run_id: int, point: Point, hold: float, charge: bool) -> dict:
+    def step(self, point: Point, attempt: int = 0) -> float:
+        """Time step of one point; before the probe has run, the probe's own step.
+
+        Each retry halves the step as well as doubling the window, and runs on Gear integration
+        instead of the trapezoidal rule. ngspice can stop a settled FAx1 output on "timestep too
+        small" at one step sequence and pass at another, and a longer window alone would fail at
+        the same time point again. Some FAx1 L states with every other input low stop within the
+        first picosecond at any step under the trapezoidal rule and pass under Gear.
+        """
+        if point.state not in self.edge_rate:
+            return PROBE_STEP_PS / 2 ** attempt
+        return step_ps(point.slew, self.edge_rate[point.state] * point.load) / 2 ** attempt
+
+    def _run_entry(self, run_id: int, point: Point, hold: float, charge: bool, attempt: int = 0) -> dict:
         setup, header, state = self.setup, self.setup.header, point.state
+        step = self.step(point, attempt)
         vdd = setup.vdd
         rising_first = state.sense == "positive_unate"
         first, second = ("rise", "fall") if rising_first else ("fall", "rise")
@@ -239,8 +396,9 @@ class Characterizer:
             "id": run_id, "label": point.label(setup.cell), "pin": state.pin, "output": state.output,
             "slew_ps": f"{point.slew:g}", "hold_ps": f"{hold:.6g}", "loads": {k: f"{v:g}" for k, v in loads.items()},
             "low": {k: f"{v:g}" for k, v in low.items()}, "high": {k: f"{v:g}" for k, v in high.items()},
-            "step_ps": f"{step_ps(point.slew):g}", "stop_ps": f"{stop_ps:.6g}", "second_ps": f"{second_ps:.6g}",
-            "tran_stop_ps": f"{stop_ps + TRAN_MARGIN_STEPS * step_ps(point.slew):.6g}",
+            "method": "trap" if attempt == 0 else "gear",
+            "step_ps": f"{step:g}", "stop_ps": f"{stop_ps:.6g}", "second_ps": f"{second_ps:.6g}",
+            "tran_stop_ps": f"{tran_stop_ps(stop_ps, step):.6g}",
             "input_rise": f"{vdd * header.input_threshold_pct_rise / 100.0:g}",
             "input_fall": f"{vdd * header.input_threshold_pct_fall / 100.0:g}",
             "first": first, "second": second,
@@ -250,12 +408,31 @@ class Characterizer:
             "charge": charge,
         }
 
-    def deck(self, entries: list[dict]) -> str:
+    def circuit(self) -> str:
+        """The cell's circuit, read once by the cell's ngspice process."""
         setup = self.setup
-        return self.template.render(
+        return self.circuit_template.render(
             cell=setup.cell, models=setup.models, netlist=setup.netlist, temp=f"{setup.header.temperature:g}",
             vdd=f"{setup.vdd:g}", start_ps=f"{START_PS:g}", outputs=list(setup.facts.outputs),
-            inputs=list(setup.facts.inputs), ports=[p.lower() for p in setup.ports], runs=entries)
+            inputs=list(setup.facts.inputs), ports=[p.lower() for p in setup.ports], segments=RAMP_SEGMENTS)
+
+    def commands(self, entries: list[dict], name: str = "round") -> str:
+        """One round of transients, as commands piped to the cell's ngspice process."""
+        setup = self.setup
+        return self.runs_template.render(cell=setup.cell, name=name, start_ps=f"{START_PS:g}",
+                                         first_step_ps=f"{FIRST_STEP_PS:g}",
+                                         outputs=list(setup.facts.outputs), inputs=list(setup.facts.inputs),
+                                         runs=entries)
+
+    def session(self) -> "SpiceSession":
+        """The cell's one ngspice process, started on the first round."""
+        if self.spice is None:
+            self.spice = SpiceSession(self.circuit(), self.folder, self.setup.osdi, self.stats)
+        return self.spice
+
+    def close(self) -> None:
+        if self.spice is not None:
+            self.spice.close()
 
     # windows
 
@@ -271,7 +448,8 @@ class Characterizer:
         pending = list(self.setup.states)
         for attempt in range(MAX_DOUBLINGS + 1):
             points = [Point(state, slew, load) for state in pending]
-            results = self._simulate(points, [hold] * len(points), f"probe{attempt}", charge=False)
+            results = self._simulate(points, [hold] * len(points), f"probe{attempt}", charge=False,
+                                     attempt=attempt)
             failed = []
             for point, values in zip(points, results):
                 if values is None:
@@ -279,15 +457,20 @@ class Characterizer:
                     continue
                 worst = max(values["rise_transition"], values["fall_transition"])
                 self.rate[point.state] = 3.0 * worst / load
+                # Transition grows with load from a positive value at no load, so the faster edge
+                # scaled down in proportion to the load is a lower bound for any lighter load.
+                fastest = min(values["rise_transition"], values["fall_transition"])
+                self.edge_rate[point.state] = fastest / load
             if not failed:
                 return
             pending, hold = failed, hold * 2
-        raise CharacterizeError("window too short after doubling three times: "
+        raise CharacterizeError("window too short after doubling three times, at half the step each time: "
                                 + "; ".join(Point(s, slew, load).label(self.setup.cell) for s in pending))
 
     # runs
 
-    def _simulate(self, points: list[Point], holds: list[float], name: str, charge) -> list[dict | None]:
+    def _simulate(self, points: list[Point], holds: list[float], name: str, charge,
+                  attempt: int = 0) -> list[dict | None]:
         """One ngspice process over the points; None where a measurement is missing or unsettled."""
         if self.stats.transients + len(points) > self.setup.cap:
             raise CharacterizeError(
@@ -296,8 +479,22 @@ class Characterizer:
         entries = []
         for run_id, (point, hold) in enumerate(zip(points, holds)):
             wants_charge = charge(point) if callable(charge) else charge
-            entries.append(self._run_entry(run_id, point, hold, wants_charge))
-        output = run_ngspice(self.deck(entries), self.folder, name, self.setup.osdi, self.stats)
+            entries.append(self._run_entry(run_id, point, hold, wants_charge, attempt))
+        output = ""
+        chunks = [entries[start:start + ROUND_CHUNK] for start in range(0, len(entries), ROUND_CHUNK)]
+        for number, chunk in enumerate(chunks):
+            part = name if len(chunks) == 1 else f"{name}-{number}"
+            text = self.session().run(self.commands(chunk, part), part)
+            # ngspice skips a command it cannot apply and goes on with the old value, so a run
+            # after it would look complete while it simulated another point.
+            for line in text.splitlines():
+                if any(sign in line for sign in SKIPPED_COMMAND):
+                    raise CharacterizeError(f"{self.setup.cell}: ngspice skipped a command in {part} "
+                                            f"({line.strip()}); see {self.folder / (part + '.log')}")
+            output += text
+            if len(chunks) > 1:
+                done = min(len(entries), (number + 1) * ROUND_CHUNK)
+                print(f"{self.setup.cell}: {name}, {done} of {len(entries)} transients", flush=True)
         raw = parse_results(output)
         self.stats.transients += len(points)
         self.stats.rounds += 1
@@ -306,7 +503,7 @@ class Characterizer:
         for entry, point, hold in zip(entries, points, holds):
             values = raw.get(entry["id"])
             if values is None:
-                raise CharacterizeError(f"no result line for {entry['label']} in {self.folder / name}.log")
+                raise CharacterizeError(f"no result line for {entry['label']} in the logs of {self.folder / name}")
             needed = ["d1", "t1", "s1", "d2", "t2", "s2"] + (["q1", "q2"] if entry["charge"] else [])
             if any(values.get(key) is None for key in needed):
                 results.append(None)
@@ -345,12 +542,12 @@ class Characterizer:
         return point.slew == PINCAP_SLEW_PS and point.load == min(loads)
 
     def measure(self, points: list[Point], name: str, charge) -> dict[Point, dict]:
-        """Simulate the points, doubling the window of those that miss, at most three times."""
+        """Simulate the points, doubling the window and halving the step of those that miss, at most three times."""
         done: dict[Point, dict] = {}
         pending = list(points)
         holds = [self.hold_ps(point) for point in pending]
         for attempt in range(MAX_DOUBLINGS + 1):
-            results = self._simulate(pending, holds, f"{name}{attempt}", charge=charge)
+            results = self._simulate(pending, holds, f"{name}{attempt}", charge=charge, attempt=attempt)
             failed, failed_holds = [], []
             for point, hold, row in zip(pending, holds, results):
                 if row is None:
@@ -361,14 +558,21 @@ class Characterizer:
             if not failed:
                 return done
             pending, holds = failed, failed_holds
-        raise CharacterizeError("measurement missing after doubling the window three times: "
+        raise CharacterizeError("measurement missing after doubling the window three times, at half the step each time: "
                                 + "; ".join(p.label(self.setup.cell) for p in pending))
 
     def run(self) -> tuple[pd.DataFrame, pd.DataFrame]:
-        self.probe()
-        self.done.update(self.measure(self.points(), "grid", charge=self.is_pincap_point))
-        if self.setup.check:
-            self.interval_check()
+        """Probe, grid and interval check, all in the cell's one ngspice process."""
+        try:
+            self.probe()
+            self.done.update(self.measure(self.points(), "grid", charge=self.is_pincap_point))
+            if self.setup.check:
+                self.interval_check()
+        except BaseException:
+            if self.spice is not None:
+                self.spice.kill()
+            raise
+        self.close()
         self.stats.grid_points = len(self.done)
         return self._frames(self.done)
 

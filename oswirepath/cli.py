@@ -13,7 +13,7 @@ import pandas as pd
 from . import kit as kitmod
 from .characterize import CharacterizeError, Characterizer, Setup, count_cap, write_results
 from .header import CHECK_PREFIX, HeaderError, read_cell, read_check_line, read_grids, read_header
-from .liberty import LibertyError, cell_text, header_text
+from .liberty import LibertyError, cell_text, header_text, templates_of
 from .netlist import NetlistError, flat_cell, write_flat
 from .tables import TableError, starting_grid
 
@@ -181,15 +181,18 @@ def command_install(args):
 def command_header(args):
     kit = kitmod.find_kit(args.kit)
     cell = kitmod.cell_name("INVx1", args.flavour)
-    liberty = kit.liberty(cell)
-    facts = read_header(liberty)
+    facts = read_header(kit.liberty(cell))
 
-    # Every table carries its own index, so the template's is only INVx1's starting grid.
-    inverter = read_cell(liberty, cell)
-    slews, loads = starting_grid(inverter.slews, inverter.loads, "INVx1")
+    # one template for each table shape of the flavour's cells
+    texts = []
+    for path in sorted(args.cells):
+        try:
+            texts.append(Path(path).read_text())
+        except OSError as error:
+            raise LibertyError(f"{path}: cannot be read ({error})") from None
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(header_text(facts, f"oswirepath_{args.flavour}_tt", slews, loads))
+    out.write_text(header_text(facts, f"oswirepath_{args.flavour}_tt", templates_of(texts)))
 
 
 def command_bench(args):
@@ -203,20 +206,33 @@ def command_bench(args):
             continue
         try:
             stats = json.loads(path.read_text())
-            figures = [stats[key] for key in ("transients", "grid_points", "rounds", "cpu_seconds")]
+            figures = [stats[key] for key in ("transients", "grid_points", "processes", "cpu_seconds")]
             if not all(isinstance(figure, (int, float)) and not isinstance(figure, bool) for figure in figures):
                 raise ValueError(f"figures {figures} are not all numbers")
+            transients, points, processes, cpu = figures
+            if transients <= 0 or points <= 0:
+                raise ValueError(f"{transients} transients over {points} points")
         except (json.JSONDecodeError, KeyError, ValueError) as error:
             print(f"{cell}: {path} garbled ({error})", file=sys.stderr)
             failed = True
             continue
         cap = count_cap(cell)
-        verdict = "ok" if figures[0] <= cap else "over cap"
+        verdict = "ok" if transients <= cap else "over cap"
         failed |= verdict != "ok"
-        rows.append((cell, *figures, cap, verdict))
-    print(f"{'cell':28} {'transients':>10} {'points':>7} {'rounds':>6} {'CPU s':>8} {'cap':>6}  verdict")
-    for row in rows:
-        print(f"{row[0]:28} {row[1]:>10} {row[2]:>7} {row[3]:>6} {row[4]:>8.1f} {row[5]:>6}  {row[6]}")
+        rows.append((cell, transients, points, transients / points, processes, cpu, cpu / transients, cap, verdict))
+
+    # The ratio is the overhead of probes, window doublings and interval checks over the table points.
+    print(f"{'cell':28} {'transients':>10} {'points':>7} {'ratio':>6} {'procs':>5} {'CPU s':>8} "
+          f"{'CPU s/tr':>8} {'cap':>6}  verdict")
+    for cell, transients, points, ratio, processes, cpu, per, cap, verdict in rows:
+        print(f"{cell:28} {transients:>10} {points:>7} {ratio:>6.3f} {processes:>5} {cpu:>8.1f} "
+              f"{per:>8.3f} {cap:>6}  {verdict}")
+    if rows:
+        transients = sum(row[1] for row in rows)
+        cpu = sum(row[5] for row in rows)
+        print(f"{'all':28} {transients:>10} {sum(row[2] for row in rows):>7} "
+              f"{transients / sum(row[2] for row in rows):>6.3f} {sum(row[4] for row in rows):>5} "
+              f"{cpu:>8.1f} {cpu / transients:>8.3f}")
     if failed:
         raise SystemExit(1)
 
@@ -252,10 +268,11 @@ def main(argv=None):
 
     header = sub.add_parser("header", help="write the library header of one flavour")
     header.add_argument("flavour", choices=kitmod.FLAVOURS)
+    header.add_argument("cells", nargs="+", help="the flavour's cell files, whose tables name the templates")
     header.add_argument("--out", required=True)
     header.set_defaults(run=command_header)
 
-    bench = sub.add_parser("bench", help="transients, rounds and CPU time per cell, against a count cap")
+    bench = sub.add_parser("bench", help="transients, points and CPU time per cell, against a count cap")
     bench.add_argument("cells", nargs="+")
     bench.add_argument("--build", default="build/char")
     bench.set_defaults(run=command_bench)

@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .characterize import TRAN_MARGIN_STEPS, CharacterizeError, _environment_template, run_ngspice
+from .characterize import CharacterizeError, _environment_template, run_ngspice, tran_stop_ps
 
 SERIES_OHMS = 15e3
 STEP_PS = 10.0
@@ -38,7 +38,7 @@ def deck(run: SeriesRun, edge: str, stop_ps: float) -> str:
         vdd=f"{run.vdd:g}", start=f"{start:g}", end=f"{end:g}", step_ps=f"{STEP_PS:g}",
         step_end_ps=f"{STEP_PS + 1:g}", ohms=f"{run.ohms:g}", side={k: f"{v:g}" for k, v in run.side.items()},
         ports=[port.lower() for port in run.ports], loads={k: f"{v:g}" for k, v in run.loads.items()},
-        resolution_ps=f"{RESOLUTION_PS:g}", stop_ps=f"{stop_ps:g}", tran_stop_ps=f"{stop_ps + TRAN_MARGIN_STEPS * RESOLUTION_PS:g}",
+        resolution_ps=f"{RESOLUTION_PS:g}", stop_ps=f"{stop_ps:g}", tran_stop_ps=f"{tran_stop_ps(stop_ps, RESOLUTION_PS):g}",
         half=f"{run.vdd / 2:g}", edge=edge)
 
 

@@ -15,11 +15,16 @@ class TableError(Exception):
     pass
 
 
-SLEW_AXIS_PS = (5, 10, 20, 40, 60, 80, 120, 160, 240, 320, 640, 1280, 2560)
+# 1920 ps splits the last interval, where FAx1 L and SL, AOI22xp33 L and SL and MAJIxp5 SL
+# missed between points in their first check.
+SLEW_AXIS_PS = (5, 10, 20, 40, 60, 80, 120, 160, 240, 320, 640, 1280, 1920, 2560)
 
-LOAD_FLOOR_FF = 0.36
+# Every load axis starts at 0.18 fF, under the smallest input pin (NAND2xp33, 0.33 fF), because a
+# driver into that pin over metal 1 sees little else; then 0.36 fF and the kit's points.
+LOAD_FLOOR_FF = 0.18
+LOAD_SECOND_FF = 0.36
 LOAD_CEILING_FF = 46.08
-BUFX8_LIGHT_LOADS_FF = (0.36, 0.72, 1.44, 2.88)
+BUFX8_LIGHT_LOADS_FF = (0.18, 0.36, 0.72, 1.44, 2.88)
 
 
 def rounded(value: float) -> float:
@@ -57,7 +62,8 @@ def starting_grid(kit_slews: Sequence[float], kit_loads: Sequence[float],
     if base == "BUFx8":
         loads = BUFX8_LIGHT_LOADS_FF + kit_loads
     else:
-        loads = kit_loads if kit_loads[0] == LOAD_FLOOR_FF else (LOAD_FLOOR_FF,) + kit_loads
+        loads = kit_loads if kit_loads[0] == LOAD_SECOND_FF else (LOAD_SECOND_FF,) + kit_loads
+        loads = (LOAD_FLOOR_FF,) + loads
         while loads[-1] < LOAD_CEILING_FF:
             loads += (rounded(2 * loads[-1]),)
         if loads[-1] > LOAD_CEILING_FF and kit_loads[-1] < LOAD_CEILING_FF:

@@ -60,8 +60,9 @@ def test_missing_stats_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("text", ['{"rounds": 4, "cpu_seconds": 1.0}', '{"transients": ',
-                                  '{"transients": "many", "grid_points": 1, "rounds": 1, "cpu_seconds": 1}'],
-                         ids=["no transients", "cut short", "not a number"])
+                                  '{"transients": "many", "grid_points": 1, "processes": 1, "cpu_seconds": 1}',
+                                  '{"transients": 10, "grid_points": 0, "processes": 1, "cpu_seconds": 1}'],
+                         ids=["no transients", "cut short", "not a number", "no points"])
 def test_garbled_stats_fails(tmp_path, capsys, text):
     (tmp_path / CELL).mkdir()
     (tmp_path / CELL / "stats.json").write_text(text)
@@ -69,3 +70,13 @@ def test_garbled_stats_fails(tmp_path, capsys, text):
         bench(tmp_path, CELL)
     assert error.value.code != 0
     assert "stats.json" in capsys.readouterr().err
+
+
+def test_columns_at_one_cell(tmp_path, capsys):
+    # 130 transients over 104 points in 6.5 CPU s: ratio 1.25, 0.05 CPU s per transient
+    write_stats(tmp_path, CELL, 130, cpu_seconds=6.5, processes=1)
+    bench(tmp_path, CELL)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split() == ["cell", "transients", "points", "ratio", "procs", "CPU", "s", "CPU", "s/tr",
+                                "cap", "verdict"]
+    assert lines[1].split() == [CELL, "130", "104", "1.250", "1", "6.5", "0.050", "1500", "ok"]

@@ -35,38 +35,68 @@ def make_setup(cell: str, check: bool = False, slews=SLEWS, loads=LOADS, **more)
 
 
 class FakeSpice:
-    """Answers every run of a deck the way ngspice echoes it: settled outputs unless told otherwise."""
+    """Stands in for the cell's ngspice process and answers every round the way ngspice echoes it:
+    settled outputs unless told otherwise."""
 
     def __init__(self, answer=None):
         self.answer = answer or (lambda name, label, first: {})
         self.rounds = []
         self.runs = []
+        self.sessions = 0
+        self.closed = 0
+        self.killed = 0
+        self.methods = []
 
-    def __call__(self, deck, folder, name, osdi, stats=None):
+    def __call__(self, circuit, folder, osdi, stats=None):
+        """Called in place of SpiceSession: one call is one ngspice process."""
+        self.sessions += 1
+        if stats is not None:
+            stats.processes += 1
+        return FakeSession(self)
+
+    def round(self, commands, name):
         self.rounds.append(name)
-        lines, label, first, hold = [], "", "", 0.0
-        for line in deck.splitlines():
+        lines, label, first, hold, step = [], "", "", 0.0, 0.0
+        for line in commands.splitlines():
             if line.startswith("* "):
                 label = line[2:]
             elif line.startswith("alterparam tw="):
                 hold = float(line.split("=")[1].rstrip("p"))
+            elif line.startswith("tran "):
+                step = float(line.split()[4].rstrip("p"))
+            elif line.startswith("option method="):
+                self.methods.append(line)
             elif line.startswith("meas tran d1 "):
                 first = line.split()[-1].split("=")[0]
-            elif line.startswith('echo "@ ') and line != 'echo "@ end"':
+            elif line.startswith('echo "@ '):
                 rails = {"s1": VDD if first == "rise" else 0.0, "s2": 0.0 if first == "rise" else VDD}
                 values = {**MEASURED, **rails, **self.answer(name, label, first)}
-                self.runs.append((name, label, first, hold))
+                self.runs.append((name, label, first, hold, step))
                 words = line[len('echo "'):-1].split()
                 reply = words[:2]
                 for key in words[2::2]:
                     reply += [key, "" if values[key] is None else f"{values[key]:.6E}"]
                 lines.append(" ".join(reply))
-        return "\n".join(lines + ["@ end"]) + "\n"
+        return "\n".join(lines + [f"@ end {name}"]) + "\n"
+
+
+class FakeSession:
+    def __init__(self, fake: FakeSpice):
+        self.fake = fake
+
+    def run(self, commands, name):
+        return self.fake.round(commands, name)
+
+    def close(self):
+        self.fake.closed += 1
+
+    def kill(self):
+        self.fake.killed += 1
 
 
 def install(monkeypatch, answer=None) -> FakeSpice:
     fake = FakeSpice(answer)
-    monkeypatch.setattr(characterize, "run_ngspice", fake)
+    monkeypatch.setattr(characterize, "SpiceSession", fake)
     return fake
 
 
@@ -191,6 +221,12 @@ def test_probe_passes_on_its_last_doubling(monkeypatch, tmp_path):
 
     holds = [run[3] for run in fake.runs if run[0].startswith("probe")]
     assert holds == [pytest.approx(holds[0] * 2 ** k) for k in range(4)]
+
+    # each retry also halves the step and moves to Gear, because a numerical stop recurs at the
+    # same step under the trapezoidal rule
+    steps = [run[4] for run in fake.runs if run[0].startswith("probe")]
+    assert steps == [pytest.approx(characterize.PROBE_STEP_PS / 2 ** k) for k in range(4)]
+    assert fake.methods[:4] == ["option method=trap"] + ["option method=gear"] * 3
     assert fake.rounds[:5] == ["probe0", "probe1", "probe2", "probe3", "grid0"]
 
 
@@ -397,8 +433,9 @@ def test_transient_runs_past_the_settle_check(slew):
     characterizer = Characterizer(make_setup("XOR2xp5_ASAP7_75t_L"), Path("run"))
     state = characterizer.setup.states[0]
     characterizer.rate[state] = 10.0
+    characterizer.edge_rate[state] = 3.0
     point = Point(state, slew, 5.76)
-    deck = characterizer.deck([characterizer._run_entry(0, point, characterizer.hold_ps(point), False)])
+    deck = characterizer.commands([characterizer._run_entry(0, point, characterizer.hold_ps(point), False)])
     [tran] = [line.split() for line in deck.splitlines() if line.startswith("tran ")]
     [settle] = [line for line in deck.splitlines() if line.startswith("meas tran s2 ")]
     step, stop = float(tran[1].rstrip("p")), float(tran[2].rstrip("p"))
@@ -484,3 +521,137 @@ def test_fresh_run_writes_its_own_check_line(monkeypatch, tmp_path):
     stats = json.loads((tmp_path / "out" / "stats.json").read_text())
     assert stats["interval_check"] == ("interval check: worst 0.500 of the bound over 12 judged values, "
                                        "check rounds 1")
+
+
+# one ngspice process per cell
+
+def test_every_round_goes_to_one_process(monkeypatch, tmp_path):
+    # a probe doubling, a grid doubling and check rounds, all in the one process
+    def answer(name, label, first):
+        values = flat_surface({(110.0, 0.9): 8.0})(name, label, first)
+        if name in ("probe0", "grid0") and "load 5.76 fF" in label:
+            values["t2"] = None
+        return values
+
+    fake, characterizer, _ = checked_run(monkeypatch, tmp_path, answer)
+    assert {"probe0", "probe1", "grid0", "grid1", "check0_0", "refine0_0", "check1_0"} <= set(fake.rounds)
+    assert (fake.sessions, fake.closed, fake.killed) == (1, 1, 0)
+    assert characterizer.stats.processes == 1
+
+
+def test_failed_cell_stops_its_process(monkeypatch, tmp_path):
+    fake = install(monkeypatch, lambda name, label, first: {"d2": None} if name.startswith("grid") else {})
+    with pytest.raises(CharacterizeError):
+        Characterizer(make_setup("INVx1_ASAP7_75t_R"), tmp_path).run()
+    assert (fake.sessions, fake.closed, fake.killed) == (1, 0, 1)
+
+
+PIPE_NGSPICE = r"""
+while read -r line; do
+    case "$line" in
+        'echo "@ end '*) marker=${line#echo \"}; echo "${marker%\"}" ;;
+        quit) exit ${QUIT_CODE:-0} ;;
+        STOP*) exit 3 ;;
+    esac
+done
+"""
+
+
+def test_session_returns_each_round_up_to_its_marker(monkeypatch, tmp_path):
+    fake_ngspice_on_path(monkeypatch, tmp_path / "bin", PIPE_NGSPICE)
+    stats = characterize.Stats()
+    session = characterize.SpiceSession("* circuit\n.end\n", tmp_path / "run", Path("bsimcmg.osdi"), stats)
+    assert session.run("reset\n", "grid0").splitlines() == ["@ end grid0"]
+    assert session.run("reset\n", "grid1").splitlines() == ["@ end grid1"]
+    session.close()
+    assert stats.processes == 1
+    assert (tmp_path / "run" / "grid1.cmd").read_text() == "reset\n"
+    assert (tmp_path / "run" / "circuit.sp").exists()
+
+
+def test_session_that_dies_in_a_round_fails(monkeypatch, tmp_path):
+    fake_ngspice_on_path(monkeypatch, tmp_path / "bin", PIPE_NGSPICE)
+    session = characterize.SpiceSession("* circuit\n.end\n", tmp_path / "run", Path("bsimcmg.osdi"))
+    with pytest.raises(CharacterizeError, match="stopped during grid0 .*exit 3"):
+        session.run("STOP\n", "grid0")
+    with pytest.raises(CharacterizeError, match="closed"):
+        session.run("reset\n", "grid1")
+
+
+def test_session_exit_code_on_quit_fails(monkeypatch, tmp_path):
+    fake_ngspice_on_path(monkeypatch, tmp_path / "bin", PIPE_NGSPICE)
+    monkeypatch.setenv("QUIT_CODE", "1")
+    session = characterize.SpiceSession("* circuit\n.end\n", tmp_path / "run", Path("bsimcmg.osdi"))
+    session.run("reset\n", "grid0")
+    with pytest.raises(CharacterizeError, match="exited 1 on quit"):
+        session.close()
+
+
+def test_session_needs_ngspice(monkeypatch, tmp_path):
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(CharacterizeError, match="not on PATH"):
+        characterize.SpiceSession("* circuit\n.end\n", tmp_path / "run", Path("bsimcmg.osdi"))
+
+
+# time step
+
+@pytest.mark.parametrize("slew, edge, step", [
+    (5.0, None, 0.3125),      # ramp of 6.25 ps
+    (5.0, 3.0, 0.3125),       # fast output, ramp sets the step
+    (5.0, 20.0, 1.0),         # slow output behind a fast ramp
+    (5.0, 99.9, 4.995),       # just under the cap
+    (5.0, 100.1, 5.0),        # just past it
+    (2560.0, 1.0, 2.0),       # a slow ramp into a light load keeps 2 ps
+    (2560.0, 60.0, 3.0),
+    (3.0, 2.0, 0.2),          # floor
+    (3.2, 4.0, 0.2),          # just at the floor
+    (3.3, 4.0, 0.20625),      # just past it
+    (31.9, None, 1.99375),    # just under the ramp's cap
+    (32.1, None, 2.0),        # just past it
+])
+def test_step(slew, edge, step):
+    assert characterize.step_ps(slew, edge) == pytest.approx(step)
+
+
+def test_heavy_load_runs_on_a_coarser_step(monkeypatch, tmp_path):
+    fake = install(monkeypatch)
+    characterizer = Characterizer(make_setup("INVx1_ASAP7_75t_R", slews=(5.0, 20.0), loads=(0.18, 46.08)), tmp_path)
+    characterizer.run()
+
+    # the canned transitions are 12 and 14 ps at the heaviest load, so the edge rate is 12/46.08 ps per fF
+    state = characterizer.setup.states[0]
+    assert characterizer.edge_rate[state] == pytest.approx(12.0 / 46.08)
+    assert characterizer.step(Point(state, 5.0, 0.18)) == pytest.approx(0.3125)
+    assert characterizer.step(Point(state, 5.0, 46.08)) == pytest.approx(0.6)
+    heavy = [run for run in fake.runs if run[0] == "grid0" and "load 46.08 fF" in run[1]]
+    assert heavy
+
+
+def test_long_round_goes_in_blocks(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(characterize, "ROUND_CHUNK", 3)
+    fake = install(monkeypatch)
+    characterizer = Characterizer(make_setup("NAND2xp33_ASAP7_75t_SL"), tmp_path)
+    measures, _ = characterizer.run()
+
+    # 2 states by 2 by 2 points make 8 grid transients, fed as 3, 3 and 2
+    assert [name for name in fake.rounds if name.startswith("grid")] == ["grid0-0", "grid0-1", "grid0-2"]
+    assert len(measures) == 8
+    assert "grid0, 6 of 8 transients" in capsys.readouterr().out
+    assert fake.sessions == 1
+
+
+class SkippingSession(FakeSession):
+    """ngspice that could not apply a piped alterparam and went on."""
+
+    def run(self, commands, name):
+        return ("Error: parameter 'load_Y' not found, command 'alterparam' skipped\n"
+                + self.fake.round(commands, name))
+
+
+def test_skipped_command_fails_the_round(monkeypatch, tmp_path):
+    fake = install(monkeypatch)
+    monkeypatch.setattr(FakeSpice, "__call__", lambda self, *args, **kwargs: SkippingSession(self))
+    with pytest.raises(CharacterizeError, match="skipped a command in probe0"):
+        Characterizer(make_setup("INVx1_ASAP7_75t_R"), tmp_path).run()
+    assert fake.rounds == ["probe0"]

@@ -12,7 +12,7 @@ from oswirepath.header import CellFacts, HeaderFacts
 
 from facts import HEADER, VDD
 from oswirepath.liberty import (GENERATOR, QUANTITIES, LibertyError, cell_text, default_sense_from,
-                                header_text, table_arrays)
+                                header_text, table_arrays, template_name, templates_of)
 
 ROOT = Path(__file__).resolve().parent.parent
 SLEWS = (5.0, 20.0)
@@ -206,7 +206,7 @@ def test_committed_nand2_reads_back():
 # library header
 
 def header_lines(facts: HeaderFacts) -> set[str]:
-    text = header_text(facts, "oswirepath_R_tt", SLEWS, LOADS)
+    text = header_text(facts, "oswirepath_R_tt", {template_name(len(SLEWS), len(LOADS)): (SLEWS, LOADS)})
     parse_liberty(text + "}\n")
     return {line.strip() for line in text.splitlines()}
 
@@ -381,3 +381,29 @@ def test_bad_interval_results_fail(tmp_path, text):
         (tmp_path / "interval.csv").write_text(text)
     with pytest.raises(LibertyError, match="interval.csv"):
         interval_misses(tmp_path)
+
+
+# lookup templates
+
+def test_each_table_names_a_template_of_its_shape():
+    cell = "XOR2xp5_ASAP7_75t_L"
+    frame = measure_frame(cell)
+    frame = frame[~((frame["pin"] == "B") & (frame["load_ff"] == 0.72))]
+    text = cell_text(facts(cell), 0.0875, frame, pincap_frame(cell), "a test")
+    templates = templates_of([text])
+    assert templates == {template_name(2, 1): (SLEWS, (0.36,)), template_name(2, 2): (SLEWS, LOADS)}
+
+    # the header and the cell read together as one library
+    library = header_text(HEADER, "oswirepath_L_tt", templates) + text + "}\n"
+    parse_liberty(library)
+
+
+def test_template_index_of_another_length_fails():
+    text = 'cell_rise (oswirepath_delay_2x3) {\n index_1 ("5, 20");\n index_2 ("0.36, 0.72");\n'
+    with pytest.raises(LibertyError, match="2 x 2 index"):
+        templates_of([text])
+
+
+def test_cells_without_templates_fail():
+    with pytest.raises(LibertyError, match="no table names"):
+        templates_of(["cell (X) { }"])

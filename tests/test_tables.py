@@ -137,25 +137,26 @@ KIT_SLEWS = (5, 10, 20, 40, 80, 160, 320)
 def test_inverter_grid():
     kit_loads = [0.72 * 2**k for k in range(7)]
     slews, loads = starting_grid(KIT_SLEWS, kit_loads, "INVx1")
-    assert (len(slews), len(loads)) == (13, 8)
+    assert (len(slews), len(loads)) == (14, 9)
     assert slews == tuple(float(slew) for slew in SLEW_AXIS_PS)
     assert (slews[0], slews[-1]) == (5.0, 2560.0)
     assert [repr(load) for load in loads] == [
-        "0.36", "0.72", "1.44", "2.88", "5.76", "11.52", "23.04", "46.08"]
+        "0.18", "0.36", "0.72", "1.44", "2.88", "5.76", "11.52", "23.04", "46.08"]
 
 
 def test_nand_grid():
     kit_loads = [0.36 * 2**k for k in range(7)]
     slews, loads = starting_grid(KIT_SLEWS, kit_loads, "NAND2xp33")
-    assert (len(slews), len(loads)) == (13, 8)
-    assert (loads[0], loads[-2], loads[-1]) == (0.36, 23.04, 46.08)
+    assert (len(slews), len(loads)) == (14, 9)
+    # the first load lies under NAND2xp33's own input pin of 0.33 fF
+    assert (loads[0], loads[1], loads[-2], loads[-1]) == (0.18, 0.36, 23.04, 46.08)
 
 
 def test_buffer_grid():
     kit_loads = [5.76 * 2**k for k in range(7)]
     slews, loads = starting_grid(KIT_SLEWS, kit_loads, "BUFx8")
-    assert (len(slews), len(loads)) == (13, 11)
-    assert loads[:5] == (0.36, 0.72, 1.44, 2.88, 5.76)
+    assert (len(slews), len(loads)) == (14, 12)
+    assert loads[:6] == (0.18, 0.36, 0.72, 1.44, 2.88, 5.76)
     assert loads[-1] == 368.64
 
 
@@ -163,7 +164,7 @@ def test_grid_rounds_to_kit_digits():
     kit_loads = [0.36 * 2**k * (1 + 3e-13) for k in range(7)]
     _, loads = starting_grid(KIT_SLEWS, kit_loads, "NAND2xp33")
     assert [repr(load) for load in loads] == [
-        "0.36", "0.72", "1.44", "2.88", "5.76", "11.52", "23.04", "46.08"]
+        "0.18", "0.36", "0.72", "1.44", "2.88", "5.76", "11.52", "23.04", "46.08"]
 
 
 def test_kit_slew_off_our_axis_fails():

@@ -1,0 +1,83 @@
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from oswirepath.mapping import MappingError, instances, map_design, prove_equivalent, worst_path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+ADDER = CASES / "adder4.v"
+HALF_ADDER = CASES / "half_adder.v"
+
+XOR_FUNCTION = 'function : "(A * !B) + (!A * B)";'
+XNOR_FUNCTION = 'function : "(A * B) + (!A * !B)";'
+
+
+def flavour_library(flavour: str, folder: Path) -> Path:
+    """Header, every committed cell of the flavour and a closing brace, as the merge does."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / f"oswirepath_{flavour}_tt.head"
+    cells = sorted((ROOT / "lib" / "cells").glob(f"*_{flavour}.lib"))
+    assert cells, f"no committed cells of flavour {flavour}"
+    subprocess.run([sys.executable, "-m", "oswirepath.cli", "header", flavour, *map(str, cells), "--out", str(header)],
+                   cwd=ROOT, check=True)
+    library = folder / f"oswirepath_{flavour}_tt.lib"
+    library.write_text("".join(path.read_text() for path in [header, *cells]) + "}\n")
+    return library
+
+
+def library_cells(liberty: Path) -> set[str]:
+    return set(re.findall(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)", liberty.read_text(), re.MULTILINE))
+
+
+@pytest.fixture(scope="module", params=["R", "L", "SL"])
+def mapped(request, tmp_path_factory):
+    flavour = request.param
+    folder = tmp_path_factory.mktemp(f"map_{flavour}")
+    library = flavour_library(flavour, folder)
+    return flavour, library, map_design(ADDER, "adder4", library, folder / "map")
+
+
+def test_maps_to_own_cells(mapped):
+    flavour, library, netlist = mapped
+    cells = library_cells(library)
+    used = instances(netlist)
+
+    assert cells and all(name.endswith(f"_ASAP7_75t_{flavour}") for name in cells)
+    assert sum(used.values()) > 0
+    assert set(used) <= cells, f"cells from outside the library: {sorted(set(used) - cells)}"
+
+
+def test_mapped_adder_is_equivalent(mapped):
+    _, library, netlist = mapped
+    prove_equivalent(ADDER, "adder4", netlist, library, netlist.parent)
+
+
+def test_sta_times_mapped_adder(mapped):
+    _, library, netlist = mapped
+    path = worst_path(library, netlist, "adder4", netlist.parent / "sta")
+
+    assert path.startpoint and path.endpoint
+    assert math.isfinite(path.arrival_ps) and path.arrival_ps > 0
+
+
+# ABC puts the adder's XOR2 cells in pairs on every sum bit, so an XNOR read in their place
+# cancels out there. We map the half adder, whose sum is one XOR2, with the true library and
+# prove it against a copy whose XOR2xp5 function reads as XNOR, which must fail.
+def test_xnor_function_fails_proof(tmp_path):
+    library = flavour_library("R", tmp_path)
+    text = library.read_text()
+    assert text.count(XOR_FUNCTION) == 1
+    mutated = tmp_path / "oswirepath_R_xnor.lib"
+    mutated.write_text(text.replace(XOR_FUNCTION, XNOR_FUNCTION))
+
+    netlist = map_design(HALF_ADDER, "half_adder", library, tmp_path / "map")
+    assert instances(netlist)["XOR2xp5_ASAP7_75t_R"] == 1
+
+    prove_equivalent(HALF_ADDER, "half_adder", netlist, library, tmp_path / "map")
+    with pytest.raises(MappingError, match="proof did fail"):
+        prove_equivalent(HALF_ADDER, "half_adder", netlist, mutated, tmp_path / "map")

@@ -2,7 +2,7 @@
 
 oswirepath asks whether OpenSTA still tracks SPICE on ASAP7 paths once local wire resistance rises well above its nominal value. It characterises its own NLDM tables for the path cells in ngspice, so that the timing models and the reference simulator share one device model, and later times generated paths in OpenSTA and plays the worst ones back in ngspice under the resistivity scenarios of the 7 nm size-effects study.
 
-Built so far: INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5 and BUFx8 in the R, L and SL flavours, with their Liberty in `lib/cells/`. FAx1 comes next. The design is described in `doc/design.rst`, and what is still open stands in `signoff/pending`.
+Built so far: all seven path cells (INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5, FAx1 and BUFx8) in the R, L and SL flavours, 21 cells with their Liberty in `lib/cells/`. Path timing, playback and the resistivity study come next. The design is described in `doc/design.rst`, and what is still open stands in `signoff/pending`.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ Both commands create a virtual environment in `.venv` inside the checkout and wo
 | `make lib` | characterises every built cell with ngspice on its committed grid, writes `lib/cells/CELL.lib` and merges one library per flavour into `build/lib/oswirepath_{R,L,SL}_tt.lib` |
 | `make test` | runs the unit tests |
 
-`make -j8 lib` runs one ngspice process per cell on eight cores. A cell whose `lib/cells/CELL.lib` is removed first is characterised afresh, with the interval check that grows its grid where the tables miss between points. The user who outgrows one machine can pass a scheduler prefix, for example `make -j RUN="srun -n1 -c1" lib`.
+`make -j8 lib` runs one ngspice process per cell on eight cores, FAx1 first because it takes longest. A cell whose `lib/cells/CELL.lib` is removed first is characterised afresh, with the interval check that grows its grid where the tables miss between points. The user who outgrows one machine can pass a scheduler prefix, for example `make -j RUN="srun -n1 -c1" lib`.
 
 ## Tools
 
@@ -21,9 +21,9 @@ Both commands create a virtual environment in `.venv` inside the checkout and wo
 |---|---|
 | ngspice 45 with OSDI | every simulation |
 | OpenSTA (`sta`) | reading the libraries, later path timing |
-| Yosys | reading the libraries, later mapping |
+| Yosys | reading the libraries and mapping a small adder onto each |
 | `signoff` | the project's sign-off |
-| Python 3.11, make | the flow |
+| Python 3.11 with venv, make | the flow (`.ci/run` installs `python3-venv` and `make` where they are missing) |
 
 The kit is found through `$FLOW_HOME` (OpenROAD-flow-scripts, for the ASAP7 Liberty, LEF and `setRC.tcl`) and `$PDK_ROOT` (the ASAP7 cell netlists and BSIM-CMG models).
 
@@ -38,5 +38,7 @@ The kit is found through `$FLOW_HOME` (OpenROAD-flow-scripts, for the ASAP7 Libe
 | `make cells` | characterises every built cell into `build/` and copies the Liberty into `lib/cells/` |
 | `make sample` | characterises the fixed CI sample (INVx1 and BUFx8 in R, XOR2xp5 in L, AOI22xp33 in SL) into `build/cells/` for the sign-off's rebuilt check |
 | `make merge` | merges the committed cells into one library per flavour |
-| `make bench` | prints transients, table points, rounds and CPU seconds per cell and fails above the count cap |
-| `make recell-CELL` | writes one committed cell again from its last characterisation in `build/char/CELL` and merges (the faults' build) |
+| `make bench` | prints transients, table points, their ratio, ngspice processes, CPU seconds and CPU seconds per transient for each cell, and fails above the count cap |
+| `make recell-CELL` | writes one committed cell again from its last characterisation in `build/char/CELL` and merges (the Liberty faults' build) |
+| `make rechar-CELL` | characterises one committed cell again on its committed grid, writes it and merges (the FAx1 fault's build) |
+| `make report` | writes `doc/results/kit_error.rst` and one error histogram per flavour from the last sign-off run |
