@@ -597,8 +597,9 @@ The project's sign-off is ``signoff run signoff/oswirepath.toml``, of kind ``mod
 kit ``asap7`` at the TT corner (0.7 V, 25 C). Only a last line of SIGNOFF PASS counts as
 signed off. The configuration lists all 21 path cells and the three merged libraries. Its four
 ``[[rebuilt]]`` entries compare the committed CI sample with the cells that ``make sample``
-builds afresh on their committed grids, and its three ``[[fault]]`` entries plant a fault in a
-copy of the project.
+builds afresh on their committed grids, and its two ``[[fault]]`` entries plant a fault in a
+copy of the project. The FAx1 fault below is written but has no entry yet (see the end of this
+section).
 
 .. list-table::
    :header-rows: 1
@@ -654,8 +655,10 @@ bound at every one of its grid points, so the swap is caught wherever ``arcs`` s
 The two Liberty faults write the one cell again from the CI sample's characterisation and
 merge, so they cost no ngspice run of ours. The FAx1 fault must reach the netlist, so its build
 characterises FAx1 R again on its committed grid with no interval check. While FAx1 R is left
-out of the library its build has no committed grid and fails, so the fault stands in
-``signoff/pending`` as ``faults:fax1_length_doubled``. Sign-off then
+out of the library its build has no committed grid and fails, and sign-off counts a failed
+build as an error, not a catch. Its ``[[fault]]`` entry (build ``make rechar-FAx1_ASAP7_75t_R``,
+``fails = "arcs:FAx1_ASAP7_75t_R/tt/delay/CI-CON@(A&!B)/fall"``) therefore comes back with the
+cell, and until then the fault stands in ``signoff/pending`` as ``faults:fax1_length_doubled``. Sign-off then
 re-simulates that cell alone. CON falls through M3 whenever CI rises, so every CI->CON fall
 delay moves. A run of the patched netlist at 20 and 160 ps and 1.44 and 11.52 fF moved the
 CI->CON fall delay with A high and B low by 13.6% to 18.3% (9.8 to 17.2 ps), and the A->CON fall
