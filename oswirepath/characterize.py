@@ -143,12 +143,19 @@ def _environment():
     return env
 
 
-def run_ngspice(deck: str, folder: Path, name: str, osdi: Path, stats: Stats | None = None) -> str:
-    """Run one deck in batch mode in its own folder and return what it printed."""
+def _spice_folder(folder: Path, osdi: Path) -> Path:
+    """A run folder whose .spiceinit loads the OSDI model, once ngspice is known to be there."""
     if shutil.which("ngspice") is None:
         raise CharacterizeError("ngspice is not on PATH")
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"osdi {osdi}\n")
+    return folder
+
+
+def run_ngspice(deck: str, folder: Path, name: str, osdi: Path, stats: Stats | None = None) -> str:
+    """Run one deck in batch mode in its own folder and return what it printed."""
+    folder = _spice_folder(folder, osdi)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -179,11 +186,7 @@ class SpiceSession:
     CIRCUIT = "circuit.sp"
 
     def __init__(self, circuit: str, folder: Path, osdi: Path, stats: Stats | None = None):
-        if shutil.which("ngspice") is None:
-            raise CharacterizeError("ngspice is not on PATH")
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(f"osdi {osdi}\n")
+        self.folder = _spice_folder(folder, osdi)
         (self.folder / self.CIRCUIT).write_text(circuit)
         self.stats = stats
         self.before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -228,10 +228,8 @@ def command_bench(args):
         print(f"{cell:28} {transients:>10} {points:>7} {ratio:>6.3f} {processes:>5} {cpu:>8.1f} "
               f"{per:>8.3f} {cap:>6}  {verdict}")
     if rows:
-        transients = sum(row[1] for row in rows)
-        cpu = sum(row[5] for row in rows)
-        print(f"{'all':28} {transients:>10} {sum(row[2] for row in rows):>7} "
-              f"{transients / sum(row[2] for row in rows):>6.3f} {sum(row[4] for row in rows):>5} "
+        transients, points, processes, cpu = (sum(row[k] for row in rows) for k in (1, 2, 4, 5))
+        print(f"{'all':28} {transients:>10} {points:>7} {transients / points:>6.3f} {processes:>5} "
               f"{cpu:>8.1f} {cpu / transients:>8.3f}")
     if failed:
         raise SystemExit(1)

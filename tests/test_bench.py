@@ -80,3 +80,12 @@ def test_columns_at_one_cell(tmp_path, capsys):
     assert lines[0].split() == ["cell", "transients", "points", "ratio", "procs", "CPU", "s", "CPU", "s/tr",
                                 "cap", "verdict"]
     assert lines[1].split() == [CELL, "130", "104", "1.250", "1", "6.5", "0.050", "1500", "ok"]
+
+
+def test_all_row_sums_the_cells(tmp_path, capsys):
+    # 130 + 50 transients over 104 + 104 points in 6.5 + 1.5 CPU s
+    write_stats(tmp_path, CELL, 130, cpu_seconds=6.5, processes=1)
+    write_stats(tmp_path, AOI22, 50, cpu_seconds=1.5, processes=1)
+    bench(tmp_path, CELL, AOI22)
+    last = capsys.readouterr().out.splitlines()[-1].split()
+    assert last == ["all", "180", "208", "0.865", "2", "8.0", "0.044"]
