@@ -81,3 +81,48 @@ def test_xnor_function_fails_proof(tmp_path):
     prove_equivalent(HALF_ADDER, "half_adder", netlist, library, tmp_path / "map")
     with pytest.raises(MappingError, match="proof did fail"):
         prove_equivalent(HALF_ADDER, "half_adder", netlist, mutated, tmp_path / "map")
+
+
+# the checks themselves, on canned tool output
+
+STA_REPORT = """Startpoint: b[0] (input port clocked by virtual)
+Endpoint: sum[3] (output port clocked by virtual)
+Path Group: virtual
+Path Type: max
+
+ {arrival}   data arrival time
+"""
+
+
+def fake_tool(monkeypatch, folder: Path, name: str, output: str):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.txt").write_text(output)
+    script = folder / name
+    script.write_text(f"#!/bin/sh\ncat {folder / 'report.txt'}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+
+
+def test_canned_report_gives_its_arrival(monkeypatch, tmp_path):
+    fake_tool(monkeypatch, tmp_path / "bin", "sta", STA_REPORT.format(arrival="133.419"))
+    path = worst_path(tmp_path / "lib", tmp_path / "net.v", "adder4", tmp_path / "sta")
+    assert (path.startpoint, path.endpoint, path.arrival_ps) == ("b[0]", "sum[3]", 133.419)
+
+
+@pytest.mark.parametrize("output, problem", [
+    (STA_REPORT.format(arrival="133.419") + "Warning: netlist.v line 3, module FOO not found.\n", "printed"),
+    (STA_REPORT.format(arrival="13x.4"), "unreadable arrival"),
+    ("Startpoint: b[0] (input port)\n", "no complete path"),
+    ("", "no complete path"),
+], ids=["warning", "garbled arrival", "no endpoint", "empty"])
+def test_bad_sta_output_fails(monkeypatch, tmp_path, output, problem):
+    fake_tool(monkeypatch, tmp_path / "bin", "sta", output)
+    with pytest.raises(MappingError, match=problem):
+        worst_path(tmp_path / "lib", tmp_path / "net.v", "adder4", tmp_path / "sta")
+
+
+def test_missing_tool_fails(monkeypatch, tmp_path):
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(MappingError, match="yosys is not on PATH"):
+        map_design(ADDER, "adder4", tmp_path / "lib", tmp_path / "map")
