@@ -16,7 +16,15 @@ SAMPLE := AOI22xp33_ASAP7_75t_SL XOR2xp5_ASAP7_75t_L BUFx8_ASAP7_75t_R INVx1_ASA
 
 LIBS := $(foreach flavour,$(FLAVOURS),build/lib/oswirepath_$(flavour)_tt.lib)
 
-.PHONY: all lib cells merge sample test bench bench-sample signoff report clean
+# path designs of the CI sample: one chain per flavour (seed, stages), both layer groups, four lengths
+DESIGN_CHAINS := R:8: L:7: SL:3:12
+DESIGN_GROUPS := m1 m2m3
+DESIGN_LENGTHS := 0.162 18.6 90.6 200
+chain_name = path_$(word 1,$(subst :, ,$(1)))_$(word 2,$(subst :, ,$(1)))
+TIMING_SAMPLE := $(foreach chain,$(DESIGN_CHAINS),$(foreach group,$(DESIGN_GROUPS),$(foreach length,$(DESIGN_LENGTHS),\
+	tests/cases/designs/$(call chain_name,$(chain))_$(group)_$(subst .,p,$(length)).toml)))
+
+.PHONY: all lib cells merge sample test bench bench-sample signoff report designs timing clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -89,6 +97,17 @@ signoff: merge sample
 # because the commit it names is the tree's at report time
 report: $(VENV)/stamp
 	$(PYTHON) -m oswirepath.report --signoff build/signoff/oswirepath --out doc/results --run "$$(git describe --always --dirty)"
+
+# the CI sample's design descriptions, drawn again from their seeds (committed in tests/cases/designs)
+designs: merge
+	$(foreach chain,$(DESIGN_CHAINS),$(foreach group,$(DESIGN_GROUPS),$(foreach length,$(DESIGN_LENGTHS),\
+		$(OSW) design $(word 1,$(subst :, ,$(chain))) --seed $(word 2,$(subst :, ,$(chain))) \
+		$(if $(word 3,$(subst :, ,$(chain))),--stages $(word 3,$(subst :, ,$(chain)))) \
+		--group $(group) --length $(length) --out tests/cases/designs &&))) true
+
+# SPEF, OpenSTA timing and the stage table of every sample design at nominal resistance
+timing: merge
+	$(OSW) timing $(TIMING_SAMPLE) --scenario rho4
 
 clean:
 	rm -rf build

@@ -16,6 +16,13 @@ from .header import CHECK_PREFIX, HeaderError, read_cell, read_check_line, read_
 from .liberty import LibertyError, cell_text, header_text, templates_of
 from .netlist import NetlistError, flat_cell, write_flat
 from .tables import TableError, starting_grid
+from . import designs as designmod
+from . import sta as stamod
+from .designs import DesignError
+from .spef import write_spef
+from .spefcheck import SpefCheckError, run_bench
+from .sta import TimingError
+from .wires import SCENARIOS, WireError, read_rc, scenario
 
 
 MEASURE_COLUMNS = ("output", "pin", "when", "sdf_cond", "sense", "slew_ps", "load_ff",
@@ -235,6 +242,122 @@ def command_bench(args):
         raise SystemExit(1)
 
 
+def flavour_library(folder: Path, flavour: str) -> Path:
+    return Path(folder) / f"oswirepath_{flavour}_tt.lib"
+
+
+def command_design(args):
+    library = flavour_library(args.libraries, args.flavour)
+    design = designmod.draw(args.flavour, args.seed, library, args.group, args.length, args.stages)
+    words = [f"oswirepath design {args.flavour} --seed {args.seed} --group {args.group} --length {args.length:g}"]
+    if args.stages is not None:
+        words.append(f"--stages {args.stages}")
+    out = Path(args.out)
+    if out.suffix != ".toml":
+        out = out / f"{design.name}.toml"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(designmod.design_text(design, " ".join(words)))
+    print(out)
+
+
+def read_design_file(path: Path, libraries: Path) -> designmod.Design:
+    """A design description checked against the library of its own flavour."""
+    try:
+        import tomllib
+        flavour = tomllib.loads(Path(path).read_text()).get("flavour")
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise DesignError(f"{path}: cannot read ({error})") from None
+    if flavour not in kitmod.FLAVOURS:
+        raise DesignError(f"{path}: flavour {flavour!r} is not one of {', '.join(kitmod.FLAVOURS)}")
+    return designmod.read_design(path, flavour_library(libraries, flavour))
+
+
+def time_one(path: Path, args, rc) -> tuple[stamod.Timing, list[str]]:
+    """Time one design; return its timing and what its SDF round trip got wrong."""
+    design = read_design_file(path, args.libraries)
+    library = flavour_library(args.libraries, design.flavour)
+    folder = Path(args.out) / args.scenario / design.name
+    files = designmod.write_design_files(design, library, folder)
+    spef = write_spef(folder / f"{design.name}.spef", design.name, designmod.read_wire_plan(files["wires"]), rc,
+                      scenario(args.scenario))
+    timing = stamod.time_design(design, library, files["verilog"], files["sdc"], spef, folder, args.cells)
+    pd.DataFrame([row.__dict__ for row in timing.rows]).to_csv(folder / "stages.csv", index=False)
+
+    # the written SDF gives the launch stage's delay, and read back it gives the path arrival
+    sdf_misses = []
+    launch = timing.rows[0]
+    iopath = stamod.sdf_iopath_ps(timing.sdf.read_text(), launch.instance, launch.input, launch.output, launch.edge)
+    if abs(iopath - launch.gate_ps) > stamod.MATCH_PS:
+        sdf_misses.append(f"IOPATH of {launch.instance} is {iopath:.4f} ps, STA used {launch.gate_ps:.4f} ps")
+    try:
+        arrival = stamod.read_back_sdf(timing, library, files["verilog"], files["sdc"])
+        if abs(arrival - timing.arrival_ps) > stamod.SUM_PS:
+            sdf_misses.append(f"arrival read back {arrival:.4f} ps, STA gave {timing.arrival_ps:.4f} ps")
+    except stamod.SdfWarning as warning:
+        sdf_misses.append(str(warning))
+    return timing, sdf_misses
+
+
+def pending_keys(path: Path) -> set[str]:
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DesignError(f"{path}: cannot read ({error})") from None
+    return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
+
+
+def command_timing(args):
+    """Time each design; a design whose stages or SDF miss must stand in signoff/pending, and only then."""
+    rc = read_rc(kitmod.find_kit(args.kit).setrc)
+    listed = pending_keys(args.pending)
+    failed, sdf_misses = [], {}
+    for number, path in enumerate(args.designs, 1):
+        print(f"[{number}/{len(args.designs)}] {path} at {args.scenario}", flush=True)
+        try:
+            timing, misses = time_one(Path(path), args, rc)
+        except (DesignError, TimingError, WireError, HeaderError) as error:
+            print(f"  failed: {error}", flush=True)
+            failed.append(f"{path} ({error})")
+            continue
+        print(stamod.format_table(timing), flush=True)
+        key = f"stages:{timing.design.name}"
+        if timing.problems:
+            worst = max(timing.problems, key=lambda line: float(line.split(": ", 1)[1].split(" ps off")[0]))
+            print(f"  pending row: {key}   {len(timing.problems)} of {len(timing.rows)} stages have no report_dcalc "
+                  f"block equal to their gate delay within {stamod.MATCH_PS} ps, worst {worst}", flush=True)
+        if timing.problems and key not in listed:
+            failed.append(f"{timing.design.name}: a stage has no report_dcalc block and {key} is not in {args.pending}")
+        elif not timing.problems and key in listed:
+            failed.append(f"{timing.design.name}: every stage has its block, drop {key} from {args.pending}")
+        elif timing.problems:
+            print(f"  listed miss: {key}", flush=True)
+        for miss in misses:
+            print(f"  SDF: {miss}", flush=True)
+        if misses:
+            sdf_misses[timing.design.name] = misses
+        print(flush=True)
+
+    if sdf_misses and "formats:sdf" not in listed:
+        failed.append(f"SDF round trip missed in {len(sdf_misses)} designs and formats:sdf is not in {args.pending}")
+    if not sdf_misses and "formats:sdf" in listed and len(args.designs) > 0 and not failed:
+        failed.append(f"every SDF round trip passed, drop formats:sdf from {args.pending}")
+    print(f"timed {len(args.designs)} designs at {args.scenario}: {len(failed)} failures, "
+          f"SDF round trip missed in {len(sdf_misses)}", flush=True)
+    if failed:
+        for line in failed:
+            print(f"oswirepath timing: {line}", file=sys.stderr)
+        raise SystemExit(1)
+
+
+def command_spef_bench(args):
+    import os
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or "build/spef_bench")
+    worst, lines = run_bench(read_rc(kitmod.find_kit(args.kit).setrc), folder)
+    for line in lines:
+        print(line)
+    print(f"hand_error_pct = {worst:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="oswirepath")
     parser.add_argument("--kit", default="asap7")
@@ -275,10 +398,34 @@ def main(argv=None):
     bench.add_argument("--build", default="build/char")
     bench.set_defaults(run=command_bench)
 
+    design = sub.add_parser("design", help="draw a path design of one flavour and write its description")
+    design.add_argument("flavour", choices=kitmod.FLAVOURS)
+    design.add_argument("--seed", type=int, required=True)
+    design.add_argument("--group", required=True)
+    design.add_argument("--length", type=float, required=True)
+    design.add_argument("--stages", type=int)
+    design.add_argument("--libraries", default="build/lib")
+    design.add_argument("--out", required=True, help="a .toml file or a folder")
+    design.set_defaults(run=command_design)
+
+    timing = sub.add_parser("timing", help="write SPEF for designs, time them in OpenSTA and print stage tables")
+    timing.add_argument("designs", nargs="+")
+    timing.add_argument("--scenario", default="rho4", choices=sorted(SCENARIOS))
+    timing.add_argument("--libraries", default="build/lib")
+    timing.add_argument("--cells", default="lib/cells")
+    timing.add_argument("--out", default="build/timing")
+    timing.add_argument("--pending", default="signoff/pending")
+    timing.set_defaults(run=command_timing)
+
+    spef_bench = sub.add_parser("spef-bench", help="SPEF totals of fixed nets against a hand calculation")
+    spef_bench.add_argument("--out", help="folder for the written SPEF (default: $SIGNOFF_DIR)")
+    spef_bench.set_defaults(run=command_spef_bench)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (kitmod.KitError, HeaderError, NetlistError, CharacterizeError, LibertyError, TableError) as error:
+    except (kitmod.KitError, HeaderError, NetlistError, CharacterizeError, LibertyError, TableError,
+            DesignError, TimingError, WireError, SpefCheckError) as error:
         print(f"oswirepath {args.command}: {error}", file=sys.stderr)
         raise SystemExit(1) from None
 

@@ -308,22 +308,12 @@ def _index(table: Group, attribute: str, name: str, where: str) -> tuple[float, 
     return points
 
 
-@lru_cache(maxsize=None)
-def _read_cell(path: Path, cell: str) -> CellFacts:
-    name = path.name
-    scan = _scan(path)
-    if cell not in scan.cells:
-        raise HeaderError(f"{name}: cell {cell} missing")
-    start, end = scan.cells[cell]
-    library = _parse(name, "library (x) {\n" + scan.text[start:end] + "\n}\n", f"cell {cell}")
-    group = library.get_groups("cell")[0]
-
-    # pins in order of appearance
+def _pins(group: Group, name: str, cell: str) -> tuple[list[str], list[str], dict[str, str]]:
+    """Input and output pins in order of appearance, and each output's function."""
     inputs: list[str] = []
     outputs: list[str] = []
     functions: dict[str, str] = {}
-    pins = group.get_groups("pin")
-    for pin in pins:
+    for pin in group.get_groups("pin"):
         if len(pin.args) != 1:
             raise HeaderError(f"{name}: cell {cell} has a pin group without one name")
         pin_name = _text(pin.args[0]).strip()
@@ -341,6 +331,20 @@ def _read_cell(path: Path, cell: str) -> CellFacts:
             raise HeaderError(f"{name}: {where}direction {direction!r} is neither input nor output")
     if not inputs or not outputs:
         raise HeaderError(f"{name}: cell {cell} needs input and output pins")
+    return inputs, outputs, functions
+
+
+@lru_cache(maxsize=None)
+def _read_cell(path: Path, cell: str) -> CellFacts:
+    name = path.name
+    scan = _scan(path)
+    if cell not in scan.cells:
+        raise HeaderError(f"{name}: cell {cell} missing")
+    start, end = scan.cells[cell]
+    library = _parse(name, "library (x) {\n" + scan.text[start:end] + "\n}\n", f"cell {cell}")
+    group = library.get_groups("cell")[0]
+    inputs, outputs, functions = _pins(group, name, cell)
+    pins = group.get_groups("pin")
 
     # one grid for every delay and transition table
     grid: tuple[tuple[float, ...], tuple[float, ...], str] | None = None
@@ -439,3 +443,83 @@ def read_check_line(path: Path) -> str:
         raise HeaderError(f"{path}: the second line carries no interval check, so its grid was never "
                           f"checked; remove it and its build folder (make fresh-CELL) to characterise afresh")
     return line[2:-2].strip()
+
+
+def library_cells(path: Path) -> tuple[str, ...]:
+    """Names of the cells of a whole library, in file order."""
+    return tuple(_scan(Path(path)).cells)
+
+
+@dataclass(frozen=True)
+class TimingGroup:
+    output: str
+    related: str
+    when: str
+    tables: dict[str, tuple[tuple[float, ...], tuple[float, ...], tuple[tuple[float, ...], ...]]]
+
+
+def read_timing_groups(path: Path, cell: str) -> list[TimingGroup]:
+    """Every timing group of one of our committed cell files, in file order, with its tables."""
+    path = Path(path)
+    name = path.name
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise HeaderError(f"{path}: cannot read ({error})") from None
+    library = _parse(name, "library (x) {\n" + text + "\n}\n", f"cell {cell}")
+    groups = [group for group in library.get_groups("cell") if _text(group.args[0]).strip() == cell]
+    if len(groups) != 1:
+        raise HeaderError(f"{name}: {len(groups)} cell groups named {cell}, need one")
+
+    found = []
+    for pin in groups[0].get_groups("pin"):
+        output = _text(pin.args[0]).strip()
+        for timing in pin.get_groups("timing"):
+            related = _text(_single(timing, "related_pin", name, f"cell {cell} pin {output} ")).strip()
+            when = _text(timing.get_attribute("when", "")).strip() or "default"
+            tables = {}
+            for table in timing.groups:
+                if table.group_name not in TABLES:
+                    continue
+                where = f"cell {cell} pin {output} from {related} when {when} {table.group_name} "
+                slews = _index(table, "index_1", name, where)
+                loads = _index(table, "index_2", name, where)
+                try:
+                    rows = tuple(
+                        tuple(_number(word) for word in _text(row).split(","))
+                        for row in (table["values"] if isinstance(table["values"], list) else [table["values"]])
+                    )
+                except (ValueError, KeyError, TypeError):
+                    raise HeaderError(f"{name}: {where}values garbled") from None
+                if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+                    raise HeaderError(f"{name}: {where}values are not {len(slews)} by {len(loads)}")
+                tables[table.group_name] = (slews, loads, rows)
+            found.append(TimingGroup(output, related, when, tables))
+    if not found:
+        raise HeaderError(f"{name}: cell {cell} has no timing groups")
+    return found
+
+
+@dataclass(frozen=True)
+class CellPins:
+    name: str
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    functions: dict[str, str]
+
+
+@lru_cache(maxsize=None)
+def _read_pins(path: Path, cell: str) -> CellPins:
+    name = path.name
+    scan = _scan(path)
+    if cell not in scan.cells:
+        raise HeaderError(f"{name}: cell {cell} missing")
+    start, end = scan.cells[cell]
+    library = _parse(name, "library (x) {\n" + scan.text[start:end] + "\n}\n", f"cell {cell}")
+    inputs, outputs, functions = _pins(library.get_groups("cell")[0], name, cell)
+    return CellPins(cell, tuple(inputs), tuple(outputs), functions)
+
+
+def read_pins(path: Path, cell: str) -> CellPins:
+    """Pins and functions of one cell of a whole library, whatever its tables' grids."""
+    return _read_pins(Path(path), cell)

@@ -1,0 +1,373 @@
+"""OpenSTA timing of a path design: the worst path, its pins from the Tcl path API and a stage table."""
+
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .designs import INPUT_PORT, OUTPUT_PORT, Design
+from .header import HeaderError, TimingGroup, read_grids, read_timing_groups
+from .mapping import MappingError, _render, _run
+
+MATCH_PS = 0.01
+SUM_PS = 0.01
+EDGES = {"^": "rise", "v": "fall"}
+
+_POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+)$")
+_DCALC = re.compile(r"^dcalc (begin|end) (\S+)$")
+_ARC = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")
+_FIGURE = re.compile(r"^(?:[-|]+\s*)?(input_net_transition|total_output_net_capacitance|Delay|Slew)\s*=\s*(\S+)$")
+_PI_MODEL = re.compile(r"^Pi model C2=(\S+) Rpi=(\S+) C1=(\S+), Ceff=(\S+)$")
+_TABLE_LOADS = re.compile(r"^\|((?:\s+\S+)+)$")
+_TABLE_ROW = re.compile(r"^(\S+)\s*\|((?:\s+\S+)+)$")
+TABLE_DIGITS_PS = 1e-4
+
+
+class TimingError(Exception):
+    pass
+
+
+class SdfWarning(TimingError):
+    """OpenSTA warned while reading back an SDF that it wrote."""
+
+
+@dataclass(frozen=True)
+class Point:
+    pin: str
+    edge: str
+    arrival_ps: float
+    slew_ps: float
+
+
+@dataclass
+class DcalcBlock:
+    """One arc of a pin pair as report_dcalc prints it; the delay figures are those of the delay table."""
+
+    from_pin: str
+    from_edge: str
+    to_pin: str
+    to_edge: str
+    figures: dict[str, list[float]] = field(default_factory=dict)
+    loads: tuple[float, ...] = ()
+    rows: list[tuple[float, tuple[float, ...]]] = field(default_factory=list)
+    pi_c2: float | None = None
+
+    def first(self, name: str, where: str) -> float:
+        values = self.figures.get(name)
+        if not values:
+            raise TimingError(f"{where}: report_dcalc block {self.label} has no {name}")
+        return values[0]
+
+    @property
+    def label(self) -> str:
+        return f"{self.from_pin} {self.from_edge} -> {self.to_pin} {self.to_edge}"
+
+    def in_delay_table(self) -> bool:
+        return "Delay" not in self.figures
+
+
+@dataclass(frozen=True)
+class StageRow:
+    stage: int
+    instance: str
+    cell: str
+    input: str
+    output: str
+    when: str
+    edge: str
+    input_slew_ps: float
+    load_ff: float
+    gate_ps: float
+    dcalc_ps: float
+    wire_ps: float
+    off_table: str
+
+
+def _number(text: str, where: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise TimingError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise TimingError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def parse_points(text: str) -> list[Point]:
+    """Pins of the path from the startpoint to the endpoint, with arrival and slew in ps."""
+    points = []
+    for line in text.splitlines():
+        if not line.startswith("point "):
+            continue
+        match = _POINT.match(line)
+        if match is None or match.group(2) not in EDGES:
+            raise TimingError(f"unreadable path point: {line!r}")
+        pin, edge = match.group(1), EDGES[match.group(2)]
+        arrival = _number(match.group(3), f"arrival at {pin}") * 1e12
+        slew = _number(match.group(4), f"slew at {pin}") * 1e12
+        points.append(Point(pin, edge, arrival, slew))
+    if not points:
+        raise TimingError("sta printed no path points")
+    return points[::-1]
+
+
+def parse_dcalc(text: str) -> dict[str, list[DcalcBlock]]:
+    """report_dcalc blocks of each instance, in the order printed."""
+    blocks: dict[str, list[DcalcBlock]] = {}
+    instance = None
+    current: DcalcBlock | None = None
+    for line in text.splitlines():
+        stripped = line.strip()
+        if match := _DCALC.match(stripped):
+            kind, name = match.groups()
+            if kind == "begin":
+                if instance is not None:
+                    raise TimingError(f"report_dcalc of {instance} has no end")
+                instance, current = name, None
+                blocks[name] = []
+            else:
+                if name != instance:
+                    raise TimingError(f"report_dcalc end of {name} inside {instance}")
+                instance = None
+            continue
+        if instance is None:
+            continue
+        if match := _ARC.match(stripped):
+            current = DcalcBlock(match.group(1), EDGES[match.group(2)], match.group(3), EDGES[match.group(4)])
+            blocks[instance].append(current)
+        elif current is not None and (match := _PI_MODEL.match(stripped)):
+            current.pi_c2 = _number(match.group(1), f"{instance} pi model C2")
+        elif current is not None and (match := _FIGURE.match(stripped)):
+            name = match.group(1)
+            current.figures.setdefault(name, []).append(_number(match.group(2), f"{instance} {name}"))
+        elif current is not None and current.in_delay_table() and (match := _TABLE_LOADS.match(stripped)):
+            current.loads = tuple(_number(word, f"{instance} load index") for word in match.group(1).split())
+        elif current is not None and current.in_delay_table() and (match := _TABLE_ROW.match(stripped)):
+            values = tuple(_number(word, f"{instance} table") for word in match.group(2).split())
+            current.rows.append((_number(match.group(1), f"{instance} slew index"), values))
+    if instance is not None:
+        raise TimingError(f"report_dcalc of {instance} has no end")
+    return blocks
+
+
+def off_table(slew_ps: float, load_ff: float, slews: tuple[float, ...], loads: tuple[float, ...]) -> str:
+    """Which lookup axis the slew and load leave, or an empty string when both lie within the table."""
+    flags = []
+    if not slews[0] <= slew_ps <= slews[-1]:
+        flags.append(f"slew {slew_ps:.4g} outside {slews[0]:g}..{slews[-1]:g}")
+    if not loads[0] <= load_ff <= loads[-1]:
+        flags.append(f"load {load_ff:.4g} outside {loads[0]:g}..{loads[-1]:g}")
+    return "; ".join(flags)
+
+
+def matching_block(blocks: list[DcalcBlock], edge_in: str, edge_out: str, gate_ps: float,
+                   where: str) -> DcalcBlock | None:
+    """The block of the path's edges whose delay equals the gate's arrival increment, if one does."""
+    candidates = [block for block in blocks if block.from_edge == edge_in and block.to_edge == edge_out]
+    if not candidates:
+        raise TimingError(f"{where}: report_dcalc printed no block of {edge_in} -> {edge_out}")
+    found = [block for block in candidates if abs(block.first("Delay", where) - gate_ps) <= MATCH_PS]
+    return found[0] if found else None
+
+
+def block_when(block: DcalcBlock, groups: list[TimingGroup], stage_when: str, where: str) -> str:
+    """The when of the Liberty timing group whose delay table holds the entries that the block printed.
+
+    report_dcalc labels no block with its when, and prints the arcs of a pin pair in an order of its
+    own, so the block is found by its table. A state whose table equals the default arc's is named
+    by the stage's own state.
+    """
+    if len(block.loads) < 1 or not block.rows:
+        raise TimingError(f"{where}: report_dcalc block {block.label} printed no delay table")
+    table_name = "cell_rise" if block.to_edge == "rise" else "cell_fall"
+
+    def holds(table) -> bool:
+        slews, loads, values = table
+        for slew, printed in block.rows:
+            if len(printed) != len(block.loads):
+                return False
+            for load, value in zip(block.loads, printed):
+                row = [i for i, index in enumerate(slews) if abs(index - slew) <= TABLE_DIGITS_PS]
+                column = [j for j, index in enumerate(loads) if abs(index - load) <= TABLE_DIGITS_PS]
+                if len(row) != 1 or len(column) != 1:
+                    return False
+                if abs(values[row[0]][column[0]] - value) > TABLE_DIGITS_PS + 1e-6 * abs(value):
+                    return False
+        return True
+
+    whens = [group.when for group in groups
+             if group.output == block.to_pin and group.related == block.from_pin
+             and table_name in group.tables and holds(group.tables[table_name])]
+    if not whens:
+        raise TimingError(f"{where}: the table of report_dcalc block {block.label} is none of the cell's "
+                          f"{table_name} tables")
+    if stage_when in whens:
+        return stage_when
+    if len(whens) > 1:
+        raise TimingError(f"{where}: the table of report_dcalc block {block.label} is that of {', '.join(whens)}")
+    return whens[0]
+
+
+def stage_table(design: Design, points: list[Point], dcalc: dict[str, list[DcalcBlock]],
+                cell_files: Path) -> tuple[list[StageRow], list[str]]:
+    """The stage rows, and a line for each stage whose gate delay no report_dcalc block gives."""
+    by_pin = {point.pin: point for point in points}
+    expected = [INPUT_PORT]
+    for stage in design.stages:
+        expected += [f"{stage.instance}/{stage.input}", f"{stage.instance}/{stage.output}"]
+    expected.append(OUTPUT_PORT)
+    if [point.pin for point in points] != expected:
+        raise TimingError(f"{design.name}: the worst path runs through {[point.pin for point in points]}, "
+                          f"the design's chain is {expected}")
+
+    rows, problems = [], []
+    for index, stage in enumerate(design.stages):
+        where = f"{design.name} stage {index + 1} ({stage.instance} {stage.cell})"
+        start = by_pin[f"{stage.instance}/{stage.input}"]
+        end = by_pin[f"{stage.instance}/{stage.output}"]
+        receiver = points[points.index(end) + 1]
+        gate = end.arrival_ps - start.arrival_ps
+        candidates = [block for block in dcalc.get(stage.instance, [])
+                      if block.from_edge == start.edge and block.to_edge == end.edge]
+        block = matching_block(candidates, start.edge, end.edge, gate, where)
+        cell_file = Path(cell_files) / f"{stage.cell}.lib"
+        try:
+            slews, loads = read_grids(cell_file, stage.cell)[(stage.output, stage.input)]
+            when = block_when(block, read_timing_groups(cell_file, stage.cell), stage.when or "default", where) \
+                if block else stage.when or "default"
+        except HeaderError as error:
+            raise TimingError(f"{where}: {error}") from None
+        except KeyError:
+            raise TimingError(f"{where}: {cell_file} has no arc {stage.input} -> {stage.output}") from None
+
+        if block is None:
+            # The stage stays in the table so that the miss can be read, and the design fails.
+            printed = ", ".join(f"{other.first('Delay', where):.4f}" for other in candidates)
+            c2 = sorted({other.pi_c2 for other in candidates if other.pi_c2 is not None})
+            gap = min(abs(other.first("Delay", where) - gate) for other in candidates)
+            problems.append(f"{stage.instance} {stage.cell} {stage.input}->{stage.output} {start.edge}->{end.edge}: "
+                            f"{gap:.3f} ps off, "
+                            f"gate delay {gate:.4f} ps, report_dcalc blocks {printed} ps"
+                            + (f" (pi model C2 {', '.join(f'{value:g}' for value in c2)} fF)" if c2 else ""))
+            dcalc_ps, load, flag = math.nan, candidates[0].first("total_output_net_capacitance", where), ""
+        else:
+            dcalc_ps = block.first("Delay", where)
+            load = block.first("total_output_net_capacitance", where)
+            flag = off_table(block.first("input_net_transition", where), load, slews, loads)
+        rows.append(StageRow(index + 1, stage.instance, stage.cell, stage.input, stage.output, when,
+                             end.edge, start.slew_ps, load, gate, dcalc_ps,
+                             receiver.arrival_ps - end.arrival_ps, flag))
+
+    # the input port's own net ahead of the launch stage
+    lead = by_pin[f"{design.stages[0].instance}/{design.stages[0].input}"].arrival_ps - points[0].arrival_ps
+    total = lead + sum(row.gate_ps + row.wire_ps for row in rows)
+    arrival = points[-1].arrival_ps - points[0].arrival_ps
+    if abs(total - arrival) > SUM_PS:
+        raise TimingError(f"{design.name}: stage figures add up to {total:.4f} ps, the path arrival is "
+                          f"{arrival:.4f} ps")
+    return rows, problems
+
+
+@dataclass
+class Timing:
+    design: Design
+    points: list[Point]
+    rows: list[StageRow]
+    problems: list[str]
+    folder: Path
+    sdf: Path
+
+    @property
+    def arrival_ps(self) -> float:
+        return self.points[-1].arrival_ps - self.points[0].arrival_ps
+
+
+def time_design(design: Design, liberty: Path, verilog: Path, sdc: Path, spef: Path, folder: Path,
+                cell_files: Path = Path("lib/cells")) -> Timing:
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sdf = folder / f"{design.name}.sdf"
+    script = _render("sta_stages.tcl", folder / "stages.tcl", design=design.name, input=INPUT_PORT,
+                     output=OUTPUT_PORT, liberty=Path(liberty).resolve(), verilog=Path(verilog).resolve(),
+                     sdc=Path(sdc).resolve(), spef=Path(spef).resolve(), sdf=sdf.resolve(), stages=design.stages)
+    try:
+        text = _run("sta", ["-no_init", "-no_splash", "-exit", script.name], folder, "stages")
+    except MappingError as error:
+        raise TimingError(f"{design.name}: {error}") from None
+    if "oswirepath: done" not in text:
+        raise TimingError(f"{design.name}: sta stopped before the end of its script (see {folder / 'stages.log'})")
+    points = parse_points(text)
+    rows, problems = stage_table(design, points, parse_dcalc(text), cell_files)
+    return Timing(design, points, rows, problems, folder, sdf)
+
+
+
+
+def format_table(timing: Timing) -> str:
+    lines = [f"{timing.design.name}: arrival {timing.arrival_ps:.3f} ps at {OUTPUT_PORT}",
+             f"{'stage':>5} {'cell':24} {'arc':8} {'when':22} {'edge':4} {'slew ps':>9} {'load fF':>8} "
+             f"{'gate ps':>9} {'dcalc ps':>9} {'wire ps':>9}  off-table"]
+    for row in timing.rows:
+        lines.append(f"{row.stage:>5} {row.cell:24} {row.input + '->' + row.output:8} {row.when:22} {row.edge:4} "
+                     f"{row.input_slew_ps:9.3f} {row.load_ff:8.3f} {row.gate_ps:9.3f} {row.dcalc_ps:9.3f} "
+                     f"{row.wire_ps:9.3f}  {row.off_table or '-'}")
+    lines += [f"  no report_dcalc block: {problem}" for problem in timing.problems]
+    return "\n".join(lines)
+
+
+# SDF written by OpenSTA and read back
+
+_TIMESCALE = re.compile(r"\(TIMESCALE\s+(1|10|100)(fs|ps|ns)\)")
+_SCALE_PS = {"fs": 1e-3, "ps": 1.0, "ns": 1e3}
+_INSTANCE = re.compile(r"\(INSTANCE\s+([^)\s]*)\)")
+_ARRIVAL = re.compile(r"^arrival (\S+)$", re.MULTILINE)
+
+
+def sdf_iopath_ps(text: str, instance: str, input_pin: str, output_pin: str, edge: str) -> float:
+    """The worst delay of the IOPATH of one instance with no COND, for the output edge, in ps."""
+    scale = _TIMESCALE.search(text)
+    if scale is None:
+        raise TimingError("SDF has no TIMESCALE")
+    factor = float(scale.group(1)) * _SCALE_PS[scale.group(2)]
+    starts = [match for match in _INSTANCE.finditer(text) if match.group(1) == instance]
+    if len(starts) != 1:
+        raise TimingError(f"SDF has {len(starts)} cells of instance {instance}")
+    body = text[starts[0].end():]
+    following = _INSTANCE.search(body)
+    body = body[:following.start()] if following else body
+
+    if re.search(r"\(COND\b", body):
+        raise TimingError(f"SDF: instance {instance} has COND entries; the check takes a stage with one arc")
+    iopath = re.compile(r"\(\s*IOPATH\s+" + re.escape(input_pin) + r"\s+" + re.escape(output_pin)
+                        + r"\s+\(([^()]*)\)\s+\(([^()]*)\)\s*\)")
+    found = list(iopath.finditer(body))
+    if len(found) != 1:
+        raise TimingError(f"SDF: instance {instance} has {len(found)} IOPATH {input_pin} {output_pin} entries")
+    triple = found[0].group(1 if edge == "rise" else 2)
+    values = [part for part in triple.split(":") if part.strip()]
+    if not values:
+        raise TimingError(f"SDF: IOPATH {instance} {input_pin} {output_pin} {edge} is empty")
+    try:
+        return max(float(value) for value in values) * factor
+    except ValueError:
+        raise TimingError(f"SDF: IOPATH {instance} {input_pin} {output_pin} {edge} is garbled: {triple!r}") from None
+
+
+def read_back_sdf(timing: Timing, liberty: Path, verilog: Path, sdc: Path) -> float:
+    """Time the design again from its written SDF with no warning and return the path arrival in ps."""
+    script = _render("sta_sdf.tcl", timing.folder / "sdf.tcl", design=timing.design.name, input=INPUT_PORT,
+                     output=OUTPUT_PORT, liberty=Path(liberty).resolve(), verilog=Path(verilog).resolve(),
+                     sdc=Path(sdc).resolve(), sdf=timing.sdf.resolve())
+    try:
+        text = _run("sta", ["-no_init", "-no_splash", "-exit", script.name], timing.folder, "sdf")
+    except MappingError as error:
+        if " printed: " in str(error):
+            warnings = str(error).split(" printed: ", 1)[1].split("; ")
+            raise SdfWarning(f"read_sdf printed {len(warnings)} warnings, the first: {warnings[0]}") from None
+        raise TimingError(f"{timing.design.name}: {error}") from None
+    arrivals = _ARRIVAL.findall(text)
+    if "oswirepath: done" not in text or len(arrivals) != 1:
+        raise TimingError(f"{timing.design.name}: sta printed no arrival from the SDF (see {timing.folder / 'sdf.log'})")
+    return _number(arrivals[0], f"{timing.design.name} SDF arrival") * 1e12

@@ -1,0 +1,61 @@
+# worst path of {{ design }} from {{ input }} to {{ output }}, with the figures of every stage
+read_liberty {{ liberty }}
+read_verilog {{ verilog }}
+link_design {{ design }}
+read_sdc {{ sdc }}
+read_spef {{ spef }}
+report_parasitic_annotation
+
+set ends [find_timing_paths -from [get_ports {{ input }}] -to [get_ports {{ output }}] -path_delay max -group_path_count 1]
+if {[llength $ends] != 1} {
+    puts "oswirepath: [llength $ends] paths from {{ input }} to {{ output }}"
+    exit 1
+}
+set path [[lindex $ends 0] path]
+set start_edge [[$path start_path] edge]
+
+# Path pins run from the endpoint back to the startpoint. The path at each pin is the one
+# whose own pins are the rest of the worst path and whose start has the same edge.
+set names {}
+foreach pin [$path pins] {
+    lappend names [get_full_name $pin]
+}
+set index 0
+foreach pin [$path pins] {
+    set rest [lrange $names $index end]
+    set vertex [lindex [sta::Pin_vertices $pin] 0]
+    set found 0
+    foreach rf {rise fall} {
+        set iterator [$vertex path_iterator $rf max]
+        while {[$iterator has_next]} {
+            set candidate [$iterator next]
+            if {[[$candidate start_path] edge] ne $start_edge} {
+                continue
+            }
+            set candidate_names {}
+            foreach candidate_pin [$candidate pins] {
+                lappend candidate_names [get_full_name $candidate_pin]
+            }
+            if {$candidate_names eq $rest} {
+                puts "point [lindex $names $index] [$candidate edge] [$candidate arrival] [$vertex slew $rf max]"
+                incr found
+            }
+        }
+        $iterator finish
+    }
+    if {$found != 1} {
+        puts "oswirepath: $found paths at [lindex $names $index]"
+        exit 1
+    }
+    incr index
+}
+
+# every delay calculation block of each gate on the path
+foreach {instance from to} { {% for stage in stages %}{{ stage.instance }} {{ stage.input }} {{ stage.output }} {% endfor %}} {
+    puts "dcalc begin $instance"
+    report_dcalc -from $instance/$from -to $instance/$to -digits 4
+    puts "dcalc end $instance"
+}
+
+write_sdf -digits 4 {{ sdf }}
+puts "oswirepath: done"
