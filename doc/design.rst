@@ -1,5 +1,5 @@
-Cell characterisation
-=====================
+oswirepath design
+=================
 
 We characterise our own NLDM tables for the ASAP7 path cells in ngspice, so that the
 timing models and the reference simulator of the later path study share one device model.
@@ -14,8 +14,9 @@ Six of the seven path cells (INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5 and B
 the R, L and SL libraries, 18 cells, each grown from the kit's grid by an interval check until
 its tables hold between grid points. FAx1 is characterised in all three flavours, but its
 tables still miss between points within its count cap, so it is left out and listed with its
-errors (see `Measured so far`_). Path correlation, the resistivity
-study and the boundary study follow. Sign-off holds the parts not built yet open through the rows
+errors (see `Measured so far`_). Path designs of these cells are written with their SPEF
+and timed in OpenSTA with a table of every stage (see `Path timing`_). The ngspice playback of
+their worst paths, the resistivity study and the boundary study follow. Sign-off holds the parts not built yet open through the rows
 of ``signoff/pending`` (see `Sign-off`_).
 
 
@@ -124,7 +125,8 @@ level of the other inputs, and a state in which toggling the input toggles the o
 becomes an arc state with the sense of that toggle. Each arc state is written as its own
 timing group with a ``when`` condition in Liberty form and the same condition as
 ``sdf_cond`` in SDF form. For the AOI22xp33 arc from A1 with A2 high and B1, B2 low these
-are ``(A2 * !B1 * !B2)`` and ``(A2 & ~B1 & ~B2)``.
+are ``(A2 * !B1 * !B2)`` and ``(A2&~B1&~B2)``. The SDF form has no blanks because of OpenSTA's
+SDF reader (see `SDF`_).
 
 Where a pin pair has more than one state we also write a default arc without ``when``. Each
 of its entries is the largest of the states at that point, and its sense is the states'
@@ -180,7 +182,7 @@ function that has no measurements stops the writer too.
 
 That makes 44 arc states per flavour. For AOI22xp33 the arc from A1 in the state A2 high,
 B1 and B2 low is written with ``when : "(A2 * !B1 * !B2)"`` and
-``sdf_cond : "(A2 & ~B1 & ~B2)"``.
+``sdf_cond : "(A2&~B1&~B2)"``.
 
 FAx1 drives SN through CON inside the cell, so an SN delay depends on the load on CON. Each
 output is characterised with the other output unloaded, and path designs leave the unused
@@ -468,7 +470,7 @@ and starts with a comment that names its generator. A cell carries ``area`` from
 ``related_ground_pin`` and the three capacitances. An output pin adds its ``function`` and a
 ``max_capacitance`` equal to its largest load. Each timing group carries ``related_pin``,
 ``timing_sense``, ``timing_type : combinational``, ``when`` and ``sdf_cond`` (except on the
-default arc), and ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``
+default arc, which follows the states of its pin pair), and ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``
 with their own ``index_1`` and ``index_2``. We write no power or leakage tables yet.
 
 ``oswirepath header FLAVOUR CELL_FILES`` writes the library header of a flavour. It carries the
@@ -590,6 +592,180 @@ inversions cancel. The test therefore maps a half adder (``tests/cases/half_adde
 sum is one XOR2xp5, with the true library and proves it against the changed copy.
 
 
+Path timing
+-----------
+
+The second use case times small designs of our own cells in OpenSTA with wires of known
+length. A design is a chain of 4 to 12 stages from the cells of one flavour library, drawn by
+``oswirepath.designs`` from a seed. It starts at input port ``in`` through an INVx1 launch
+stage and ends at an INVx1 receiver that drives output port ``out``. Each stage between them
+takes a cell, one output and one arc state of that output, all drawn by the seed, so the same
+seed gives the same chain in every flavour. The chain leaves FAx1 out while FAx1 is out of the
+library. A side input of a stage comes from its own input port (``s3_B1`` for pin B1 of
+instance ``s3``) held at the state's level with ``set_case_analysis``, so OpenSTA takes the
+``when`` arc of that state. An output that the chain does not use (a FAx1 output) is left
+unconnected, so it carries no load.
+
+Each design is one small TOML description that names its cells, arcs, side levels, wires and
+output load, and the first line names the command that drew it, for example
+``oswirepath design SL --seed 3 --group m2m3 --length 200 --stages 12``. Reading a description
+checks it against the flavour library: 4 to 12 stages, INVx1 at both ends, cells of the
+description's flavour that the library holds, an input and output of the cell, side levels of
+0 or 1 for exactly the other inputs in a state that sensitises the arc, and one wire per net
+between stages. A description that breaks any of these stops with the stage or wire named.
+From it ``oswirepath timing`` writes the Verilog, the SDC and the wire plan (a CSV of net,
+driver pin, receiver pin, layer group and length). The SDC sets a virtual clock,
+``set_input_transition 20`` on every input port, the case analysis of each side port and
+``set_load`` of the description's output load (0.72 fF) on ``out``.
+
+The CI sample holds one chain per flavour (R seed 8 with 7 stages, L seed 7 with 9 stages, SL
+seed 3 with 12 stages) in both layer groups at 0.162, 18.6, 90.6 and 200 um, 24 descriptions
+in ``tests/cases/designs``. ``make designs`` draws them again. The ten study lengths are the
+log points from 0.162 to 200 um cut to three digits (0.162, 0.357, 0.787, 1.73, 3.83, 8.45,
+18.6, 41.1, 90.6 and 200 um).
+
+Wires and SPEF
+~~~~~~~~~~~~~~
+
+``oswirepath.wires`` reads the resistance and capacitance of M1, M2 and M3 and the resistance
+of the V1 and V2 vias from ``$FLOW_HOME/platforms/asap7/setRC.tcl``, in kohm and fF per micron
+as the kit's Liberty units give them. A missing layer line, a value that is not a positive
+number or a line it cannot read stops with the file and line named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - R (ohm/um)
+     - C (fF/um)
+   * - M1
+     - 70.4175
+     - 1e-10
+   * - M2
+     - 46.2311
+     - 0.184542
+   * - M3
+     - 36.3251
+     - 0.153955
+   * - V1, V2
+     - 17.2 per cut
+     -
+
+The resistivity scenarios are the 7 nm columns of Table II of "Impact of Size Effects in Local
+Interconnects for Future Technology Nodes: A Study Based on Full-Chip Layouts", normalised to
+the optimistic column rho4. A scenario multiplies wire resistance only, never capacitance or
+vias. An unknown scenario name stops the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scenario
+     - Size-effect case
+     - M1
+     - M2, M3
+   * - rho1
+     - p = 0, R = 0.43
+     - 2.933
+     - 2.955
+   * - rho2
+     - p = 0.2, R = 0.3
+     - 2.065
+     - 2.077
+   * - rho3
+     - p = 0.25, R = 0.13
+     - 1.455
+     - 1.455
+   * - rho4
+     - p = 0.72, R = 0
+     - 1
+     - 1
+   * - rho5
+     - p = 0, R = 0.43, thick barrier
+     - 4.076
+     - 4.107
+
+``oswirepath.spef`` writes one ``*D_NET`` for each wire in ohms and femtofarads
+(``*R_UNIT 1 OHM``, ``*C_UNIT 1 FF``) with a ``*CONN`` entry for the driver and receiver pins.
+An M1 wire is one M1 segment. A metals 2-3 wire runs from the driver pin through a V1 via, half
+its length on M2, a V2 via, half on M3 and a V1 via into the receiver pin, as the plan gives it.
+Each metal segment is a ladder of pi sections, one per 0.5 um, at least 4 and at most 20, with
+half of each section's capacitance at either end. The port nets (``in`` to the launch stage,
+the side ports and the receiver to ``out``) carry no wire and are left out of the SPEF, so
+OpenSTA sees only pin capacitance there, and the 0.162 um M1 wires are the shortest in a path.
+
+The ``spef`` bench (``oswirepath spef-bench``, a ``[[bench]]`` with ``command`` in
+``signoff/oswirepath.toml``) writes nine fixed nets, M1 at rho4 and metals 2-3 at rho4 and
+rho5, each at 0.162, 5 and 200 um (4, 10 and 20 sections). It reads every ``*RES`` and
+``*CAP`` value back from the written file by the file's own units and compares each net's
+totals with a hand figure from ``oswirepath.spefcheck``, which uses no writer code: length times
+the per-micron value times the multiplier, plus two V1 and one V2 via on metals 2-3. It prints
+``hand_error_pct``, the worst error over nets and over R and C, which the locked
+``spef_hand`` row holds to 0.5%. The hand figure of the 200 um metals 2-3 net at rho5 is
+100 x (46.2311 + 36.3251) x 4.107 + 3 x 17.2 = 33,958.6 ohm and 100 x (0.184542 + 0.153955)
+= 33.85 fF. The bench measured 3.6e-8% on commit f569aa7.
+
+OpenSTA stage table
+~~~~~~~~~~~~~~~~~~~
+
+OpenSTA runs as ``sta`` on ``templates/sta_stages.tcl`` in the design's own folder under
+``build/timing/SCENARIO/DESIGN``. It reads the flavour library, the Verilog, the SDC and the
+SPEF, finds the worst path from ``in`` to ``out`` with ``find_timing_paths`` and prints the
+pin, edge, arrival and slew of every point of the path from the Tcl path API. Note that
+``Path start_path`` gives the start of the whole path, not the previous point, and ``Path pins``
+gives only pins. The script therefore takes, at each pin of the worst path, the one path of the
+vertex whose own pins are the rest of the worst path and whose start has the worst path's
+start edge. A pin with no such path, or two, stops the run.
+
+For each gate of the path the script runs ``report_dcalc -from`` the gate's input pin
+``-to`` its output pin. OpenSTA prints one block for each arc of the pin pair, in an order of
+its own and with no ``when`` label. The stage's gate delay is the arrival increment from its
+input pin to its output pin, and we list the block of the path's edges whose ``Delay`` equals
+it within 0.01 ps. The ``when`` of that block is found by its table: the block prints the two
+slew and two load indices around the lookup and the four table entries there, and these must
+be the entries of exactly one timing group of the cell's Liberty (the stage's own state where
+its table equals the default arc's). The stage table then holds, for each stage, the cell,
+the arc and its ``when``, the output edge, the input slew from the path API, the load that the
+block looked up (OpenSTA's effective capacitance), the STA gate delay, the matched
+``report_dcalc`` delay, the STA wire delay of the net the stage drives (driver pin to receiver
+pin) and an off-table flag when the block's input transition or load lies outside the index
+range of that pin pair in ``lib/cells``. The input port's net to the launch stage and the
+stages' gate and wire delays must add up to the path arrival within 0.01 ps, or the design
+fails. Every sta run fails on any line that starts with Warning or Error, so every SPEF we
+write has been read with no warning when a design passes.
+
+On metal 1 past the shortest length no block gives the gate delay. M1 carries no capacitance
+in the flow's RC settings, so the driver's pi model has C2 = 0 and all the load sits behind the
+wire resistance. OpenSTA then times the gate with a delay that ``report_dcalc`` does not
+print: its block shows the effective capacitance equal to C1 and the table value there. In the
+CI sample the gap is 0.02 to 0.2 ps at 18.6 um and grows to 2.2 ps at 200 um (NAND2xp33 R, B
+to Y, 19.50 ps on the path against 21.70 ps printed). The arrival increments are OpenSTA's
+own, so the stage table keeps the stage with no matched delay, and the design fails. Such a
+design must stand in ``signoff/pending`` as ``stages:DESIGN`` with its worst gap, and
+``oswirepath timing`` fails when a design misses without its row or keeps a row it no longer
+needs. The nine metal 1 designs of the sample at 18.6, 90.6 and 200 um stand there now.
+
+SDF
+~~~
+
+Each timed design also writes ``write_sdf -digits 4``. The IOPATH of the launch stage (an
+INVx1 with no ``COND``), for the path's output edge, must equal the STA gate delay within 0.01 ps,
+or the design fails. A second ``sta`` run (``templates/sta_sdf.tcl``) reads the Verilog, the
+SDC and the SDF with no SPEF, and its path arrival must equal the first run's within 0.01 ps
+with no warning. Two details of OpenSTA 3.1.0 shaped our Liberty for this. Its SDF lexer drops
+the last plain literal of a ``COND`` that follows a blank, so ``(A2 & ~B1 & B2)`` reads as
+``(A2&~B1&`` and matches no arc (warning 191), which is why ``sdf_cond`` is written with no
+blanks, ``(A2&~B1&B2)``. And a plain IOPATH with no ``COND`` sets every arc of its pin pair,
+while ``write_sdf`` prints the arcs of a pin pair in reverse order. With the default timing
+group first the plain line came last and overwrote every state with the worst one, which made
+the arrival read back 8.2 ps longer on ``path_R_8_m1_0p162`` (122.39 ps against 114.22 ps), so
+the default group is written after its states. A design whose SDF round trip misses must stand
+in ``signoff/pending`` under ``formats:sdf``, and ``oswirepath timing`` fails otherwise.
+
+``make timing`` times the whole CI sample at rho4 and prints each stage table, and ``.ci/run``
+runs it. The 200 um metals 2-3 design of SL from that run:
+
+
+
 Sign-off
 --------
 
@@ -597,9 +773,9 @@ The project's sign-off is ``signoff run signoff/oswirepath.toml``, of kind ``mod
 kit ``asap7`` at the TT corner (0.7 V, 25 C). Only a last line of SIGNOFF PASS counts as
 signed off. The configuration lists all 21 path cells and the three merged libraries. Its four
 ``[[rebuilt]]`` entries compare the committed CI sample with the cells that ``make sample``
-builds afresh on their committed grids, and its two ``[[fault]]`` entries plant a fault in a
-copy of the project. The FAx1 fault below is written but has no entry yet (see the end of this
-section).
+builds afresh on their committed grids, its ``spef`` bench prints the SPEF hand check (see
+`Wires and SPEF`_), and its four ``[[fault]]`` entries plant a fault in a copy of the project.
+The FAx1 fault below is written but has no entry yet (see the end of this section).
 
 .. list-table::
    :header-rows: 1
@@ -644,6 +820,14 @@ section).
      - the Liberty writer gives BUFx8 ``negative_unate``
      - ``make recell-BUFx8_ASAP7_75t_R``
      - ``liberty``, BUFx8 R senses
+   * - ``spef_kohm_as_ohm``
+     - the SPEF writer leaves wire and via resistance in kohm under ``*R_UNIT 1 OHM``
+     - none, the bench runs the patched writer
+     - ``spec``, ``spef_hand`` (99.9%)
+   * - ``multiplier_on_capacitance``
+     - the SPEF writer scales capacitance instead of resistance with the scenario
+     - none
+     - ``spec``, ``spef_hand`` on metals 2-3 at rho5 (311%)
    * - ``fax1_length_doubled``
      - netlist preparation doubles the length of FAx1's M3, the CI nFET in series between the
        carry pull-down and CON
@@ -669,9 +853,9 @@ delay with B low and CI high by 3.1% to 15.3%, while the arcs that do not pass M
 ``arcs:*`` for arcs that a library leaves out because their model misses, one ``faults:`` row
 for each fault not yet planted, ``pincap:hand_check`` with the measured miss of the 50%
 charging time (see `Pin capacitance`_), a ``liberty`` row with the measured misses of each FAx1
-cell and the FAx1 fault's row, and one row for each later part (the four
-``oswirepath:spec:`` rows, ``stress:*``, ``rank:worst_path``, ``formats:spef_read`` and
-``formats:sdf``).
+cell and the FAx1 fault's row, a ``stages:`` row for each sample design whose stages
+``report_dcalc`` does not reproduce (see `OpenSTA stage table`_), and one row for each later part
+(three ``oswirepath:spec:`` rows, ``stress:*`` and ``rank:worst_path``).
 When a part is built its rows leave the list.
 
 

@@ -41,21 +41,28 @@ First round
      - high
      - Slews run to 2560 ps and loads from 0.36 to 46.08 fF (BUFx8 from 0.36 fF), with the
        kit's points kept as a subset. A stage outside its table is flagged.
-     - ``tests/test_tables.py`` for the grids, and BUFx8 is built on 0.36 to 368.64 fF. The
-       stage flag comes with the study (``stress:*``).
+     - ``tests/test_tables.py`` for the grids, and BUFx8 is built on 0.36 to 368.64 fF.
+       ``test_off_table_flags_each_axis`` flags a stage just past each end of both
+       axes and not one just inside, and ``test_bufx8_path_within_tables``
+       times BUFx8 R into NAND2xp33 R over 0.162 um of M1 with no stage flagged. The 200 um
+       rho5 stage comes with the study (``stress:*``).
    * - 3
      - With no input transition OpenSTA times the launch stage at slew 0 while
        ``write_path_spice`` ramps it over the first index point, about 4% of a short path.
      - medium
      - ``set_input_transition 20`` on every input port.
-     - Comes with path correlation (``oswirepath:spec:path_error``).
+     - ``test_sample_ports_constrained`` (every port of the 24 sample designs) and
+       ``test_launch_slew_is_input_transition`` (20 ps at the launch stage). The
+       playback half comes with path correlation (``oswirepath:spec:path_error``).
    * - 4
      - ``report_dcalc`` prints one block per arc of a pin pair, the default arc first with
        no ``when`` label (37.17 ps against the 30.23 ps that the path used for AOI22xp33 A1).
      - high
      - The stage's gate delay is its arrival increment, and the listed block is the one
        within 0.01 ps of it.
-     - Comes with path correlation (``oswirepath:spec:path_error``).
+     - ``test_aoi22_stage_takes_its_own_block`` (AOI22xp33 R from A1 with A2 high lists
+       ``(A2 * !B1 * !B2)`` while the first printed block of the edge pair has another delay),
+       and the fifth round below.
    * - 5
      - ``write_path_spice`` writes ``.tran 1e-13``. A 12-stage 200 um rho5 path took about
        200 s against a 20 s budget.
@@ -111,8 +118,8 @@ Second round
        driver into it over metal 1 is off-table in 79% of 12-stage chains.
      - high
      - Every load axis starts at 0.18 fF, and all 21 cells are characterised on it.
-     - ``tests/test_tables.py`` for the axes. The stage that the plan names (BUFx8 R into
-       NAND2xp33 R pin A over 0.162 um of M1) comes with path timing (``stress:*``).
+     - ``tests/test_tables.py`` for the axes, and ``test_bufx8_path_within_tables``
+       for the stage that the plan names (BUFx8 R into NAND2xp33 R pin A over 0.162 um of M1).
    * - 2
      - The lock changed before the multi-state cells landed, so ``signoff lock`` failed on the
        older copy.
@@ -126,14 +133,15 @@ Second round
      - high
      - A project test fails when ``signoff/pending`` names a spec row whose bench is
        configured.
-     - Comes with the first bench (``oswirepath:spec:spef_hand``).
+     - ``tests/test_pending.py``, with the ``spef`` bench configured and its row dropped.
    * - 4
      - The rho4 gate saw only 0.162 and 200 um, while the wire matches a BUFx8 driver near
        18 um and an INVx1 driver near 140 um.
      - high
      - The CI sample adds 18.6 and 90.6 um, and the ``paths`` bench reads the full nominal
        results with their library digest.
-     - Comes with path correlation (``oswirepath:spec:path_error``).
+     - ``make timing`` in ``.ci/run`` times the sample at 0.162, 18.6, 90.6 and 200 um in both
+       layer groups. The gate comes with path correlation (``oswirepath:spec:path_error``).
    * - 5
      - Shards by input pin would load the models three or four times per cell.
      - medium
@@ -344,3 +352,75 @@ Rows 8 to 13 are its findings.
      - low
      - None. Only comment lines carry "!", and the logs stay in ``build/``.
      - none
+
+
+Fifth round: path timing
+------------------------
+
+These rows were found while the designs, SPEF and OpenSTA stage tables were built, each by a run
+of ``sta`` on the CI sample or on a small case. The SDF rows were traced to OpenSTA's source by
+a helper that rebuilt each case on a small library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 29 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - ``Path start_path`` in the Tcl API gives the start of the whole path, not the previous
+       point, and walking it looped at the input port. ``Path pins`` gives pins only.
+     - medium
+     - At each pin of the worst path we take the one vertex path whose pins are the rest of
+       the worst path and whose start has its start edge, and fail on none or two.
+     - every design of ``make timing``; ``test_canned_stage_table``
+   * - 2
+     - ``report_dcalc`` prints the arcs of a pin pair in an order of its own, not the Liberty
+       order, and labels none with its ``when``. The default arc's table equals the worst
+       state's, so two blocks can print the same delay.
+     - high
+     - A block's ``when`` is the timing group whose table holds the four entries the block
+       printed, and the stage's own state where two groups hold them.
+     - ``test_block_when_found_by_table``, ``test_block_when_names_own_state_on_default_table`` and ``test_aoi22_stage_takes_its_own_block``
+   * - 3
+     - On metal 1 past 0.162 um no ``report_dcalc`` block gives the gate delay. M1 has no
+       capacitance, the pi model has C2 = 0, and OpenSTA times the gate with a delay that the
+       report does not print (0.02 to 2.2 ps off in the sample, 2.2 ps on NAND2xp33 R at
+       200 um). Every DMP calculator and ``prima`` gave the same gaps.
+     - high
+     - None on our side, because the arrivals are OpenSTA's own. The stage keeps its row with
+       no matched delay and the design fails. It stands in ``signoff/pending`` as
+       ``stages:DESIGN`` with its worst gap, and ``oswirepath timing`` fails on a miss with no
+       row and on a row with no miss.
+     - ``make timing`` (nine ``stages:`` rows); ``test_timing_pending_rows``
+   * - 4
+     - The stage sum added arrival increments that telescope, so it could never fail (found by
+       the test helper with a doctored arrival).
+     - medium
+     - The sum adds the matched ``report_dcalc`` delays to the wire delays and holds them to
+       the path end's data arrival, and the arrival at ``out`` must equal that too.
+     - ``test_stage_table_*`` in ``tests/test_sta.py``
+   * - 5
+     - OpenSTA 3.1.0's SDF lexer drops a last plain literal after a blank in a ``COND``, so
+       ``(A2 & ~B1 & B2)`` matched no arc (warning 191 on every AOI22xp33 and MAJIxp5 stage).
+     - medium
+     - ``sdf_cond`` is written with no blanks, ``(A2&~B1&B2)``, and all cells were written again
+       on their committed grids.
+     - ``make timing`` reads back every sample SDF with no warning
+   * - 6
+     - A plain IOPATH sets every arc of its pin pair, and ``write_sdf`` prints the arcs in
+       reverse order, so the default arc's line overwrote every state and the arrival read back
+       was 8.2 ps long on ``path_R_8_m1_0p162``.
+     - medium
+     - The default timing group follows its states in the Liberty.
+     - ``make timing``: SDF arrival within 0.01 ps in every sample design
+   * - 7
+     - The spef bench's hand figure and the writer share the RC reader and the scenario table,
+       so a wrong per-micron value read from ``setRC.tcl`` would pass both.
+     - low
+     - ``tests/test_wires.py`` holds the values read from ``setRC.tcl`` to the figures of the
+       plan, and the scenario multipliers to Table II by hand.
+     - ``tests/test_wires.py``

@@ -230,7 +230,9 @@ class ArcState:
 
     @property
     def sdf_cond(self) -> str:
-        return self._condition("~", " & ")
+        # No blanks: OpenSTA's SDF reader drops a last plain literal that follows a blank, as in
+        # "(A2 & ~B1 & B2)", and then finds no arc for the COND that its own write_sdf wrote.
+        return self._condition("~", "&")
 
     def _condition(self, invert: str, join: str) -> str:
         literals = [name if level else invert + name for name, level in self.side]

@@ -135,6 +135,12 @@ def cell_text(facts: CellFacts, area: float, measures: pd.DataFrame, pincaps: pd
             if states.empty:
                 continue
             arcs = [table_arrays(measures, output, pin, when) for when in states["when"]]
+            for (when, sdf_cond, sense), arc in zip(states.itertuples(index=False), arcs):
+                lines += _timing_text(pin, sense, when, sdf_cond, arc[0], arc[1], arc[2])
+
+            # The default arc comes after its states. OpenSTA's write_sdf prints the arcs of a pin
+            # pair in reverse order, and read_sdf lets a plain IOPATH set every arc of the pair, so
+            # only this order gives each state its own delay when the SDF is read back.
             if len(states) > 1:
                 slews, loads = arcs[0][0], arcs[0][1]
                 if any(arc[0] != slews or arc[1] != loads for arc in arcs):
@@ -142,8 +148,6 @@ def cell_text(facts: CellFacts, area: float, measures: pd.DataFrame, pincaps: pd
                 worst = {q: worst_of([arc[2][q] for arc in arcs]) for q in QUANTITIES}
                 sense = default_sense_from(states["sense"])
                 lines += _timing_text(pin, sense, "", "", slews, loads, worst)
-            for (when, sdf_cond, sense), arc in zip(states.itertuples(index=False), arcs):
-                lines += _timing_text(pin, sense, when, sdf_cond, arc[0], arc[1], arc[2])
         lines.append("    }")
     lines.append("  }")
     return "\n".join(lines) + "\n"

@@ -16,6 +16,7 @@ SUM_PS = 0.01
 EDGES = {"^": "rise", "v": "fall"}
 
 _POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+)$")
+_PATH_ARRIVAL = re.compile(r"^path_arrival (\S+)$", re.MULTILINE)
 _DCALC = re.compile(r"^dcalc (begin|end) (\S+)$")
 _ARC = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")
 _FIGURE = re.compile(r"^(?:[-|]+\s*)?(input_net_transition|total_output_net_capacitance|Delay|Slew)\s*=\s*(\S+)$")
@@ -111,6 +112,14 @@ def parse_points(text: str) -> list[Point]:
     if not points:
         raise TimingError("sta printed no path points")
     return points[::-1]
+
+
+def parse_path_arrival(text: str) -> float:
+    """The data arrival time of the path end, in ps."""
+    found = _PATH_ARRIVAL.findall(text)
+    if len(found) != 1:
+        raise TimingError(f"sta printed {len(found)} path arrivals, need one")
+    return _number(found[0], "path arrival") * 1e12
 
 
 def parse_dcalc(text: str) -> dict[str, list[DcalcBlock]]:
@@ -211,8 +220,13 @@ def block_when(block: DcalcBlock, groups: list[TimingGroup], stage_when: str, wh
 
 
 def stage_table(design: Design, points: list[Point], dcalc: dict[str, list[DcalcBlock]],
-                cell_files: Path) -> tuple[list[StageRow], list[str]]:
-    """The stage rows, and a line for each stage whose gate delay no report_dcalc block gives."""
+                cell_files: Path, path_arrival_ps: float) -> tuple[list[StageRow], list[str]]:
+    """The stage rows, and a line for each stage whose gate delay no report_dcalc block gives.
+
+    The sum check adds the matched report_dcalc delays, not the arrival increments, to the wire
+    delays, and holds the total to the arrival of the path end, so that a gate delay or an
+    arrival that disagrees with the rest of OpenSTA's figures fails the design.
+    """
     by_pin = {point.pin: point for point in points}
     expected = [INPUT_PORT]
     for stage in design.stages:
@@ -262,11 +276,14 @@ def stage_table(design: Design, points: list[Point], dcalc: dict[str, list[Dcalc
 
     # the input port's own net ahead of the launch stage
     lead = by_pin[f"{design.stages[0].instance}/{design.stages[0].input}"].arrival_ps - points[0].arrival_ps
-    total = lead + sum(row.gate_ps + row.wire_ps for row in rows)
-    arrival = points[-1].arrival_ps - points[0].arrival_ps
-    if abs(total - arrival) > SUM_PS:
-        raise TimingError(f"{design.name}: stage figures add up to {total:.4f} ps, the path arrival is "
-                          f"{arrival:.4f} ps")
+    if abs(points[-1].arrival_ps - path_arrival_ps) > SUM_PS:
+        raise TimingError(f"{design.name}: the arrival at {OUTPUT_PORT} is {points[-1].arrival_ps:.4f} ps, the path "
+                          f"end gives {path_arrival_ps:.4f} ps")
+    if not problems:
+        total = points[0].arrival_ps + lead + sum(row.dcalc_ps + row.wire_ps for row in rows)
+        if abs(total - path_arrival_ps) > SUM_PS:
+            raise TimingError(f"{design.name}: report_dcalc and wire delays add up to {total:.4f} ps, the path "
+                              f"arrival is {path_arrival_ps:.4f} ps")
     return rows, problems
 
 
@@ -299,7 +316,7 @@ def time_design(design: Design, liberty: Path, verilog: Path, sdc: Path, spef: P
     if "oswirepath: done" not in text:
         raise TimingError(f"{design.name}: sta stopped before the end of its script (see {folder / 'stages.log'})")
     points = parse_points(text)
-    rows, problems = stage_table(design, points, parse_dcalc(text), cell_files)
+    rows, problems = stage_table(design, points, parse_dcalc(text), cell_files, parse_path_arrival(text))
     return Timing(design, points, rows, problems, folder, sdf)
 
 

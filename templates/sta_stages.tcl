@@ -11,6 +11,7 @@ if {[llength $ends] != 1} {
     puts "oswirepath: [llength $ends] paths from {{ input }} to {{ output }}"
     exit 1
 }
+puts "path_arrival [[lindex $ends 0] data_arrival_time]"
 set path [[lindex $ends 0] path]
 set start_edge [[$path start_path] edge]
 

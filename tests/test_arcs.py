@@ -82,9 +82,9 @@ def test_aoi22_states():
     assert {state.sense for state in states} == {"negative_unate"}
     conditions = {(state.when, state.sdf_cond) for state in states if state.pin == "A1"}
     assert conditions == {
-        ("(A2 * !B1 * !B2)", "(A2 & ~B1 & ~B2)"),
-        ("(A2 * !B1 * B2)", "(A2 & ~B1 & B2)"),
-        ("(A2 * B1 * !B2)", "(A2 & B1 & ~B2)"),
+        ("(A2 * !B1 * !B2)", "(A2&~B1&~B2)"),
+        ("(A2 * !B1 * B2)", "(A2&~B1&B2)"),
+        ("(A2 * B1 * !B2)", "(A2&B1&~B2)"),
     }
 
 

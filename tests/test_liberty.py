@@ -119,8 +119,9 @@ def test_default_arc_is_worst_of_states(order):
     frame = measure_frame(cell).iloc[::order]
     groups = timings(parse_cell(cell_text(facts(cell), 0.0875, frame, pincap_frame(cell), "a test")), "A")
 
+    # the default arc follows its states, for the SDF round trip through OpenSTA
     assert len(groups) == 3
-    default = groups[0]
+    default = groups[-1]
     assert default.get_attribute("when") is None
     assert default.get_attribute("sdf_cond") is None
     assert plain(default.get_attribute("timing_sense")) == "non_unate"
@@ -128,7 +129,7 @@ def test_default_arc_is_worst_of_states(order):
         largest = numpy.maximum(table(0, quantity), table(1, quantity))
         assert default.get_groups(quantity)[0].get_array("values").tolist() == largest.tolist()
 
-    states = {plain(group.get_attribute("when")): group for group in groups[1:]}
+    states = {plain(group.get_attribute("when")): group for group in groups[:-1]}
     assert plain(states["!B"].get_attribute("sdf_cond")) == "~B"
     assert plain(states["!B"].get_attribute("timing_sense")) == "positive_unate"
     assert plain(states["B"].get_attribute("timing_sense")) == "negative_unate"

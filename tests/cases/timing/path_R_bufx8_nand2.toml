@@ -1,0 +1,48 @@
+# BUFx8 behind the launch inverter on the shortest m1 wire: its load is the lightest of the sample
+name = "path_R_bufx8_nand2"
+flavour = "R"
+seed = 0
+output_load_ff = 0.72
+
+[[stage]]
+instance = "s1"
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+output = "Y"
+side = {}
+
+[[stage]]
+instance = "s2"
+cell = "BUFx8_ASAP7_75t_R"
+input = "A"
+output = "Y"
+side = {}
+
+[[stage]]
+instance = "s3"
+cell = "NAND2xp33_ASAP7_75t_R"
+input = "A"
+output = "Y"
+side = { B = 1 }
+
+[[stage]]
+instance = "s4"
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+output = "Y"
+side = {}
+
+[[wire]]
+net = "n1"
+group = "m1"
+length_um = 0.162
+
+[[wire]]
+net = "n2"
+group = "m1"
+length_um = 0.162
+
+[[wire]]
+net = "n3"
+group = "m1"
+length_um = 0.162

@@ -1,0 +1,184 @@
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from oswirepath.cli import main
+from oswirepath.designs import (DesignError, draw, design_text, parse_design, read_design, read_wire_plan,
+                                sdc_text, verilog_text, write_wire_plan)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SAMPLES = sorted((CASES / "designs").glob("*.toml"))
+BAD = CASES / "designs_bad"
+TIMING_CASES = CASES / "timing"
+FLAVOURS = ("R", "L", "SL")
+
+
+def flavour_library(flavour: str, folder: Path) -> Path:
+    """Header, every committed cell of the flavour and a closing brace, as the merge does."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / f"oswirepath_{flavour}_tt.head"
+    cells = sorted((ROOT / "lib" / "cells").glob(f"*_{flavour}.lib"))
+    assert cells, f"no committed cells of flavour {flavour}"
+    subprocess.run([sys.executable, "-m", "oswirepath.cli", "header", flavour, *map(str, cells), "--out", str(header)],
+                   cwd=ROOT, check=True)
+    library = folder / f"oswirepath_{flavour}_tt.lib"
+    library.write_text("".join(path.read_text() for path in [header, *cells]) + "}\n")
+    return library
+
+
+@pytest.fixture(scope="module")
+def libraries(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("libraries")
+    return {flavour: flavour_library(flavour, folder) for flavour in FLAVOURS}
+
+
+def chain(design):
+    return [(stage.cell, stage.input, stage.output, stage.side) for stage in design.stages]
+
+
+# drawing
+
+def test_one_seed_draws_one_design(libraries):
+    first = draw("R", 8, libraries["R"], "m2m3", 18.6)
+    second = draw("R", 8, libraries["R"], "m2m3", 18.6)
+    assert first == second, "seed 8 drew two different designs"
+
+
+@pytest.mark.parametrize("flavour", FLAVOURS)
+def test_design_text_round_trips(libraries, flavour):
+    drawn = draw(flavour, 8, libraries[flavour], "m1", 0.162)
+    parsed = parse_design(design_text(drawn, "test_designs"), libraries[flavour])
+    assert replace(parsed, source=drawn.source) == drawn, f"{drawn.name} reads back as another design"
+
+
+def test_other_seed_draws_other_chain(libraries):
+    seven = draw("R", 7, libraries["R"], "m1", 0.162)
+    eight = draw("R", 8, libraries["R"], "m1", 0.162)
+    assert chain(seven) != chain(eight), "seeds 7 and 8 drew the same chain"
+
+
+def test_drawn_stage_count_in_range(libraries):
+    counts = {seed: len(draw("R", seed, libraries["R"], "m1", 0.162).stages) for seed in range(40)}
+    outside = {seed: count for seed, count in counts.items() if not 4 <= count <= 12}
+    assert not outside, f"stage counts outside 4..12: {outside}"
+
+
+def design_command(libraries, out: Path, stages: int) -> list[str]:
+    return ["design", "R", "--seed", "8", "--group", "m1", "--length", "0.162", "--stages", str(stages),
+            "--libraries", str(libraries["R"].parent), "--out", str(out)]
+
+
+@pytest.mark.parametrize("stages", [4, 12])
+def test_stage_count_at_limit_is_drawn(libraries, tmp_path, stages):
+    main(design_command(libraries, tmp_path, stages))
+    written = sorted(tmp_path.glob("*.toml"))
+    assert len(written) == 1, f"--stages {stages} wrote {written}"
+    assert len(read_design(written[0], libraries["R"]).stages) == stages
+
+
+@pytest.mark.parametrize("stages", [3, 13])
+def test_stage_count_past_limit_fails(libraries, tmp_path, capsys, stages):
+    with pytest.raises(SystemExit) as stopped:
+        main(design_command(libraries, tmp_path, stages))
+    assert stopped.value.code == 1, f"--stages {stages} did not fail"
+    assert f"{stages} stages, a design has 4 to 12" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.toml")), f"--stages {stages} still wrote a description"
+
+
+@pytest.mark.parametrize("flavour", FLAVOURS)
+def test_launch_and_receiver_are_inverters(libraries, flavour):
+    inverter = f"INVx1_ASAP7_75t_{flavour}"
+    for seed in range(10):
+        design = draw(flavour, seed, libraries[flavour], "m2m3", 18.6)
+        ends = (design.stages[0].cell, design.stages[-1].cell)
+        assert ends == (inverter, inverter), f"{design.name}: launch and receiver are {ends}"
+
+
+# committed samples
+
+def test_samples_cover_every_flavour():
+    flavours = {tomllib.loads(path.read_text())["flavour"] for path in SAMPLES}
+    assert flavours == set(FLAVOURS), f"samples in tests/cases/designs cover flavours {sorted(flavours)}"
+
+
+@pytest.mark.parametrize("path", SAMPLES, ids=lambda path: path.stem)
+def test_sample_ports_constrained(libraries, path):
+    library = libraries[tomllib.loads(path.read_text())["flavour"]]
+    design = read_design(path, library)
+    verilog = verilog_text(design, library)
+    sdc = sdc_text(design)
+
+    inputs = re.findall(r"^\s*input (\w+);$", verilog, re.MULTILINE)
+    transitions = set(re.findall(r"^set_input_transition 20 \[get_ports (\w+)\]$", sdc, re.MULTILINE))
+    cases = dict((port, int(level)) for level, port in
+                 re.findall(r"^set_case_analysis (\S+) \[get_ports (\w+)\]$", sdc, re.MULTILINE))
+    assert "in" in inputs, f"{path.name}: the Verilog has no input port in"
+    missing = [port for port in inputs if port not in transitions]
+    assert not missing, f"{path.name}: no set_input_transition 20 on input ports {missing}"
+
+    side_ports = [port for port in inputs if port != "in"]
+    uncased = [port for port in side_ports if port not in cases]
+    assert not uncased, f"{path.name}: no set_case_analysis on side ports {uncased}"
+    for stage in design.stages:
+        for pin, level in stage.side:
+            port = stage.side_port(pin)
+            assert cases.get(port) == level, f"{path.name}: {port} is held at {cases.get(port)}, the stage wants {level}"
+
+
+# descriptions that must fail
+
+@pytest.mark.parametrize("name, problem", [
+    ("nand2_side_low", "output does not change when the pin toggles with B=0"),
+    ("garbled", "not TOML"),
+    ("wire_group_m4m5", "unknown layer group 'm4m5'"),
+    ("wire_count_short", "2 wires for 3 nets between stages"),
+    ("receiver_nand2", "the receiver stage is NAND2xp33_ASAP7_75t_R, it must be INVx1_ASAP7_75t_R"),
+    ("cell_flavour_L", "NAND2xp33_ASAP7_75t_L is not of flavour R"),
+    ("side_level_2", "side B = 2 is neither 0 nor 1"),
+])
+def test_bad_description_fails(libraries, name, problem):
+    with pytest.raises(DesignError, match=re.escape(problem)):
+        read_design(BAD / f"{name}.toml", libraries["R"])
+
+
+def test_missing_description_fails(libraries):
+    with pytest.raises(DesignError, match="cannot read"):
+        read_design(BAD / "absent.toml", libraries["R"])
+
+
+# wire plan
+
+def test_wire_plan_round_trips(libraries, tmp_path):
+    design = read_design(CASES / "designs" / "path_R_8_m2m3_18p6.toml", libraries["R"])
+    plan = write_wire_plan(tmp_path / "plan.csv", design)
+    assert read_wire_plan(plan) == design.wire_plan(), f"{plan} reads back to other wires"
+
+
+def test_wire_plan_garbled_length_fails():
+    with pytest.raises(DesignError, match=re.escape("line 3: length '0.1.62' is not a number")):
+        read_wire_plan(BAD / "wires_garbled_length.csv")
+
+
+def test_wire_plan_missing_fails(tmp_path):
+    with pytest.raises(DesignError, match="cannot read"):
+        read_wire_plan(tmp_path / "absent.csv")
+
+
+# unused output
+
+# The library holds pins and functions only: a description and its Verilog read no timing tables.
+def test_unused_output_left_unconnected():
+    library = TIMING_CASES / "fax1_pins.lib"
+    design = read_design(TIMING_CASES / "path_R_fax1_con.toml", library)
+    verilog = verilog_text(design, library)
+
+    lines = [line.strip() for line in verilog.splitlines() if line.strip().startswith("FAx1_ASAP7_75t_R s2 (")]
+    assert len(lines) == 1, f"no single FAx1 instance in:\n{verilog}"
+    assert ".CON(n2)" in lines[0], f"CON does not drive n2: {lines[0]}"
+    assert ".SN()" in lines[0], f"SN is not left unconnected: {lines[0]}"

@@ -1,0 +1,356 @@
+import re
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from oswirepath import cli
+from oswirepath.designs import Design, read_design, read_wire_plan, write_design_files
+from oswirepath.header import TimingGroup
+from oswirepath.kit import find_kit
+from oswirepath.spef import write_spef
+from oswirepath.sta import (DcalcBlock, Point, Timing, TimingError, block_when, matching_block, off_table,
+                            parse_dcalc, parse_path_arrival, parse_points, sdf_iopath_ps, stage_table,
+                            time_design)
+from oswirepath.wires import read_rc, scenario
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+TIMING_CASES = CASES / "timing"
+TIMING_FIXTURES = ROOT / "tests" / "fixtures" / "timing"
+CELLS = ROOT / "lib" / "cells"
+
+AOI22 = "path_R_aoi22_a1"
+BUFX8 = "path_R_bufx8_nand2"
+
+
+def flavour_library(flavour: str, folder: Path) -> Path:
+    """Header, every committed cell of the flavour and a closing brace, as the merge does."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / f"oswirepath_{flavour}_tt.head"
+    cells = sorted((ROOT / "lib" / "cells").glob(f"*_{flavour}.lib"))
+    assert cells, f"no committed cells of flavour {flavour}"
+    subprocess.run([sys.executable, "-m", "oswirepath.cli", "header", flavour, *map(str, cells), "--out", str(header)],
+                   cwd=ROOT, check=True)
+    library = folder / f"oswirepath_{flavour}_tt.lib"
+    library.write_text("".join(path.read_text() for path in [header, *cells]) + "}\n")
+    return library
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    return flavour_library("R", tmp_path_factory.mktemp("library"))
+
+
+# path points
+
+POINTS = """Found 3 unannotated drivers.
+point out ^ 3.1e-11 1.2e-11
+point s1/Y ^ 3.0e-11 1.2e-11
+point s1/A v 1.0e-12 2.0e-11
+point in v 0.0 2.0e-11
+"""
+
+
+def test_points_run_from_startpoint_in_ps():
+    points = parse_points(POINTS)
+    assert [point.pin for point in points] == ["in", "s1/A", "s1/Y", "out"]
+    assert points[2].edge == "rise" and points[1].edge == "fall"
+    assert points[2].arrival_ps == pytest.approx(30.0) and points[0].slew_ps == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("text, problem", [
+    (POINTS.replace("3.0e-11 1.2e-11", "3.0e-1l 1.2e-11"), "arrival at s1/Y"),
+    (POINTS.replace("s1/Y ^", "s1/Y x"), "unreadable path point"),
+    ("Found 3 unannotated drivers.\noswirepath: done\n", "no path points"),
+    ("", "no path points"),
+], ids=["garbled arrival", "garbled edge", "no points", "empty"])
+def test_bad_points_fail(text, problem):
+    with pytest.raises(TimingError, match=problem):
+        parse_points(text)
+
+
+# report_dcalc blocks
+
+@pytest.mark.parametrize("text", [
+    "dcalc begin s1\nA ^ -> Y v\nDelay = 8.9031\ndcalc begin s2\nA ^ -> Y v\ndcalc end s2\n",
+    "dcalc begin s1\nA ^ -> Y v\nDelay = 8.9031\n",
+], ids=["next begin", "end of output"])
+def test_dcalc_begin_without_end_fails(text):
+    with pytest.raises(TimingError, match="report_dcalc of s1 has no end"):
+        parse_dcalc(text)
+
+
+# off-table flag
+
+SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0, 640.0, 1280.0, 1920.0, 2560.0)
+LOADS = (0.18, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64)
+
+
+@pytest.mark.parametrize("slew, load, axes", [
+    (2560.01, 1.0, ["slew"]),
+    (2559.99, 1.0, []),
+    (4.99, 1.0, ["slew"]),
+    (5.01, 1.0, []),
+    (100.0, 0.1799, ["load"]),
+    (100.0, 0.1801, []),
+    (100.0, 368.65, ["load"]),
+    (100.0, 368.63, []),
+    (2560.01, 368.65, ["slew", "load"]),
+])
+def test_off_table_flags_each_axis(slew, load, axes):
+    flag = off_table(slew, load, SLEWS, LOADS)
+    flagged = [axis for axis in ("slew", "load") if re.search(rf"\b{axis} \S+ outside", flag)]
+    assert flagged == axes, f"slew {slew} ps, load {load} fF flagged {flag!r}"
+
+
+# when of a block
+
+GRID_SLEWS = (10.0, 20.0, 40.0)
+GRID_LOADS = (0.72, 1.44)
+WORST = ((9.1021, 12.2034), (11.3047, 15.4051), (14.5063, 19.6072))
+LOW = ((7.1021, 10.2034), (9.3047, 13.4051), (12.5063, 17.6072))
+OWN = "(A2 * !B1 * !B2)"
+OTHER = "(!A2 * B1 * !B2)"
+
+
+def timing_groups(order: str) -> list[TimingGroup]:
+    # the stage's own state is the worst everywhere, so its table equals the default arc's
+    groups = [TimingGroup("Y", "A1", when, {"cell_rise": (GRID_SLEWS, GRID_LOADS, table)})
+              for when, table in (("default", WORST), (OWN, WORST), (OTHER, LOW))]
+    return groups if order == "file order" else groups[::-1]
+
+
+def printed(table, rows=(1, 2)) -> DcalcBlock:
+    block = DcalcBlock("A1", "fall", "Y", "rise", loads=GRID_LOADS)
+    block.rows = [(GRID_SLEWS[row], table[row]) for row in rows]
+    return block
+
+
+@pytest.mark.parametrize("order", ["file order", "reversed"])
+def test_block_when_found_by_table(order):
+    assert block_when(printed(LOW), timing_groups(order), OWN, "s2") == OTHER
+
+
+@pytest.mark.parametrize("order", ["file order", "reversed"])
+def test_block_when_names_own_state_on_default_table(order):
+    assert block_when(printed(WORST), timing_groups(order), OWN, "s2") == OWN
+
+
+def test_block_when_of_no_table_fails():
+    shifted = tuple(tuple(value + 0.01 for value in row) for row in LOW)
+    with pytest.raises(TimingError, match="none of the cell's cell_rise tables"):
+        block_when(printed(shifted), timing_groups("file order"), OWN, "s2")
+
+
+def test_block_when_without_printed_table_fails():
+    with pytest.raises(TimingError, match="printed no delay table"):
+        block_when(printed(LOW, rows=()), timing_groups("file order"), OWN, "s2")
+
+
+# block of the path
+
+def delay_block(delay: float, to_edge: str = "rise") -> DcalcBlock:
+    block = DcalcBlock("A1", "fall", "Y", to_edge)
+    block.figures["Delay"] = [delay]
+    return block
+
+
+@pytest.mark.parametrize("place", ["first", "last"])
+def test_matching_block_by_delay(place):
+    match = delay_block(48.1566)
+    others = [delay_block(58.5056), delay_block(59.893)]
+    blocks = [match, *others] if place == "first" else [*others, match]
+    assert matching_block(blocks, "fall", "rise", 48.16, "s2") is match, f"the match printed {place} was missed"
+
+
+@pytest.mark.parametrize("gap, found", [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
+def test_matching_block_limit(gap, found):
+    block = delay_block(48.1566)
+    picked = matching_block([delay_block(58.5056), block], "fall", "rise", 48.1566 + gap, "s2")
+    assert (picked is block) if found else (picked is None), f"gate {gap:+} ps off the block gave {picked}"
+
+
+def test_matching_block_keeps_to_edges():
+    assert matching_block([delay_block(48.16, "fall"), delay_block(58.5056)], "fall", "rise", 48.16, "s2") is None
+    with pytest.raises(TimingError, match="no block of fall -> rise"):
+        matching_block([delay_block(48.16, "fall")], "fall", "rise", 48.16, "s2")
+
+
+# stage table on canned sta output
+
+@pytest.fixture(scope="module")
+def canned(library):
+    """The design, points and report_dcalc blocks of one sta run against the committed R cells."""
+    design = read_design(TIMING_CASES / f"{AOI22}.toml", library)
+    text = (TIMING_FIXTURES / f"{AOI22}.stages.log").read_text()
+    return design, parse_points(text), parse_dcalc(text), parse_path_arrival(text)
+
+
+def test_canned_stage_table(canned):
+    design, points, dcalc, arrival = canned
+    rows, problems = stage_table(design, points, dcalc, CELLS, arrival)
+    assert not problems, f"canned run lost its blocks: {problems}"
+    assert [row.when for row in rows] == ["default", OWN, "default", "default"]
+
+
+def test_stage_table_doctored_arrival_fails(canned):
+    # an inner arrival off by 0.02 ps leaves its gate with no report_dcalc block
+    design, points, dcalc, arrival = canned
+    doctored = [replace(point, arrival_ps=point.arrival_ps + 0.02) if point.pin == "s2/Y" else point
+                for point in points]
+    _, problems = stage_table(design, doctored, dcalc, CELLS, arrival)
+    assert [problem.split()[0] for problem in problems] == ["s2"], problems
+
+
+def test_stage_table_doctored_output_arrival_fails(canned):
+    design, points, dcalc, arrival = canned
+    doctored = points[:-1] + [replace(points[-1], arrival_ps=points[-1].arrival_ps + 0.02)]
+    with pytest.raises(TimingError, match="the path end gives"):
+        stage_table(design, doctored, dcalc, CELLS, arrival)
+
+
+@pytest.mark.parametrize("shift, fails", [(0.0045, False), (0.0055, True)])
+def test_stage_sum_limit(canned, shift, fails):
+    # two gates each within the 0.01 ps match, whose sum lands just inside or just past 0.01 ps
+    design, points, dcalc, arrival = canned
+    shifted = {}
+    for instance, blocks in dcalc.items():
+        shifted[instance] = []
+        for block in blocks:
+            delays = block.figures["Delay"]
+            moved = [delays[0] + shift] + delays[1:] if instance in ("s1", "s3") else delays
+            shifted[instance].append(replace(block, figures={**block.figures, "Delay": moved}))
+    if fails:
+        with pytest.raises(TimingError, match="add up to"):
+            stage_table(design, points, shifted, CELLS, arrival)
+    else:
+        rows, problems = stage_table(design, points, shifted, CELLS, arrival)
+        assert not problems and len(rows) == 4
+
+
+def test_stage_table_other_pins_fail(canned):
+    design, points, dcalc, arrival = canned
+    detour = [replace(point, pin="s2/B1") if point.pin == "s2/A1" else point for point in points]
+    with pytest.raises(TimingError, match="the worst path runs through"):
+        stage_table(design, detour, dcalc, CELLS, arrival)
+
+
+# SDF IOPATH
+
+SDF = (TIMING_CASES / f"{AOI22}.sdf").read_text()
+
+
+@pytest.mark.parametrize("timescale, scale", [("1ps", 1.0), ("1ns", 1000.0)])
+def test_sdf_iopath_in_timescale(timescale, scale):
+    text = SDF.replace("(TIMESCALE 1ps)", f"(TIMESCALE {timescale})")
+    assert sdf_iopath_ps(text, "s1", "A", "Y", "rise") == pytest.approx(22.41 * scale)
+    assert sdf_iopath_ps(text, "s1", "A", "Y", "fall") == pytest.approx(19.61 * scale)
+
+
+@pytest.mark.parametrize("instance, edge, problem", [
+    ("s2", "rise", "has COND entries"),
+    ("s9", "rise", "has 0 cells of instance s9"),
+    ("s3", "rise", "is garbled"),
+])
+def test_bad_sdf_iopath_fails(instance, edge, problem):
+    pins = ("A1", "Y") if instance == "s2" else ("A", "Y")
+    with pytest.raises(TimingError, match=problem):
+        sdf_iopath_ps(SDF, instance, *pins, edge)
+
+
+# OpenSTA runs
+
+def time_case(name: str, library: Path, folder: Path) -> Timing:
+    design = read_design(TIMING_CASES / f"{name}.toml", library)
+    files = write_design_files(design, library, folder)
+    rc = read_rc(find_kit().setrc)
+    spef = write_spef(folder / f"{design.name}.spef", design.name, read_wire_plan(files["wires"]), rc,
+                      scenario("rho4"))
+    return time_design(design, library, files["verilog"], files["sdc"], spef, folder, CELLS)
+
+
+@pytest.fixture(scope="module")
+def timed(library, tmp_path_factory):
+    return {name: time_case(name, library, tmp_path_factory.mktemp(name)) for name in (AOI22, BUFX8)}
+
+
+def test_aoi22_stage_takes_its_own_block(timed):
+    timing = timed[AOI22]
+    row = timing.rows[1]
+    assert (row.instance, row.cell) == ("s2", "AOI22xp33_ASAP7_75t_R")
+    assert row.when == OWN, f"s2 is timed in state {row.when}"
+    assert abs(row.dcalc_ps - row.gate_ps) <= 0.01, f"s2 dcalc {row.dcalc_ps:.4f} ps, gate {row.gate_ps:.4f} ps"
+
+    # the first block of the edge pair is another state's
+    start = next(point for point in timing.points if point.pin == "s2/A1")
+    blocks = parse_dcalc((timing.folder / "stages.log").read_text())["s2"]
+    first = next(block for block in blocks if (block.from_edge, block.to_edge) == (start.edge, row.edge))
+    delay = first.first("Delay", "s2")
+    assert abs(delay - row.gate_ps) > 0.01, f"the first {start.edge} -> {row.edge} block already gives {delay} ps"
+
+
+def test_bufx8_path_within_tables(timed):
+    rows = timed[BUFX8].rows
+    assert rows[1].cell == "BUFx8_ASAP7_75t_R" and not rows[1].off_table, f"BUFx8 flagged: {rows[1].off_table}"
+    flagged = {row.instance: row.off_table for row in rows if row.off_table}
+    assert not flagged, f"stages flagged off-table: {flagged}"
+
+
+@pytest.mark.parametrize("name", [AOI22, BUFX8])
+def test_launch_slew_is_input_transition(timed, name):
+    slew = timed[name].rows[0].input_slew_ps
+    assert abs(slew - 20.0) <= 0.001, f"{name}: launch stage input slew {slew:.4f} ps"
+
+
+@pytest.mark.parametrize("name", [AOI22, BUFX8])
+def test_stage_figures_add_up(timed, name):
+    timing = timed[name]
+    lead = next(point for point in timing.points if point.pin == "s1/A").arrival_ps - timing.points[0].arrival_ps
+    total = lead + sum(row.gate_ps + row.wire_ps for row in timing.rows)
+    assert abs(total - timing.arrival_ps) <= 0.01, f"{name}: stages add up to {total:.4f} ps, " \
+                                                   f"path arrival {timing.arrival_ps:.4f} ps"
+
+
+# pending rows of the timing command
+
+PROBLEM = ("s2 AOI22xp33_ASAP7_75t_R A1->Y fall->rise: 0.188 ps off, gate delay 19.6749 ps, "
+           "report_dcalc blocks 19.8624 ps")
+SDF_MISS = "read_sdf printed 8 warnings, the first: Warning 191"
+
+
+def fake_timing(name: str, problems: list[str]) -> Timing:
+    design = Design(name, "R", 0, 0.72, (), ())
+    points = [Point("in", "rise", 0.0, 20.0), Point("out", "rise", 50.0, 10.0)]
+    return Timing(design, points, [], problems, Path("unused"), Path("unused.sdf"))
+
+
+@pytest.mark.parametrize("problems, misses, listed, failure", [
+    ([PROBLEM], [], ["stages:path_fake"], None),
+    ([PROBLEM], [], [], "stages:path_fake is not in"),
+    ([PROBLEM], [], ["stages:path_other"], "stages:path_fake is not in"),
+    ([], [], ["stages:path_fake"], "drop stages:path_fake"),
+    ([], [SDF_MISS], ["formats:sdf"], None),
+    ([], [SDF_MISS], [], "formats:sdf is not in"),
+    ([], [], ["formats:sdf"], "drop formats:sdf"),
+], ids=["stages listed", "stages unlisted", "other design listed", "stages stale",
+        "sdf listed", "sdf unlisted", "sdf stale"])
+def test_timing_pending_rows(monkeypatch, tmp_path, capsys, problems, misses, listed, failure):
+    monkeypatch.setattr(cli, "time_one", lambda path, args, rc: (fake_timing(path.stem, problems), misses))
+    pending = tmp_path / "pending"
+    pending.write_text("# rows the timing command reads\n" + "".join(f"{key}   why it waits\n" for key in listed))
+
+    try:
+        cli.main(["timing", "path_fake.toml", "--pending", str(pending), "--out", str(tmp_path / "out")])
+        code = 0
+    except SystemExit as stopped:
+        code = stopped.code
+    errors = capsys.readouterr().err
+
+    if failure is None:
+        assert code == 0, f"pending {listed} should pass, it failed with: {errors}"
+    else:
+        assert code == 1, f"pending {listed} should fail with {failure!r}, it passed"
+        assert failure in errors, f"expected {failure!r} in: {errors}"

@@ -2,7 +2,7 @@
 
 oswirepath asks whether OpenSTA still tracks SPICE on ASAP7 paths once local wire resistance rises well above its nominal value. It characterises its own NLDM tables for the path cells in ngspice, so that the timing models and the reference simulator share one device model, and later times generated paths in OpenSTA and plays the worst ones back in ngspice under the resistivity scenarios of the 7 nm size-effects study.
 
-Built so far: INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5 and BUFx8 in the R, L and SL flavours, 18 cells with their Liberty in `lib/cells/`. FAx1 is characterised in all three flavours but left out, because its tables still miss between points within its count cap; `signoff/pending` lists each FAx1 cell with its misses. Path timing, playback and the resistivity study come next. The design is described in `doc/design.rst`, and what is still open stands in `signoff/pending`.
+Built so far: INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5 and BUFx8 in the R, L and SL flavours, 18 cells with their Liberty in `lib/cells/`. FAx1 is characterised in all three flavours but left out, because its tables still miss between points within its count cap; `signoff/pending` lists each FAx1 cell with its misses. Path designs of these cells are drawn from seeds, written as Verilog, SDC and SPEF on metal 1 or metals 2-3, and timed in OpenSTA with a table of every stage. The ngspice playback of the worst paths and the resistivity study come next. The design is described in `doc/design.rst`, and what is still open stands in `signoff/pending`.
 
 ## Set-up
 
@@ -20,7 +20,7 @@ Both commands create a virtual environment in `.venv` inside the checkout and wo
 | Tool | Used for |
 |---|---|
 | ngspice 45 with OSDI | every simulation |
-| OpenSTA (`sta`) | reading the libraries, later path timing |
+| OpenSTA (`sta`) | reading the libraries, path timing, SPEF and SDF |
 | Yosys | reading the libraries and mapping a small adder onto each |
 | `signoff` | the project's sign-off |
 | Python 3.11 with venv, make | the flow (`.ci/run` installs `python3-venv` and `make` where they are missing) |
@@ -41,4 +41,6 @@ The kit is found through `$FLOW_HOME` (OpenROAD-flow-scripts, for the ASAP7 Libe
 | `make bench` | prints transients, table points, their ratio, ngspice processes, CPU seconds and CPU seconds per transient for each cell, and fails above the count cap |
 | `make recell-CELL` | writes one committed cell again from its last characterisation in `build/char/CELL` and merges (the Liberty faults' build) |
 | `make rechar-CELL` | characterises one committed cell again on its committed grid, writes it and merges (the FAx1 fault's build) |
+| `make timing` | writes the SPEF of the 24 sample path designs in `tests/cases/designs` at nominal resistance, times them in OpenSTA and prints each stage table |
+| `make designs` | draws the sample design descriptions again from their seeds |
 | `make report` | writes `doc/results/kit_error.rst` and one error histogram per flavour from the last sign-off run |
