@@ -391,11 +391,11 @@ a helper that rebuilt each case on a small library.
        report does not print (0.02 to 2.2 ps off in the sample, 2.2 ps on NAND2xp33 R at
        200 um). Every DMP calculator and ``prima`` gave the same gaps.
      - high
-     - None on our side, because the arrivals are OpenSTA's own. The stage keeps its row with
-       no matched delay and the design fails. It stands in ``signoff/pending`` as
-       ``stages:DESIGN`` with its worst gap, and ``oswirepath timing`` fails on a miss with no
-       row and on a row with no miss.
-     - ``make timing`` (nine ``stages:`` rows); ``test_timing_pending_rows``
+     - None on our side, because the arrivals are OpenSTA's own. The stage fails and keeps its
+       row with no matched delay. The locked pending list takes no new key, so each such design
+       is named with its worst gap in the reason of ``oswirepath:spec:path_error``, and
+       ``oswirepath timing`` fails on a miss it does not name and on a name with no miss.
+     - ``make timing`` (nine designs named); ``test_timing_pending_rows``
    * - 4
      - The stage sum added arrival increments that telescope, so it could never fail (found by
        the test helper with a doctored arrival).

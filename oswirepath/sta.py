@@ -257,7 +257,7 @@ def stage_table(design: Design, points: list[Point], dcalc: dict[str, list[Dcalc
             raise TimingError(f"{where}: {cell_file} has no arc {stage.input} -> {stage.output}") from None
 
         if block is None:
-            # The stage stays in the table so that the miss can be read, and the design fails.
+            # The stage fails and stays in the table, so that the miss can be read.
             printed = ", ".join(f"{other.first('Delay', where):.4f}" for other in candidates)
             c2 = sorted({other.pi_c2 for other in candidates if other.pi_c2 is not None})
             gap = min(abs(other.first("Delay", where) - gate) for other in candidates)
@@ -330,7 +330,7 @@ def format_table(timing: Timing) -> str:
         lines.append(f"{row.stage:>5} {row.cell:24} {row.input + '->' + row.output:8} {row.when:22} {row.edge:4} "
                      f"{row.input_slew_ps:9.3f} {row.load_ff:8.3f} {row.gate_ps:9.3f} {row.dcalc_ps:9.3f} "
                      f"{row.wire_ps:9.3f}  {row.off_table or '-'}")
-    lines += [f"  no report_dcalc block: {problem}" for problem in timing.problems]
+    lines += [f"  failed stage, no report_dcalc block: {problem}" for problem in timing.problems]
     return "\n".join(lines)
 
 

@@ -327,20 +327,24 @@ def fake_timing(name: str, problems: list[str]) -> Timing:
     return Timing(design, points, [], problems, Path("unused"), Path("unused.sdf"))
 
 
+ROW = "oswirepath:spec:path_error"
+
+
 @pytest.mark.parametrize("problems, misses, listed, failure", [
-    ([PROBLEM], [], ["stages:path_fake"], None),
-    ([PROBLEM], [], [], "stages:path_fake is not in"),
-    ([PROBLEM], [], ["stages:path_other"], "stages:path_fake is not in"),
-    ([], [], ["stages:path_fake"], "drop stages:path_fake"),
-    ([], [SDF_MISS], ["formats:sdf"], None),
+    ([PROBLEM], [], [f"{ROW}   not built yet; failed stages: path_fake (0.188 ps)"], None),
+    ([PROBLEM], [], [], "does not name it"),
+    ([PROBLEM], [], [f"{ROW}   not built yet; failed stages: path_other (0.188 ps)"], "does not name it"),
+    ([PROBLEM], [], ["stages:path_fake   a key of its own"], "does not name it"),
+    ([], [], [f"{ROW}   not built yet; failed stages: path_fake (0.188 ps)"], "take it out of"),
+    ([], [SDF_MISS], ["formats:sdf   why it waits"], None),
     ([], [SDF_MISS], [], "formats:sdf is not in"),
-    ([], [], ["formats:sdf"], "drop formats:sdf"),
-], ids=["stages listed", "stages unlisted", "other design listed", "stages stale",
+    ([], [], ["formats:sdf   why it waits"], "drop formats:sdf"),
+], ids=["stages named", "stages unnamed", "other design named", "key of its own", "stages stale",
         "sdf listed", "sdf unlisted", "sdf stale"])
 def test_timing_pending_rows(monkeypatch, tmp_path, capsys, problems, misses, listed, failure):
     monkeypatch.setattr(cli, "time_one", lambda path, args, rc: (fake_timing(path.stem, problems), misses))
     pending = tmp_path / "pending"
-    pending.write_text("# rows the timing command reads\n" + "".join(f"{key}   why it waits\n" for key in listed))
+    pending.write_text("# rows the timing command reads\n" + "".join(f"{row}\n" for row in listed))
 
     try:
         cli.main(["timing", "path_fake.toml", "--pending", str(pending), "--out", str(tmp_path / "out")])
