@@ -334,15 +334,20 @@ def _pins(group: Group, name: str, cell: str) -> tuple[list[str], list[str], dic
     return inputs, outputs, functions
 
 
+def _library_cell_group(path: Path, cell: str) -> Group:
+    """One cell group of a whole library, parsed alone."""
+    scan = _scan(path)
+    if cell not in scan.cells:
+        raise HeaderError(f"{path.name}: cell {cell} missing")
+    start, end = scan.cells[cell]
+    library = _parse(path.name, "library (x) {\n" + scan.text[start:end] + "\n}\n", f"cell {cell}")
+    return library.get_groups("cell")[0]
+
+
 @lru_cache(maxsize=None)
 def _read_cell(path: Path, cell: str) -> CellFacts:
     name = path.name
-    scan = _scan(path)
-    if cell not in scan.cells:
-        raise HeaderError(f"{name}: cell {cell} missing")
-    start, end = scan.cells[cell]
-    library = _parse(name, "library (x) {\n" + scan.text[start:end] + "\n}\n", f"cell {cell}")
-    group = library.get_groups("cell")[0]
+    group = _library_cell_group(path, cell)
     inputs, outputs, functions = _pins(group, name, cell)
     pins = group.get_groups("pin")
 
@@ -392,18 +397,24 @@ def read_cell(path: Path, cell: str) -> CellFacts:
     return _read_cell(Path(path), cell)
 
 
-def read_grids(path: Path, cell: str) -> dict[tuple[str, str], tuple[tuple[float, ...], tuple[float, ...]]]:
-    """The index of every pin pair of one of our committed cell files; its states share it."""
-    path = Path(path)
-    name = path.name
+def _cell_file_group(path: Path, cell: str) -> Group:
+    """The one cell group of one of our per-cell files, which hold no library group."""
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise HeaderError(f"{path}: cannot read ({error})") from None
-    library = _parse(name, "library (x) {\n" + text + "\n}\n", f"cell {cell}")
+    library = _parse(path.name, "library (x) {\n" + text + "\n}\n", f"cell {cell}")
     groups = [group for group in library.get_groups("cell") if _text(group.args[0]).strip() == cell]
     if len(groups) != 1:
-        raise HeaderError(f"{name}: {len(groups)} cell groups named {cell}, need one")
+        raise HeaderError(f"{path.name}: {len(groups)} cell groups named {cell}, need one")
+    return groups[0]
+
+
+def read_grids(path: Path, cell: str) -> dict[tuple[str, str], tuple[tuple[float, ...], tuple[float, ...]]]:
+    """The index of every pin pair of one of our committed cell files; its states share it."""
+    path = Path(path)
+    name = path.name
+    groups = [_cell_file_group(path, cell)]
 
     grids: dict[tuple[str, str], tuple[tuple[float, ...], tuple[float, ...]]] = {}
     where_first: dict[tuple[str, str], str] = {}
@@ -462,14 +473,7 @@ def read_timing_groups(path: Path, cell: str) -> list[TimingGroup]:
     """Every timing group of one of our committed cell files, in file order, with its tables."""
     path = Path(path)
     name = path.name
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise HeaderError(f"{path}: cannot read ({error})") from None
-    library = _parse(name, "library (x) {\n" + text + "\n}\n", f"cell {cell}")
-    groups = [group for group in library.get_groups("cell") if _text(group.args[0]).strip() == cell]
-    if len(groups) != 1:
-        raise HeaderError(f"{name}: {len(groups)} cell groups named {cell}, need one")
+    groups = [_cell_file_group(path, cell)]
 
     found = []
     for pin in groups[0].get_groups("pin"):
@@ -510,13 +514,7 @@ class CellPins:
 
 @lru_cache(maxsize=None)
 def _read_pins(path: Path, cell: str) -> CellPins:
-    name = path.name
-    scan = _scan(path)
-    if cell not in scan.cells:
-        raise HeaderError(f"{name}: cell {cell} missing")
-    start, end = scan.cells[cell]
-    library = _parse(name, "library (x) {\n" + scan.text[start:end] + "\n}\n", f"cell {cell}")
-    inputs, outputs, functions = _pins(library.get_groups("cell")[0], name, cell)
+    inputs, outputs, functions = _pins(_library_cell_group(path, cell), path.name, cell)
     return CellPins(cell, tuple(inputs), tuple(outputs), functions)
 
 

@@ -1,6 +1,4 @@
 import re
-import subprocess
-import sys
 import tomllib
 from dataclasses import replace
 from pathlib import Path
@@ -10,6 +8,7 @@ import pytest
 from oswirepath.cli import main
 from oswirepath.designs import (DesignError, draw, design_text, parse_design, read_design, read_wire_plan,
                                 sdc_text, verilog_text, write_wire_plan)
+from libraries import flavour_library
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -17,19 +16,6 @@ SAMPLES = sorted((CASES / "designs").glob("*.toml"))
 BAD = CASES / "designs_bad"
 TIMING_CASES = CASES / "timing"
 FLAVOURS = ("R", "L", "SL")
-
-
-def flavour_library(flavour: str, folder: Path) -> Path:
-    """Header, every committed cell of the flavour and a closing brace, as the merge does."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / f"oswirepath_{flavour}_tt.head"
-    cells = sorted((ROOT / "lib" / "cells").glob(f"*_{flavour}.lib"))
-    assert cells, f"no committed cells of flavour {flavour}"
-    subprocess.run([sys.executable, "-m", "oswirepath.cli", "header", flavour, *map(str, cells), "--out", str(header)],
-                   cwd=ROOT, check=True)
-    library = folder / f"oswirepath_{flavour}_tt.lib"
-    library.write_text("".join(path.read_text() for path in [header, *cells]) + "}\n")
-    return library
 
 
 @pytest.fixture(scope="module")

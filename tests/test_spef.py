@@ -2,13 +2,13 @@ import math
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from oswirepath.spef import PinRef, Wire, network, sections, spef_text, write_spef
 from oswirepath.wires import WireError, read_rc, scenario
+from libraries import flavour_library
 
 ROOT = Path(__file__).resolve().parent.parent
 INVERTER = "INVx1_ASAP7_75t_R"
@@ -31,19 +31,6 @@ def wire(net: str, group: str, length_um: float) -> Wire:
 
 def total_resistance(parasitics) -> float:
     return sum(value for _, _, value in parasitics.resistors)
-
-
-def flavour_library(flavour: str, folder: Path) -> Path:
-    """Header, every committed cell of the flavour and a closing brace, as the merge does."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / f"oswirepath_{flavour}_tt.head"
-    cells = sorted((ROOT / "lib" / "cells").glob(f"*_{flavour}.lib"))
-    assert cells, f"no committed cells of flavour {flavour}"
-    subprocess.run([sys.executable, "-m", "oswirepath.cli", "header", flavour, *map(str, cells), "--out", str(header)],
-                   cwd=ROOT, check=True)
-    library = folder / f"oswirepath_{flavour}_tt.lib"
-    library.write_text("".join(path.read_text() for path in [header, *cells]) + "}\n")
-    return library
 
 
 def net_blocks(text: str) -> dict[str, list[str]]:

@@ -1,6 +1,4 @@
 import re
-import subprocess
-import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -15,6 +13,7 @@ from oswirepath.sta import (DcalcBlock, Point, Timing, TimingError, block_when, 
                             parse_dcalc, parse_path_arrival, parse_points, sdf_iopath_ps, stage_table,
                             time_design)
 from oswirepath.wires import read_rc, scenario
+from libraries import flavour_library
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -24,19 +23,6 @@ CELLS = ROOT / "lib" / "cells"
 
 AOI22 = "path_R_aoi22_a1"
 BUFX8 = "path_R_bufx8_nand2"
-
-
-def flavour_library(flavour: str, folder: Path) -> Path:
-    """Header, every committed cell of the flavour and a closing brace, as the merge does."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / f"oswirepath_{flavour}_tt.head"
-    cells = sorted((ROOT / "lib" / "cells").glob(f"*_{flavour}.lib"))
-    assert cells, f"no committed cells of flavour {flavour}"
-    subprocess.run([sys.executable, "-m", "oswirepath.cli", "header", flavour, *map(str, cells), "--out", str(header)],
-                   cwd=ROOT, check=True)
-    library = folder / f"oswirepath_{flavour}_tt.lib"
-    library.write_text("".join(path.read_text() for path in [header, *cells]) + "}\n")
-    return library
 
 
 @pytest.fixture(scope="module")

@@ -1,12 +1,11 @@
 import math
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from oswirepath.mapping import MappingError, instances, map_design, prove_equivalent, worst_path
+from libraries import flavour_library
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -15,19 +14,6 @@ HALF_ADDER = CASES / "half_adder.v"
 
 XOR_FUNCTION = 'function : "(A * !B) + (!A * B)";'
 XNOR_FUNCTION = 'function : "(A * B) + (!A * !B)";'
-
-
-def flavour_library(flavour: str, folder: Path) -> Path:
-    """Header, every committed cell of the flavour and a closing brace, as the merge does."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / f"oswirepath_{flavour}_tt.head"
-    cells = sorted((ROOT / "lib" / "cells").glob(f"*_{flavour}.lib"))
-    assert cells, f"no committed cells of flavour {flavour}"
-    subprocess.run([sys.executable, "-m", "oswirepath.cli", "header", flavour, *map(str, cells), "--out", str(header)],
-                   cwd=ROOT, check=True)
-    library = folder / f"oswirepath_{flavour}_tt.lib"
-    library.write_text("".join(path.read_text() for path in [header, *cells]) + "}\n")
-    return library
 
 
 def library_cells(liberty: Path) -> set[str]:
