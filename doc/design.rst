@@ -601,7 +601,9 @@ length. A design is a chain of 4 to 12 stages from the cells of one flavour libr
 stage and ends at an INVx1 receiver that drives output port ``out``. Each stage between them
 takes a cell, one output and one arc state of that output, all drawn by the seed, so the same
 seed gives the same chain in every flavour. The chain leaves FAx1 out while FAx1 is out of the
-library. A side input of a stage comes from its own input port (``s3_B1`` for pin B1 of
+library, so a seed fixes a chain only for the cells a library holds: when FAx1 comes in, ``make
+designs`` draws new sample chains, and a test that compares every committed description with
+a fresh draw shows it. The committed description, not the seed, is the design. A side input of a stage comes from its own input port (``s3_B1`` for pin B1 of
 instance ``s3``) held at the state's level with ``set_case_analysis``, so OpenSTA takes the
 ``when`` arc of that state. An output that the chain does not use (a FAx1 output) is left
 unconnected, so it carries no load.
@@ -716,39 +718,54 @@ gives only pins. The script therefore takes, at each pin of the worst path, the 
 vertex whose own pins are the rest of the worst path and whose start has the worst path's
 start edge. A pin with no such path, or two, stops the run.
 
-For each gate of the path the script runs ``report_dcalc -from`` the gate's input pin
-``-to`` its output pin. OpenSTA prints one block for each arc of the pin pair, in an order of
-its own and with no ``when`` label. The stage's gate delay is the arrival increment from its
-input pin to its output pin, and we list the block of the path's edges whose ``Delay`` equals
-it within 0.01 ps. The ``when`` of that block is found by its table: the block prints the two
-slew and two load indices around the lookup and the four table entries there, and these must
-be the entries of exactly one timing group of the cell's Liberty (the stage's own state where
-its table equals the default arc's). The stage table then holds, for each stage, the cell,
-the arc and its ``when``, the output edge, the input slew from the path API, the load that the
-block looked up (OpenSTA's effective capacitance), the STA gate delay, the matched
-``report_dcalc`` delay, the STA wire delay of the net the stage drives (driver pin to receiver
-pin) and an off-table flag when the block's input transition or load lies outside the index
-range of that pin pair in ``lib/cells``. The arrival at ``out`` must equal the data arrival of
-the path end within 0.01 ps, and so must the input port's net, the matched ``report_dcalc``
-delays and the wire delays added up, or the design fails. The sum takes the ``report_dcalc``
-delays because a sum of arrival increments would add up whatever they were. Every sta run fails on any line that starts with Warning or Error, so every SPEF we
-write has been read with no warning when a design passes.
+For each pin of the path the script also prints every timing arc into it from the timing
+graph: its from and to pins, its role (combinational or wire), whether case analysis disabled
+it, its edges, the delay the graph holds for it at full precision, and its condition (OpenSTA
+spells ``(A2 * !B1 * !B2)`` as ``(A2*!B1)*!B2``). Each gate and wire of the path must have
+exactly one enabled arc of the path's edges, and its delay must equal the arrival increment
+within 0.01 ps. The enabled gate arc names the state OpenSTA used, and a state other than the
+design's stops the run. The graph's arc delays of the input net, every gate and every wire,
+added up, must equal the data arrival of the path end within 0.01 ps, and so must the arrival
+at ``out``. This sum is not the arrivals added up again, which would always agree, but the
+delays the graph stored against the arrivals that the search propagated.
+
+For each gate the script then runs ``report_dcalc -from`` the input pin ``-to`` the output pin.
+OpenSTA prints one block for each arc of the pin pair, in an order of its own and with no
+``when`` label. A block is known by its table: it prints the two slew and two load indices
+around the lookup and the four table entries there, and these are matched with the timing
+groups of the cell's Liberty. The default arc's table equals that of its worst state, so a block
+can hold two groups' tables. Among the blocks of the path's edges that hold the table of the
+state used, we list the one whose ``Delay`` equals the gate delay within 0.01 ps, and a stage
+with no such block fails.
+
+The stage table then holds, for each stage, the cell, the arc and its ``when``, the output
+edge, the input slew from the path API, the load that the block looked up (OpenSTA's effective
+capacitance), the STA gate delay, the graph's arc delay, the listed ``report_dcalc`` delay, the
+STA wire delay of the net the stage drives (driver pin to receiver pin) and an off-table flag
+when the block's input transition or load lies outside the index range of that pin pair in
+``lib/cells``. Every sta run fails on any line that starts with Warning or Error, so every
+SPEF we write has been read with no warning when a design passes. ``report_parasitic_annotation``
+must name exactly the input ports and the receiver's output as drivers without parasitics, so
+a wire-plan net missing from the SPEF fails the design. Each run empties the design's folder
+first, so no table of an earlier run is left beside new files.
 
 On metal 1 past the shortest length no block gives the gate delay. M1 carries no capacitance
 in the flow's RC settings, so the driver's pi model has C2 = 0 and all the load sits behind the
 wire resistance. OpenSTA then times the gate with a delay that ``report_dcalc`` does not
-print: its block shows the effective capacitance equal to C1 and the table value there. In the
-CI sample the gap is 0.14 to 0.19 ps at 18.6 um and grows to 2.2 ps at 200 um (NAND2xp33 R, B
-to Y, 19.50 ps on the path against 21.70 ps printed). All DMP calculators and ``prima`` gave the
-same gaps, and ``ccs_ceff`` crashed in ``report_dcalc`` on our tables, which carry no CCS. The
-arrival increments are OpenSTA's own, so such a stage fails: it keeps its row with no matched
-delay and the off-table flag unset, and the table says which stage failed and by how much. The
-sum check above then has no delay to add for it and is left out for that design. The locked
-pending list takes no new keys, so each design with a failed stage is named, with its worst gap,
+print: the block of the right state shows the effective capacitance equal to C1 and the table
+value there, while the graph holds the delay that the path used. In the CI sample the gap is
+0.14 to 0.19 ps at 18.6 um and grows to 2.2 ps at 200 um (NAND2xp33 R, B to Y, 19.50 ps in the
+graph and on the path against 21.70 ps printed). All DMP calculators and ``prima`` gave the
+same gaps, and ``ccs_ceff`` crashed in ``report_dcalc`` on our tables, which carry no CCS. Such
+a stage fails as the plan asks: it keeps its row with no listed delay and no off-table flag,
+and the table says by how much it missed. The graph's arc still identifies its state and its
+delay, so the sum check runs for every design. The locked pending list takes no new keys, so
+each design with a failed stage is named with its worst gap, as ``path_R_8_m1_200 (2.200 ps)``,
 in the reason of ``oswirepath:spec:path_error``, the row of the path correlation that will read
 these tables. ``oswirepath timing`` fails on a design with failed stages that the row does not
-name, and on a named design whose stages all pass. The nine metal 1 designs of the sample at
-18.6, 90.6 and 200 um are named there now.
+name, on a gap past the named one, and on a named design whose stages all pass. The nine metal
+1 designs of the sample at 18.6, 90.6 and 200 um are named there now. The gap grows with the
+resistivity multiplier, so each scenario of the study will meet it again.
 
 SDF
 ~~~
@@ -771,8 +788,8 @@ both changes every sample design reads back with no warning and its arrival with
 ``make timing`` times the whole CI sample at rho4 and prints each stage table, and ``.ci/run``
 runs it. On commit 64fcad2 it timed all 24 designs with every SDF read back clean, and nine
 metal 1 designs had failed stages. The 12-stage 200 um metals 2-3 design of
-SL from that run (slew at the stage's input pin, load as OpenSTA looked it up, wire delay of
-the net the stage drives)::
+SL from that run (slew at the stage's input pin, load as OpenSTA looked it up, wire delay of the net the stage
+drives)::
 
    path_SL_3_m2m3_200: arrival 3622.098 ps at out
    stage cell                     arc      when                   edge   slew ps  load fF   gate ps  dcalc ps   wire ps  off-table

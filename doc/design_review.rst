@@ -400,9 +400,9 @@ a helper that rebuilt each case on a small library.
      - The stage sum added arrival increments that telescope, so it could never fail (found by
        the test helper with a doctored arrival).
      - medium
-     - The sum adds the matched ``report_dcalc`` delays to the wire delays and holds them to
-       the path end's data arrival, and the arrival at ``out`` must equal that too.
-     - ``test_stage_table_*`` in ``tests/test_sta.py``
+     - The sum adds the delays the timing graph holds for each arc and holds them to the path
+       end's data arrival (row 2 of the sixth round).
+     - ``test_stage_table_doctored_*``, ``test_stage_sum_limit``
    * - 5
      - OpenSTA 3.1.0's SDF lexer drops a last plain literal after a blank in a ``COND``, so
        ``(A2 & ~B1 & B2)`` matched no arc (warning 191 on every AOI22xp33 and MAJIxp5 stage).
@@ -424,3 +424,77 @@ a helper that rebuilt each case on a small library.
      - ``tests/test_wires.py`` holds the values read from ``setRC.tcl`` to the figures of the
        plan, and the scenario multipliers to Table II by hand.
      - ``tests/test_wires.py``
+
+
+Sixth round: review of path timing
+----------------------------------
+
+One fresh reviewer read the plan, its review, the issue and the change (``wires``, ``spef``,
+``spefcheck``, ``designs``, ``sta``, the ``timing``, ``design`` and ``spef-bench`` commands, both
+sta templates, the Liberty writer change, the sign-off files, both SPEF fault patches, the
+Makefile, ``.ci/run`` and the path timing section of ``doc/design.rst``) on commit b49853d, and
+reproduced rows 1 to 7 with ``oswirepath timing`` at rho1 to rho5, ``report_edges``,
+``report_parasitic_annotation`` and the spef bench. It did not run ``signoff run`` or ``.ci/run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 29 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The designs with failed metal 1 stages were excused by name alone: at rho5
+       ``path_R_8_m1_200`` is 5.18 ps off against the 2.20 ps measured at rho4 and still passed,
+       and its sum check and off-table flag were skipped.
+     - high
+     - Each name in the row carries its worst gap, and a larger gap fails. The graph's arc gives
+       every stage its state and delay, so the sum check runs on every design.
+     - ``test_timing_pending_rows`` (gap past the named one, name without its gap)
+   * - 2
+     - The sum of the listed ``report_dcalc`` delays drifted past 0.01 ps at other scenarios
+       although each stage matched (``path_R_8_m1_0p162`` 0.0126 ps at rho1, SL 0.026 ps at
+       rho5), because each block sits a few thousandths of a ps from the graph.
+     - high
+     - The sum takes the delays that the timing graph holds for each enabled arc, which equal
+       the increments, and ``report_dcalc`` stays a listed figure.
+     - ``test_stage_sum_limit``, ``make timing``
+   * - 3
+     - A net left out of the SPEF timed with no warning (``path_R_8_m2m3_90p6`` without ``n3``:
+       977 ps against 1246 ps).
+     - medium
+     - The drivers without parasitics must be exactly the input ports and the receiver.
+     - ``test_net_missing_from_spef_fails``, ``test_annotation_mismatch_fails``
+   * - 4
+     - The seed fixes a chain only for the cells a library holds, so FAx1's arrival changes
+       every sample draw.
+     - medium
+     - The committed description is the design. A test compares every sample with a fresh draw,
+       so a changed draw shows before ``make designs`` is run again.
+     - ``test_sample_equals_a_fresh_draw``
+   * - 5
+     - ``oswirepath timing`` runs designs one after another, 1.2 s each. The study's 1200
+       designs would take about 24 minutes that ``make -j`` cannot split.
+     - medium
+     - None yet. CI's 24 designs take about 30 s. The study will give each design folder a make
+       target of its own.
+     - ``stress:*``
+   * - 6
+     - A failed run left the ``stages.csv`` of an earlier run beside the new SPEF.
+     - low
+     - Each run empties the design's folder first.
+     - ``make timing``
+   * - 7
+     - The canned ``sta`` log of the tests was hidden by ``*.log`` in ``.gitignore``, so a fresh
+       clone failed ``make test``.
+     - low
+     - The fixture is added with ``git add -f``, and ``.ci/run`` ran on a fresh clone.
+     - ``.ci/run``
+   * - 8
+     - Two blocks within 0.01 ps of the gate delay would have listed the first one.
+     - low
+     - Only the blocks that hold the table of the state the graph used are listed, and that
+       state must be the design's.
+     - ``test_stage_table_other_state_fails``, ``test_matching_block_by_delay``

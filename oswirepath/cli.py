@@ -278,6 +278,8 @@ def time_one(path: Path, args, rc) -> tuple[stamod.Timing, list[str]]:
     design = read_design_file(path, args.libraries)
     library = flavour_library(args.libraries, design.flavour)
     folder = Path(args.out) / args.scenario / design.name
+    # a failed run must not leave the tables of an earlier one beside its new files
+    shutil.rmtree(folder, ignore_errors=True)
     files = designmod.write_design_files(design, library, folder)
     spef = write_spef(folder / f"{design.name}.spef", design.name, designmod.read_wire_plan(files["wires"]), rc,
                       scenario(args.scenario))
@@ -316,14 +318,15 @@ def pending_rows(path: Path) -> dict[str, str]:
 # The locked pending list takes no new keys, so designs whose stage tables miss are named in the
 # reason of the path correlation row, whose work will use those tables.
 STAGE_MISS_ROW = "oswirepath:spec:path_error"
-_DESIGN_NAME = re.compile(r"\bpath_\w+")
+_DESIGN_NAME = re.compile(r"\b(path_\w+) \(([0-9.]+) ps\)")
+GAP_DIGITS_PS = 0.0005
 
 
 def command_timing(args):
     """Time each design; a design whose stages or SDF miss must stand in signoff/pending, and only then."""
     rc = read_rc(kitmod.find_kit(args.kit).setrc)
     rows = pending_rows(args.pending)
-    named = set(_DESIGN_NAME.findall(rows.get(STAGE_MISS_ROW, "")))
+    named = {name: float(gap) for name, gap in _DESIGN_NAME.findall(rows.get(STAGE_MISS_ROW, ""))}
     failed, sdf_misses, stage_misses = [], {}, {}
     for number, path in enumerate(args.designs, 1):
         print(f"[{number}/{len(args.designs)}] {path} at {args.scenario}", flush=True)
@@ -340,7 +343,11 @@ def command_timing(args):
             stage_misses[name] = worst
             print(f"  {len(timing.problems)} of {len(timing.rows)} stages failed, worst {worst:.3f} ps off", flush=True)
             if name not in named:
-                failed.append(f"{name}: stages failed and {STAGE_MISS_ROW} in {args.pending} does not name it")
+                failed.append(f"{name}: stages failed and {STAGE_MISS_ROW} in {args.pending} does not name it "
+                              f"as {name} ({worst:.3f} ps)")
+            elif worst > named[name] + GAP_DIGITS_PS:
+                failed.append(f"{name}: a stage is {worst:.3f} ps off, {STAGE_MISS_ROW} in {args.pending} "
+                              f"names {named[name]:.3f} ps")
         elif name in named:
             failed.append(f"{name}: every stage has its block, take it out of {STAGE_MISS_ROW} in {args.pending}")
         for miss in misses:

@@ -16,6 +16,7 @@ SUM_PS = 0.01
 EDGES = {"^": "rise", "v": "fall"}
 
 _POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+)$")
+_EDGE = re.compile(r"^edge (\S+) (\S+) (\S+) ([01]) (\S+) (\S+) (\S+) \{([^{}]*)\}$")
 _PATH_ARRIVAL = re.compile(r"^path_arrival (\S+)$", re.MULTILINE)
 _DCALC = re.compile(r"^dcalc (begin|end) (\S+)$")
 _ARC = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")
@@ -70,6 +71,32 @@ class DcalcBlock:
 
 
 @dataclass(frozen=True)
+class GraphArc:
+    """One timing arc of the timing graph with the delay that OpenSTA holds for it."""
+
+    from_pin: str
+    to_pin: str
+    role: str
+    disabled: bool
+    from_edge: str
+    to_edge: str
+    delay_ps: float
+    cond: str
+
+    def side_levels(self, where: str) -> dict[str, int]:
+        """The side levels of the arc's condition, which OpenSTA prints as (A1*!B1)*!B2."""
+        if self.cond == "default":
+            return {}
+        levels = {}
+        for literal in self.cond.replace("(", "").replace(")", "").replace(" ", "").split("*"):
+            name = literal.lstrip("!")
+            if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name) or literal.count("!") > 1 or name in levels:
+                raise TimingError(f"{where}: cannot read the arc condition {self.cond!r}")
+            levels[name] = 0 if literal.startswith("!") else 1
+        return levels
+
+
+@dataclass(frozen=True)
 class StageRow:
     stage: int
     instance: str
@@ -81,6 +108,7 @@ class StageRow:
     input_slew_ps: float
     load_ff: float
     gate_ps: float
+    arc_ps: float
     dcalc_ps: float
     wire_ps: float
     off_table: str
@@ -112,6 +140,40 @@ def parse_points(text: str) -> list[Point]:
     if not points:
         raise TimingError("sta printed no path points")
     return points[::-1]
+
+
+def parse_edges(text: str) -> list[GraphArc]:
+    arcs = []
+    for line in text.splitlines():
+        if not line.startswith("edge "):
+            continue
+        match = _EDGE.match(line)
+        if match is None or match.group(5) not in EDGES or match.group(6) not in EDGES:
+            raise TimingError(f"unreadable graph arc: {line!r}")
+        from_pin, to_pin, role, disabled, from_edge, to_edge, delay, cond = match.groups()
+        arcs.append(GraphArc(from_pin, to_pin, role, disabled == "1", EDGES[from_edge], EDGES[to_edge],
+                             _number(delay, f"arc {from_pin} -> {to_pin}") * 1e12, cond))
+    if not arcs:
+        raise TimingError("sta printed no graph arcs")
+    return arcs
+
+
+_UNANNOTATED = re.compile(r"^Found (\d+) unannotated drivers\.\n((?: \S+\n)*)Found (\d+) partially unannotated drivers\.",
+                          re.MULTILINE)
+
+
+def check_annotation(text: str, expected: set[str], where: str) -> None:
+    """Every driver carries SPEF parasitics except the ports and the receiver, whose nets have no wire."""
+    found = _UNANNOTATED.findall(text)
+    if len(found) != 1:
+        raise TimingError(f"{where}: sta printed no readable parasitic annotation report")
+    count, names, partial = found[0]
+    names = {name.strip() for name in names.splitlines() if name.strip()}
+    if int(count) != len(names) or names != expected or int(partial) != 0:
+        missing = sorted(names - expected)
+        raise TimingError(f"{where}: drivers without parasitics {sorted(names)}, expected {sorted(expected)}"
+                          + (f" (nets of {', '.join(missing)} missing from the SPEF)" if missing else "")
+                          + (f", {partial} partly annotated" if int(partial) else ""))
 
 
 def parse_path_arrival(text: str) -> float:
@@ -181,12 +243,13 @@ def matching_block(blocks: list[DcalcBlock], edge_in: str, edge_out: str, gate_p
     return found[0] if found else None
 
 
-def block_when(block: DcalcBlock, groups: list[TimingGroup], stage_when: str, where: str) -> str:
-    """The when of the Liberty timing group whose delay table holds the entries that the block printed.
+def block_whens(block: DcalcBlock, groups: list[TimingGroup], where: str) -> list[str]:
+    """The when of each Liberty timing group whose delay table holds the entries that the block printed.
 
     report_dcalc labels no block with its when, and prints the arcs of a pin pair in an order of its
-    own, so the block is found by its table. A state whose table equals the default arc's is named
-    by the stage's own state.
+    own, so a block is known by its table: the two slew and two load indices around the lookup and
+    the four entries there. The default arc's table equals that of its worst state, so a block can
+    hold two groups' tables.
     """
     if len(block.loads) < 1 or not block.rows:
         raise TimingError(f"{where}: report_dcalc block {block.label} printed no delay table")
@@ -212,6 +275,12 @@ def block_when(block: DcalcBlock, groups: list[TimingGroup], stage_when: str, wh
     if not whens:
         raise TimingError(f"{where}: the table of report_dcalc block {block.label} is none of the cell's "
                           f"{table_name} tables")
+    return whens
+
+
+def block_when(block: DcalcBlock, groups: list[TimingGroup], stage_when: str, where: str) -> str:
+    """The when of the block's table, named by the stage's own state where two groups hold it."""
+    whens = block_whens(block, groups, where)
     if stage_when in whens:
         return stage_when
     if len(whens) > 1:
@@ -219,13 +288,14 @@ def block_when(block: DcalcBlock, groups: list[TimingGroup], stage_when: str, wh
     return whens[0]
 
 
-def stage_table(design: Design, points: list[Point], dcalc: dict[str, list[DcalcBlock]],
+def stage_table(design: Design, points: list[Point], dcalc: dict[str, list[DcalcBlock]], edges: list[GraphArc],
                 cell_files: Path, path_arrival_ps: float) -> tuple[list[StageRow], list[str]]:
-    """The stage rows, and a line for each stage whose gate delay no report_dcalc block gives.
+    """The stage rows, and a line for each stage that no report_dcalc block gives.
 
-    The sum check adds the matched report_dcalc delays, not the arrival increments, to the wire
-    delays, and holds the total to the arrival of the path end, so that a gate delay or an
-    arrival that disagrees with the rest of OpenSTA's figures fails the design.
+    Each gate and wire delay is the arrival increment of the path, which must equal the delay
+    that the timing graph holds for the one arc that case analysis leaves enabled. That arc
+    names the state OpenSTA used, and it must be the design's. The graph's arc delays, added
+    up, must give the arrival of the path end.
     """
     by_pin = {point.pin: point for point in points}
     expected = [INPUT_PORT]
@@ -235,55 +305,75 @@ def stage_table(design: Design, points: list[Point], dcalc: dict[str, list[Dcalc
     if [point.pin for point in points] != expected:
         raise TimingError(f"{design.name}: the worst path runs through {[point.pin for point in points]}, "
                           f"the design's chain is {expected}")
+    if abs(points[-1].arrival_ps - path_arrival_ps) > SUM_PS:
+        raise TimingError(f"{design.name}: the arrival at {OUTPUT_PORT} is {points[-1].arrival_ps:.4f} ps, the path "
+                          f"end gives {path_arrival_ps:.4f} ps")
 
-    rows, problems = [], []
+    def graph_arc(start: Point, end: Point, role: str, where: str) -> GraphArc:
+        found = [arc for arc in edges if arc.from_pin == start.pin and arc.to_pin == end.pin and arc.role == role
+                 and not arc.disabled and arc.from_edge == start.edge and arc.to_edge == end.edge]
+        if len(found) != 1:
+            raise TimingError(f"{where}: {len(found)} enabled {role} arcs {start.pin} {start.edge} -> "
+                              f"{end.pin} {end.edge} in the timing graph, need one")
+        increment = end.arrival_ps - start.arrival_ps
+        if abs(found[0].delay_ps - increment) > MATCH_PS:
+            raise TimingError(f"{where}: the graph holds {found[0].delay_ps:.4f} ps for {start.pin} -> {end.pin}, "
+                              f"the path adds {increment:.4f} ps")
+        return found[0]
+
+    lead = graph_arc(points[0], points[1], "wire", f"{design.name} input net").delay_ps
+    rows, problems, total = [], [], points[0].arrival_ps + lead
     for index, stage in enumerate(design.stages):
         where = f"{design.name} stage {index + 1} ({stage.instance} {stage.cell})"
         start = by_pin[f"{stage.instance}/{stage.input}"]
         end = by_pin[f"{stage.instance}/{stage.output}"]
         receiver = points[points.index(end) + 1]
         gate = end.arrival_ps - start.arrival_ps
+        used = graph_arc(start, end, "combinational", where)
+        wire = graph_arc(end, receiver, "wire", where)
+        total += used.delay_ps + wire.delay_ps
+        if used.side_levels(where) != dict(stage.side):
+            raise TimingError(f"{where}: OpenSTA uses the arc of {used.cond}, the design holds "
+                              f"{stage.when or 'no side input'}")
+        when = stage.when or "default"
+
+        # the report_dcalc block of the arc used: its table and its delay must both agree
+        cell_file = Path(cell_files) / f"{stage.cell}.lib"
         candidates = [block for block in dcalc.get(stage.instance, [])
                       if block.from_edge == start.edge and block.to_edge == end.edge]
-        block = matching_block(candidates, start.edge, end.edge, gate, where)
-        cell_file = Path(cell_files) / f"{stage.cell}.lib"
+        if not candidates:
+            raise TimingError(f"{where}: report_dcalc printed no block of {start.edge} -> {end.edge}")
         try:
             slews, loads = read_grids(cell_file, stage.cell)[(stage.output, stage.input)]
-            when = block_when(block, read_timing_groups(cell_file, stage.cell), stage.when or "default", where) \
-                if block else stage.when or "default"
+            groups = read_timing_groups(cell_file, stage.cell)
+            own = [block for block in candidates if when in block_whens(block, groups, where)]
         except HeaderError as error:
             raise TimingError(f"{where}: {error}") from None
         except KeyError:
             raise TimingError(f"{where}: {cell_file} has no arc {stage.input} -> {stage.output}") from None
+        if not own:
+            raise TimingError(f"{where}: no report_dcalc block holds the table of {when}")
+        block = matching_block(own, start.edge, end.edge, gate, where)
 
         if block is None:
             # The stage fails and stays in the table, so that the miss can be read.
-            printed = ", ".join(f"{other.first('Delay', where):.4f}" for other in candidates)
-            c2 = sorted({other.pi_c2 for other in candidates if other.pi_c2 is not None})
-            gap = min(abs(other.first("Delay", where) - gate) for other in candidates)
+            printed = own[0].first("Delay", where)
+            c2 = own[0].pi_c2
             problems.append(f"{stage.instance} {stage.cell} {stage.input}->{stage.output} {start.edge}->{end.edge}: "
-                            f"{gap:.3f} ps off, "
-                            f"gate delay {gate:.4f} ps, report_dcalc blocks {printed} ps"
-                            + (f" (pi model C2 {', '.join(f'{value:g}' for value in c2)} fF)" if c2 else ""))
-            dcalc_ps, load, flag = math.nan, candidates[0].first("total_output_net_capacitance", where), ""
+                            f"{abs(printed - gate):.3f} ps off, gate delay {gate:.4f} ps, report_dcalc "
+                            f"{printed:.4f} ps" + (f" (pi model C2 {c2:g} fF)" if c2 is not None else ""))
+            dcalc_ps, load, flag = math.nan, own[0].first("total_output_net_capacitance", where), ""
         else:
             dcalc_ps = block.first("Delay", where)
             load = block.first("total_output_net_capacitance", where)
             flag = off_table(block.first("input_net_transition", where), load, slews, loads)
         rows.append(StageRow(index + 1, stage.instance, stage.cell, stage.input, stage.output, when,
-                             end.edge, start.slew_ps, load, gate, dcalc_ps,
+                             end.edge, start.slew_ps, load, gate, used.delay_ps, dcalc_ps,
                              receiver.arrival_ps - end.arrival_ps, flag))
 
-    # the input port's own net ahead of the launch stage
-    lead = by_pin[f"{design.stages[0].instance}/{design.stages[0].input}"].arrival_ps - points[0].arrival_ps
-    if abs(points[-1].arrival_ps - path_arrival_ps) > SUM_PS:
-        raise TimingError(f"{design.name}: the arrival at {OUTPUT_PORT} is {points[-1].arrival_ps:.4f} ps, the path "
-                          f"end gives {path_arrival_ps:.4f} ps")
-    if not problems:
-        total = points[0].arrival_ps + lead + sum(row.dcalc_ps + row.wire_ps for row in rows)
-        if abs(total - path_arrival_ps) > SUM_PS:
-            raise TimingError(f"{design.name}: report_dcalc and wire delays add up to {total:.4f} ps, the path "
-                              f"arrival is {path_arrival_ps:.4f} ps")
+    if abs(total - path_arrival_ps) > SUM_PS:
+        raise TimingError(f"{design.name}: the graph's arc delays add up to {total:.4f} ps, the path arrival is "
+                          f"{path_arrival_ps:.4f} ps")
     return rows, problems
 
 
@@ -306,6 +396,8 @@ def time_design(design: Design, liberty: Path, verilog: Path, sdc: Path, spef: P
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sdf = folder / f"{design.name}.sdf"
+    for stale in (sdf, folder / "stages.log", folder / "stages.csv", folder / "sdf.log"):
+        stale.unlink(missing_ok=True)
     script = _render("sta_stages.tcl", folder / "stages.tcl", design=design.name, input=INPUT_PORT,
                      output=OUTPUT_PORT, liberty=Path(liberty).resolve(), verilog=Path(verilog).resolve(),
                      sdc=Path(sdc).resolve(), spef=Path(spef).resolve(), sdf=sdf.resolve(), stages=design.stages)
@@ -316,7 +408,10 @@ def time_design(design: Design, liberty: Path, verilog: Path, sdc: Path, spef: P
     if "oswirepath: done" not in text:
         raise TimingError(f"{design.name}: sta stopped before the end of its script (see {folder / 'stages.log'})")
     points = parse_points(text)
-    rows, problems = stage_table(design, points, parse_dcalc(text), cell_files, parse_path_arrival(text))
+    receiver = design.stages[-1]
+    check_annotation(text, set(design.input_ports) | {f"{receiver.instance}/{receiver.output}"}, design.name)
+    rows, problems = stage_table(design, points, parse_dcalc(text), parse_edges(text), cell_files,
+                                 parse_path_arrival(text))
     return Timing(design, points, rows, problems, folder, sdf)
 
 

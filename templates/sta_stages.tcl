@@ -4,7 +4,7 @@ read_verilog {{ verilog }}
 link_design {{ design }}
 read_sdc {{ sdc }}
 read_spef {{ spef }}
-report_parasitic_annotation
+report_parasitic_annotation -report_unannotated
 
 set ends [find_timing_paths -from [get_ports {{ input }}] -to [get_ports {{ output }}] -path_delay max -group_path_count 1]
 if {[llength $ends] != 1} {
@@ -49,6 +49,29 @@ foreach pin [$path pins] {
         exit 1
     }
     incr index
+}
+
+# the delay that the timing graph holds for every arc into each gate output and receiver pin,
+# with the arc's condition and whether case analysis disabled it
+proc print_edges {to_pin} {
+    set vertex [lindex [sta::Pin_vertices $to_pin] end]
+    set iterator [$vertex in_edge_iterator]
+    while {[$iterator has_next]} {
+        set edge [$iterator next]
+        set cond [$edge cond]
+        if {$cond eq ""} {
+            set cond default
+        }
+        foreach arc [$edge timing_arcs] {
+            puts "edge [get_full_name [$edge from_pin]] [get_full_name [$edge to_pin]] [$edge role]\
+                [$edge is_disabled_constant] [$arc from_edge] [$arc to_edge] [lindex [$edge arc_delays $arc] end]\
+                {$cond}"
+        }
+    }
+    $iterator finish
+}
+foreach pin [lrange [$path pins] 0 end-1] {
+    print_edges $pin
 }
 
 # every delay calculation block of each gate on the path

@@ -168,3 +168,14 @@ def test_unused_output_left_unconnected():
     assert len(lines) == 1, f"no single FAx1 instance in:\n{verilog}"
     assert ".CON(n2)" in lines[0], f"CON does not drive n2: {lines[0]}"
     assert ".SN()" in lines[0], f"SN is not left unconnected: {lines[0]}"
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "tests" / "cases" / "designs").glob("*.toml")), ids=lambda path: path.stem)
+def test_sample_equals_a_fresh_draw(libraries, path):
+    # the seed fixes a chain only for the cells a library holds, so a new cell shows here first
+    text = path.read_text()
+    words = text.splitlines()[0].split("oswirepath design ", 1)[1].split()
+    flavour, options = words[0], dict(zip(words[1::2], words[2::2]))
+    drawn = draw(flavour, int(options["--seed"]), libraries[flavour], options["--group"], float(options["--length"]),
+                 int(options["--stages"]) if "--stages" in options else None)
+    assert design_text(drawn, "x").splitlines()[1:] == text.splitlines()[1:], f"{path.name} differs from its draw"

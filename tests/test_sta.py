@@ -9,8 +9,8 @@ from oswirepath.designs import Design, read_design, read_wire_plan, write_design
 from oswirepath.header import TimingGroup
 from oswirepath.kit import find_kit
 from oswirepath.spef import write_spef
-from oswirepath.sta import (DcalcBlock, Point, Timing, TimingError, block_when, matching_block, off_table,
-                            parse_dcalc, parse_path_arrival, parse_points, sdf_iopath_ps, stage_table,
+from oswirepath.sta import (DcalcBlock, GraphArc, check_annotation, Point, Timing, TimingError, block_when, matching_block, off_table,
+                            parse_dcalc, parse_edges, parse_path_arrival, parse_points, sdf_iopath_ps, stage_table,
                             time_design)
 from oswirepath.wires import read_rc, scenario
 from libraries import flavour_library
@@ -172,56 +172,109 @@ def canned(library):
     """The design, points and report_dcalc blocks of one sta run against the committed R cells."""
     design = read_design(TIMING_CASES / f"{AOI22}.toml", library)
     text = (TIMING_FIXTURES / f"{AOI22}.stages.log").read_text()
-    return design, parse_points(text), parse_dcalc(text), parse_path_arrival(text)
+    return design, parse_points(text), parse_dcalc(text), parse_edges(text), parse_path_arrival(text)
 
 
 def test_canned_stage_table(canned):
-    design, points, dcalc, arrival = canned
-    rows, problems = stage_table(design, points, dcalc, CELLS, arrival)
+    design, points, dcalc, edges, arrival = canned
+    rows, problems = stage_table(design, points, dcalc, edges, CELLS, arrival)
     assert not problems, f"canned run lost its blocks: {problems}"
     assert [row.when for row in rows] == ["default", OWN, "default", "default"]
+    assert all(abs(row.arc_ps - row.gate_ps) <= 0.01 for row in rows)
 
 
 def test_stage_table_doctored_arrival_fails(canned):
-    # an inner arrival off by 0.02 ps leaves its gate with no report_dcalc block
-    design, points, dcalc, arrival = canned
+    # an inner arrival off by 0.02 ps no longer matches the delay the graph holds for its arc
+    design, points, dcalc, edges, arrival = canned
     doctored = [replace(point, arrival_ps=point.arrival_ps + 0.02) if point.pin == "s2/Y" else point
                 for point in points]
-    _, problems = stage_table(design, doctored, dcalc, CELLS, arrival)
-    assert [problem.split()[0] for problem in problems] == ["s2"], problems
+    with pytest.raises(TimingError, match="the graph holds"):
+        stage_table(design, doctored, dcalc, edges, CELLS, arrival)
 
 
 def test_stage_table_doctored_output_arrival_fails(canned):
-    design, points, dcalc, arrival = canned
+    design, points, dcalc, edges, arrival = canned
     doctored = points[:-1] + [replace(points[-1], arrival_ps=points[-1].arrival_ps + 0.02)]
     with pytest.raises(TimingError, match="the path end gives"):
-        stage_table(design, doctored, dcalc, CELLS, arrival)
+        stage_table(design, doctored, dcalc, edges, CELLS, arrival)
 
 
 @pytest.mark.parametrize("shift, fails", [(0.0045, False), (0.0055, True)])
 def test_stage_sum_limit(canned, shift, fails):
-    # two gates each within the 0.01 ps match, whose sum lands just inside or just past 0.01 ps
-    design, points, dcalc, arrival = canned
-    shifted = {}
-    for instance, blocks in dcalc.items():
-        shifted[instance] = []
-        for block in blocks:
-            delays = block.figures["Delay"]
-            moved = [delays[0] + shift] + delays[1:] if instance in ("s1", "s3") else delays
-            shifted[instance].append(replace(block, figures={**block.figures, "Delay": moved}))
+    # two gate arcs each within the 0.01 ps match, whose sum lands just inside or just past 0.01 ps
+    design, points, dcalc, edges, arrival = canned
+    moved = [replace(arc, delay_ps=arc.delay_ps + shift)
+             if arc.role == "combinational" and arc.to_pin in ("s1/Y", "s3/Y") else arc for arc in edges]
     if fails:
         with pytest.raises(TimingError, match="add up to"):
-            stage_table(design, points, shifted, CELLS, arrival)
+            stage_table(design, points, dcalc, moved, CELLS, arrival)
     else:
-        rows, problems = stage_table(design, points, shifted, CELLS, arrival)
+        rows, problems = stage_table(design, points, dcalc, moved, CELLS, arrival)
         assert not problems and len(rows) == 4
 
 
+def test_stage_table_other_state_fails(canned):
+    # another state's arc left enabled, with the same delay, means OpenSTA timed a state the design never set
+    design, points, dcalc, edges, arrival = canned
+    own = {(arc.from_edge, arc.to_edge): arc.delay_ps for arc in edges
+           if arc.to_pin == "s2/Y" and arc.from_pin == "s2/A1" and not arc.disabled}
+    swapped = []
+    for arc in edges:
+        if arc.to_pin == "s2/Y" and arc.from_pin == "s2/A1" and arc.cond == "(A2*!B1)*!B2":
+            arc = replace(arc, disabled=True)
+        elif arc.to_pin == "s2/Y" and arc.from_pin == "s2/A1" and arc.cond == "(A2*B1)*!B2":
+            arc = replace(arc, disabled=False, delay_ps=own[(arc.from_edge, arc.to_edge)])
+        swapped.append(arc)
+    with pytest.raises(TimingError, match="OpenSTA uses the arc of"):
+        stage_table(design, points, dcalc, swapped, CELLS, arrival)
+
+
+def test_stage_table_two_enabled_arcs_fail(canned):
+    design, points, dcalc, edges, arrival = canned
+    opened = [replace(arc, disabled=False) if arc.to_pin == "s2/Y" else arc for arc in edges]
+    with pytest.raises(TimingError, match="enabled combinational arcs"):
+        stage_table(design, points, dcalc, opened, CELLS, arrival)
+
+
 def test_stage_table_other_pins_fail(canned):
-    design, points, dcalc, arrival = canned
+    design, points, dcalc, edges, arrival = canned
     detour = [replace(point, pin="s2/B1") if point.pin == "s2/A1" else point for point in points]
     with pytest.raises(TimingError, match="the worst path runs through"):
-        stage_table(design, detour, dcalc, CELLS, arrival)
+        stage_table(design, detour, dcalc, edges, CELLS, arrival)
+
+
+def test_garbled_arc_condition_fails():
+    arc = GraphArc("s2/A1", "s2/Y", "combinational", False, "rise", "fall", 10.0, "(A2*!!B1)*B2")
+    with pytest.raises(TimingError, match="cannot read the arc condition"):
+        arc.side_levels("s2")
+
+
+def test_annotation_of_canned_run_passes():
+    text = (TIMING_FIXTURES / f"{AOI22}.stages.log").read_text()
+    check_annotation(text, {"in", "s2_A2", "s2_B1", "s2_B2", "s4/Y"}, AOI22)
+
+
+@pytest.mark.parametrize("expected, problem", [
+    ({"in", "s2_A2", "s2_B1", "s2_B2"}, "s4/Y"),
+    ({"in", "s2_A2", "s2_B1", "s2_B2", "s4/Y", "s1/Y"}, "expected"),
+])
+def test_annotation_mismatch_fails(expected, problem):
+    text = (TIMING_FIXTURES / f"{AOI22}.stages.log").read_text()
+    with pytest.raises(TimingError, match=problem):
+        check_annotation(text, expected, AOI22)
+
+
+def test_net_missing_from_spef_fails():
+    # a wire-plan net left out of the SPEF shows as one more driver without parasitics
+    text = (TIMING_FIXTURES / f"{AOI22}.stages.log").read_text()
+    text = text.replace("Found 5 unannotated drivers.\n", "Found 6 unannotated drivers.\n s1/Y\n")
+    with pytest.raises(TimingError, match="nets of s1/Y missing from the SPEF"):
+        check_annotation(text, {"in", "s2_A2", "s2_B1", "s2_B2", "s4/Y"}, AOI22)
+
+
+def test_annotation_report_missing_fails():
+    with pytest.raises(TimingError, match="no readable parasitic annotation"):
+        check_annotation("path_arrival 1e-10\n", {"in"}, AOI22)
 
 
 # SDF IOPATH
@@ -320,12 +373,15 @@ ROW = "oswirepath:spec:path_error"
     ([PROBLEM], [], [f"{ROW}   not built yet; failed stages: path_fake (0.188 ps)"], None),
     ([PROBLEM], [], [], "does not name it"),
     ([PROBLEM], [], [f"{ROW}   not built yet; failed stages: path_other (0.188 ps)"], "does not name it"),
+    ([PROBLEM], [], [f"{ROW}   not built yet; failed stages: path_fake (0.187 ps)"], "names 0.187 ps"),
+    ([PROBLEM], [], [f"{ROW}   not built yet; failed stages: path_fake"], "does not name it"),
     ([PROBLEM], [], ["stages:path_fake   a key of its own"], "does not name it"),
     ([], [], [f"{ROW}   not built yet; failed stages: path_fake (0.188 ps)"], "take it out of"),
     ([], [SDF_MISS], ["formats:sdf   why it waits"], None),
     ([], [SDF_MISS], [], "formats:sdf is not in"),
     ([], [], ["formats:sdf   why it waits"], "drop formats:sdf"),
-], ids=["stages named", "stages unnamed", "other design named", "key of its own", "stages stale",
+], ids=["stages named", "stages unnamed", "other design named", "gap past the named one", "named without its gap",
+        "key of its own", "stages stale",
         "sdf listed", "sdf unlisted", "sdf stale"])
 def test_timing_pending_rows(monkeypatch, tmp_path, capsys, problems, misses, listed, failure):
     monkeypatch.setattr(cli, "time_one", lambda path, args, rc: (fake_timing(path.stem, problems), misses))

@@ -1,3 +1,4 @@
+// write_sdf -digits 4 output of OpenSTA for tests/cases/timing/path_R_aoi22_a1.toml, its s1 delays set to 22.41 and 19.61 ps and the IOPATH of s3 garbled for the SDF reader tests
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "path_R_aoi22_a1")
