@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import re
 import shutil
 import sys
@@ -19,7 +20,7 @@ from .netlist import NetlistError, flat_cell, write_flat
 from .tables import TableError, starting_grid
 from . import designs as designmod
 from . import sta as stamod
-from .designs import DesignError
+from .designs import DesignError, flavour_library
 from .spef import write_spef
 from .spefcheck import SpefCheckError, run_bench
 from .sta import TimingError
@@ -243,10 +244,6 @@ def command_bench(args):
         raise SystemExit(1)
 
 
-def flavour_library(folder: Path, flavour: str) -> Path:
-    return Path(folder) / f"oswirepath_{flavour}_tt.lib"
-
-
 def command_design(args):
     library = flavour_library(args.libraries, args.flavour)
     design = designmod.draw(args.flavour, args.seed, library, args.group, args.length, args.stages)
@@ -261,21 +258,9 @@ def command_design(args):
     print(out)
 
 
-def read_design_file(path: Path, libraries: Path) -> designmod.Design:
-    """A design description checked against the library of its own flavour."""
-    try:
-        import tomllib
-        flavour = tomllib.loads(Path(path).read_text()).get("flavour")
-    except (OSError, UnicodeDecodeError, ValueError) as error:
-        raise DesignError(f"{path}: cannot read ({error})") from None
-    if flavour not in kitmod.FLAVOURS:
-        raise DesignError(f"{path}: flavour {flavour!r} is not one of {', '.join(kitmod.FLAVOURS)}")
-    return designmod.read_design(path, flavour_library(libraries, flavour))
-
-
 def time_one(path: Path, args, rc) -> tuple[stamod.Timing, list[str]]:
     """Time one design; return its timing and what its SDF round trip got wrong."""
-    design = read_design_file(path, args.libraries)
+    design = designmod.read_design(path, lambda flavour: flavour_library(args.libraries, flavour))
     library = flavour_library(args.libraries, design.flavour)
     folder = Path(args.out) / args.scenario / design.name
     # a failed run must not leave the tables of an earlier one beside its new files
@@ -339,7 +324,7 @@ def command_timing(args):
         print(stamod.format_table(timing), flush=True)
         name = timing.design.name
         if timing.problems:
-            worst = max(float(line.split(": ", 1)[1].split(" ps off")[0]) for line in timing.problems)
+            worst = max(miss.gap_ps for miss in timing.problems)
             stage_misses[name] = worst
             print(f"  {len(timing.problems)} of {len(timing.rows)} stages failed, worst {worst:.3f} ps off", flush=True)
             if name not in named:
@@ -372,7 +357,6 @@ def command_timing(args):
 
 
 def command_spef_bench(args):
-    import os
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or "build/spef_bench")
     worst, lines = run_bench(read_rc(kitmod.find_kit(args.kit).setrc), folder)
     for line in lines:

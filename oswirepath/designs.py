@@ -11,6 +11,7 @@ import random
 import re
 import tomllib
 from dataclasses import dataclass
+from typing import Callable
 from pathlib import Path
 
 from . import kit as kitmod
@@ -158,7 +159,13 @@ def _stage(entry: dict, index: int, flavour: str, library: Path, cells: tuple[st
     return Stage(instance, cell, pin, output, tuple(sorted(side.items())), sense)
 
 
-def parse_design(text: str, library: Path, source: str = "design") -> Design:
+def flavour_library(folder: Path, flavour: str) -> Path:
+    """The merged library of one flavour in a folder of libraries."""
+    return Path(folder) / f"oswirepath_{flavour}_tt.lib"
+
+
+def parse_design(text: str, library: Path | Callable[[str], Path], source: str = "design") -> Design:
+    """A design checked against its flavour library, given as a path or as a function of the flavour."""
     try:
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -171,6 +178,8 @@ def parse_design(text: str, library: Path, source: str = "design") -> Design:
     flavour = _require(table, "flavour", str, source)
     if flavour not in kitmod.FLAVOURS:
         raise DesignError(f"{source}: flavour {flavour!r} is not one of {', '.join(kitmod.FLAVOURS)}")
+    if callable(library):
+        library = library(flavour)
     seed = _require(table, "seed", int, source)
     load = _positive(_require(table, "output_load_ff", float, source), f"{source}: output_load_ff")
     entries = _require(table, "stage", list, source)
@@ -214,13 +223,13 @@ def parse_design(text: str, library: Path, source: str = "design") -> Design:
     return Design(name, flavour, seed, load, stages, tuple(wires), source)
 
 
-def read_design(path: Path, library: Path) -> Design:
+def read_design(path: Path, library: Path | Callable[[str], Path]) -> Design:
     path = Path(path)
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise DesignError(f"{path}: cannot read ({error})") from None
-    return parse_design(text, Path(library), str(path))
+    return parse_design(text, library if callable(library) else Path(library), str(path))
 
 
 # drawing

@@ -414,11 +414,11 @@ def read_grids(path: Path, cell: str) -> dict[tuple[str, str], tuple[tuple[float
     """The index of every pin pair of one of our committed cell files; its states share it."""
     path = Path(path)
     name = path.name
-    groups = [_cell_file_group(path, cell)]
+    group = _cell_file_group(path, cell)
 
     grids: dict[tuple[str, str], tuple[tuple[float, ...], tuple[float, ...]]] = {}
     where_first: dict[tuple[str, str], str] = {}
-    for pin in groups[0].get_groups("pin"):
+    for pin in group.get_groups("pin"):
         output = _text(pin.args[0]).strip()
         for timing in pin.get_groups("timing"):
             related = _text(_single(timing, "related_pin", name, f"cell {cell} pin {output} ")).strip()
@@ -473,10 +473,10 @@ def read_timing_groups(path: Path, cell: str) -> list[TimingGroup]:
     """Every timing group of one of our committed cell files, in file order, with its tables."""
     path = Path(path)
     name = path.name
-    groups = [_cell_file_group(path, cell)]
+    group = _cell_file_group(path, cell)
 
     found = []
-    for pin in groups[0].get_groups("pin"):
+    for pin in group.get_groups("pin"):
         output = _text(pin.args[0]).strip()
         for timing in pin.get_groups("timing"):
             related = _text(_single(timing, "related_pin", name, f"cell {cell} pin {output} ")).strip()

@@ -24,6 +24,14 @@ class MappingError(Exception):
     pass
 
 
+class ToolWarning(MappingError):
+    """A tool ended normally but printed warnings or errors."""
+
+    def __init__(self, message: str, problems: list[str]):
+        super().__init__(message)
+        self.problems = problems
+
+
 @dataclass(frozen=True)
 class WorstPath:
     startpoint: str
@@ -32,7 +40,7 @@ class WorstPath:
     report: str
 
 
-def _render(template: str, path: Path, **values) -> Path:
+def render(template: str, path: Path, **values) -> Path:
     path.write_text(_environment_template().get_template(template).render(**values))
     return path
 
@@ -42,7 +50,7 @@ def _problems(text: str) -> list[str]:
     return list(dict.fromkeys(lines))
 
 
-def _run(tool: str, arguments: list[str], folder: Path, name: str) -> str:
+def run_tool(tool: str, arguments: list[str], folder: Path, name: str) -> str:
     """Run one tool in the folder, keep its output as NAME.log and fail on any warning or error."""
     if shutil.which(tool) is None:
         raise MappingError(f"{tool} is not on PATH")
@@ -58,7 +66,7 @@ def _run(tool: str, arguments: list[str], folder: Path, name: str) -> str:
         reason = "; ".join(problems) or (text.strip().splitlines() or ["no output"])[-1]
         raise MappingError(f"{tool} {name} failed with status {done.returncode}: {reason} (see {log})")
     if problems:
-        raise MappingError(f"{tool} {name} printed: {'; '.join(problems)} (see {log})")
+        raise ToolWarning(f"{tool} {name} printed: {'; '.join(problems)} (see {log})", problems)
     return text
 
 
@@ -66,9 +74,9 @@ def map_design(rtl: Path, top: str, liberty: Path, folder: Path) -> Path:
     """Synthesise the RTL and map it with ABC onto the library; return the mapped netlist."""
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{top}_mapped.v"
-    script = _render("yosys_map.ys", folder / "map.ys", rtl=Path(rtl).resolve(), top=top,
+    script = render("yosys_map.ys", folder / "map.ys", rtl=Path(rtl).resolve(), top=top,
                      liberty=Path(liberty).resolve(), netlist=netlist.resolve())
-    _run("yosys", ["-s", script.name], folder, "map")
+    run_tool("yosys", ["-s", script.name], folder, "map")
     if not netlist.is_file():
         raise MappingError(f"yosys wrote no netlist {netlist}")
     return netlist
@@ -78,9 +86,9 @@ def prove_equivalent(rtl: Path, top: str, netlist: Path, liberty: Path, folder: 
     """Prove the mapped netlist equal to the RTL, with the cell logic read from the library's functions."""
     folder.mkdir(parents=True, exist_ok=True)
     name = f"equiv_{Path(liberty).stem}"
-    script = _render("yosys_equiv.ys", folder / f"{name}.ys", rtl=Path(rtl).resolve(), top=top,
+    script = render("yosys_equiv.ys", folder / f"{name}.ys", rtl=Path(rtl).resolve(), top=top,
                      liberty=Path(liberty).resolve(), netlist=Path(netlist).resolve())
-    text = _run("yosys", ["-s", script.name], folder, name)
+    text = run_tool("yosys", ["-s", script.name], folder, name)
     if PROOF_PASSED not in text:
         raise MappingError(f"yosys {name} ended without a passed proof (see {folder / name}.log)")
 
@@ -95,10 +103,10 @@ def worst_path(liberty: Path, netlist: Path, top: str, folder: Path, transition_
                load_ff: float = 2.0, period_ps: float = 1000.0) -> WorstPath:
     """Time the mapped netlist in OpenSTA against a virtual clock and read back its worst path."""
     folder.mkdir(parents=True, exist_ok=True)
-    script = _render("sta_worst_path.tcl", folder / "timing.tcl", liberty=Path(liberty).resolve(),
+    script = render("sta_worst_path.tcl", folder / "timing.tcl", liberty=Path(liberty).resolve(),
                      netlist=Path(netlist).resolve(), top=top, transition_ps=transition_ps, load_ff=load_ff,
                      period_ps=period_ps)
-    report = _run("sta", ["-no_init", "-no_splash", "-exit", script.name], folder, "timing")
+    report = run_tool("sta", ["-no_init", "-no_splash", "-exit", script.name], folder, "timing")
 
     points, arrival = {}, None
     for line in report.splitlines():

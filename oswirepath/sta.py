@@ -8,8 +8,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .designs import INPUT_PORT, OUTPUT_PORT, Design
-from .header import HeaderError, TimingGroup, read_grids, read_timing_groups
-from .mapping import MappingError, _render, _run
+from .header import HeaderError, TimingGroup, read_timing_groups
+from .mapping import MappingError, ToolWarning, render, run_tool
 
 MATCH_PS = 0.01
 SUM_PS = 0.01
@@ -94,6 +94,17 @@ class GraphArc:
                 raise TimingError(f"{where}: cannot read the arc condition {self.cond!r}")
             levels[name] = 0 if literal.startswith("!") else 1
         return levels
+
+
+@dataclass(frozen=True)
+class StageMiss:
+    """A stage whose gate delay no report_dcalc block gives, with the gap to the block of its state."""
+
+    text: str
+    gap_ps: float
+
+    def __str__(self) -> str:
+        return self.text
 
 
 @dataclass(frozen=True)
@@ -289,7 +300,7 @@ def block_when(block: DcalcBlock, groups: list[TimingGroup], stage_when: str, wh
 
 
 def stage_table(design: Design, points: list[Point], dcalc: dict[str, list[DcalcBlock]], edges: list[GraphArc],
-                cell_files: Path, path_arrival_ps: float) -> tuple[list[StageRow], list[str]]:
+                cell_files: Path, path_arrival_ps: float) -> tuple[list[StageRow], list[StageMiss]]:
     """The stage rows, and a line for each stage that no report_dcalc block gives.
 
     Each gate and wire delay is the arrival increment of the path, which must equal the delay
@@ -344,13 +355,16 @@ def stage_table(design: Design, points: list[Point], dcalc: dict[str, list[Dcalc
         if not candidates:
             raise TimingError(f"{where}: report_dcalc printed no block of {start.edge} -> {end.edge}")
         try:
-            slews, loads = read_grids(cell_file, stage.cell)[(stage.output, stage.input)]
             groups = read_timing_groups(cell_file, stage.cell)
             own = [block for block in candidates if when in block_whens(block, groups, where)]
         except HeaderError as error:
             raise TimingError(f"{where}: {error}") from None
-        except KeyError:
-            raise TimingError(f"{where}: {cell_file} has no arc {stage.input} -> {stage.output}") from None
+        state = [group for group in groups if (group.output, group.related, group.when) ==
+                 (stage.output, stage.input, when)]
+        if len(state) != 1:
+            raise TimingError(f"{where}: {cell_file} has {len(state)} timing groups of {stage.input} -> "
+                              f"{stage.output} when {when}, need one")
+        slews, loads, _ = state[0].tables["cell_rise" if end.edge == "rise" else "cell_fall"]
         if not own:
             raise TimingError(f"{where}: no report_dcalc block holds the table of {when}")
         block = matching_block(own, start.edge, end.edge, gate, where)
@@ -359,9 +373,11 @@ def stage_table(design: Design, points: list[Point], dcalc: dict[str, list[Dcalc
             # The stage fails and stays in the table, so that the miss can be read.
             printed = own[0].first("Delay", where)
             c2 = own[0].pi_c2
-            problems.append(f"{stage.instance} {stage.cell} {stage.input}->{stage.output} {start.edge}->{end.edge}: "
-                            f"{abs(printed - gate):.3f} ps off, gate delay {gate:.4f} ps, report_dcalc "
-                            f"{printed:.4f} ps" + (f" (pi model C2 {c2:g} fF)" if c2 is not None else ""))
+            gap = abs(printed - gate)
+            problems.append(StageMiss(
+                f"{stage.instance} {stage.cell} {stage.input}->{stage.output} {start.edge}->{end.edge}: "
+                f"{gap:.3f} ps off, gate delay {gate:.4f} ps, report_dcalc {printed:.4f} ps"
+                + (f" (pi model C2 {c2:g} fF)" if c2 is not None else ""), gap))
             dcalc_ps, load, flag = math.nan, own[0].first("total_output_net_capacitance", where), ""
         else:
             dcalc_ps = block.first("Delay", where)
@@ -382,7 +398,7 @@ class Timing:
     design: Design
     points: list[Point]
     rows: list[StageRow]
-    problems: list[str]
+    problems: list[StageMiss]
     folder: Path
     sdf: Path
 
@@ -396,13 +412,11 @@ def time_design(design: Design, liberty: Path, verilog: Path, sdc: Path, spef: P
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sdf = folder / f"{design.name}.sdf"
-    for stale in (sdf, folder / "stages.log", folder / "stages.csv", folder / "sdf.log"):
-        stale.unlink(missing_ok=True)
-    script = _render("sta_stages.tcl", folder / "stages.tcl", design=design.name, input=INPUT_PORT,
+    script = render("sta_stages.tcl", folder / "stages.tcl", design=design.name, input=INPUT_PORT,
                      output=OUTPUT_PORT, liberty=Path(liberty).resolve(), verilog=Path(verilog).resolve(),
                      sdc=Path(sdc).resolve(), spef=Path(spef).resolve(), sdf=sdf.resolve(), stages=design.stages)
     try:
-        text = _run("sta", ["-no_init", "-no_splash", "-exit", script.name], folder, "stages")
+        text = run_tool("sta", ["-no_init", "-no_splash", "-exit", script.name], folder, "stages")
     except MappingError as error:
         raise TimingError(f"{design.name}: {error}") from None
     if "oswirepath: done" not in text:
@@ -413,8 +427,6 @@ def time_design(design: Design, liberty: Path, verilog: Path, sdc: Path, spef: P
     rows, problems = stage_table(design, points, parse_dcalc(text), parse_edges(text), cell_files,
                                  parse_path_arrival(text))
     return Timing(design, points, rows, problems, folder, sdf)
-
-
 
 
 def format_table(timing: Timing) -> str:
@@ -469,15 +481,15 @@ def sdf_iopath_ps(text: str, instance: str, input_pin: str, output_pin: str, edg
 
 def read_back_sdf(timing: Timing, liberty: Path, verilog: Path, sdc: Path) -> float:
     """Time the design again from its written SDF with no warning and return the path arrival in ps."""
-    script = _render("sta_sdf.tcl", timing.folder / "sdf.tcl", design=timing.design.name, input=INPUT_PORT,
+    script = render("sta_sdf.tcl", timing.folder / "sdf.tcl", design=timing.design.name, input=INPUT_PORT,
                      output=OUTPUT_PORT, liberty=Path(liberty).resolve(), verilog=Path(verilog).resolve(),
                      sdc=Path(sdc).resolve(), sdf=timing.sdf.resolve())
     try:
-        text = _run("sta", ["-no_init", "-no_splash", "-exit", script.name], timing.folder, "sdf")
+        text = run_tool("sta", ["-no_init", "-no_splash", "-exit", script.name], timing.folder, "sdf")
+    except ToolWarning as warning:
+        raise SdfWarning(f"read_sdf printed {len(warning.problems)} warnings, the first: {warning.problems[0]}") \
+            from None
     except MappingError as error:
-        if " printed: " in str(error):
-            warnings = str(error).split(" printed: ", 1)[1].split("; ")
-            raise SdfWarning(f"read_sdf printed {len(warnings)} warnings, the first: {warnings[0]}") from None
         raise TimingError(f"{timing.design.name}: {error}") from None
     arrivals = _ARRIVAL.findall(text)
     if "oswirepath: done" not in text or len(arrivals) != 1:

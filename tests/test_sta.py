@@ -9,7 +9,7 @@ from oswirepath.designs import Design, read_design, read_wire_plan, write_design
 from oswirepath.header import TimingGroup
 from oswirepath.kit import find_kit
 from oswirepath.spef import write_spef
-from oswirepath.sta import (DcalcBlock, GraphArc, check_annotation, Point, Timing, TimingError, block_when, matching_block, off_table,
+from oswirepath.sta import (DcalcBlock, GraphArc, StageMiss, check_annotation, Point, Timing, TimingError, block_when, matching_block, off_table,
                             parse_dcalc, parse_edges, parse_path_arrival, parse_points, sdf_iopath_ps, stage_table,
                             time_design)
 from oswirepath.wires import read_rc, scenario
@@ -355,8 +355,8 @@ def test_stage_figures_add_up(timed, name):
 
 # pending rows of the timing command
 
-PROBLEM = ("s2 AOI22xp33_ASAP7_75t_R A1->Y fall->rise: 0.188 ps off, gate delay 19.6749 ps, "
-           "report_dcalc blocks 19.8624 ps")
+PROBLEM = StageMiss("s2 AOI22xp33_ASAP7_75t_R A1->Y fall->rise: 0.188 ps off, gate delay 19.6749 ps, "
+                    "report_dcalc 19.8624 ps", 0.188)
 SDF_MISS = "read_sdf printed 8 warnings, the first: Warning 191"
 
 
