@@ -400,3 +400,38 @@ def test_timing_pending_rows(monkeypatch, tmp_path, capsys, problems, misses, li
     else:
         assert code == 1, f"pending {listed} should fail with {failure!r}, it passed"
         assert failure in errors, f"expected {failure!r} in: {errors}"
+
+
+@pytest.mark.parametrize("shift, fails", [(0.0095, False), (0.0105, True)])
+def test_graph_arc_match_limit(canned, shift, fails):
+    # one gate arc just inside or just past the 0.01 ps match with its arrival increment
+    design, points, dcalc, edges, arrival = canned
+    moved = [replace(arc, delay_ps=arc.delay_ps + shift)
+             if arc.role == "combinational" and arc.to_pin == "s3/Y" else arc for arc in edges]
+    if fails:
+        with pytest.raises(TimingError, match="the graph holds"):
+            stage_table(design, points, dcalc, moved, CELLS, arrival)
+    else:
+        rows, _ = stage_table(design, points, dcalc, moved, CELLS, arrival)
+        assert len(rows) == 4
+
+
+# SDF checks of one timed design
+
+@pytest.mark.parametrize("iopath_shift, arrival_shift, expected", [
+    (0.0095, -0.0095, 0),
+    (0.0105, 0.0, 1),
+    (-0.0105, 0.0, 1),
+    (0.0, 0.0105, 1),
+    (0.0, -0.0105, 1),
+], ids=["both inside", "iopath long", "iopath short", "arrival long", "arrival short"])
+def test_sdf_round_trip_limits(monkeypatch, library, tmp_path, iopath_shift, arrival_shift, expected):
+    timing = time_case(AOI22, library, tmp_path / "run")
+    launch = timing.rows[0]
+    monkeypatch.setattr(cli.stamod, "time_design", lambda *args, **kwargs: timing)
+    monkeypatch.setattr(cli.stamod, "sdf_iopath_ps", lambda *args: launch.gate_ps + iopath_shift)
+    monkeypatch.setattr(cli.stamod, "read_back_sdf", lambda *args: timing.arrival_ps + arrival_shift)
+    args = cli.argparse.Namespace(libraries=str(library.parent), out=str(tmp_path / "out"), scenario="rho4",
+                                  cells=str(CELLS))
+    _, misses = cli.time_one(TIMING_CASES / f"{AOI22}.toml", args, read_rc(find_kit().setrc))
+    assert len(misses) == expected, misses
