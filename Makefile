@@ -96,7 +96,7 @@ signoff: merge sample
 # error tables and histograms from the last sign-off run; run it right after that sign-off,
 # because the commit it names is the tree's at report time
 report: $(VENV)/stamp
-	$(PYTHON) -m oswirepath.report --signoff build/signoff/oswirepath --out doc/results --run "$$(git describe --always --dirty)"
+	$(PYTHON) -m oswirepath.cells.report --signoff build/signoff/oswirepath --out doc/results --run "$$(git describe --always --dirty)"
 
 # the CI sample's design descriptions, drawn again from their seeds (committed in tests/cases/designs)
 designs: merge

@@ -12,19 +12,19 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import kit as kitmod
-from .characterize import CharacterizeError, Characterizer, Setup, count_cap, write_results
-from .header import CHECK_PREFIX, HeaderError, read_cell, read_check_line, read_grids, read_header
-from .liberty import LibertyError, cell_text, header_text, templates_of
-from .netlist import NetlistError, flat_cell, write_flat
-from .tables import TableError, starting_grid
-from . import designs as designmod
-from . import sta as stamod
-from .designs import DesignError, flavour_library
-from .spef import write_spef
-from .spefcheck import SpefCheckError, run_bench
-from .sta import TimingError
-from .wires import SCENARIOS, WireError, read_rc, scenario
+from .cells import kit as kitmod
+from .cells.characterize import CharacterizeError, Characterizer, Setup, count_cap, write_results
+from .cells.header import CHECK_PREFIX, HeaderError, read_cell, read_check_line, read_grids, read_header
+from .cells.liberty import LibertyError, cell_text, header_text, templates_of
+from .cells.netlist import NetlistError, flat_cell, write_flat
+from .cells.tables import TableError, starting_grid
+from .paths import designs as designmod
+from .paths import sta as stamod
+from .paths.designs import DesignError, flavour_library
+from .paths.spef import write_spef
+from .paths.spefcheck import SpefCheckError, run_bench
+from .paths.sta import TimingError
+from .paths.wires import SCENARIOS, WireError, read_rc, scenario
 
 
 MEASURE_COLUMNS = ("output", "pin", "when", "sdf_cond", "sense", "slew_ps", "load_ff",

@@ -1,4 +1,4 @@
-* oswirepath characterisation of {{ cell }}, circuit written by oswirepath.characterize
+* oswirepath characterisation of {{ cell }}, circuit written by oswirepath.cells.characterize
 * ngspice reads it once in pipe mode (ngspice -p); characterize_runs.sp feeds every round.
 .include "{{ models }}"
 .include "{{ netlist }}"

@@ -1,4 +1,4 @@
-* {{ cell }}: {{ name }}, commands piped to the ngspice process of the cell by oswirepath.characterize
+* {{ cell }}: {{ name }}, commands piped to the ngspice process of the cell by oswirepath.cells.characterize
 * Piped commands keep their case while the circuit was lowered, so every name here is lower case.
 * The small print step makes ngspice start each run at a few femtoseconds; at its default first
 * step of a tenth of the limit, FAx1 stopped on "timestep too small" before the input moved.

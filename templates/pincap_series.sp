@@ -1,4 +1,4 @@
-* oswirepath series-resistor pin capacitance of {{ cell }} pin {{ pin }}, deck written by oswirepath.pincap
+* oswirepath series-resistor pin capacitance of {{ cell }} pin {{ pin }}, deck written by oswirepath.cells.pincap
 {% if models %}
 .include "{{ models }}"
 {% endif %}

@@ -1,6 +1,6 @@
 """Header facts of the ASAP7 TT libraries, written out for tests that need no kit file."""
 
-from oswirepath.header import HeaderFacts
+from oswirepath.cells.header import HeaderFacts
 
 VDD = 0.7
 

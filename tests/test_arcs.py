@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from oswirepath.arcs import (
+from oswirepath.cells.arcs import (
     ArcError,
     ArcState,
     arc_states,

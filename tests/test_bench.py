@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from oswirepath.characterize import count_cap
+from oswirepath.cells.characterize import count_cap
 from oswirepath.cli import main
 
 CELL = "INVx1_ASAP7_75t_R"

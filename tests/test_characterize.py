@@ -4,10 +4,10 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from oswirepath import characterize
-from oswirepath.characterize import (CharacterizeError, Characterizer, Point, Setup, check_reserve,
-                                     parse_results, pin_capacitance, run_ngspice)
-from oswirepath.header import CellFacts
+from oswirepath.cells import characterize
+from oswirepath.cells.characterize import (CharacterizeError, Characterizer, Point, Setup, check_reserve,
+                                     parse_results, run_ngspice)
+from oswirepath.cells.header import CellFacts
 
 from facts import HEADER, VDD
 
@@ -254,35 +254,6 @@ def test_retried_point_keeps_doubled_hold(monkeypatch, tmp_path):
     assert len(measures) == 4 and len(pincaps) == 1
 
 
-# pin capacitance
-
-def pincap_frame(rows) -> pd.DataFrame:
-    return pd.DataFrame(rows, columns=["pin", "when", "rise_capacitance", "fall_capacitance"])
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_pin_capacitance_takes_largest(order):
-    states = [("A", "!B", 0.31, 0.42), ("A", "B", 0.37, 0.29)][::order]
-    frame = pincap_frame(states + [("B", "A", 0.9, 0.8)])
-    assert pin_capacitance(frame, "A") == (0.37, 0.42)
-
-
-@pytest.mark.parametrize("rows", [
-    [("B", "A", 0.3, 0.3)],
-    [("A", "!B", 0.31, float("nan")), ("A", "B", 0.37, 0.29)],
-    [("A", "!B", 0.31, 0.42), ("A", "B", 0.0, 0.29)],
-    [("A", "!B", 0.31, -0.42), ("A", "B", 0.37, 0.29)],
-], ids=["no rows", "nan", "zero", "negative"])
-def test_pin_capacitance_bad_values_fail(rows):
-    with pytest.raises(CharacterizeError, match="A"):
-        pin_capacitance(pincap_frame(rows), "A")
-
-
-def test_pin_capacitance_empty_frame_fails():
-    with pytest.raises(CharacterizeError, match="A"):
-        pin_capacitance(pd.DataFrame(), "A")
-
-
 # interval check
 
 CHECK_SLEWS = (5.0, 20.0, 60.0, 160.0)
@@ -496,7 +467,7 @@ def test_check_reserve():
     ("interval check: worst 0.900 of the bound over 40 judged values, 2 rounds", True),
     (None, False), ("checked once", False)], ids=["check line", "none", "not a check line"])
 def test_run_on_a_committed_grid_carries_its_check_line(monkeypatch, tmp_path, committed, passes):
-    from oswirepath.characterize import write_results
+    from oswirepath.cells.characterize import write_results
 
     install(monkeypatch, flat_surface())
     grids = {("Y", "A"): (CHECK_SLEWS, CHECK_LOADS)}
@@ -513,7 +484,7 @@ def test_run_on_a_committed_grid_carries_its_check_line(monkeypatch, tmp_path, c
 
 
 def test_fresh_run_writes_its_own_check_line(monkeypatch, tmp_path):
-    from oswirepath.characterize import write_results
+    from oswirepath.cells.characterize import write_results
 
     _, characterizer, measures = checked_run(monkeypatch, tmp_path, flat_surface({(110.0, 0.9): 1.0}))
     _, pincaps = characterizer._frames(characterizer.done)

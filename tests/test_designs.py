@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from oswirepath.cli import main
-from oswirepath.designs import (DesignError, draw, design_text, parse_design, read_design, read_wire_plan,
+from oswirepath.paths.designs import (DesignError, draw, design_text, parse_design, read_design, read_wire_plan,
                                 sdc_text, verilog_text, write_wire_plan)
 from libraries import flavour_library
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from oswirepath.header import HeaderError, read_cell, read_header
-from oswirepath.kit import FLAVOURS, PATH_CELLS, cell_name, find_kit
+from oswirepath.cells.header import HeaderError, read_cell, read_header
+from oswirepath.cells.kit import FLAVOURS, PATH_CELLS, cell_name, find_kit
 
 CASES = Path(__file__).parent / "cases"
 SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)

@@ -1,9 +1,9 @@
 import numpy
 import pytest
 
-from oswirepath import interval
-from oswirepath.interval import IntervalError, bound_ps, centres_to_check, error_ratio, midpoints, predict
-from oswirepath.tables import Table, lookup
+from oswirepath.cells import interval
+from oswirepath.cells.interval import IntervalError, bound_ps, centres_to_check, error_ratio, midpoints, predict
+from oswirepath.cells.tables import Table, lookup
 
 SLEWS = (5.0, 20.0, 60.0, 160.0, 320.0)
 LOADS = (0.36, 1.44, 5.76, 23.04)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from oswirepath.kit import (
+from oswirepath.cells.kit import (
     FLAVOURS,
     PATH_CELLS,
     Kit,

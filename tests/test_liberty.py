@@ -7,12 +7,13 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from oswirepath.arcs import arc_states
-from oswirepath.header import CellFacts, HeaderFacts
+from oswirepath.cells.arcs import arc_states
+from oswirepath.cells.header import CellFacts, HeaderFacts
 
 from facts import HEADER, VDD
-from oswirepath.liberty import (GENERATOR, QUANTITIES, LibertyError, cell_text, default_sense_from,
-                                header_text, table_arrays, template_name, templates_of)
+from oswirepath.cells.liberty import (GENERATOR, QUANTITIES, LibertyError, cell_text, default_sense_from,
+                                header_text, pin_capacitance, table_arrays, template_name,
+                                templates_of)
 
 ROOT = Path(__file__).resolve().parent.parent
 SLEWS = (5.0, 20.0)
@@ -177,7 +178,7 @@ def test_single_state_has_no_when():
 # committed cell
 
 def test_committed_nand2_reads_back():
-    from oswirepath.header import read_grids
+    from oswirepath.cells.header import read_grids
 
     path = ROOT / "lib/cells/NAND2xp33_ASAP7_75t_SL.lib"
     cell = parse_cell(path.read_text())
@@ -302,7 +303,7 @@ def test_missing_state_fails():
 # committed grids
 
 def test_committed_grids_read_back(tmp_path):
-    from oswirepath.header import read_grids
+    from oswirepath.cells.header import read_grids
 
     cell = "XOR2xp5_ASAP7_75t_L"
     frame = measure_frame(cell, lambda state: (0.36, 0.9) if state.pin == "A" else LOADS)
@@ -318,7 +319,7 @@ def test_committed_grids_read_back(tmp_path):
     (lambda text: text[: len(text) // 2], "does not parse"),
 ], ids=["index differs in a pin pair", "index not increasing", "other cell", "cut short"])
 def test_bad_committed_grid_fails(tmp_path, change, problem):
-    from oswirepath.header import HeaderError, read_grids
+    from oswirepath.cells.header import HeaderError, read_grids
 
     cell = "XOR2xp5_ASAP7_75t_L"
     path = tmp_path / f"{cell}.lib"
@@ -328,7 +329,7 @@ def test_bad_committed_grid_fails(tmp_path, change, problem):
 
 
 def test_missing_committed_grid_fails(tmp_path):
-    from oswirepath.header import HeaderError, read_grids
+    from oswirepath.cells.header import HeaderError, read_grids
 
     with pytest.raises(HeaderError, match="cannot read"):
         read_grids(tmp_path / "none.lib", "INVx1_ASAP7_75t_R")
@@ -408,3 +409,30 @@ def test_template_index_of_another_length_fails():
 def test_cells_without_templates_fail():
     with pytest.raises(LibertyError, match="no table names"):
         templates_of(["cell (X) { }"])
+# pin capacitance
+
+def pin_rows(rows) -> pd.DataFrame:
+    return pd.DataFrame(rows, columns=["pin", "when", "rise_capacitance", "fall_capacitance"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_capacitance_takes_largest(order):
+    states = [("A", "!B", 0.31, 0.42), ("A", "B", 0.37, 0.29)][::order]
+    frame = pin_rows(states + [("B", "A", 0.9, 0.8)])
+    assert pin_capacitance(frame, "A") == (0.37, 0.42)
+
+
+@pytest.mark.parametrize("rows", [
+    [("B", "A", 0.3, 0.3)],
+    [("A", "!B", 0.31, float("nan")), ("A", "B", 0.37, 0.29)],
+    [("A", "!B", 0.31, 0.42), ("A", "B", 0.0, 0.29)],
+    [("A", "!B", 0.31, -0.42), ("A", "B", 0.37, 0.29)],
+], ids=["no rows", "nan", "zero", "negative"])
+def test_pin_capacitance_bad_values_fail(rows):
+    with pytest.raises(LibertyError, match="A"):
+        pin_capacitance(pin_rows(rows), "A")
+
+
+def test_pin_capacitance_empty_frame_fails():
+    with pytest.raises(LibertyError, match="A"):
+        pin_capacitance(pd.DataFrame(), "A")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from oswirepath.netlist import (NetlistError, extract_cell_text, flat_cell, flatten,
+from oswirepath.cells.netlist import (NetlistError, extract_cell_text, flat_cell, flatten,
                                 read_subckts, summary)
 
 CASES = Path(__file__).parent / "cases" / "netlist"

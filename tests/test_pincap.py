@@ -3,11 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from oswirepath import kit as kitmod
-from oswirepath import pincap
-from oswirepath.characterize import CharacterizeError
-from oswirepath.header import read_grids
-from oswirepath.netlist import flat_cell
+from oswirepath.cells import kit as kitmod
+from oswirepath.cells import pincap
+from oswirepath.cells.characterize import CharacterizeError
+from oswirepath.cells.header import read_grids
+from oswirepath.cells.netlist import flat_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 PENDING_ROW = "pincap:hand_check"

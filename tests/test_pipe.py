@@ -2,10 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from oswirepath import kit as kitmod
-from oswirepath.characterize import Characterizer, Setup
-from oswirepath.header import read_cell, read_header
-from oswirepath.netlist import flat_cell
+from oswirepath.cells import kit as kitmod
+from oswirepath.cells.characterize import Characterizer, Setup
+from oswirepath.cells.header import read_cell, read_header
+from oswirepath.cells.netlist import flat_cell
 
 CELL = "XOR2xp5_ASAP7_75t_L"
 

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from oswirepath.spef import PinRef, Wire, network, sections, spef_text, write_spef
-from oswirepath.wires import WireError, read_rc, scenario
+from oswirepath.paths.spef import PinRef, Wire, network, sections, spef_text, write_spef
+from oswirepath.paths.wires import WireError, read_rc, scenario
 from libraries import flavour_library
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from oswirepath import spefcheck
-from oswirepath.spefcheck import NetTotals, SpefCheckError, hand_totals, read_totals, run_bench
-from oswirepath.wires import read_rc
+from oswirepath.paths import spefcheck
+from oswirepath.paths.spefcheck import NetTotals, SpefCheckError, hand_totals, read_totals, run_bench
+from oswirepath.paths.wires import read_rc
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "wires"

@@ -5,14 +5,14 @@ from pathlib import Path
 import pytest
 
 from oswirepath import cli
-from oswirepath.designs import Design, read_design, read_wire_plan, write_design_files
-from oswirepath.header import TimingGroup
-from oswirepath.kit import find_kit
-from oswirepath.spef import write_spef
-from oswirepath.sta import (DcalcBlock, GraphArc, StageMiss, check_annotation, Point, Timing, TimingError, block_when, matching_block, off_table,
+from oswirepath.paths.designs import Design, read_design, read_wire_plan, write_design_files
+from oswirepath.cells.header import TimingGroup
+from oswirepath.cells.kit import find_kit
+from oswirepath.paths.spef import write_spef
+from oswirepath.paths.sta import (DcalcBlock, GraphArc, StageMiss, check_annotation, Point, Timing, TimingError, block_when, matching_block, off_table,
                             parse_dcalc, parse_edges, parse_path_arrival, parse_points, sdf_iopath_ps, stage_table,
                             time_design)
-from oswirepath.wires import read_rc, scenario
+from oswirepath.paths.wires import read_rc, scenario
 from libraries import flavour_library
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from oswirepath.tables import (SLEW_AXIS_PS, Table, TableError, interval_centres, lookup,
+from oswirepath.cells.tables import (SLEW_AXIS_PS, Table, TableError, interval_centres, lookup,
                                starting_grid)
 
 SLEWS = (5.0, 20.0, 60.0, 160.0)

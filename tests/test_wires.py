@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from oswirepath.wires import LENGTHS_UM, SCENARIOS, WireError, check_group, read_rc, scenario
+from oswirepath.paths.wires import LENGTHS_UM, SCENARIOS, WireError, check_group, read_rc, scenario
 
 CASES = Path(__file__).parent / "cases" / "wires"
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from oswirepath.mapping import MappingError, instances, map_design, prove_equivalent, worst_path
+from oswirepath.cells.mapping import MappingError, instances, map_design, prove_equivalent, worst_path
 from libraries import flavour_library
 
 ROOT = Path(__file__).resolve().parent.parent

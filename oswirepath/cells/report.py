@@ -18,7 +18,7 @@ from matplotlib.figure import Figure
 
 from .kit import FLAVOURS, PATH_CELLS, KitError, split_cell_name
 
-GENERATOR = "oswirepath.report"
+GENERATOR = "oswirepath.cells.report"
 CORNER = "tt"
 REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

@@ -8,8 +8,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .designs import INPUT_PORT, OUTPUT_PORT, Design
-from .header import HeaderError, TimingGroup, read_timing_groups
-from .mapping import MappingError, ToolWarning, render, run_tool
+from ..cells.header import HeaderError, TimingGroup, read_timing_groups
+from ..tools import ToolError, ToolWarning, render, run_tool
 
 MATCH_PS = 0.01
 SUM_PS = 0.01
@@ -417,7 +417,7 @@ def time_design(design: Design, liberty: Path, verilog: Path, sdc: Path, spef: P
                      sdc=Path(sdc).resolve(), spef=Path(spef).resolve(), sdf=sdf.resolve(), stages=design.stages)
     try:
         text = run_tool("sta", ["-no_init", "-no_splash", "-exit", script.name], folder, "stages")
-    except MappingError as error:
+    except ToolError as error:
         raise TimingError(f"{design.name}: {error}") from None
     if "oswirepath: done" not in text:
         raise TimingError(f"{design.name}: sta stopped before the end of its script (see {folder / 'stages.log'})")
@@ -489,7 +489,7 @@ def read_back_sdf(timing: Timing, liberty: Path, verilog: Path, sdc: Path) -> fl
     except ToolWarning as warning:
         raise SdfWarning(f"read_sdf printed {len(warning.problems)} warnings, the first: {warning.problems[0]}") \
             from None
-    except MappingError as error:
+    except ToolError as error:
         raise TimingError(f"{timing.design.name}: {error}") from None
     arrivals = _ARRIVAL.findall(text)
     if "oswirepath: done" not in text or len(arrivals) != 1:

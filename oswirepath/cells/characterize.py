@@ -12,17 +12,15 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import jinja2
 import numpy as np
 import pandas as pd
 
+from .. import tools
 from . import interval
 from .arcs import ArcState, arc_states, worst_of
 from .header import CHECK_PREFIX, CellFacts, HeaderFacts
 from .liberty import QUANTITIES
 from .tables import Table, lookup
-
-TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
 # A settled output lies within this share of the swing from its rail.
 SETTLE_SHARE = 0.02
@@ -302,12 +300,6 @@ def parse_results(output: str) -> dict[int, dict[str, float | None]]:
     return results
 
 
-def _environment_template() -> jinja2.Environment:
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                              undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
-                              keep_trailing_newline=True)
-
-
 STEP_FLOOR_PS = 0.2
 STEP_RAMP_CAP_PS = 2.0
 STEP_CAP_PS = 5.0
@@ -349,7 +341,7 @@ class Characterizer:
         self.grids: dict[tuple[str, str], Grid] = dict(setup.grids)
         self.done: dict[Point, dict] = {}
         self.judged: list[dict] = []
-        templates = _environment_template()
+        templates = tools.templates()
         self.circuit_template = templates.get_template("characterize.sp")
         self.runs_template = templates.get_template("characterize_runs.sp")
         self.spice: SpiceSession | None = None
@@ -781,16 +773,3 @@ def write_results(folder: Path, characterizer: Characterizer, measures: pd.DataF
         "grids": {f"{pin}->{output}": [list(slews), list(loads)]
                   for (output, pin), (slews, loads) in sorted(characterizer.grids.items())},
     }, indent=1) + "\n")
-
-
-def pin_capacitance(pincaps: pd.DataFrame, pin: str) -> tuple[float, float]:
-    """Largest rise and fall charge over swing of a pin across its side states."""
-    if "pin" not in pincaps.columns:
-        raise CharacterizeError(f"no pin capacitance measured for {pin}: the table has no pin column")
-    rows = pincaps[pincaps["pin"] == pin]
-    if rows.empty:
-        raise CharacterizeError(f"no pin capacitance measured for {pin}")
-    values = rows[["rise_capacitance", "fall_capacitance"]].to_numpy(dtype=float)
-    if np.isnan(values).any() or (values <= 0).any():
-        raise CharacterizeError(f"pin capacitance of {pin} missing or not positive: {values.tolist()}")
-    return float(values[:, 0].max()), float(values[:, 1].max())

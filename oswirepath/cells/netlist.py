@@ -94,7 +94,7 @@ class FlatCell:
     capacitors: list[str]
 
     def text(self, source: str) -> str:
-        head = [f"* flat {self.name}, written by oswirepath.netlist from {source}",
+        head = [f"* flat {self.name}, written by oswirepath.cells.netlist from {source}",
                 f".subckt {self.name} {' '.join(self.ports)}"]
         body = self.devices + self.resistors + self.capacitors
         return "\n".join(head + body + [".ends", ""])
@@ -217,7 +217,7 @@ def _flat_from_text(text: str, cell: str, source: Path) -> FlatCell:
 def write_flat(kit_netlist: Path, cells: list[str], out: Path) -> Path:
     """Write one file holding the flat subcircuit of every cell named."""
     text = Path(kit_netlist).read_text()
-    parts = [f"* flat cells written by oswirepath.netlist from {Path(kit_netlist).name}"]
+    parts = [f"* flat cells written by oswirepath.cells.netlist from {Path(kit_netlist).name}"]
     for cell in cells:
         flat = _flat_from_text(text, cell, Path(kit_netlist))
         parts.append(flat.text(Path(kit_netlist).name))

@@ -6,7 +6,8 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .characterize import CharacterizeError, _environment_template, run_ngspice, tran_stop_ps
+from ..tools import templates
+from .characterize import CharacterizeError, run_ngspice, tran_stop_ps
 
 SERIES_OHMS = 15e3
 STEP_PS = 10.0
@@ -32,7 +33,7 @@ def deck(run: SeriesRun, edge: str, stop_ps: float) -> str:
     if edge not in ("rise", "fall"):
         raise CharacterizeError(f"edge {edge!r} is neither rise nor fall")
     start, end = (0.0, run.vdd) if edge == "rise" else (run.vdd, 0.0)
-    template = _environment_template().get_template("pincap_series.sp")
+    template = templates().get_template("pincap_series.sp")
     return template.render(
         cell=run.cell, pin=run.pin, models=run.models, netlist=run.netlist, temp=f"{run.temp:g}",
         vdd=f"{run.vdd:g}", start=f"{start:g}", end=f"{end:g}", step_ps=f"{STEP_PS:g}",

@@ -3,33 +3,21 @@
 from __future__ import annotations
 
 import re
-import shutil
-import subprocess
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from .characterize import _environment_template
+from ..tools import ToolError, render, run_tool
 
-TIMEOUT_S = 120
 PROOF_PASSED = "SAT proof finished - no model found: SUCCESS!"
 
-_PROBLEM = re.compile(r"(Warning|Error|ERROR)\b")
 _INSTANCE = re.compile(r"^\s+(\S+)\s+(\S+)\s*\($")
 _POINT = re.compile(r"^(Startpoint|Endpoint): (\S+)")
 _ARRIVAL = re.compile(r"^\s*(\S+)\s+data arrival time\s*$")
 
 
-class MappingError(Exception):
-    pass
-
-
-class ToolWarning(MappingError):
-    """A tool ended normally but printed warnings or errors."""
-
-    def __init__(self, message: str, problems: list[str]):
-        super().__init__(message)
-        self.problems = problems
+# the runner's errors are the mapping's own
+MappingError = ToolError
 
 
 @dataclass(frozen=True)
@@ -38,36 +26,6 @@ class WorstPath:
     endpoint: str
     arrival_ps: float
     report: str
-
-
-def render(template: str, path: Path, **values) -> Path:
-    path.write_text(_environment_template().get_template(template).render(**values))
-    return path
-
-
-def _problems(text: str) -> list[str]:
-    lines = (line.strip() for line in text.splitlines() if _PROBLEM.match(line) or "Assertion" in line)
-    return list(dict.fromkeys(lines))
-
-
-def run_tool(tool: str, arguments: list[str], folder: Path, name: str) -> str:
-    """Run one tool in the folder, keep its output as NAME.log and fail on any warning or error."""
-    if shutil.which(tool) is None:
-        raise MappingError(f"{tool} is not on PATH")
-    log = folder / f"{name}.log"
-    try:
-        done = subprocess.run([tool, *arguments], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise MappingError(f"{tool} {name} ran longer than {TIMEOUT_S} s in {folder}") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    problems = _problems(text)
-    if done.returncode != 0:
-        reason = "; ".join(problems) or (text.strip().splitlines() or ["no output"])[-1]
-        raise MappingError(f"{tool} {name} failed with status {done.returncode}: {reason} (see {log})")
-    if problems:
-        raise ToolWarning(f"{tool} {name} printed: {'; '.join(problems)} (see {log})", problems)
-    return text
 
 
 def map_design(rtl: Path, top: str, liberty: Path, folder: Path) -> Path:

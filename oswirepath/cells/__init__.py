@@ -1,0 +1,1 @@
+"""Cell side: kit facts, flat netlists, characterisation and Liberty."""

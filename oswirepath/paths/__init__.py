@@ -1,0 +1,1 @@
+"""Path side: wires, SPEF, path designs and OpenSTA timing."""
