@@ -24,7 +24,7 @@ def bench(build: Path, *cells: str):
 
 
 def test_caps():
-    assert (count_cap(CELL), count_cap(AOI22), count_cap(FAX1)) == (1500, 3000, 3000)
+    assert (count_cap(CELL), count_cap(AOI22), count_cap(FAX1)) == (1500, 3000, 4000)
 
 
 @pytest.mark.parametrize("cell", [CELL, AOI22, FAX1])
@@ -45,7 +45,7 @@ def test_past_cap_fails(tmp_path, capsys, cell):
 
 def test_one_cell_over_cap_fails_the_run(tmp_path):
     write_stats(tmp_path, CELL, 50)
-    write_stats(tmp_path, FAX1, 3001)
+    write_stats(tmp_path, FAX1, 4001)
     with pytest.raises(SystemExit) as error:
         bench(tmp_path, CELL, FAX1)
     assert error.value.code != 0

@@ -327,12 +327,13 @@ def test_check_triggers_just_past_its_share_of_the_bound(monkeypatch, tmp_path, 
 
 def test_table_that_still_misses_is_reported(monkeypatch, tmp_path):
     fake, characterizer, _ = checked_run(monkeypatch, tmp_path, flat_surface(every_check=10.0))
-    assert fake.rounds == ["probe0", "grid0", "check0_0", "refine0_0", "check1_0", "refine1_0", "check2_0"]
+    assert fake.rounds == ["probe0", "grid0", "check0_0", "refine0_0", "check1_0", "refine1_0", "check2_0",
+                           "refine2_0", "check3_0", "refine3_0", "check4_0"]
     frame = characterizer.interval_frame()
     final = frame[frame["final"]]
-    assert (final["round"] == 2).all()
+    assert (final["round"] == 4).all()
     assert final["ratio"].max() > 1.0
-    assert characterizer.stats.check_rounds == 3
+    assert characterizer.stats.check_rounds == 5
 
 
 def test_new_points_go_to_every_state_of_the_pin_pair(monkeypatch, tmp_path):

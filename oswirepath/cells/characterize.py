@@ -45,7 +45,7 @@ ROUND_CHUNK = 250
 SKIPPED_COMMAND = ("skipped", "no such command", "not found, command")
 
 # Transients per cell, probes, doublings and interval checks included.
-COUNT_CAP = {"AOI22xp33": 3000, "FAx1": 3000}
+COUNT_CAP = {"AOI22xp33": 3000, "FAx1": 4000}
 COUNT_CAP_DEFAULT = 1500
 
 Grid = tuple[tuple[float, ...], tuple[float, ...]]
@@ -621,7 +621,7 @@ class Characterizer:
         return records
 
     def interval_check(self) -> None:
-        """Simulate predicted worst centres, and add midpoints where a table misses, in at most two rounds."""
+        """Simulate predicted worst centres, and add midpoints where a table misses, in at most four rounds."""
         checked: dict[ArcState, dict[tuple[float, float], dict]] = {state: {} for state in self.setup.states}
         pairs = sorted(self.grids)
         last: dict[tuple[str, str], list[dict]] = {}

@@ -14,7 +14,7 @@ from .tables import Table, TableError, interval_centres, locate, lookup, rounded
 BOUND_SHARE = 0.05
 BOUND_PS = 2.0
 TRIGGER = 0.8
-MAX_ROUNDS = 2
+MAX_ROUNDS = 4
 MAX_AXIS_POINTS = 20
 
 # Second differences of a straight table are float noise, not curvature.
