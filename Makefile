@@ -61,11 +61,16 @@ recell-%: $(VENV)/stamp
 	$(MAKE) merge
 
 # one committed cell characterised again on its committed grid, written and merged (a fault's
-# build that reaches the netlist)
+# build that reaches the netlist); where pin pairs are named only they run again, and every other
+# group of the committed file is kept
+RECHAR_PAIRS_FAx1_ASAP7_75t_R := CI->CON
+
 rechar-%: $(VENV)/stamp
 	rm -rf build/char/$*
-	$(RUN) $(OSW) characterize $* --out build/char/$* --grid lib/cells/$*.lib
-	$(OSW) liberty $* --char build/char/$* --out lib/cells/$*.lib
+	$(RUN) $(OSW) characterize $* --out build/char/$* --grid lib/cells/$*.lib \
+		$(if $(RECHAR_PAIRS_$*),--pairs $(foreach pair,$(RECHAR_PAIRS_$*),'$(pair)'))
+	$(OSW) liberty $* --char build/char/$* --out lib/cells/$*.lib \
+		$(if $(RECHAR_PAIRS_$*),--keep lib/cells/$*.lib)
 	$(MAKE) merge
 
 # libraries of each flavour from the committed cells, with a lookup template for each table shape

@@ -15,7 +15,8 @@ import pandas as pd
 from .cells import kit as kitmod
 from .cells.characterize import CharacterizeError, Characterizer, Setup, count_cap, write_results
 from .cells.header import CHECK_PREFIX, HeaderError, read_cell, read_check_line, read_grids, read_header
-from .cells.liberty import LibertyError, cell_text, header_text, templates_of
+from .cells.arcs import arc_states
+from .cells.liberty import LibertyError, cell_text, header_text, splice_pairs, templates_of
 from .cells.netlist import NetlistError, flat_cell, write_flat
 from .cells.tables import TableError, starting_grid
 from .paths import designs as designmod
@@ -102,9 +103,20 @@ def command_characterize(args):
     # A committed cell keeps its grid and skips the interval check.
     grids = read_grids(Path(args.grid), args.cell) if args.grid else {}
     committed_check = read_check_line(Path(args.grid)) if args.grid else None
+    states = []
+    if args.pairs:
+        if not grids:
+            raise CharacterizeError(f"{args.cell}: --pairs needs the committed grid (--grid)")
+        wanted = [parse_pair(text) for text in args.pairs]
+        unknown = [f"{pin}->{output}" for output, pin in wanted if (output, pin) not in grids]
+        if unknown:
+            raise CharacterizeError(f"{args.cell}: no pin pair {', '.join(unknown)} in {args.grid}")
+        grids = {pair: grids[pair] for pair in wanted}
+        states = [state for output in facts.outputs for state in arc_states(facts.functions[output], output)
+                  if (state.output, state.pin) in grids]
     setup = Setup(cell=args.cell, ports=flat.ports, facts=facts, header=header, slews=grid[0], loads=grid[1],
                   models=kit.models(), osdi=kit.osdi, netlist=netlist.resolve(), grids=grids,
-                  check=not grids)
+                  states=states, check=not grids)
     characterizer = Characterizer(setup, folder / "run")
     source = f"the committed grid of {args.grid}" if grids else f"{len(grid[0])} x {len(grid[1])} points"
     print(f"{args.cell}: {len(setup.states)} arc states, {source}", flush=True)
@@ -113,6 +125,14 @@ def command_characterize(args):
     stats = characterizer.stats
     print(f"{args.cell}: {stats.transients} transients ({stats.grid_points} grid points) in {stats.rounds} "
           f"rounds, {stats.cpu_seconds:.1f} CPU s", flush=True)
+
+
+def parse_pair(text: str) -> tuple[str, str]:
+    """A pin pair written PIN->OUTPUT, as (output, pin)."""
+    pin, arrow, output = text.partition("->")
+    if not arrow or not pin.strip() or not output.strip():
+        raise CharacterizeError(f"pin pair {text!r} is not written PIN->OUTPUT")
+    return output.strip(), pin.strip()
 
 
 def read_check(folder: Path) -> str:
@@ -148,6 +168,14 @@ def command_liberty(args):
         print(f"{args.cell} is left out of the library, its tables miss between points:\n{row}", file=sys.stderr)
         return
     miss.unlink(missing_ok=True)
+    if args.keep:
+        try:
+            committed = Path(args.keep).read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise LibertyError(f"{args.keep}: cannot be read ({error})") from None
+        out.write_text(splice_pairs(committed, facts, measures, committed_name=args.keep,
+                                    source=f"a characterisation run of {args.cell}"))
+        return
     out.write_text(cell_text(facts, area, measures, pincaps, source=f"a characterisation run of {args.cell}",
                              check=check))
 
@@ -378,12 +406,16 @@ def main(argv=None):
     characterize.add_argument("cell")
     characterize.add_argument("--out", required=True)
     characterize.add_argument("--grid", help="committed cell Liberty whose grid is reused, with no interval check")
+    characterize.add_argument("--pairs", nargs="+", metavar="PIN->OUTPUT",
+                              help="only these pin pairs, on the committed grid")
     characterize.set_defaults(run=command_characterize)
 
     liberty = sub.add_parser("liberty", help="write one cell's Liberty group")
     liberty.add_argument("cell")
     liberty.add_argument("--char", required=True)
     liberty.add_argument("--out", required=True)
+    liberty.add_argument("--keep", metavar="COMMITTED",
+                         help="committed cell file whose other timing groups and pins are kept as they are")
     liberty.set_defaults(run=command_liberty)
 
     install = sub.add_parser("install", help="copy written cells into lib/cells and check pending rows")

@@ -139,28 +139,84 @@ def cell_text(facts: CellFacts, area: float, measures: pd.DataFrame, pincaps: pd
                   "      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;",
                   f"      max_capacitance : {rows['load_ff'].max():.6g};"]
-        expected = arc_states(facts.functions[output], output)
         for pin in facts.inputs:
-            states = rows[rows["pin"] == pin][["when", "sdf_cond", "sense"]].drop_duplicates()
-            check_states(facts, output, pin, states, [state for state in expected if state.pin == pin])
-            if states.empty:
-                continue
-            arcs = [table_arrays(measures, output, pin, when) for when in states["when"]]
-            for (when, sdf_cond, sense), arc in zip(states.itertuples(index=False), arcs):
-                lines += _timing_text(pin, sense, when, sdf_cond, arc[0], arc[1], arc[2])
-
-            # The default arc comes after its states. OpenSTA's write_sdf prints the arcs of a pin
-            # pair in reverse order, and read_sdf lets a plain IOPATH set every arc of the pair, so
-            # only this order gives each state its own delay when the SDF is read back.
-            if len(states) > 1:
-                slews, loads = arcs[0][0], arcs[0][1]
-                if any(arc[0] != slews or arc[1] != loads for arc in arcs):
-                    raise LibertyError(f"{facts.name} {pin}->{output}: states differ in grid, no default arc")
-                worst = {q: worst_of([arc[2][q] for arc in arcs]) for q in QUANTITIES}
-                sense = default_sense_from(states["sense"])
-                lines += _timing_text(pin, sense, "", "", slews, loads, worst)
+            lines += _pair_text(facts, rows, output, pin)
         lines.append("    }")
     lines.append("  }")
+    return "\n".join(lines) + "\n"
+
+
+def _pair_text(facts: CellFacts, measures: pd.DataFrame, output: str, pin: str) -> list[str]:
+    """The timing groups of one pin pair, its states and then its default arc."""
+    rows = measures[(measures["output"] == output) & (measures["pin"] == pin)]
+    states = rows[["when", "sdf_cond", "sense"]].drop_duplicates()
+    expected = [state for state in arc_states(facts.functions[output], output) if state.pin == pin]
+    check_states(facts, output, pin, states, expected)
+    if states.empty:
+        return []
+    lines = []
+    arcs = [table_arrays(measures, output, pin, when) for when in states["when"]]
+    for (when, sdf_cond, sense), arc in zip(states.itertuples(index=False), arcs):
+        lines += _timing_text(pin, sense, when, sdf_cond, arc[0], arc[1], arc[2])
+
+    # The default arc comes after its states. OpenSTA's write_sdf prints the arcs of a pin
+    # pair in reverse order, and read_sdf lets a plain IOPATH set every arc of the pair, so
+    # only this order gives each state its own delay when the SDF is read back.
+    if len(states) > 1:
+        slews, loads = arcs[0][0], arcs[0][1]
+        if any(arc[0] != slews or arc[1] != loads for arc in arcs):
+            raise LibertyError(f"{facts.name} {pin}->{output}: states differ in grid, no default arc")
+        worst = {q: worst_of([arc[2][q] for arc in arcs]) for q in QUANTITIES}
+        sense = default_sense_from(states["sense"])
+        lines += _timing_text(pin, sense, "", "", slews, loads, worst)
+    return lines
+
+
+def _pair_span(lines: list[str], output: str, pin: str, where: str) -> tuple[int, int]:
+    """First and past-last line of the timing groups of one pin pair in a cell file of ours."""
+    try:
+        start = lines.index(f"    pin ({output}) {{")
+    except ValueError:
+        raise LibertyError(f"{where}: no pin ({output}) group") from None
+    spans = []
+    number = start + 1
+    while number < len(lines) and lines[number] != "    }":
+        if lines[number] != "      timing () {":
+            number += 1
+            continue
+        try:
+            end = lines.index("      }", number) + 1
+        except ValueError:
+            raise LibertyError(f"{where}: timing group at line {number + 1} is not closed") from None
+        if f'        related_pin : "{pin}";' in lines[number:end]:
+            spans.append((number, end))
+        number = end
+    if number >= len(lines):
+        raise LibertyError(f"{where}: pin ({output}) group is not closed")
+    if not spans:
+        raise LibertyError(f"{where}: no timing group of {pin}->{output}")
+    if any(first[1] != second[0] for first, second in zip(spans, spans[1:])):
+        raise LibertyError(f"{where}: the timing groups of {pin}->{output} are not together")
+    return spans[0][0], spans[-1][1]
+
+
+def splice_pairs(committed: str, facts: CellFacts, measures: pd.DataFrame, committed_name: str,
+                 source: str) -> str:
+    """A committed cell file of ours with the timing groups of the measured pin pairs written afresh;
+    every other line, pin capacitances and the check line included, is kept as it is."""
+    lines = committed.splitlines()
+    if not lines or not lines[0].startswith(f"/* generated by {GENERATOR} "):
+        raise LibertyError(f"{committed_name}: not a cell file written by {GENERATOR}")
+    if measures.empty:
+        raise LibertyError(f"{committed_name}: no measurements to write into it")
+    pairs = sorted(set(zip(measures["output"], measures["pin"])))
+    for output, pin in pairs:
+        if output not in facts.functions:
+            raise LibertyError(f"{facts.name}: {output} is not an output")
+        first, last = _pair_span(lines, output, pin, committed_name)
+        lines[first:last] = _pair_text(facts, measures, output, pin)
+    names = ", ".join(f"{pin}->{output}" for output, pin in pairs)
+    lines[0] = f"/* generated by {GENERATOR} from {committed_name}, with {names} from {source} */"
     return "\n".join(lines) + "\n"
 
 
