@@ -5,7 +5,6 @@ from __future__ import annotations
 import argparse
 import json
 import os
-import re
 import shutil
 import sys
 from pathlib import Path
@@ -20,12 +19,11 @@ from .cells.liberty import LibertyError, cell_text, header_text, splice_pairs, t
 from .cells.netlist import NetlistError, flat_cell, write_flat
 from .cells.tables import TableError, starting_grid
 from .paths import designs as designmod
-from .paths import sta as stamod
+from .paths import timing as path_timing
 from .paths.designs import DesignError, flavour_library
-from .paths.spef import write_spef
 from .paths.spefcheck import SpefCheckError, run_bench
 from .paths.sta import TimingError
-from .paths.wires import SCENARIOS, WireError, read_rc, scenario
+from .paths.wires import SCENARIOS, WireError, read_rc
 
 
 MEASURE_COLUMNS = ("output", "pin", "when", "sdf_cond", "sense", "slew_ps", "load_ff",
@@ -286,98 +284,10 @@ def command_design(args):
     print(out)
 
 
-def time_one(path: Path, args, rc) -> tuple[stamod.Timing, list[str]]:
-    """Time one design; return its timing and what its SDF round trip got wrong."""
-    design = designmod.read_design(path, lambda flavour: flavour_library(args.libraries, flavour))
-    library = flavour_library(args.libraries, design.flavour)
-    folder = Path(args.out) / args.scenario / design.name
-    # a failed run must not leave the tables of an earlier one beside its new files
-    shutil.rmtree(folder, ignore_errors=True)
-    files = designmod.write_design_files(design, library, folder)
-    spef = write_spef(folder / f"{design.name}.spef", design.name, designmod.read_wire_plan(files["wires"]), rc,
-                      scenario(args.scenario))
-    timing = stamod.time_design(design, library, files["verilog"], files["sdc"], spef, folder, args.cells)
-    pd.DataFrame([row.__dict__ for row in timing.rows]).to_csv(folder / "stages.csv", index=False)
-
-    # the written SDF gives the launch stage's delay, and read back it gives the path arrival
-    sdf_misses = []
-    launch = timing.rows[0]
-    iopath = stamod.sdf_iopath_ps(timing.sdf.read_text(), launch.instance, launch.input, launch.output, launch.edge)
-    if abs(iopath - launch.gate_ps) > stamod.MATCH_PS:
-        sdf_misses.append(f"IOPATH of {launch.instance} is {iopath:.4f} ps, STA used {launch.gate_ps:.4f} ps")
-    try:
-        arrival = stamod.read_back_sdf(timing, library, files["verilog"], files["sdc"])
-        if abs(arrival - timing.arrival_ps) > stamod.SUM_PS:
-            sdf_misses.append(f"arrival read back {arrival:.4f} ps, STA gave {timing.arrival_ps:.4f} ps")
-    except stamod.SdfWarning as warning:
-        sdf_misses.append(str(warning))
-    return timing, sdf_misses
-
-
-def pending_rows(path: Path) -> dict[str, str]:
-    """Each row of the pending list, its key and its reason."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DesignError(f"{path}: cannot read ({error})") from None
-    rows = {}
-    for line in lines:
-        if line.strip() and not line.startswith("#"):
-            key, _, reason = line.strip().partition(" ")
-            rows[key] = reason.strip()
-    return rows
-
-
-# The locked pending list takes no new keys, so designs whose stage tables miss are named in the
-# reason of the path correlation row, whose work will use those tables.
-STAGE_MISS_ROW = "oswirepath:spec:path_error"
-_DESIGN_NAME = re.compile(r"\b(path_\w+) \(([0-9.]+) ps\)")
-GAP_DIGITS_PS = 0.0005
-
-
 def command_timing(args):
     """Time each design; a design whose stages or SDF miss must stand in signoff/pending, and only then."""
-    rc = read_rc(kitmod.find_kit(args.kit).setrc)
-    rows = pending_rows(args.pending)
-    named = {name: float(gap) for name, gap in _DESIGN_NAME.findall(rows.get(STAGE_MISS_ROW, ""))}
-    failed, sdf_misses, stage_misses = [], {}, {}
-    for number, path in enumerate(args.designs, 1):
-        print(f"[{number}/{len(args.designs)}] {path} at {args.scenario}", flush=True)
-        try:
-            timing, misses = time_one(Path(path), args, rc)
-        except (DesignError, TimingError, WireError, HeaderError) as error:
-            print(f"  failed: {error}", flush=True)
-            failed.append(f"{path} ({error})")
-            continue
-        print(stamod.format_table(timing), flush=True)
-        name = timing.design.name
-        if timing.problems:
-            worst = max(miss.gap_ps for miss in timing.problems)
-            stage_misses[name] = worst
-            print(f"  {len(timing.problems)} of {len(timing.rows)} stages failed, worst {worst:.3f} ps off", flush=True)
-            if name not in named:
-                failed.append(f"{name}: stages failed and {STAGE_MISS_ROW} in {args.pending} does not name it "
-                              f"as {name} ({worst:.3f} ps)")
-            elif worst > named[name] + GAP_DIGITS_PS:
-                failed.append(f"{name}: a stage is {worst:.3f} ps off, {STAGE_MISS_ROW} in {args.pending} "
-                              f"names {named[name]:.3f} ps")
-        elif name in named:
-            failed.append(f"{name}: every stage has its block, take it out of {STAGE_MISS_ROW} in {args.pending}")
-        for miss in misses:
-            print(f"  SDF: {miss}", flush=True)
-        if misses:
-            sdf_misses[name] = misses
-        print(flush=True)
-
-    if sdf_misses and "formats:sdf" not in rows:
-        failed.append(f"SDF round trip missed in {len(sdf_misses)} designs and formats:sdf is not in {args.pending}")
-    if not sdf_misses and "formats:sdf" in rows and args.designs and not failed:
-        failed.append(f"every SDF round trip passed, drop formats:sdf from {args.pending}")
-    if stage_misses:
-        listing = ", ".join(f"{name} ({worst:.3f})" for name, worst in stage_misses.items())
-        print(f"designs with failed stages, worst gap in ps: {listing}", flush=True)
-    print(f"timed {len(args.designs)} designs at {args.scenario}: {len(failed)} failures, "
-          f"{len(stage_misses)} with failed stages, SDF round trip missed in {len(sdf_misses)}", flush=True)
+    failed = path_timing.time_designs(args.designs, args.scenario, Path(args.libraries), Path(args.cells),
+                                      Path(args.out), Path(args.pending), args.kit)
     if failed:
         for line in failed:
             print(f"oswirepath timing: {line}", file=sys.stderr)
@@ -463,7 +373,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (kitmod.KitError, HeaderError, NetlistError, CharacterizeError, LibertyError, TableError,
-            DesignError, TimingError, WireError, SpefCheckError) as error:
+            DesignError, TimingError, WireError, SpefCheckError, path_timing.PendingError) as error:
         print(f"oswirepath {args.command}: {error}", file=sys.stderr)
         raise SystemExit(1) from None
 

@@ -5,11 +5,12 @@ from pathlib import Path
 import pytest
 
 from oswirepath import cli
+from oswirepath.paths import timing as path_timing
 from oswirepath.paths.designs import Design, read_design, read_wire_plan, write_design_files
-from oswirepath.cells.header import TimingGroup
+from oswirepath.cells.header import TimingGroup, read_timing_groups
 from oswirepath.cells.kit import find_kit
 from oswirepath.paths.spef import write_spef
-from oswirepath.paths.sta import (DcalcBlock, GraphArc, StageMiss, check_annotation, Point, Timing, TimingError, block_when, matching_block, off_table,
+from oswirepath.paths.sta import (DcalcBlock, GraphArc, StageMiss, check_annotation, Point, Timing, TimingError, block_when, block_whens, off_table,
                             parse_dcalc, parse_edges, parse_path_arrival, parse_points, sdf_iopath_ps, stage_table,
                             time_design)
 from oswirepath.paths.wires import read_rc, scenario
@@ -98,26 +99,31 @@ GRID_SLEWS = (10.0, 20.0, 40.0)
 GRID_LOADS = (0.72, 1.44)
 WORST = ((9.1021, 12.2034), (11.3047, 15.4051), (14.5063, 19.6072))
 LOW = ((7.1021, 10.2034), (9.3047, 13.4051), (12.5063, 17.6072))
+SLEW_OWN = ((5.2011, 8.4022), (6.3033, 9.5044), (8.1055, 11.7066))
+SLEW_WORST = ((5.9011, 8.9022), (6.8033, 9.9044), (8.6055, 12.1066))
 OWN = "(A2 * !B1 * !B2)"
 OTHER = "(!A2 * B1 * !B2)"
 
 
-def timing_groups(order: str) -> list[TimingGroup]:
-    # the stage's own state is the worst everywhere, so its table equals the default arc's
-    groups = [TimingGroup("Y", "A1", when, {"cell_rise": (GRID_SLEWS, GRID_LOADS, table)})
-              for when, table in (("default", WORST), (OWN, WORST), (OTHER, LOW))]
+def timing_groups(order: str, default_slews=SLEW_OWN) -> list[TimingGroup]:
+    # the stage's own state is the worst delay everywhere, so its delay table equals the default arc's
+    groups = [TimingGroup("Y", "A1", when, {"cell_rise": (GRID_SLEWS, GRID_LOADS, delay),
+                                            "rise_transition": (GRID_SLEWS, GRID_LOADS, slew)})
+              for when, delay, slew in (("default", WORST, default_slews), (OWN, WORST, SLEW_OWN),
+                                        (OTHER, LOW, SLEW_WORST))]
     return groups if order == "file order" else groups[::-1]
 
 
-def printed(table, rows=(1, 2)) -> DcalcBlock:
-    block = DcalcBlock("A1", "fall", "Y", "rise", loads=GRID_LOADS)
+def printed(table, rows=(1, 2), slew_table=SLEW_OWN, slew_rows=(1, 2)) -> DcalcBlock:
+    block = DcalcBlock("A1", "fall", "Y", "rise", loads=GRID_LOADS, slew_loads=GRID_LOADS)
     block.rows = [(GRID_SLEWS[row], table[row]) for row in rows]
+    block.slew_rows = [(GRID_SLEWS[row], slew_table[row]) for row in slew_rows]
     return block
 
 
 @pytest.mark.parametrize("order", ["file order", "reversed"])
 def test_block_when_found_by_table(order):
-    assert block_when(printed(LOW), timing_groups(order), OWN, "s2") == OTHER
+    assert block_when(printed(LOW, slew_table=SLEW_WORST), timing_groups(order), OWN, "s2") == OTHER
 
 
 @pytest.mark.parametrize("order", ["file order", "reversed"])
@@ -125,44 +131,31 @@ def test_block_when_names_own_state_on_default_table(order):
     assert block_when(printed(WORST), timing_groups(order), OWN, "s2") == OWN
 
 
+@pytest.mark.parametrize("order", ["file order", "reversed"])
+def test_block_whens_tell_default_by_its_slew_table(order):
+    # the default arc's slew table is another state's, so only the state holds both printed tables
+    groups = timing_groups(order, default_slews=SLEW_WORST)
+    assert block_whens(printed(WORST), groups, "s2") == [OWN]
+    assert block_whens(printed(WORST, slew_table=SLEW_WORST), groups, "s2") == ["default"]
+
+
 def test_block_when_of_no_table_fails():
     shifted = tuple(tuple(value + 0.01 for value in row) for row in LOW)
-    with pytest.raises(TimingError, match="none of the cell's cell_rise tables"):
-        block_when(printed(shifted), timing_groups("file order"), OWN, "s2")
+    with pytest.raises(TimingError, match="none of the cell's cell_rise and rise_transition"):
+        block_when(printed(shifted, slew_table=SLEW_WORST), timing_groups("file order"), OWN, "s2")
 
 
-def test_block_when_without_printed_table_fails():
-    with pytest.raises(TimingError, match="printed no delay table"):
-        block_when(printed(LOW, rows=()), timing_groups("file order"), OWN, "s2")
+def test_block_when_of_no_slew_table_fails():
+    shifted = tuple(tuple(value + 0.01 for value in row) for row in SLEW_WORST)
+    with pytest.raises(TimingError, match="none of the cell's"):
+        block_when(printed(LOW, slew_table=shifted), timing_groups("file order"), OWN, "s2")
 
 
-# block of the path
-
-def delay_block(delay: float, to_edge: str = "rise") -> DcalcBlock:
-    block = DcalcBlock("A1", "fall", "Y", to_edge)
-    block.figures["Delay"] = [delay]
-    return block
-
-
-@pytest.mark.parametrize("place", ["first", "last"])
-def test_matching_block_by_delay(place):
-    match = delay_block(48.1566)
-    others = [delay_block(58.5056), delay_block(59.893)]
-    blocks = [match, *others] if place == "first" else [*others, match]
-    assert matching_block(blocks, "fall", "rise", 48.16, "s2") is match, f"the match printed {place} was missed"
-
-
-@pytest.mark.parametrize("gap, found", [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
-def test_matching_block_limit(gap, found):
-    block = delay_block(48.1566)
-    picked = matching_block([delay_block(58.5056), block], "fall", "rise", 48.1566 + gap, "s2")
-    assert (picked is block) if found else (picked is None), f"gate {gap:+} ps off the block gave {picked}"
-
-
-def test_matching_block_keeps_to_edges():
-    assert matching_block([delay_block(48.16, "fall"), delay_block(58.5056)], "fall", "rise", 48.16, "s2") is None
-    with pytest.raises(TimingError, match="no block of fall -> rise"):
-        matching_block([delay_block(48.16, "fall")], "fall", "rise", 48.16, "s2")
+@pytest.mark.parametrize("delay_rows, slew_rows, problem", [((), (1, 2), "no delay table"),
+                                                            ((1, 2), (), "no slew table")])
+def test_block_when_without_printed_table_fails(delay_rows, slew_rows, problem):
+    with pytest.raises(TimingError, match=problem):
+        block_when(printed(LOW, rows=delay_rows, slew_rows=slew_rows), timing_groups("file order"), OWN, "s2")
 
 
 # stage table on canned sta output
@@ -180,7 +173,70 @@ def test_canned_stage_table(canned):
     rows, problems = stage_table(design, points, dcalc, edges, CELLS, arrival)
     assert not problems, f"canned run lost its blocks: {problems}"
     assert [row.when for row in rows] == ["default", OWN, "default", "default"]
-    assert all(abs(row.arc_ps - row.gate_ps) <= 0.01 for row in rows)
+    assert all(abs(row.dcalc_ps - row.gate_ps) <= 0.01 for row in rows)
+
+
+def own_blocks(dcalc, instance="s2", edges=("fall", "rise")):
+    return [block for block in dcalc[instance] if (block.from_edge, block.to_edge) == edges]
+
+
+def test_canned_aoi22_lists_the_block_of_its_state(canned):
+    # four blocks share the edges and the input slew of s2, and print 59.89, 58.51, 59.89 and 48.16 ps
+    design, points, dcalc, edges, arrival = canned
+    printed = sorted(round(block.first("Delay", "s2"), 2) for block in own_blocks(dcalc))
+    assert printed == [48.16, 58.51, 59.89, 59.89]
+    rows, _ = stage_table(design, points, dcalc, edges, CELLS, arrival)
+    assert rows[1].dcalc_ps == pytest.approx(48.16, abs=0.01)
+
+
+def shifted(dcalc, name, shift, c2=None):
+    """The report_dcalc blocks with one printed figure of every s2 block of its edges moved."""
+    copied = {instance: [replace(block, figures={key: list(values) for key, values in block.figures.items()})
+                         for block in blocks] for instance, blocks in dcalc.items()}
+    for block in own_blocks(copied):
+        block.figures[name][0] += shift
+        if c2 is not None:
+            block.pi_c2 = c2
+    return copied
+
+
+@pytest.mark.parametrize("shift, fails", [(0.0095, False), (-0.0095, False), (0.0105, True), (-0.0105, True)])
+def test_dcalc_input_slew_limit(canned, shift, fails):
+    design, points, dcalc, edges, arrival = canned
+    moved = shifted(dcalc, "input_net_transition", shift)
+    if fails:
+        with pytest.raises(TimingError, match="takes an input slew of"):
+            stage_table(design, points, moved, edges, CELLS, arrival)
+    else:
+        _, problems = stage_table(design, points, moved, edges, CELLS, arrival)
+        assert not problems
+
+
+@pytest.mark.parametrize("shift, c2, missed", [
+    (0.0095, 0.5733, False), (-0.0095, 0.5733, False), (0.0105, 0.5733, True), (-0.0105, 0.5733, True),
+    (0.0105, 0.0, True), (0.0095, 0.0, False),
+], ids=["inside", "inside below", "past", "past below", "past at C2 0", "inside at C2 0"])
+def test_dcalc_delay_limit(canned, shift, c2, missed):
+    design, points, dcalc, edges, arrival = canned
+    _, problems = stage_table(design, points, shifted(dcalc, "Delay", shift, c2), edges, CELLS, arrival)
+    if not missed:
+        assert not problems
+        return
+    [miss] = problems
+    assert miss.gap_ps == pytest.approx(abs(shift), abs=1e-3)
+    assert miss.zero_c2 == (c2 == 0.0), f"C2 {c2} listed as zero_c2 {miss.zero_c2}"
+
+
+def test_blocks_of_one_table_with_two_delays_fail(canned):
+    # a second block holding the stage's table but printing another delay leaves the stage's figure unknown
+    design, points, dcalc, edges, arrival = canned
+    copied = {instance: list(blocks) for instance, blocks in dcalc.items()}
+    own = min(own_blocks(dcalc), key=lambda block: block.first("Delay", "s2"))
+    twin = replace(own, figures={key: list(values) for key, values in own.figures.items()})
+    twin.figures["Delay"][0] += 0.02
+    copied["s2"].append(twin)
+    with pytest.raises(TimingError, match="print"):
+        stage_table(design, points, copied, edges, CELLS, arrival)
 
 
 def test_stage_table_doctored_arrival_fails(canned):
@@ -355,36 +411,39 @@ def test_stage_figures_add_up(timed, name):
 
 # pending rows of the timing command
 
-PROBLEM = StageMiss("s2 AOI22xp33_ASAP7_75t_R A1->Y fall->rise: 0.188 ps off, gate delay 19.6749 ps, "
-                    "report_dcalc 19.8624 ps", 0.188)
+ZERO_C2 = StageMiss("s4 NAND2xp33_ASAP7_75t_R B->Y fall->rise: 0.188 ps off, graph 19.5023 ps, "
+                    "report_dcalc 19.6903 ps, pi model C2 0 fF", 0.188, True)
+WITH_C2 = StageMiss("s2 AOI22xp33_ASAP7_75t_R A1->Y fall->rise: 0.012 ps off, graph 48.1566 ps, "
+                    "report_dcalc 48.1686 ps, pi model C2 0.5733 fF", 0.012, False)
 SDF_MISS = "read_sdf printed 8 warnings, the first: Warning 191"
+REASON = "report_dcalc prints the table at Ceff = C1 where C2 = 0"
 
 
-def fake_timing(name: str, problems: list[str]) -> Timing:
+def fake_timing(name: str, problems: list[StageMiss]) -> Timing:
     design = Design(name, "R", 0, 0.72, (), ())
     points = [Point("in", "rise", 0.0, 20.0), Point("out", "rise", 50.0, 10.0)]
     return Timing(design, points, [], problems, Path("unused"), Path("unused.sdf"))
 
 
-ROW = "oswirepath:spec:path_error"
-
-
 @pytest.mark.parametrize("problems, misses, listed, failure", [
-    ([PROBLEM], [], [f"{ROW}   not built yet; failed stages: path_fake (0.188 ps)"], None),
-    ([PROBLEM], [], [], "does not name it"),
-    ([PROBLEM], [], [f"{ROW}   not built yet; failed stages: path_other (0.188 ps)"], "does not name it"),
-    ([PROBLEM], [], [f"{ROW}   not built yet; failed stages: path_fake (0.187 ps)"], "names 0.187 ps"),
-    ([PROBLEM], [], [f"{ROW}   not built yet; failed stages: path_fake"], "does not name it"),
-    ([PROBLEM], [], ["stages:path_fake   a key of its own"], "does not name it"),
-    ([], [], [f"{ROW}   not built yet; failed stages: path_fake (0.188 ps)"], "take it out of"),
+    ([ZERO_C2], [], [f"stages:rho4/path_fake   {REASON}; worst gap 0.188 ps"], None),
+    ([ZERO_C2], [], [f"stages:rho4/path_fake   {REASON}; worst gap 0.189 ps"], None),
+    ([ZERO_C2], [], [], "has no row stages:rho4/path_fake"),
+    ([ZERO_C2], [], [f"stages:rho4/path_other   {REASON}; worst gap 0.188 ps"], "has no row stages:rho4/path_fake"),
+    ([ZERO_C2], [], [f"stages:rho5/path_fake   {REASON}; worst gap 0.188 ps"], "has no row stages:rho4/path_fake"),
+    ([ZERO_C2], [], [f"stages:rho4/path_fake   {REASON}; worst gap 0.187 ps"], "gives 0.187 ps"),
+    ([ZERO_C2], [], [f"stages:rho4/path_fake   {REASON}"], "worst gap N ps"),
+    ([ZERO_C2], [], [f"stages:rho4/path_fake   worst gap 0.188 ps, worst gap 0.2 ps"], "worst gap N ps"),
+    ([ZERO_C2, WITH_C2], [], [f"stages:rho4/path_fake   {REASON}; worst gap 0.188 ps"], "where no gap is allowed"),
+    ([], [], [f"stages:rho4/path_fake   {REASON}; worst gap 0.188 ps"], "drop stages:rho4/path_fake"),
     ([], [SDF_MISS], ["formats:sdf   why it waits"], None),
     ([], [SDF_MISS], [], "formats:sdf is not in"),
     ([], [], ["formats:sdf   why it waits"], "drop formats:sdf"),
-], ids=["stages named", "stages unnamed", "other design named", "gap past the named one", "named without its gap",
-        "key of its own", "stages stale",
-        "sdf listed", "sdf unlisted", "sdf stale"])
+], ids=["stages named", "stages named with a larger gap", "stages unnamed", "other design named",
+        "other scenario named", "gap past the named one", "named without its gap", "named with two gaps",
+        "gap where C2 > 0", "stages stale", "sdf listed", "sdf unlisted", "sdf stale"])
 def test_timing_pending_rows(monkeypatch, tmp_path, capsys, problems, misses, listed, failure):
-    monkeypatch.setattr(cli, "time_one", lambda path, args, rc: (fake_timing(path.stem, problems), misses))
+    monkeypatch.setattr(path_timing, "time_one", lambda path, *args: (fake_timing(path.stem, problems), misses))
     pending = tmp_path / "pending"
     pending.write_text("# rows the timing command reads\n" + "".join(f"{row}\n" for row in listed))
 
@@ -428,10 +487,36 @@ def test_graph_arc_match_limit(canned, shift, fails):
 def test_sdf_round_trip_limits(monkeypatch, library, tmp_path, iopath_shift, arrival_shift, expected):
     timing = time_case(AOI22, library, tmp_path / "run")
     launch = timing.rows[0]
-    monkeypatch.setattr(cli.stamod, "time_design", lambda *args, **kwargs: timing)
-    monkeypatch.setattr(cli.stamod, "sdf_iopath_ps", lambda *args: launch.gate_ps + iopath_shift)
-    monkeypatch.setattr(cli.stamod, "read_back_sdf", lambda *args: timing.arrival_ps + arrival_shift)
-    args = cli.argparse.Namespace(libraries=str(library.parent), out=str(tmp_path / "out"), scenario="rho4",
-                                  cells=str(CELLS))
-    _, misses = cli.time_one(TIMING_CASES / f"{AOI22}.toml", args, read_rc(find_kit().setrc))
+    monkeypatch.setattr(path_timing.stamod, "time_design", lambda *args, **kwargs: timing)
+    monkeypatch.setattr(path_timing.stamod, "sdf_iopath_ps", lambda *args: launch.gate_ps + iopath_shift)
+    monkeypatch.setattr(path_timing.stamod, "read_back_sdf", lambda *args: timing.arrival_ps + arrival_shift)
+    _, misses = path_timing.time_one(TIMING_CASES / f"{AOI22}.toml", "rho4", library.parent, CELLS,
+                                     tmp_path / "out", read_rc(find_kit().setrc))
     assert len(misses) == expected, misses
+
+
+# report_dcalc on metal 1
+
+def test_metal1_report_dcalc_prints_our_table_at_c1():
+    # NAND2xp33 R B->Y rising into 200 um of metal 1: the pi model has C2 = 0, and OpenSTA prints
+    # our table at Ceff = C1 while the graph holds a smaller delay
+    text = (TIMING_FIXTURES / "path_R_8_m1_200.stages.log").read_text()
+    [block] = [block for block in parse_dcalc(text)["s4"] if (block.from_edge, block.to_edge) == ("fall", "rise")]
+    assert block.pi_c2 == 0.0
+    slew, c1 = block.first("input_net_transition", "s4"), block.pi_c1
+    printed = block.first("Delay", "s4")
+
+    groups = read_timing_groups(CELLS / "NAND2xp33_ASAP7_75t_R.lib", "NAND2xp33_ASAP7_75t_R")
+    [group] = [group for group in groups if (group.output, group.related, group.when) == ("Y", "B", "A")]
+    slews, loads, values = group.tables["cell_rise"]
+    i = max(k for k in range(len(slews) - 1) if slews[k] <= slew)
+    j = max(k for k in range(len(loads) - 1) if loads[k] <= c1)
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (c1 - loads[j]) / (loads[j + 1] - loads[j])
+    hand = ((1 - u) * (1 - v) * values[i][j] + (1 - u) * v * values[i][j + 1]
+            + u * (1 - v) * values[i + 1][j] + u * v * values[i + 1][j + 1])
+    assert hand == pytest.approx(printed, abs=0.01), f"table at {slew} ps and C1 {c1} fF gives {hand:.4f} ps"
+
+    [arc] = [arc for arc in parse_edges(text) if (arc.from_pin, arc.to_pin, arc.from_edge) == ("s4/B", "s4/Y", "fall")
+             and not arc.disabled]
+    assert arc.delay_ps < printed - 0.01, f"graph {arc.delay_ps:.4f} ps, printed {printed:.4f} ps"

@@ -54,7 +54,10 @@ class DcalcBlock:
     figures: dict[str, list[float]] = field(default_factory=dict)
     loads: tuple[float, ...] = ()
     rows: list[tuple[float, tuple[float, ...]]] = field(default_factory=list)
+    slew_loads: tuple[float, ...] = ()
+    slew_rows: list[tuple[float, tuple[float, ...]]] = field(default_factory=list)
     pi_c2: float | None = None
+    pi_c1: float | None = None
 
     def first(self, name: str, where: str) -> float:
         values = self.figures.get(name)
@@ -68,6 +71,9 @@ class DcalcBlock:
 
     def in_delay_table(self) -> bool:
         return "Delay" not in self.figures
+
+    def in_slew_table(self) -> bool:
+        return "Delay" in self.figures and "Slew" not in self.figures
 
 
 @dataclass(frozen=True)
@@ -98,10 +104,15 @@ class GraphArc:
 
 @dataclass(frozen=True)
 class StageMiss:
-    """A stage whose gate delay no report_dcalc block gives, with the gap to the block of its state."""
+    """A stage whose report_dcalc block prints another delay than the timing graph holds.
+
+    Where the driver's pi model has C2 = 0 (every metal 1 net) OpenSTA 3.1.0 times the stage with
+    its zero-C2 model but prints the table at Ceff = C1, so such a gap is the tool's and is listed.
+    """
 
     text: str
     gap_ps: float
+    zero_c2: bool
 
     def __str__(self) -> str:
         return self.text
@@ -119,7 +130,6 @@ class StageRow:
     input_slew_ps: float
     load_ff: float
     gate_ps: float
-    arc_ps: float
     dcalc_ps: float
     wire_ps: float
     off_table: str
@@ -221,14 +231,23 @@ def parse_dcalc(text: str) -> dict[str, list[DcalcBlock]]:
             blocks[instance].append(current)
         elif current is not None and (match := _PI_MODEL.match(stripped)):
             current.pi_c2 = _number(match.group(1), f"{instance} pi model C2")
+            current.pi_c1 = _number(match.group(3), f"{instance} pi model C1")
         elif current is not None and (match := _FIGURE.match(stripped)):
             name = match.group(1)
             current.figures.setdefault(name, []).append(_number(match.group(2), f"{instance} {name}"))
-        elif current is not None and current.in_delay_table() and (match := _TABLE_LOADS.match(stripped)):
-            current.loads = tuple(_number(word, f"{instance} load index") for word in match.group(1).split())
-        elif current is not None and current.in_delay_table() and (match := _TABLE_ROW.match(stripped)):
-            values = tuple(_number(word, f"{instance} table") for word in match.group(2).split())
-            current.rows.append((_number(match.group(1), f"{instance} slew index"), values))
+        elif current is not None and (match := _TABLE_LOADS.match(stripped)):
+            loads = tuple(_number(word, f"{instance} load index") for word in match.group(1).split())
+            if current.in_delay_table():
+                current.loads = loads
+            elif current.in_slew_table():
+                current.slew_loads = loads
+        elif current is not None and (match := _TABLE_ROW.match(stripped)):
+            row = (_number(match.group(1), f"{instance} slew index"),
+                   tuple(_number(word, f"{instance} table") for word in match.group(2).split()))
+            if current.in_delay_table():
+                current.rows.append(row)
+            elif current.in_slew_table():
+                current.slew_rows.append(row)
     if instance is not None:
         raise TimingError(f"report_dcalc of {instance} has no end")
     return blocks
@@ -244,34 +263,29 @@ def off_table(slew_ps: float, load_ff: float, slews: tuple[float, ...], loads: t
     return "; ".join(flags)
 
 
-def matching_block(blocks: list[DcalcBlock], edge_in: str, edge_out: str, gate_ps: float,
-                   where: str) -> DcalcBlock | None:
-    """The block of the path's edges whose delay equals the gate's arrival increment, if one does."""
-    candidates = [block for block in blocks if block.from_edge == edge_in and block.to_edge == edge_out]
-    if not candidates:
-        raise TimingError(f"{where}: report_dcalc printed no block of {edge_in} -> {edge_out}")
-    found = [block for block in candidates if abs(block.first("Delay", where) - gate_ps) <= MATCH_PS]
-    return found[0] if found else None
-
-
 def block_whens(block: DcalcBlock, groups: list[TimingGroup], where: str) -> list[str]:
-    """The when of each Liberty timing group whose delay table holds the entries that the block printed.
+    """The when of each Liberty timing group whose delay and slew tables hold the entries that the
+    block printed.
 
     report_dcalc labels no block with its when, and prints the arcs of a pin pair in an order of its
-    own, so a block is known by its table: the two slew and two load indices around the lookup and
-    the four entries there. The default arc's table equals that of its worst state, so a block can
-    hold two groups' tables.
+    own, so a block is known by its tables: the two slew and two load indices around the lookup and
+    the four entries there. The default arc's delay table equals that of its worst state, but its
+    slew table can come from another state, which changes the effective capacitance and so the
+    delay. A block whose two tables are both another group's holds that group's tables too.
     """
     if len(block.loads) < 1 or not block.rows:
         raise TimingError(f"{where}: report_dcalc block {block.label} printed no delay table")
+    if len(block.slew_loads) < 1 or not block.slew_rows:
+        raise TimingError(f"{where}: report_dcalc block {block.label} printed no slew table")
     table_name = "cell_rise" if block.to_edge == "rise" else "cell_fall"
+    slew_name = "rise_transition" if block.to_edge == "rise" else "fall_transition"
 
-    def holds(table) -> bool:
+    def holds(table, printed_loads, printed_rows) -> bool:
         slews, loads, values = table
-        for slew, printed in block.rows:
-            if len(printed) != len(block.loads):
+        for slew, printed in printed_rows:
+            if len(printed) != len(printed_loads):
                 return False
-            for load, value in zip(block.loads, printed):
+            for load, value in zip(printed_loads, printed):
                 row = [i for i, index in enumerate(slews) if abs(index - slew) <= TABLE_DIGITS_PS]
                 column = [j for j, index in enumerate(loads) if abs(index - load) <= TABLE_DIGITS_PS]
                 if len(row) != 1 or len(column) != 1:
@@ -282,10 +296,12 @@ def block_whens(block: DcalcBlock, groups: list[TimingGroup], where: str) -> lis
 
     whens = [group.when for group in groups
              if group.output == block.to_pin and group.related == block.from_pin
-             and table_name in group.tables and holds(group.tables[table_name])]
+             and table_name in group.tables and slew_name in group.tables
+             and holds(group.tables[table_name], block.loads, block.rows)
+             and holds(group.tables[slew_name], block.slew_loads, block.slew_rows)]
     if not whens:
-        raise TimingError(f"{where}: the table of report_dcalc block {block.label} is none of the cell's "
-                          f"{table_name} tables")
+        raise TimingError(f"{where}: the tables of report_dcalc block {block.label} are none of the cell's "
+                          f"{table_name} and {slew_name} pairs")
     return whens
 
 
@@ -301,12 +317,13 @@ def block_when(block: DcalcBlock, groups: list[TimingGroup], stage_when: str, wh
 
 def stage_table(design: Design, points: list[Point], dcalc: dict[str, list[DcalcBlock]], edges: list[GraphArc],
                 cell_files: Path, path_arrival_ps: float) -> tuple[list[StageRow], list[StageMiss]]:
-    """The stage rows, and a line for each stage that no report_dcalc block gives.
+    """The stage rows, and a miss for each stage whose report_dcalc block prints another delay.
 
-    Each gate and wire delay is the arrival increment of the path, which must equal the delay
-    that the timing graph holds for the one arc that case analysis leaves enabled. That arc
-    names the state OpenSTA used, and it must be the design's. The graph's arc delays, added
-    up, must give the arrival of the path end.
+    Each gate and wire delay is the delay that the timing graph holds for the one arc that case
+    analysis leaves enabled, and it must equal the path's arrival increment. That arc names the
+    state OpenSTA used, which must be the design's, and the graph's delays must add up to the
+    arrival of the path end. The report_dcalc block is the one that prints the table of that
+    state, at the path's edges and slew.
     """
     by_pin = {point.pin: point for point in points}
     expected = [INPUT_PORT]
@@ -339,7 +356,6 @@ def stage_table(design: Design, points: list[Point], dcalc: dict[str, list[Dcalc
         start = by_pin[f"{stage.instance}/{stage.input}"]
         end = by_pin[f"{stage.instance}/{stage.output}"]
         receiver = points[points.index(end) + 1]
-        gate = end.arrival_ps - start.arrival_ps
         used = graph_arc(start, end, "combinational", where)
         wire = graph_arc(end, receiver, "wire", where)
         total += used.delay_ps + wire.delay_ps
@@ -367,25 +383,30 @@ def stage_table(design: Design, points: list[Point], dcalc: dict[str, list[Dcalc
         slews, loads, _ = state[0].tables["cell_rise" if end.edge == "rise" else "cell_fall"]
         if not own:
             raise TimingError(f"{where}: no report_dcalc block holds the table of {when}")
-        block = matching_block(own, start.edge, end.edge, gate, where)
 
-        if block is None:
-            # The stage fails and stays in the table, so that the miss can be read.
-            printed = own[0].first("Delay", where)
-            c2 = own[0].pi_c2
-            gap = abs(printed - gate)
+        # the default arc's table can equal its state's, so two blocks may hold it, but never with two delays
+        printed = [block.first("Delay", where) for block in own]
+        if max(printed) - min(printed) > MATCH_PS:
+            raise TimingError(f"{where}: report_dcalc blocks with the table of {when} print "
+                              f"{', '.join(f'{value:.4f}' for value in printed)} ps")
+        block = own[0]
+        slew = block.first("input_net_transition", where)
+        if abs(slew - start.slew_ps) > MATCH_PS:
+            raise TimingError(f"{where}: report_dcalc block {block.label} takes an input slew of {slew:.4f} ps, "
+                              f"the path has {start.slew_ps:.4f} ps at {start.pin}")
+        dcalc_ps = printed[0]
+        load = block.first("total_output_net_capacitance", where)
+        gap = abs(dcalc_ps - used.delay_ps)
+        if gap > MATCH_PS:
+            # the stage fails and stays in the table, so that the miss can be read
+            c2 = block.pi_c2
             problems.append(StageMiss(
                 f"{stage.instance} {stage.cell} {stage.input}->{stage.output} {start.edge}->{end.edge}: "
-                f"{gap:.3f} ps off, gate delay {gate:.4f} ps, report_dcalc {printed:.4f} ps"
-                + (f" (pi model C2 {c2:g} fF)" if c2 is not None else ""), gap))
-            dcalc_ps, load, flag = math.nan, own[0].first("total_output_net_capacitance", where), ""
-        else:
-            dcalc_ps = block.first("Delay", where)
-            load = block.first("total_output_net_capacitance", where)
-            flag = off_table(block.first("input_net_transition", where), load, slews, loads)
+                f"{gap:.3f} ps off, graph {used.delay_ps:.4f} ps, report_dcalc {dcalc_ps:.4f} ps, "
+                + (f"pi model C2 {c2:g} fF" if c2 is not None else "no pi model"), gap, c2 == 0.0))
         rows.append(StageRow(index + 1, stage.instance, stage.cell, stage.input, stage.output, when,
-                             end.edge, start.slew_ps, load, gate, used.delay_ps, dcalc_ps,
-                             receiver.arrival_ps - end.arrival_ps, flag))
+                             end.edge, start.slew_ps, load, used.delay_ps, dcalc_ps,
+                             wire.delay_ps, off_table(slew, load, slews, loads)))
 
     if abs(total - path_arrival_ps) > SUM_PS:
         raise TimingError(f"{design.name}: the graph's arc delays add up to {total:.4f} ps, the path arrival is "
@@ -437,7 +458,7 @@ def format_table(timing: Timing) -> str:
         lines.append(f"{row.stage:>5} {row.cell:24} {row.input + '->' + row.output:8} {row.when:22} {row.edge:4} "
                      f"{row.input_slew_ps:9.3f} {row.load_ff:8.3f} {row.gate_ps:9.3f} {row.dcalc_ps:9.3f} "
                      f"{row.wire_ps:9.3f}  {row.off_table or '-'}")
-    lines += [f"  failed stage, no report_dcalc block: {problem}" for problem in timing.problems]
+    lines += [f"  failed stage: {problem}" for problem in timing.problems]
     return "\n".join(lines)
 
 
