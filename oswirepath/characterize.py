@@ -40,8 +40,19 @@ def tran_stop_ps(settle_ps: float, step: float) -> float:
     return settle_ps + TRAN_MARGIN_STEPS * step
 
 # A long round is fed in blocks of this many transients, each with its own marker, so that a
-# FAx1 grid of some 2,000 transients shows its progress.
+# FAx1 grid of some 2,000 transients shows its progress. A block also ends where the arc state
+# changes, so that the CPU time read between blocks belongs to one state.
 ROUND_CHUNK = 250
+
+
+def state_blocks(entries: list[dict], states: list[ArcState]) -> list[tuple[ArcState, list[dict]]]:
+    """Entries cut into blocks of one state each and at most ROUND_CHUNK long, in their order."""
+    blocks: list[tuple[ArcState, list[dict]]] = []
+    for entry, state in zip(entries, states, strict=True):
+        if not blocks or blocks[-1][0] != state or len(blocks[-1][1]) == ROUND_CHUNK:
+            blocks.append((state, []))
+        blocks[-1][1].append(entry)
+    return blocks
 
 # What ngspice prints where a piped command did not take.
 SKIPPED_COMMAND = ("skipped", "no such command", "not found, command")
@@ -135,6 +146,36 @@ class Stats:
     processes: int = 0
     cpu_seconds: float = 0.0
     wall_seconds: float = 0.0
+    states: dict[str, dict] = field(default_factory=dict)
+
+    def charge_state(self, state: ArcState, cpu_seconds: float, transients: int) -> None:
+        entry = self.states.setdefault(state_key(state), {"cpu_seconds": 0.0, "transients": 0})
+        entry["cpu_seconds"] += cpu_seconds
+        entry["transients"] += transients
+
+
+def state_key(state: ArcState) -> str:
+    return f"{state.pin}->{state.output} {state.when}".rstrip()
+
+
+CLOCK_TICKS = os.sysconf("SC_CLK_TCK")
+
+
+def process_cpu_seconds(stat: str, ticks: int = CLOCK_TICKS) -> float:
+    """User plus system CPU seconds from the text of /proc/PID/stat."""
+    # The command name is in parentheses and may hold blanks or ")", so the fields are counted
+    # from its last ")": utime and stime are then the 12th and 13th.
+    head, bracket, tail = stat.rpartition(")")
+    fields = tail.split()
+    if not bracket or not head.strip() or len(fields) < 13:
+        raise CharacterizeError(f"unparsed /proc stat line: {stat!r}")
+    try:
+        user, system = int(fields[11]), int(fields[12])
+    except ValueError:
+        raise CharacterizeError(f"garbled CPU ticks in /proc stat line: {stat!r}") from None
+    if user < 0 or system < 0:
+        raise CharacterizeError(f"negative CPU ticks in /proc stat line: {stat!r}")
+    return (user + system) / ticks
 
 
 def _environment():
@@ -234,6 +275,15 @@ class SpiceSession:
             raise CharacterizeError(f"ngspice stopped during {name} in {self.folder} (exit {code}); "
                                     f"see {self.folder / (name + '.log')}")
         return output
+
+    def cpu_seconds(self) -> float:
+        """CPU seconds the ngspice process itself has used so far."""
+        path = Path(f"/proc/{self.proc.pid}/stat")
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise CharacterizeError(f"cannot read the CPU time of ngspice in {self.folder} ({error})") from None
+        return process_cpu_seconds(text)
 
     def _account(self) -> None:
         if self.stats is None:
@@ -484,10 +534,16 @@ class Characterizer:
             wants_charge = charge(point) if callable(charge) else charge
             entries.append(self._run_entry(run_id, point, hold, wants_charge, attempt))
         output = ""
-        chunks = [entries[start:start + ROUND_CHUNK] for start in range(0, len(entries), ROUND_CHUNK)]
-        for number, chunk in enumerate(chunks):
-            part = name if len(chunks) == 1 else f"{name}-{number}"
-            text = self.session().run(self.commands(chunk, part), part)
+        blocks = state_blocks(entries, [point.state for point in points])
+        fed = 0
+        for number, (state, chunk) in enumerate(blocks):
+            part = name if len(blocks) == 1 else f"{name}-{number}"
+            session = self.session()
+
+            # The first block of a session also carries the loading of the circuit.
+            before = session.cpu_seconds()
+            text = session.run(self.commands(chunk, part), part)
+            self.stats.charge_state(state, session.cpu_seconds() - before, len(chunk))
             # ngspice skips a command it cannot apply and goes on with the old value, so a run
             # after it would look complete while it simulated another point.
             for line in text.splitlines():
@@ -495,9 +551,10 @@ class Characterizer:
                     raise CharacterizeError(f"{self.setup.cell}: ngspice skipped a command in {part} "
                                             f"({line.strip()}); see {self.folder / (part + '.log')}")
             output += text
-            if len(chunks) > 1:
-                done = min(len(entries), (number + 1) * ROUND_CHUNK)
-                print(f"{self.setup.cell}: {name}, {done} of {len(entries)} transients", flush=True)
+            shown = fed // ROUND_CHUNK
+            fed += len(chunk)
+            if fed // ROUND_CHUNK > shown and fed < len(entries):
+                print(f"{self.setup.cell}: {name}, {fed} of {len(entries)} transients", flush=True)
         raw = parse_results(output)
         self.stats.transients += len(points)
         self.stats.rounds += 1
@@ -759,8 +816,9 @@ def check_line(checks: pd.DataFrame, rounds: int) -> str:
 
 
 def write_results(folder: Path, characterizer: Characterizer, measures: pd.DataFrame,
-                  pincaps: pd.DataFrame, committed_check: str | None = None) -> None:
-    """The run's figures; a run on a committed grid carries that grid's check line."""
+                  pincaps: pd.DataFrame, committed_check: str | None = None, grid_only: bool = False) -> None:
+    """The run's figures; a run on a committed grid carries that grid's check line, and a run
+    stopped after its grid carries none."""
     folder.mkdir(parents=True, exist_ok=True)
     stats = characterizer.stats
     checks = characterizer.interval_frame()
@@ -768,12 +826,16 @@ def write_results(folder: Path, characterizer: Characterizer, measures: pd.DataF
     pincaps.to_csv(folder / "pincap.csv", index=False, float_format="%.6g")
     checks.to_csv(folder / "interval.csv", index=False, float_format="%.6g")
     final = final_rows(checks)
-    if not characterizer.setup.check and not (committed_check or "").startswith(CHECK_PREFIX):
+    if grid_only:
+        committed_check = None
+    elif not characterizer.setup.check and not (committed_check or "").startswith(CHECK_PREFIX):
         raise CharacterizeError(f"a run on a committed grid needs that grid's check line, got {committed_check!r}")
     (folder / "stats.json").write_text(json.dumps({
         "transients": stats.transients, "grid_points": stats.grid_points, "rounds": stats.rounds,
         "check_rounds": stats.check_rounds, "processes": stats.processes, "cap": characterizer.setup.cap,
         "cpu_seconds": round(stats.cpu_seconds, 2), "wall_seconds": round(stats.wall_seconds, 2),
+        "states": {key: {"cpu_seconds": round(entry["cpu_seconds"], 2), "transients": entry["transients"]}
+                   for key, entry in sorted(stats.states.items())},
         "interval_check": (check_line(checks, stats.check_rounds) if characterizer.setup.check
                            else committed_check),
         "worst_ratio": round(float(final["ratio"].max()), 4) if len(final) else None,

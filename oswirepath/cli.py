@@ -104,12 +104,12 @@ def command_characterize(args):
     committed_check = read_check_line(Path(args.grid)) if args.grid else None
     setup = Setup(cell=args.cell, ports=flat.ports, facts=facts, header=header, slews=grid[0], loads=grid[1],
                   models=kit.models(), osdi=kit.osdi, netlist=netlist.resolve(), grids=grids,
-                  check=not grids)
+                  check=not grids and not args.grid_only)
     characterizer = Characterizer(setup, folder / "run")
     source = f"the committed grid of {args.grid}" if grids else f"{len(grid[0])} x {len(grid[1])} points"
     print(f"{args.cell}: {len(setup.states)} arc states, {source}", flush=True)
     measures, pincaps = characterizer.run()
-    write_results(folder, characterizer, measures, pincaps, committed_check)
+    write_results(folder, characterizer, measures, pincaps, committed_check, grid_only=args.grid_only)
     stats = characterizer.stats
     print(f"{args.cell}: {stats.transients} transients ({stats.grid_points} grid points) in {stats.rounds} "
           f"rounds, {stats.cpu_seconds:.1f} CPU s", flush=True)
@@ -378,6 +378,8 @@ def main(argv=None):
     characterize.add_argument("cell")
     characterize.add_argument("--out", required=True)
     characterize.add_argument("--grid", help="committed cell Liberty whose grid is reused, with no interval check")
+    characterize.add_argument("--grid-only", action="store_true",
+                              help="stop after the grid, with no interval check; liberty refuses such a run")
     characterize.set_defaults(run=command_characterize)
 
     liberty = sub.add_parser("liberty", help="write one cell's Liberty group")

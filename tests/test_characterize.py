@@ -81,17 +81,28 @@ class FakeSpice:
 
 
 class FakeSession:
+    """Spends one CPU second per transient."""
+
     def __init__(self, fake: FakeSpice):
         self.fake = fake
 
     def run(self, commands, name):
         return self.fake.round(commands, name)
 
+    def cpu_seconds(self):
+        return float(len(self.fake.runs))
+
     def close(self):
         self.fake.closed += 1
 
     def kill(self):
         self.fake.killed += 1
+
+
+def round_names(fake: FakeSpice, prefix: str) -> list[str]:
+    """The rounds fed, in order, each once however many blocks it took."""
+    names = [name.split("-")[0] for name in fake.rounds if name.startswith(prefix)]
+    return list(dict.fromkeys(names))
 
 
 def install(monkeypatch, answer=None) -> FakeSpice:
@@ -200,7 +211,7 @@ def test_missing_measurement_fails_after_three_doublings(monkeypatch, tmp_path, 
     with pytest.raises(CharacterizeError) as error:
         Characterizer(make_setup(cell), tmp_path).run()
 
-    assert [name for name in fake.rounds if name.startswith("grid")] == ["grid0", "grid1", "grid2", "grid3"]
+    assert round_names(fake, "grid") == ["grid0", "grid1", "grid2", "grid3"]
     assert f"{cell} arc A->Y state {state} point slew 5 ps load 0.36 fF" in str(error.value)
     assert f"{cell} arc A->Y state {state} point slew 20 ps load 0.72 fF" in str(error.value)
 
@@ -211,7 +222,7 @@ def test_probe_fails_after_three_doublings(monkeypatch, tmp_path):
     with pytest.raises(CharacterizeError) as error:
         Characterizer(make_setup(cell), tmp_path).run()
 
-    assert fake.rounds == ["probe0", "probe1", "probe2", "probe3"]
+    assert round_names(fake, "probe") == ["probe0", "probe1", "probe2", "probe3"]
     assert f"{cell} arc B->Y state A point slew 5 ps load 0.72 fF" in str(error.value)
 
 
@@ -375,7 +386,7 @@ def test_new_points_go_to_every_state_of_the_pin_pair(monkeypatch, tmp_path):
     fake, characterizer, measures = checked_run(monkeypatch, tmp_path, answer, cell="XOR2xp5_ASAP7_75t_L")
     assert characterizer.grids[("Y", "A")] == ((5.0, 20.0, 60.0, 110.0, 160.0), (0.36, 0.9, 1.44, 5.76))
     assert characterizer.grids[("Y", "B")] == (CHECK_SLEWS, CHECK_LOADS)
-    refined = [run[1] for run in fake.runs if run[0] == "refine0_0"]
+    refined = [run[1] for run in fake.runs if run[0].split("-")[0] == "refine0_0"]
     assert sum("state !B " in label for label in refined) == 8
     assert sum("state B " in label for label in refined) == 8
     assert len(measures) == 2 * 20 + 2 * 12
@@ -468,7 +479,7 @@ def test_default_arc_is_judged_where_states_cross(monkeypatch, tmp_path):
 
     # each centre ran in both states of the pin
     for slew, load in set(zip(default["slew_ps"], default["load_ff"])):
-        ran = [run[1] for run in fake.runs if run[0] == "check0_0" and point_of(run[1]) == (slew, load)]
+        ran = [run[1] for run in fake.runs if run[0].split("-")[0] == "check0_0" and point_of(run[1]) == (slew, load)]
         assert sum("state B " in label for label in ran) == 1 and sum("state !B " in label for label in ran) == 1
 
 
@@ -628,17 +639,80 @@ def test_heavy_load_runs_on_a_coarser_step(monkeypatch, tmp_path):
     assert heavy
 
 
-def test_long_round_goes_in_blocks(monkeypatch, tmp_path, capsys):
+def test_long_round_goes_in_blocks_of_one_state(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(characterize, "ROUND_CHUNK", 3)
     fake = install(monkeypatch)
     characterizer = Characterizer(make_setup("NAND2xp33_ASAP7_75t_SL"), tmp_path)
     measures, _ = characterizer.run()
 
-    # 2 states by 2 by 2 points make 8 grid transients, fed as 3, 3 and 2
-    assert [name for name in fake.rounds if name.startswith("grid")] == ["grid0-0", "grid0-1", "grid0-2"]
+    # 2 states of 4 grid points each, fed as 3 and 1 per state
+    blocks = [name for name in fake.rounds if name.startswith("grid")]
+    assert blocks == ["grid0-0", "grid0-1", "grid0-2", "grid0-3"]
+    states = [{run[1].split(" state ")[1].split(" point ")[0] for run in fake.runs if run[0] == block}
+              for block in blocks]
+    assert states == [{"B"}, {"B"}, {"A"}, {"A"}]
     assert len(measures) == 8
-    assert "grid0, 6 of 8 transients" in capsys.readouterr().out
+    assert "grid0, 3 of 8 transients" in capsys.readouterr().out
     assert fake.sessions == 1
+
+
+def test_cpu_seconds_per_state(monkeypatch, tmp_path):
+    # the fake session spends one CPU second per transient: a probe and 4 grid points per state
+    install(monkeypatch)
+    characterizer = Characterizer(make_setup("NAND2xp33_ASAP7_75t_SL"), tmp_path)
+    measures, pincaps = characterizer.run()
+    expected = {"cpu_seconds": 5.0, "transients": 5}
+    assert characterizer.stats.states == {"A->Y B": expected, "B->Y A": expected}
+
+    from oswirepath.characterize import write_results
+    write_results(tmp_path / "out", characterizer, measures, pincaps, grid_only=True)
+    stats = json.loads((tmp_path / "out" / "stats.json").read_text())
+    assert stats["states"] == {"A->Y B": expected, "B->Y A": expected}
+    assert stats["interval_check"] is None
+
+
+def test_state_with_no_side_inputs_is_keyed_by_its_pin():
+    from oswirepath.arcs import arc_states
+    state = arc_states("!A", "Y")[0]
+    assert characterize.state_key(state) == "A->Y"
+
+
+def test_blocks_break_at_state_boundaries(monkeypatch):
+    monkeypatch.setattr(characterize, "ROUND_CHUNK", 2)
+    states = ["a", "a", "a", "b", "a"]
+    blocks = characterize.state_blocks(list(range(5)), states)
+    assert blocks == [("a", [0, 1]), ("a", [2]), ("b", [3]), ("a", [4])]
+
+
+# ngspice's own CPU time, read from /proc between blocks
+
+STAT = ("4242 (ngspice) R 4200 4242 4200 34816 4242 4194304 2214 0 0 0 {user} {system} 0 0 20 0 1 0 "
+        "123456 45056000 9000 18446744073709551615 1 1 0 0 0 0 0 4096 0 0 0 0 17 3 0 0 0 0 0")
+
+
+def test_proc_stat_cpu_seconds():
+    assert characterize.process_cpu_seconds(STAT.format(user=250, system=17), ticks=100) == pytest.approx(2.67)
+
+
+def test_proc_stat_command_name_with_blanks_and_brackets():
+    text = STAT.format(user=3, system=1).replace("(ngspice)", "(ng spice) (x))")
+    assert characterize.process_cpu_seconds(text, ticks=100) == pytest.approx(0.04)
+
+
+@pytest.mark.parametrize("text", ["", "4242 (ngspice) R 4200", STAT.format(user="12x", system=1),
+                                  STAT.format(user=-1, system=1), STAT.replace("(ngspice)", "ngspice")],
+                         ids=["empty", "cut short", "garbled", "negative", "no command name"])
+def test_proc_stat_garbled_fails(text):
+    with pytest.raises(CharacterizeError):
+        characterize.process_cpu_seconds(text, ticks=100)
+
+
+def test_session_without_proc_stat_fails(tmp_path):
+    session = characterize.SpiceSession.__new__(characterize.SpiceSession)
+    session.proc = type("Gone", (), {"pid": 2 ** 31})()
+    session.folder = tmp_path
+    with pytest.raises(CharacterizeError, match="CPU time"):
+        session.cpu_seconds()
 
 
 class SkippingSession(FakeSession):
