@@ -16,7 +16,7 @@ from . import kit as kitmod
 from .characterize import CharacterizeError, Characterizer, Setup, count_cap, write_results
 from .header import CHECK_PREFIX, HeaderError, read_cell, read_check_line, read_grids, read_header
 from .liberty import LibertyError, cell_text, header_text, templates_of
-from .netlist import NetlistError, flat_cell, write_flat
+from .netlist import STUB_OHMS, NetlistError, flat_cell, short_stubs, write_flat
 from .tables import TableError, starting_grid
 from . import designs as designmod
 from . import sta as stamod
@@ -95,7 +95,13 @@ def command_characterize(args):
     grid = starting_grid(facts.slews, facts.loads, base)
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
-    flat = flat_cell(kit.netlist(flavour), args.cell)
+    # FAx1's 10 micro-ohm stubs go in as shorts. Through 1e5 S one rounding step of a node near
+    # 0.65 V is some 10 pA, over ngspice's 1 pA current tolerance, so FAx1 R with A and B low and CI
+    # high never settled its operating point and fell back to a transient one of 17,000 iterations.
+    flat, shorted = short_stubs(flat_cell(kit.netlist(flavour), args.cell))
+    if shorted:
+        print(f"{args.cell}: {', '.join(shorted)} removed, stubs under {STUB_OHMS:g} ohm simulated as shorts",
+              flush=True)
     netlist = folder / "cell.sp"
     netlist.write_text(flat.text(kit.netlist(flavour).name))
 

@@ -173,6 +173,59 @@ def flatten(subckts: dict[str, Subckt], cell: str) -> FlatCell:
     return FlatCell(cell, ports, devices, resistors, capacitors)
 
 
+# FAx1 carries a 2 nm stub of 1e-5 ohm (r16 of its net 7 and r19 of net 8, in every flavour); the
+# next smallest resistor in the kit is 0.031 ohm.
+STUB_OHMS = 1e-3
+
+
+def short_stubs(flat: FlatCell, floor: float = STUB_OHMS) -> tuple[FlatCell, list[str]]:
+    """The cell with every resistor under `floor` ohms replaced by a short, and the names removed.
+
+    The far node of each stub is renamed to its near node, or to the port where one end is a port.
+    A capacitor left with both ends on one node holds no charge and goes as well.
+    """
+    ports = set(flat.ports)
+    joined: dict[str, str] = {}
+
+    def root(node: str) -> str:
+        while node in joined:
+            node = joined[node]
+        return node
+
+    removed = []
+    for line in flat.resistors:
+        name, first, second, value = line.split()
+        if parse_number(value) >= floor:
+            continue
+        near, far = root(first), root(second)
+        if far in ports:
+            near, far = far, near
+        if far in ports:
+            raise NetlistError(f"{flat.name}: resistor {name} of {value} ohm joins ports {near} and {far}")
+        if near != far:
+            joined[far] = near
+        removed.append(name)
+    if not removed:
+        return flat, []
+
+    def rewrite(lines: list[str], nodes: int) -> list[str]:
+        kept = []
+        for line in lines:
+            words = line.split()
+            if words[0] in removed:
+                continue
+            words[1:1 + nodes] = [root(node) for node in words[1:1 + nodes]]
+            if nodes == 2 and words[1] == words[2]:
+                removed.append(words[0])
+                continue
+            kept.append(" ".join(words))
+        return kept
+
+    shorted = FlatCell(flat.name, flat.ports, rewrite(flat.devices, 4), rewrite(flat.resistors, 2),
+                       rewrite(flat.capacitors, 2))
+    return shorted, removed
+
+
 def summary(flat_or_subckts, cell: str | None = None) -> dict:
     """Counts and totals: devices, fins, resistors and ohms, capacitors and farads."""
     if isinstance(flat_or_subckts, FlatCell):

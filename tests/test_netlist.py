@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from oswirepath.netlist import (NetlistError, extract_cell_text, flat_cell, flatten,
-                                read_subckts, summary)
+from oswirepath.netlist import (FlatCell, NetlistError, extract_cell_text, flat_cell, flatten,
+                                read_subckts, short_stubs, summary)
 
 CASES = Path(__file__).parent / "cases" / "netlist"
 BASES = ("INVx1", "NAND2xp33", "AOI22xp33", "MAJIxp5", "XOR2xp5", "FAx1", "BUFx8")
@@ -247,3 +247,51 @@ def test_cell_not_in_the_file_fails():
 def test_error_names_the_file(case, cell):
     with pytest.raises(NetlistError, match=re.escape(case)):
         flat_cell(CASES / case, cell)
+
+
+# stubs simulated as shorts
+
+@pytest.mark.parametrize("flavour", FLAVOURS)
+def test_fax1_stubs_become_shorts(flavour):
+    flat = flat_cell(kit_netlist(flavour), f"FAx1_ASAP7_75t_{flavour}")
+    shorted, removed = short_stubs(flat)
+    assert removed == ["r_7_16", "r_8_19"]
+
+    before, after = summary(flat), summary(shorted)
+    assert after["resistors"] == before["resistors"] - 2
+    assert after["ohms"] == pytest.approx(before["ohms"] - 2e-5, abs=1e-12)
+    for key in ("devices", "fins", "capacitors", "farads"):
+        assert after[key] == before[key], key
+    nodes = {word for line in shorted.devices + shorted.resistors + shorted.capacitors for word in line.split()}
+    assert not nodes & {"N_7_7", "N_8_7"}
+    assert {"N_7_1", "N_8_1"} <= nodes
+
+
+@pytest.mark.parametrize("base", [base for base in BASES if base != "FAx1"])
+def test_other_path_cells_keep_every_resistor(base):
+    for flavour in FLAVOURS:
+        flat = flat_cell(kit_netlist(flavour), f"{base}_ASAP7_75t_{flavour}")
+        assert short_stubs(flat) == (flat, [])
+
+
+def stub_cell(resistors, capacitors=()):
+    return FlatCell("STUB", ["A", "Y", "VSS"], ["NM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=3"],
+                    list(resistors), list(capacitors))
+
+
+def test_stub_takes_the_port_name():
+    shorted, removed = short_stubs(stub_cell(["r_1 n_1 Y 1e-05", "r_2 n_1 n_2 20"], ["c_1 n_1 VSS 0.1f"]))
+    assert removed == ["r_1"]
+    assert shorted.resistors == ["r_2 Y n_2 20"]
+    assert shorted.capacitors == ["c_1 Y VSS 0.1f"]
+
+
+def test_capacitor_across_a_stub_goes():
+    shorted, removed = short_stubs(stub_cell(["r_1 n_1 n_2 1e-05"], ["c_1 n_1 n_2 0.1f", "c_2 n_2 VSS 0.1f"]))
+    assert removed == ["r_1", "c_1"]
+    assert shorted.capacitors == ["c_2 n_1 VSS 0.1f"]
+
+
+def test_stub_between_ports_fails():
+    with pytest.raises(NetlistError, match="r_1 of 1e-05 ohm joins ports"):
+        short_stubs(stub_cell(["r_1 A Y 1e-05"]))

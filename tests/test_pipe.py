@@ -1,11 +1,12 @@
+import itertools
 from pathlib import Path
 
 import pytest
 
 from oswirepath import kit as kitmod
-from oswirepath.characterize import Characterizer, Setup
+from oswirepath.characterize import Characterizer, Setup, SpiceSession
 from oswirepath.header import read_cell, read_header
-from oswirepath.netlist import flat_cell
+from oswirepath.netlist import flat_cell, short_stubs
 
 CELL = "XOR2xp5_ASAP7_75t_L"
 
@@ -35,3 +36,36 @@ def test_piped_rounds_in_one_ngspice_process(tmp_path):
         assert rows.loc[("A", when, 20.0, 5.76), "cell_rise"] > 2 * rows.loc[("A", when, 20.0, 0.18), "cell_rise"]
     assert rows.loc[("A", "B", 20.0, 5.76), "cell_rise"] != rows.loc[("A", "!B", 20.0, 5.76), "cell_rise"]
     assert measures[["cell_rise", "cell_fall", "rise_transition", "fall_transition"]].gt(0).all().all()
+
+
+@pytest.mark.parametrize("flavour", ["R", "L", "SL"])
+def test_every_fax1_input_state_has_a_dc_operating_point(tmp_path, flavour):
+    # FAx1 R with A and B low and CI high fell back to a transient operating point of some 17,000
+    # iterations while its 10 micro-ohm stubs were in the netlist.
+    cell = f"FAx1_ASAP7_75t_{flavour}"
+    kit = kitmod.find_kit()
+    liberty = kit.liberty(cell)
+    netlist = tmp_path / "cell.sp"
+    flat, removed = short_stubs(flat_cell(kit.netlist(flavour), cell))
+    assert removed
+    netlist.write_text(flat.text(kit.netlist(flavour).name))
+    setup = Setup(cell=cell, ports=flat.ports, facts=read_cell(liberty, cell), header=read_header(liberty),
+                  slews=(5.0, 20.0), loads=(0.18,), models=kit.models(), osdi=kit.osdi, netlist=netlist,
+                  check=False)
+    vdd = setup.vdd
+
+    commands = ["set num_threads=1"]
+    for levels in itertools.product((0, 1), repeat=3):
+        for pin, level in zip(("a", "b", "ci"), levels):
+            commands += [f"alterparam lo_{pin}={vdd * level:g}", f"alterparam hi_{pin}={vdd * level:g}"]
+        commands += ["reset", "op", "rusage totiter", f'echo "@ op {"".join(map(str, levels))}"']
+    session = SpiceSession(Characterizer(setup, tmp_path).circuit(), tmp_path / "run", kit.osdi)
+    try:
+        output = session.run("\n".join(commands) + "\n", "op")
+    finally:
+        session.close()
+
+    assert "transient op" not in output.lower()
+    iterations = [int(line.split("=")[1]) for line in output.splitlines() if line.startswith("Total iterations")]
+    assert len(iterations) == 8
+    assert max(iterations) < 1000
