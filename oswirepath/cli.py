@@ -16,7 +16,7 @@ from .cells.characterize import CharacterizeError, Characterizer, Setup, count_c
 from .cells.header import CHECK_PREFIX, HeaderError, read_cell, read_check_line, read_grids, read_header
 from .cells.arcs import arc_states
 from .cells.liberty import LibertyError, cell_text, header_text, splice_pairs, templates_of
-from .cells.netlist import NetlistError, flat_cell, write_flat
+from .cells.netlist import STUB_OHMS, NetlistError, flat_cell, short_stubs, write_flat
 from .cells.tables import TableError, starting_grid
 from .paths import designs as designmod
 from .paths import timing as path_timing
@@ -94,7 +94,13 @@ def command_characterize(args):
     grid = starting_grid(facts.slews, facts.loads, base)
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
-    flat = flat_cell(kit.netlist(flavour), args.cell)
+    # FAx1's 10 micro-ohm stubs go in as shorts. Through 1e5 S one rounding step of a node near
+    # 0.65 V is some 10 pA, over ngspice's 1 pA current tolerance, so FAx1 R with A and B low and CI
+    # high never settled its operating point and fell back to a transient one of 17,000 iterations.
+    flat, shorted = short_stubs(flat_cell(kit.netlist(flavour), args.cell))
+    if shorted:
+        print(f"{args.cell}: {', '.join(shorted)} removed, stubs under {STUB_OHMS:g} ohm simulated as shorts",
+              flush=True)
     netlist = folder / "cell.sp"
     netlist.write_text(flat.text(kit.netlist(flavour).name))
 
@@ -114,12 +120,12 @@ def command_characterize(args):
                   if (state.output, state.pin) in grids]
     setup = Setup(cell=args.cell, ports=flat.ports, facts=facts, header=header, slews=grid[0], loads=grid[1],
                   models=kit.models(), osdi=kit.osdi, netlist=netlist.resolve(), grids=grids,
-                  states=states, check=not grids)
+                  states=states, check=not grids and not args.grid_only)
     characterizer = Characterizer(setup, folder / "run")
     source = f"the committed grid of {args.grid}" if grids else f"{len(grid[0])} x {len(grid[1])} points"
     print(f"{args.cell}: {len(setup.states)} arc states, {source}", flush=True)
     measures, pincaps = characterizer.run()
-    write_results(folder, characterizer, measures, pincaps, committed_check)
+    write_results(folder, characterizer, measures, pincaps, committed_check, grid_only=args.grid_only)
     stats = characterizer.stats
     print(f"{args.cell}: {stats.transients} transients ({stats.grid_points} grid points) in {stats.rounds} "
           f"rounds, {stats.cpu_seconds:.1f} CPU s", flush=True)
@@ -318,6 +324,8 @@ def main(argv=None):
     characterize.add_argument("--grid", help="committed cell Liberty whose grid is reused, with no interval check")
     characterize.add_argument("--pairs", nargs="+", metavar="PIN->OUTPUT",
                               help="only these pin pairs, on the committed grid")
+    characterize.add_argument("--grid-only", action="store_true",
+                              help="stop after the grid, with no interval check; liberty refuses such a run")
     characterize.set_defaults(run=command_characterize)
 
     liberty = sub.add_parser("liberty", help="write one cell's Liberty group")
