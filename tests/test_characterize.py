@@ -4,9 +4,12 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from oswirepath.cells import characterize
-from oswirepath.cells.characterize import (CharacterizeError, Characterizer, Point, Setup, check_reserve,
-                                     parse_results, run_ngspice)
+from oswirepath.cells import characterize, measure
+from oswirepath.cells import session as sessionmod
+from oswirepath.cells.characterize import CharacterizeError, Characterizer, Setup
+from oswirepath.cells.measure import Point, parse_results
+from oswirepath.cells.rounds import check_reserve
+from oswirepath.cells.session import run_ngspice
 from oswirepath.cells.header import CellFacts
 
 from facts import HEADER, VDD
@@ -236,7 +239,7 @@ def test_probe_passes_on_its_last_doubling(monkeypatch, tmp_path):
     # each retry also halves the step and moves to Gear, because a numerical stop recurs at the
     # same step under the trapezoidal rule
     steps = [run[4] for run in fake.runs if run[0].startswith("probe")]
-    assert steps == [pytest.approx(characterize.PROBE_STEP_PS / 2 ** k) for k in range(4)]
+    assert steps == [pytest.approx(measure.PROBE_STEP_PS / 2 ** k) for k in range(4)]
     assert fake.methods[:4] == ["option method=trap"] + ["option method=gear"] * 3
     assert fake.rounds[:5] == ["probe0", "probe1", "probe2", "probe3", "grid0"]
 
@@ -542,8 +545,8 @@ done
 
 def test_session_returns_each_round_up_to_its_marker(monkeypatch, tmp_path):
     fake_ngspice_on_path(monkeypatch, tmp_path / "bin", PIPE_NGSPICE)
-    stats = characterize.Stats()
-    session = characterize.SpiceSession("* circuit\n.end\n", tmp_path / "run", Path("bsimcmg.osdi"), stats)
+    stats = sessionmod.Stats()
+    session = sessionmod.SpiceSession("* circuit\n.end\n", tmp_path / "run", Path("bsimcmg.osdi"), stats)
     assert session.run("reset\n", "grid0").splitlines() == ["@ end grid0"]
     assert session.run("reset\n", "grid1").splitlines() == ["@ end grid1"]
     session.close()
@@ -554,7 +557,7 @@ def test_session_returns_each_round_up_to_its_marker(monkeypatch, tmp_path):
 
 def test_session_that_dies_in_a_round_fails(monkeypatch, tmp_path):
     fake_ngspice_on_path(monkeypatch, tmp_path / "bin", PIPE_NGSPICE)
-    session = characterize.SpiceSession("* circuit\n.end\n", tmp_path / "run", Path("bsimcmg.osdi"))
+    session = sessionmod.SpiceSession("* circuit\n.end\n", tmp_path / "run", Path("bsimcmg.osdi"))
     with pytest.raises(CharacterizeError, match="stopped during grid0 .*exit 3"):
         session.run("STOP\n", "grid0")
     with pytest.raises(CharacterizeError, match="closed"):
@@ -564,7 +567,7 @@ def test_session_that_dies_in_a_round_fails(monkeypatch, tmp_path):
 def test_session_exit_code_on_quit_fails(monkeypatch, tmp_path):
     fake_ngspice_on_path(monkeypatch, tmp_path / "bin", PIPE_NGSPICE)
     monkeypatch.setenv("QUIT_CODE", "1")
-    session = characterize.SpiceSession("* circuit\n.end\n", tmp_path / "run", Path("bsimcmg.osdi"))
+    session = sessionmod.SpiceSession("* circuit\n.end\n", tmp_path / "run", Path("bsimcmg.osdi"))
     session.run("reset\n", "grid0")
     with pytest.raises(CharacterizeError, match="exited 1 on quit"):
         session.close()
@@ -574,7 +577,7 @@ def test_session_needs_ngspice(monkeypatch, tmp_path):
     (tmp_path / "empty").mkdir()
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(CharacterizeError, match="not on PATH"):
-        characterize.SpiceSession("* circuit\n.end\n", tmp_path / "run", Path("bsimcmg.osdi"))
+        sessionmod.SpiceSession("* circuit\n.end\n", tmp_path / "run", Path("bsimcmg.osdi"))
 
 
 # time step
@@ -594,7 +597,7 @@ def test_session_needs_ngspice(monkeypatch, tmp_path):
     (32.1, None, 2.0),        # just past it
 ])
 def test_step(slew, edge, step):
-    assert characterize.step_ps(slew, edge) == pytest.approx(step)
+    assert measure.step_ps(slew, edge) == pytest.approx(step)
 
 
 def test_heavy_load_runs_on_a_coarser_step(monkeypatch, tmp_path):
@@ -646,7 +649,7 @@ def test_cpu_seconds_per_state(monkeypatch, tmp_path):
 def test_state_with_no_side_inputs_is_keyed_by_its_pin():
     from oswirepath.cells.arcs import arc_states
     state = arc_states("!A", "Y")[0]
-    assert characterize.state_key(state) == "A->Y"
+    assert sessionmod.state_key(state) == "A->Y"
 
 
 def test_blocks_break_at_state_boundaries(monkeypatch):
@@ -663,12 +666,12 @@ STAT = ("4242 (ngspice) R 4200 4242 4200 34816 4242 4194304 2214 0 0 0 {user} {s
 
 
 def test_proc_stat_cpu_seconds():
-    assert characterize.process_cpu_seconds(STAT.format(user=250, system=17), ticks=100) == pytest.approx(2.67)
+    assert sessionmod.process_cpu_seconds(STAT.format(user=250, system=17), ticks=100) == pytest.approx(2.67)
 
 
 def test_proc_stat_command_name_with_blanks_and_brackets():
     text = STAT.format(user=3, system=1).replace("(ngspice)", "(ng spice) (x))")
-    assert characterize.process_cpu_seconds(text, ticks=100) == pytest.approx(0.04)
+    assert sessionmod.process_cpu_seconds(text, ticks=100) == pytest.approx(0.04)
 
 
 @pytest.mark.parametrize("text", ["", "4242 (ngspice) R 4200", STAT.format(user="12x", system=1),
@@ -676,11 +679,11 @@ def test_proc_stat_command_name_with_blanks_and_brackets():
                          ids=["empty", "cut short", "garbled", "negative", "no command name"])
 def test_proc_stat_garbled_fails(text):
     with pytest.raises(CharacterizeError):
-        characterize.process_cpu_seconds(text, ticks=100)
+        sessionmod.process_cpu_seconds(text, ticks=100)
 
 
 def test_session_without_proc_stat_fails(tmp_path):
-    session = characterize.SpiceSession.__new__(characterize.SpiceSession)
+    session = sessionmod.SpiceSession.__new__(sessionmod.SpiceSession)
     session.proc = type("Gone", (), {"pid": 2 ** 31})()
     session.folder = tmp_path
     with pytest.raises(CharacterizeError, match="CPU time"):

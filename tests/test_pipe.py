@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from oswirepath.cells import kit as kitmod
-from oswirepath.cells.characterize import Characterizer, Setup, SpiceSession
+from oswirepath.cells.characterize import Characterizer, Setup
+from oswirepath.cells.session import SpiceSession
 from oswirepath.cells.header import read_cell, read_header
 from oswirepath.cells.netlist import flat_cell, short_stubs
 

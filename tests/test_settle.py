@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from oswirepath.cells.characterize import tran_stop_ps
+from oswirepath.cells.measure import tran_stop_ps
 
 CASE = Path(__file__).resolve().parent / "cases" / "settle_short.sp"
 SETTLE_PS, STEP_PS = 5641.09, 2.0

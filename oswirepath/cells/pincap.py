@@ -7,7 +7,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..tools import templates
-from .characterize import CharacterizeError, run_ngspice, tran_stop_ps
+from .measure import tran_stop_ps
+from .session import CharacterizeError, run_ngspice
 
 SERIES_OHMS = 15e3
 STEP_PS = 10.0

@@ -1,0 +1,133 @@
+"""Deck figures of one transient and the reading of its measurements."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from .arcs import ArcState
+from .session import CharacterizeError
+
+# A settled output lies within this share of the swing from its rail.
+SETTLE_SHARE = 0.02
+MAX_DOUBLINGS = 3
+START_PS = 10.0
+PINCAP_SLEW_PS = 20.0
+
+# The last time point of a transient can fall just short of its stop time, and a measurement
+# there fails as out of interval, so every transient runs a few steps past the settle check.
+TRAN_MARGIN_STEPS = 4
+
+
+def tran_stop_ps(settle_ps: float, step: float) -> float:
+    """Stop time of a transient whose settled level is read at settle_ps."""
+    return settle_ps + TRAN_MARGIN_STEPS * step
+
+
+@dataclass(frozen=True)
+class Point:
+    state: ArcState
+    slew: float
+    load: float
+
+    def label(self, cell: str) -> str:
+        when = self.state.when or "no side inputs"
+        return (f"{cell} arc {self.state.pin}->{self.state.output} state {when} "
+                f"point slew {self.slew:g} ps load {self.load:g} fF")
+
+
+MEASURES = ("d1", "t1", "s1", "d2", "t2", "s2", "q1", "q2")
+
+
+def parse_results(output: str) -> dict[int, dict[str, float | None]]:
+    """Read the '@ ID name value ...' lines; a measurement that failed has no value."""
+    results = {}
+    for line in output.splitlines():
+        if not line.startswith("@ ") or line.split()[:2] == ["@", "end"]:
+            continue
+        words = line.split()[1:]
+        try:
+            run_id = int(words[0])
+        except ValueError:
+            raise CharacterizeError(f"unparsed result line: {line!r}") from None
+        values: dict[str, float | None] = {}
+        name = None
+        for word in words[1:]:
+            if word in MEASURES:
+                name = word
+                values[name] = None
+                continue
+            if name is None or values[name] is not None:
+                raise CharacterizeError(f"unparsed result line: {line!r}")
+            try:
+                values[name] = float(word)
+            except ValueError:
+                raise CharacterizeError(f"garbled value {word!r} for {name} in {line!r}") from None
+        results[run_id] = values
+    return results
+
+
+def read_rows(output: str, entries: list[dict], holds: list[float], vdd: float, where: Path) -> list[dict | None]:
+    """Table rows of one round in the order of its entries; None where a measurement is missing or
+    the output has not settled at its rail."""
+    raw = parse_results(output)
+    results = []
+    results = []
+    for entry, hold in zip(entries, holds, strict=True):
+        values = raw.get(entry["id"])
+        if values is None:
+            raise CharacterizeError(f"no result line for {entry['label']} in the logs of {where}")
+        needed = ["d1", "t1", "s1", "d2", "t2", "s2"] + (["q1", "q2"] if entry["charge"] else [])
+        if any(values.get(key) is None for key in needed):
+            results.append(None)
+            continue
+        first_rail = vdd if entry["first"] == "rise" else 0.0
+        second_rail = vdd if entry["second"] == "rise" else 0.0
+        if (abs(values["s1"] - first_rail) > SETTLE_SHARE * vdd
+                or abs(values["s2"] - second_rail) > SETTLE_SHARE * vdd):
+            results.append(None)
+            continue
+        row = {
+            f"cell_{entry['first']}": values["d1"] * 1e12,
+            f"{entry['first']}_transition": values["t1"] * 1e12,
+            f"cell_{entry['second']}": values["d2"] * 1e12,
+            f"{entry['second']}_transition": values["t2"] * 1e12,
+            "hold_ps": hold,
+        }
+        if entry["charge"]:
+            # The source's branch current flows into its + node, so the charge it delivers is -q.
+            row["rise_capacitance"] = -values["q1"] / vdd * 1e15
+            row["fall_capacitance"] = values["q2"] / vdd * 1e15
+        results.append(row)
+    return results
+
+
+STEP_FLOOR_PS = 0.2
+STEP_RAMP_CAP_PS = 2.0
+STEP_CAP_PS = 5.0
+
+
+def step_ps(slew: float, edge_ps: float | None = None) -> float:
+    """Largest time step: a twentieth of the input ramp, between 0.2 and 2 ps, or a twentieth of
+    the fastest the output edge can be at this load, up to 5 ps, whichever is larger.
+
+    The 2 ps limit holds wherever the output may switch fast, which a slow ramp into a light load
+    does (INVx1 R at 160 ps and 0.36 fF: a 5 ps limit moved the fall transition by 0.35 ps). A fast
+    ramp into a heavy load gives a slow output, and there a fine step through its long window only
+    lengthens the run. The input ramp is cut into pieces whose corners are breakpoints, so ngspice
+    steps finely while the input moves whatever this limit is.
+    """
+    ramp = min(STEP_RAMP_CAP_PS, max(STEP_FLOOR_PS, slew / 0.8 / 20.0))
+    if edge_ps is None:
+        return ramp
+    return max(ramp, min(STEP_CAP_PS, edge_ps / 20.0))
+
+
+# The probe only sizes the windows, so it runs on the coarsest step.
+PROBE_STEP_PS = STEP_CAP_PS
+
+# Print step of every transient, which sets ngspice's first step to a tenth of it.
+FIRST_STEP_PS = 0.05
+
+# Pieces of each input ramp; the breakpoints between them keep the step to a twentieth of the ramp.
+RAMP_SEGMENTS = 20
