@@ -23,7 +23,7 @@ of ``signoff/pending`` (see `Sign-off`_).
 Kit facts
 ---------
 
-``oswirepath.kit`` finds the kit from ``FLOW_HOME`` and ``PDK_ROOT`` and checks that every
+``oswirepath.cells.kit`` finds the kit from ``FLOW_HOME`` and ``PDK_ROOT`` and checks that every
 file below exists before a run starts. The Liberty pattern must match exactly one file for
 each cell, and a missing variable or file stops the run with its name.
 
@@ -50,7 +50,7 @@ each cell, and a missing variable or file stops the run with its name.
      - ``$FLOW_HOME/platforms/asap7/setRC.tcl``
      - checked now, read by the later SPEF writer
 
-``oswirepath.header`` reads the library header with liberty-parser and keeps these facts.
+``oswirepath.cells.header`` reads the library header with liberty-parser and keeps these facts.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ our tools:
   subcircuit call as the cell name. Continuation lines and trailing ``$X=`` comments
   therefore make it report missing subcircuits.
 
-``oswirepath.netlist`` writes one flat subcircuit per cell instead. Every parasitic
+``oswirepath.cells.netlist`` writes one flat subcircuit per cell instead. Every parasitic
 subcircuit is inlined, each transistor is renamed with an N in front (``M0`` becomes
 ``NM0``) and loses ``W=``, comments are stripped and each element sits on one line. The same
 file feeds the characteriser, which keeps it as ``cell.sp`` in the cell's build folder, and
@@ -120,7 +120,7 @@ within 0.1% in both delays and both transitions.
 Arcs and side states
 --------------------
 
-``oswirepath.arcs`` parses each output's Liberty function. For every input it tries every
+``oswirepath.cells.arcs`` parses each output's Liberty function. For every input it tries every
 level of the other inputs, and a state in which toggling the input toggles the output
 becomes an arc state with the sense of that toggle. Each arc state is written as its own
 timing group with a ``when`` condition in Liberty form and the same condition as
@@ -199,7 +199,7 @@ netlist, sources and loads) once and stays up for the whole cell. The probe, the
 window doubling and every interval-check round are fed to it in pipe mode (``ngspice -p``) as
 blocks of ``alterparam``, ``reset``, ``tran`` and ``meas`` commands from
 ``templates/characterize_runs.sp``, so the models load exactly once per cell. Each block ends
-with an echo of its own end marker, and ``oswirepath.characterize.SpiceSession`` reads the
+with an echo of its own end marker, and ``oswirepath.cells.session.SpiceSession`` reads the
 output up to that marker. The commands go in from a second thread, because ngspice prints
 while it reads and both pipes would otherwise fill. Note that piped commands keep their case
 while the circuit text is lowered, so every parameter and node name in a block is lower case
@@ -216,10 +216,20 @@ capacitor, and only the output of the arc is loaded. The process runs on one thr
 
 The circuit asks for the KLU solver (``.option klu``). With the default Sparse solver, FAx1
 A->SN with B and CI low took 25 Newton iterations per time point at a 0.3125 ps limit and ran
-for minutes. We tried a 1 Tohm shunt on every node as well (``rshunt``), because some FAx1 states
-find their operating point only through a transient operating point of some 17,000 iterations,
-but with the shunt FAx1 R stopped on "timestep too small" within the first picosecond in 8% of
-its grid points and took 10 s on others, so the circuit has none.
+for minutes.
+
+FAx1 carries two stub resistors of 10 micro-ohm (``r_7_16`` and ``r_8_19`` in every flavour),
+and the next smallest resistor of the kit is 0.031 ohm. With A and B low and CI high, node
+``N_7_1`` of FAx1 R sits near 0.65 V, held there by leakage of about 10 pA. Through the stub's
+1e5 S, one rounding step of that node voltage already moves about 10 pA, over ngspice's 1 pA
+current tolerance, so Newton never settled the operating point. Gmin and source stepping
+failed too, and every point of the four states that start there fell back to a transient
+operating point of some 16,500 iterations. Node sets on every node at the exact solution did
+not help, and a 1 Tohm shunt on every node (``rshunt``) made FAx1 R stop on "timestep too
+small" in 8% of its grid points. The characteriser therefore simulates every resistor under
+1 mohm as a short (``short_stubs``), which only FAx1 has. ``write_flat`` does the same, so the
+path decks of ``write_path_spice`` play back the circuit that was characterised. Since then
+every FAx1 state starts from a DC operating point, in at most 367 iterations (L, inputs 010).
 
 Each transient drives the switching input with a straight ramp up and then a straight ramp
 down, which gives both output edges in one run. A ramp runs from 0 to 100% of the swing in
@@ -325,7 +335,7 @@ of a switching output.
 
 The second simulation drives the pin from a 1 ps step through a 15 kohm resistor, with the
 side inputs at their state and the smallest load on the output (``templates/pincap_series.sp``,
-``oswirepath.pincap``). The run gives two figures. A linear
+``oswirepath.cells.pincap``). The run gives two figures. A linear
 capacitor reaches 50% after R C ln 2, so the 50% charging time gives C = t50 / (R ln 2), and a
 zero-volt source in series with the resistor carries the current whose integral over the
 swing, divided by the swing, gives C as well. A plain 0.6 fF capacitor in place of the cell
@@ -363,7 +373,7 @@ Starting grid
 -------------
 
 Each cell starts from the kit's grid of the same cell, which stays a subset of ours so that
-the kit comparison needs no interpolation on our side. ``oswirepath.tables`` extends it to
+the kit comparison needs no interpolation on our side. ``oswirepath.cells.tables`` extends it to
 reach the slews and loads of the later study, and adds 60, 120 and 240 ps to shorten the
 slew intervals in which bilinear interpolation misses most.
 
@@ -407,7 +417,7 @@ Interval check
 Sign-off compares every table with ngspice at a grid point and between points, within 5% or
 2 ps, whichever is larger. A fresh characterisation therefore checks each table between its
 points before the cell is written, and adds points where it misses
-(``oswirepath.interval``).
+(``oswirepath.cells.interval``).
 
 Linear interpolation over an interval of width h misses a smooth curve at its centre by
 h\ :sup:`2`/8 times the second derivative. Bilinear interpolation is exact in the cross term,
@@ -507,7 +517,8 @@ a merge never runs ngspice.
        Liberty fault
    * - ``make rechar-CELL``
      - one committed cell characterised again on its committed grid, written and merged, the
-       build of a netlist fault
+       build of a netlist fault. For FAx1 R only the CI->CON pin pair runs again, and its
+       timing groups are spliced into the committed file (see `Sign-off`_)
    * - ``make report``
      - the kit error tables and histograms of ``doc/results`` from the last sign-off run
    * - ``make signoff``
@@ -518,6 +529,17 @@ a merge never runs ngspice.
 Each ngspice job is one make target in its own folder, so ``make -j`` is the only job
 control. The ``RUN`` variable prefixes every characterisation, which lets a cluster
 scheduler take the jobs (``make -j RUN="srun -n1 -c1"``).
+
+The code is split by side. ``oswirepath/cells`` holds the cell side: ``kit``, ``header``,
+``netlist``, ``arcs``, ``tables``, ``interval``, ``liberty``, ``pincap``, ``mapping``,
+``report`` and the characteriser, which is ``session`` (the ngspice process and its CPU
+accounting), ``measure`` (the deck figures of a transient and the reading of its
+measurements), ``rounds`` (the interval-check rounds) and ``characterize`` (probe, grid and
+window doublings). ``oswirepath/paths`` holds ``wires``, ``spef``, ``spefcheck``, ``designs``,
+``sta`` and ``timing``, the timing of one design and the pending rows it must meet.
+``oswirepath/tools.py`` renders the templates and runs Yosys and OpenSTA for both sides, and
+``oswirepath/cli.py`` holds one short function per command. The path side reads the cell
+side's kit, header and arc modules, and the cell side never imports the path side.
 
 
 Example
@@ -557,7 +579,7 @@ Pin A has only this side state, so its ``capacitance`` is the rise value, 0.332 
 Kit error report
 ----------------
 
-``make report`` runs ``oswirepath.report`` on the last sign-off run. It reads the sign-off's
+``make report`` runs ``oswirepath.cells.report`` on the last sign-off run. It reads the sign-off's
 comparison of our tables with the kit's (``models/reference.tt.csv``, one row per table entry)
 and the ``table_ps`` and ``ngspice_ps`` of the ``arcs`` items in ``report.json``, and writes
 ``doc/results/kit_error.rst`` with one histogram image per flavour beside it. The error against
@@ -597,7 +619,7 @@ Path timing
 
 The second use case times small designs of our own cells in OpenSTA with wires of known
 length. A design is a chain of 4 to 12 stages from the cells of one flavour library, drawn by
-``oswirepath.designs`` from a seed. It starts at input port ``in`` through an INVx1 launch
+``oswirepath.paths.designs`` from a seed. It starts at input port ``in`` through an INVx1 launch
 stage and ends at an INVx1 receiver that drives output port ``out``. Each stage between them
 takes a cell, one output and one arc state of that output, all drawn by the seed, so the same
 seed gives the same chain in every flavour. The chain leaves FAx1 out while FAx1 is out of the
@@ -629,7 +651,7 @@ log points from 0.162 to 200 um cut to three digits (0.162, 0.357, 0.787, 1.73, 
 Wires and SPEF
 ~~~~~~~~~~~~~~
 
-``oswirepath.wires`` reads the resistance and capacitance of M1, M2 and M3 and the resistance
+``oswirepath.paths.wires`` reads the resistance and capacitance of M1, M2 and M3 and the resistance
 of the V1 and V2 vias from ``$FLOW_HOME/platforms/asap7/setRC.tcl``, in kohm and fF per micron
 as the kit's Liberty units give them. A missing layer line, a value that is not a positive
 number or a line it cannot read stops with the file and line named.
@@ -686,7 +708,7 @@ vias. An unknown scenario name stops the run.
      - 4.076
      - 4.107
 
-``oswirepath.spef`` writes one ``*D_NET`` for each wire in ohms and femtofarads
+``oswirepath.paths.spef`` writes one ``*D_NET`` for each wire in ohms and femtofarads
 (``*R_UNIT 1 OHM``, ``*C_UNIT 1 FF``) with a ``*CONN`` entry for the driver and receiver pins.
 An M1 wire is one M1 segment. A metals 2-3 wire runs from the driver pin through a V1 via, half
 its length on M2, a V2 via, half on M3 and a V1 via into the receiver pin, as the plan gives it.
@@ -699,7 +721,7 @@ The ``spef`` bench (``oswirepath spef-bench``, a ``[[bench]]`` with ``command`` 
 ``signoff/oswirepath.toml``) writes nine fixed nets, M1 at rho4 and metals 2-3 at rho4 and
 rho5, each at 0.162, 5 and 200 um (4, 10 and 20 sections). It reads every ``*RES`` and
 ``*CAP`` value back from the written file by the file's own units and compares each net's
-totals with a hand figure from ``oswirepath.spefcheck``, which uses no writer code: length times
+totals with a hand figure from ``oswirepath.paths.spefcheck``, which uses no writer code: length times
 the per-micron value times the multiplier, plus two V1 and one V2 via on metals 2-3. It prints
 ``hand_error_pct``, the worst error over nets and over R and C, which the locked
 ``spef_hand`` row holds to 0.5%. The hand figure of the 200 um metals 2-3 net at rho5 is
@@ -731,41 +753,50 @@ delays the graph stored against the arrivals that the search propagated.
 
 For each gate the script then runs ``report_dcalc -from`` the input pin ``-to`` the output pin.
 OpenSTA prints one block for each arc of the pin pair, in an order of its own and with no
-``when`` label. A block is known by its table: it prints the two slew and two load indices
-around the lookup and the four table entries there, and these are matched with the timing
-groups of the cell's Liberty. The default arc's table equals that of its worst state, so a block
-can hold two groups' tables. Among the blocks of the path's edges that hold the table of the
-state used, we list the one whose ``Delay`` equals the gate delay within 0.01 ps, and a stage
-with no such block fails.
+``when`` label. A block is known by its tables: for the delay and for the slew it prints the
+two slew and two load indices around the lookup and the four entries there, and both are matched
+with the timing groups of the cell's Liberty. The delay table alone is not enough. For AOI22xp33
+R A1 falling the fixture ``tests/fixtures/timing/path_R_aoi22_a1.stages.log`` holds four blocks
+at the same edges and input slew (59.89, 58.51, 59.89 and 48.16 ps), and the default arc's
+delay table equals that of its worst state while its slew table can come from another state.
+That slew table moves the effective capacitance, so the default block of MAJIxp5 L B->Y on
+``path_L_7_m2m3_90p6`` prints 177.33 ps against 177.40 ps for its state. The block listed for a
+stage is therefore the one whose two tables are those of the design's state. Its edges must be
+the stage's and its printed input transition must equal the path's slew at the input pin within
+0.01 ps, or the design fails.
+
+The stage's STA gate delay is the delay that the timing graph holds for the enabled arc, and
+its wire delay the graph's delay of the wire arc. The table lists the ``report_dcalc`` delay
+beside the gate delay. Where the driver's reduced pi model has C2 > 0, or the stage has no
+parasitics, the two must agree within 0.01 ps, and a stage that misses fails the design.
 
 The stage table then holds, for each stage, the cell, the arc and its ``when``, the output
 edge, the input slew from the path API, the load that the block looked up (OpenSTA's effective
-capacitance), the STA gate delay, the graph's arc delay, the listed ``report_dcalc`` delay, the
-STA wire delay of the net the stage drives (driver pin to receiver pin) and an off-table flag
-when the block's input transition or load lies outside the index range of that pin pair in
-``lib/cells``. Every sta run fails on any line that starts with Warning or Error, so every
-SPEF we write has been read with no warning when a design passes. ``report_parasitic_annotation``
-must name exactly the input ports and the receiver's output as drivers without parasitics, so
-a wire-plan net missing from the SPEF fails the design. Each run empties the design's folder
-first, so no table of an earlier run is left beside new files.
+capacitance), the STA gate delay, the listed ``report_dcalc`` delay, the STA wire delay of the
+net the stage drives (driver pin to receiver pin) and an off-table flag when the block's input
+transition or load lies outside the index range of that pin pair in ``lib/cells``. Every sta
+run fails on any line that starts with Warning or Error, so every SPEF we write has been read
+with no warning when a design passes. ``report_parasitic_annotation`` must name exactly the
+input ports and the receiver's output as drivers without parasitics, so a wire-plan net
+missing from the SPEF fails the design. Each run empties the design's folder first, so no
+table of an earlier run is left beside new files.
 
-On metal 1 past the shortest length no block gives the gate delay. M1 carries no capacitance
-in the flow's RC settings, so the driver's pi model has C2 = 0 and all the load sits behind the
-wire resistance. OpenSTA then times the gate with a delay that ``report_dcalc`` does not
-print: the block of the right state shows the effective capacitance equal to C1 and the table
-value there, while the graph holds the delay that the path used. In the CI sample the gap is
-0.14 to 0.19 ps at 18.6 um and grows to 2.2 ps at 200 um (NAND2xp33 R, B to Y, 19.50 ps in the
-graph and on the path against 21.70 ps printed). All DMP calculators and ``prima`` gave the
-same gaps, and ``ccs_ceff`` crashed in ``report_dcalc`` on our tables, which carry no CCS. Such
-a stage fails as the plan asks: it keeps its row with no listed delay and no off-table flag,
-and the table says by how much it missed. The graph's arc still identifies its state and its
-delay, so the sum check runs for every design. The locked pending list takes no new keys, so
-each design with a failed stage is named with its worst gap, as ``path_R_8_m1_200 (2.200 ps)``,
-in the reason of ``oswirepath:spec:path_error``, the row of the path correlation that will read
-these tables. ``oswirepath timing`` fails on a design with failed stages that the row does not
-name, on a gap past the named one, and on a named design whose stages all pass. The nine metal
-1 designs of the sample at 18.6, 90.6 and 200 um are named there now. The gap grows with the
-resistivity multiplier, so each scenario of the study will meet it again.
+Metal 1 is the exception. M1 carries no capacitance in the flow's RC settings, so the driver's
+pi model has C2 = 0 and all the load sits behind the wire resistance. Below C2 = 1e-3 C1
+OpenSTA's dmp calculator uses its zero-C2 model, whose delay is the 50% crossing at the driver
+pin with Rpi shielding C1, but ``report_dcalc`` prints the plain table value at Ceff = C1. The
+graph's figure is the one that reaches the arrival, so the gap is a reporting fault of the tool
+and not of our tables. ``test_metal1_report_dcalc_prints_our_table_at_c1`` shows it on the
+committed log of ``path_R_8_m1_200``: for NAND2xp33 R B->Y rising, the bilinear value of our
+own table at the printed slew (22.61 ps) and C1 (0.8314 fF), worked by hand, equals the
+printed 21.70 ps within 0.01 ps, while the graph holds 19.50 ps. In the CI sample the gap is
+0.14 to 0.19 ps at 18.6 um and grows to 2.2 ps at 200 um. A stage where the printed C2 is 0
+and the two figures differ keeps its row and is reported with its gap, and each design with
+such a stage stands in ``signoff/pending`` as ``stages:SCENARIO/DESIGN`` with its worst gap in
+that scenario, so a drift in one scenario is not hidden by a larger gap in another.
+``oswirepath timing`` fails on such a design with no row, on a gap past the listed one and on
+a listed design whose blocks all agree. The nine metal 1 designs of the sample at 18.6, 90.6 and
+200 um stand there for rho4.
 
 SDF
 ~~~

@@ -288,10 +288,9 @@ Rows 8 to 13 are its findings.
        a transient operating point (about 17,000 iterations, 3 to 5 s), but made FAx1 R stop
        near t = 0.5 ps in 8% of its grid points and run two states at 7 to 11 s per point.
      - medium
-     - No shunt. The fallback stays, at 0.5 to 5 s where it occurs (FAx1 R B->CON with A low
-       and CI high averages 2.3 s per point). One operating point per arc state, reused by its
-       points, is the remedy we have not built.
-     - ``make bench`` CPU figures
+     - No shunt. The fallback came from FAx1's 10 micro-ohm stubs and is gone since they are
+       simulated as shorts (seventh round, row 5).
+     - ``make bench`` CPU figures, ``test_every_fax1_input_state_has_a_dc_operating_point``
    * - 6
      - FAx1 could never take a refinement round under its count cap of 3,000: 2,106 grid
        points, 18 probes and a first check of about 160 leave less than the check reserve of
@@ -497,4 +496,66 @@ reproduced rows 1 to 7 with ``oswirepath timing`` at rho1 to rho5, ``report_edge
      - low
      - Only the blocks that hold the table of the state the graph used are listed, and that
        state must be the design's.
-     - ``test_stage_table_other_state_fails``, ``test_matching_block_by_delay``
+     - ``test_stage_table_other_state_fails``, ``test_blocks_of_one_table_with_two_delays_fail``
+
+
+Seventh round: the plan's third review
+--------------------------------------
+
+The plan's third review answered the blocked FAx1 work, the pin capacitance miss and the metal
+1 ``report_dcalc`` gap. Its rows are carried over here with the part that covers each. Rows 1, 3
+and 6 belong to later parts and stay open through their pending rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 29 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The playback deck carries none of FAx1's solver settings, and with a 0.1 ps first step
+       FAx1 R stopped on "timestep too small" in 34 of 117 characterisation runs. About 300 of
+       the study's 1,200 playbacks hold a FAx1 stage.
+     - high
+     - The deck rewrite adds ``.option klu`` and a 0.05 ps print step, and a numerical stop runs
+       once more on Gear with the limit halved.
+     - the playback (``oswirepath:spec:path_error``)
+   * - 2
+     - A ``report_dcalc`` block cannot be told by its edges and input slew: four AOI22xp33 R A1
+       falling blocks at 29.472 ps print 59.89, 58.51, 59.89 and 48.16 ps.
+     - high
+     - The block is picked by the tables it prints, matched with the design state's timing
+       group, and then its edges and input slew are checked. Its delay is listed beside the
+       graph's.
+     - ``test_canned_aoi22_lists_the_block_of_its_state`` (48.16 ps),
+       ``test_metal1_report_dcalc_prints_our_table_at_c1``, ``test_dcalc_input_slew_limit``
+   * - 3
+     - The study's design set needs every cell kind, but a design may use only cells that its
+       library holds.
+     - medium
+     - Every cell kind that the flavour's library holds, and a left-out cell named with its row.
+     - the study (``stress:*``)
+   * - 4
+     - One row per design held one gap for five scenarios (``path_R_8_m1_200``: 2.20 ps at rho4,
+       5.18 ps at rho5), so a drift at rho4 would pass.
+     - medium
+     - Rows are keyed ``stages:SCENARIO/DESIGN`` with that scenario's worst gap.
+     - ``test_timing_pending_rows`` (other scenario named, gap past the listed one)
+   * - 5
+     - FAx1's targets contradicted its measured 1.05 s per transient, and no step to 0.6 s was
+       named.
+     - medium
+     - FAx1's cap is 4,000 with up to four rounds. The transient operating point of some
+       16,500 iterations came from two 10 micro-ohm stubs, now simulated as shorts, which took
+       FAx1 R from 0.92 to 0.63 CPU s per transient on its starting grid.
+     - ``make bench`` and the fresh library run in `Measured so far` of ``doc/design.rst``
+   * - 6
+     - STA is pessimistic on every played path (7.5% on ``path_L_7_m1_0p162``, 15.0% on
+       ``path_R_8_m1_200`` at rho4), because the full-swing pin capacitance includes Miller
+       charge that flows after the receiver passes mid-rail.
+     - high
+     - Three pin capacitance figures and a single-stage bench choose the one written.
+     - the pin capacitance work (``pincap:hand_check``), then the ``paths`` bench
