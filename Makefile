@@ -66,10 +66,10 @@ recell-%: $(VENV)/stamp
 RECHAR_PAIRS_FAx1_ASAP7_75t_R := CI->CON
 
 rechar-%: $(VENV)/stamp
-	rm -rf build/char/$*
-	$(RUN) $(OSW) characterize $* --out build/char/$* --grid lib/cells/$*.lib \
+	rm -rf build/rechar/$*
+	$(RUN) $(OSW) characterize $* --out build/rechar/$* --grid lib/cells/$*.lib \
 		$(if $(RECHAR_PAIRS_$*),--pairs $(foreach pair,$(RECHAR_PAIRS_$*),'$(pair)'))
-	$(OSW) liberty $* --char build/char/$* --out lib/cells/$*.lib \
+	$(OSW) liberty $* --char build/rechar/$* --out lib/cells/$*.lib \
 		$(if $(RECHAR_PAIRS_$*),--keep lib/cells/$*.lib)
 	$(MAKE) merge
 
@@ -112,7 +112,7 @@ designs: merge
 
 # SPEF, OpenSTA timing and the stage table of every sample design at nominal resistance
 timing: merge
-	$(OSW) timing $(TIMING_SAMPLE) --scenario rho4
+	$(OSW) timing $(TIMING_SAMPLE) --scenario rho4 --complete
 
 clean:
 	rm -rf build

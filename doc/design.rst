@@ -439,8 +439,10 @@ carries at least a quarter of the predicted miss, or on both where the predictio
 The new index belongs to the pin pair, not to the single table. The default arc takes the
 largest state value at each point, so every state of the pin pair must be measured there, and
 all states and the default arc share one index. Only the new points are simulated, for every
-state of the pin pair. There are at most two such rounds and at most 20 points on an axis, and
-after the last round the check runs once more. A table that still misses the bound itself at a
+state of the pin pair. There are at most four such rounds and at most 20 points on an axis, and
+after the last round the check runs once more, so a cell sees at most five checks. Each round
+is taken only if its new points and the next check's reserve fit under the cell's count cap
+(1,500 transients, AOI22xp33 3,000 and FAx1 4,000). A table that still misses the bound itself at a
 checked point keeps its cell out of the library. ``oswirepath liberty`` then writes
 ``build/cells/CELL.miss`` instead of the cell, holding the row for ``signoff/pending`` with the
 measured error in this form::

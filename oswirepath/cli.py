@@ -293,7 +293,7 @@ def command_design(args):
 def command_timing(args):
     """Time each design; a design whose stages or SDF miss must stand in signoff/pending, and only then."""
     failed = path_timing.time_designs(args.designs, args.scenario, Path(args.libraries), Path(args.cells),
-                                      Path(args.out), Path(args.pending), args.kit)
+                                      Path(args.out), Path(args.pending), args.kit, args.complete)
     if failed:
         for line in failed:
             print(f"oswirepath timing: {line}", file=sys.stderr)
@@ -371,6 +371,8 @@ def main(argv=None):
     timing.add_argument("--cells", default="lib/cells")
     timing.add_argument("--out", default="build/timing")
     timing.add_argument("--pending", default="signoff/pending")
+    timing.add_argument("--complete", action="store_true",
+                        help="the designs are the whole set for the scenario's stages rows, so a row for another fails")
     timing.set_defaults(run=command_timing)
 
     spef_bench = sub.add_parser("spef-bench", help="SPEF totals of fixed nets against a hand calculation")

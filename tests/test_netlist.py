@@ -309,3 +309,56 @@ def test_written_path_cells_carry_the_shorts(tmp_path):
     text = out.read_text()
     assert "r_7_16 " not in text and "r_8_19 " not in text
     assert flat_cell(kit_netlist("R"), "INVx1_ASAP7_75t_R").text(kit_netlist("R").name) in text
+
+
+def fax1_deck(name: str, models: Path, cell: str) -> str:
+    # B->CON with A low and CI high, the state whose operating point the stubs broke. With its
+    # stubs the kit circuit stops on "timestep too small" at 2.8 ps under the trapezoidal rule
+    # and at 758 ps under Gear, so both run on Gear and stop at 600 ps.
+    return f"""* FAx1 B->CON transient, {name} netlist
+.include {models}
+.include {name}.sp
+.temp 25
+.option klu method=gear
+
+vdd vdd 0 0.7
+vss vss 0 0
+va a 0 0
+vci ci 0 0.7
+vb b 0 pwl(0 0 50p 0 75p 0.7 400p 0.7 425p 0)
+cload con 0 1.44f
+xdut vss vdd a b ci con sn {cell}
+
+.tran 0.05p 600p 0 0.2p
+.meas tran fall_delay trig v(b) val=0.35 rise=1 targ v(con) val=0.35 fall=1
+.meas tran rise_delay trig v(b) val=0.35 fall=1 targ v(con) val=0.35 rise=1
+.meas tran fall_transition trig v(con) val=0.63 fall=1 targ v(con) val=0.07 fall=1
+.meas tran rise_transition trig v(con) val=0.07 rise=1 targ v(con) val=0.63 rise=1
+
+.control
+set num_threads=1
+run
+.endc
+.end
+"""
+
+
+@pytest.mark.ngspice
+def test_fax1_with_shorted_stubs_matches_hierarchy(tmp_path):
+    cell = "FAx1_ASAP7_75t_R"
+    root = pdk_root()
+    models = root / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
+    osdi = root / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    (tmp_path / ".spiceinit").write_text(f"osdi {osdi}\n")
+    (tmp_path / "hierarchical.sp").write_text(hierarchical_cell(cell, "R"))
+    shorted, removed = short_stubs(flat_cell(kit_netlist("R"), cell))
+    assert removed == ["r_7_16", "r_8_19"]
+    (tmp_path / "flat.sp").write_text(shorted.text(kit_netlist("R").name))
+    for name in ("hierarchical", "flat"):
+        (tmp_path / f"{name}_deck.sp").write_text(fax1_deck(name, models, cell))
+
+    hierarchical = run_ngspice(tmp_path, "hierarchical_deck.sp")
+    flat = run_ngspice(tmp_path, "flat_deck.sp")
+    for name in MEASUREMENTS:
+        assert 1e-12 < hierarchical[name] < 200e-12, (name, hierarchical[name])
+        assert flat[name] == pytest.approx(hierarchical[name], rel=1e-3), name

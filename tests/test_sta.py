@@ -427,7 +427,9 @@ def fake_timing(name: str, problems: list[StageMiss]) -> Timing:
 
 @pytest.mark.parametrize("problems, misses, listed, failure", [
     ([ZERO_C2], [], [f"stages:rho4/path_fake   {REASON}; worst gap 0.188 ps"], None),
-    ([ZERO_C2], [], [f"stages:rho4/path_fake   {REASON}; worst gap 0.189 ps"], None),
+    ([ZERO_C2], [], [f"stages:rho4/path_fake   {REASON}; worst gap 0.1884 ps"], None),
+    ([ZERO_C2], [], [f"stages:rho4/path_fake   {REASON}; worst gap 0.1876 ps"], None),
+    ([ZERO_C2], [], [f"stages:rho4/path_fake   {REASON}; worst gap 0.189 ps"], "gives 0.189 ps"),
     ([ZERO_C2], [], [], "has no row stages:rho4/path_fake"),
     ([ZERO_C2], [], [f"stages:rho4/path_other   {REASON}; worst gap 0.188 ps"], "has no row stages:rho4/path_fake"),
     ([ZERO_C2], [], [f"stages:rho5/path_fake   {REASON}; worst gap 0.188 ps"], "has no row stages:rho4/path_fake"),
@@ -436,12 +438,15 @@ def fake_timing(name: str, problems: list[StageMiss]) -> Timing:
     ([ZERO_C2], [], [f"stages:rho4/path_fake   worst gap 0.188 ps, worst gap 0.2 ps"], "worst gap N ps"),
     ([ZERO_C2, WITH_C2], [], [f"stages:rho4/path_fake   {REASON}; worst gap 0.188 ps"], "where no gap is allowed"),
     ([], [], [f"stages:rho4/path_fake   {REASON}; worst gap 0.188 ps"], "drop stages:rho4/path_fake"),
+    ([WITH_C2], [], [f"stages:rho4/path_fake   {REASON}; worst gap 0.188 ps"], "where no gap is allowed"),
     ([], [SDF_MISS], ["formats:sdf   why it waits"], None),
     ([], [SDF_MISS], [], "formats:sdf is not in"),
     ([], [], ["formats:sdf   why it waits"], "drop formats:sdf"),
-], ids=["stages named", "stages named with a larger gap", "stages unnamed", "other design named",
+], ids=["stages named", "listed gap just above", "listed gap just below", "listed gap past above",
+        "stages unnamed", "other design named",
         "other scenario named", "gap past the named one", "named without its gap", "named with two gaps",
-        "gap where C2 > 0", "stages stale", "sdf listed", "sdf unlisted", "sdf stale"])
+        "gap where C2 > 0", "stages stale", "gap where C2 > 0 on a listed design", "sdf listed", "sdf unlisted",
+        "sdf stale"])
 def test_timing_pending_rows(monkeypatch, tmp_path, capsys, problems, misses, listed, failure):
     monkeypatch.setattr(path_timing, "time_one", lambda path, *args: (fake_timing(path.stem, problems), misses))
     pending = tmp_path / "pending"
@@ -459,6 +464,27 @@ def test_timing_pending_rows(monkeypatch, tmp_path, capsys, problems, misses, li
     else:
         assert code == 1, f"pending {listed} should fail with {failure!r}, it passed"
         assert failure in errors, f"expected {failure!r} in: {errors}"
+    if failure == "where no gap is allowed":
+        assert "drop" not in errors, errors
+
+
+@pytest.mark.parametrize("complete, failure", [(True, "did not time"), (False, None)])
+def test_row_of_a_design_not_timed(monkeypatch, tmp_path, capsys, complete, failure):
+    monkeypatch.setattr(path_timing, "time_one", lambda path, *args: (fake_timing(path.stem, [ZERO_C2]), []))
+    pending = tmp_path / "pending"
+    pending.write_text(f"stages:rho4/path_fake   {REASON}; worst gap 0.188 ps\n"
+                       f"stages:rho4/path_other   {REASON}; worst gap 0.5 ps\n")
+    arguments = ["timing", "path_fake.toml", "--pending", str(pending), "--out", str(tmp_path / "out")]
+    try:
+        cli.main(arguments + (["--complete"] if complete else []))
+        code = 0
+    except SystemExit as stopped:
+        code = stopped.code
+    errors = capsys.readouterr().err
+    if failure is None:
+        assert code == 0, errors
+    else:
+        assert code == 1 and "stages:rho4/path_other" in errors and failure in errors, errors
 
 
 @pytest.mark.parametrize("shift, fails", [(0.0095, False), (0.0105, True)])

@@ -72,7 +72,6 @@ def read_rows(output: str, entries: list[dict], holds: list[float], vdd: float, 
     the output has not settled at its rail."""
     raw = parse_results(output)
     results = []
-    results = []
     for entry, hold in zip(entries, holds, strict=True):
         values = raw.get(entry["id"])
         if values is None:

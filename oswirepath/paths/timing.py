@@ -21,6 +21,8 @@ from .wires import WireError, WireRC, read_rc, scenario
 GAP_DIGITS_PS = 0.0005
 
 _GAP = re.compile(r"\bworst gap ([0-9]+(?:\.[0-9]+)?) ps\b")
+STAGE_REASON = ("OpenSTA 3.1.0 report_dcalc prints the table at Ceff = C1 for a metal 1 driver whose pi model has "
+                "C2 = 0, while the timing graph holds a smaller delay")
 
 
 class PendingError(Exception):
@@ -95,25 +97,31 @@ def judge_stages(timing: Timing, scenario_name: str, gaps: dict[str, float], pen
     failures = [f"{name}: {miss}, where no gap is allowed" for miss in timing.problems if not miss.zero_c2]
     zero = [miss.gap_ps for miss in timing.problems if miss.zero_c2]
     if zero:
+        # the row records the gap as measured, so a drift either way shows
         worst = max(zero)
         if name not in gaps:
             failures.append(f"{name}: report_dcalc is {worst:.3f} ps off the graph where C2 = 0 and {pending} "
                             f"has no row {key}")
-        elif worst > gaps[name] + GAP_DIGITS_PS:
+        elif abs(worst - gaps[name]) > GAP_DIGITS_PS:
             failures.append(f"{name}: report_dcalc is {worst:.3f} ps off the graph where C2 = 0, {key} in "
                             f"{pending} gives {gaps[name]:.3f} ps")
-    elif name in gaps:
+    elif name in gaps and not timing.problems:
         failures.append(f"{name}: every report_dcalc block agrees with the graph, drop {key} from {pending}")
     return failures
 
 
 def time_designs(paths: list[str], scenario_name: str, libraries: Path, cells: Path, out: Path,
-                 pending: Path, kit_name: str) -> list[str]:
-    """Time each design, print its stage table, and return every failure."""
+                 pending: Path, kit_name: str, complete: bool = False) -> list[str]:
+    """Time each design, print its stage table, and return every failure.
+
+    A complete run times every design that the scenario's stage rows may name, so a row for a
+    design it did not time is stale.
+    """
     rc = read_rc(kitmod.find_kit(kit_name).setrc)
     rows = pending_rows(pending)
     gaps = listed_gaps(rows, scenario_name)
-    failed, sdf_misses, stage_misses = [], {}, {}
+    failed, sdf_misses, stage_misses, rows_found = [], {}, {}, {}
+    timed = set()
     for number, path in enumerate(paths, 1):
         print(f"[{number}/{len(paths)}] {path} at {scenario_name}", flush=True)
         try:
@@ -121,11 +129,16 @@ def time_designs(paths: list[str], scenario_name: str, libraries: Path, cells: P
         except (DesignError, TimingError, WireError, HeaderError) as error:
             print(f"  failed: {error}", flush=True)
             failed.append(f"{path} ({error})")
+            timed.add(Path(path).stem)
             continue
         print(stamod.format_table(timing), flush=True)
         name = timing.design.name
+        timed.add(name)
         if timing.problems:
             stage_misses[name] = max(miss.gap_ps for miss in timing.problems)
+            zero = [miss.gap_ps for miss in timing.problems if miss.zero_c2]
+            if zero:
+                rows_found[name] = max(zero)
             print(f"  {len(timing.problems)} of {len(timing.rows)} stages off report_dcalc, worst "
                   f"{stage_misses[name]:.3f} ps", flush=True)
         failed += judge_stages(timing, scenario_name, gaps, pending)
@@ -139,9 +152,16 @@ def time_designs(paths: list[str], scenario_name: str, libraries: Path, cells: P
         failed.append(f"SDF round trip missed in {len(sdf_misses)} designs and formats:sdf is not in {pending}")
     if not sdf_misses and "formats:sdf" in rows and paths and not failed:
         failed.append(f"every SDF round trip passed, drop formats:sdf from {pending}")
+    if complete:
+        failed += [f"{stage_key(scenario_name, name)} in {pending} names a design this run did not time"
+                   for name in sorted(set(gaps) - timed)]
     if stage_misses:
         listing = ", ".join(f"{name} ({worst:.3f})" for name, worst in stage_misses.items())
         print(f"designs off report_dcalc, worst gap in ps: {listing}", flush=True)
+    if rows_found:
+        print("rows these gaps need in signoff/pending:", flush=True)
+        for name, worst in rows_found.items():
+            print(f"{stage_key(scenario_name, name)}   {STAGE_REASON}; worst gap {worst:.3f} ps", flush=True)
     print(f"timed {len(paths)} designs at {scenario_name}: {len(failed)} failures, "
           f"{len(stage_misses)} off report_dcalc, SDF round trip missed in {len(sdf_misses)}", flush=True)
     return failed
