@@ -704,3 +704,48 @@ def test_skipped_command_fails_the_round(monkeypatch, tmp_path):
     with pytest.raises(CharacterizeError, match="skipped a command in probe0"):
         Characterizer(make_setup("INVx1_ASAP7_75t_R"), tmp_path).run()
     assert fake.rounds == ["probe0"]
+
+
+# rounds that take only some pin pairs
+
+def two_pair_run(monkeypatch, tmp_path, bump_a, bump_b, cap):
+    """XOR2xp5 with a miss on each pin pair; a round of one pair costs 16 points and a reserve of 72."""
+    def answer(name, label, first):
+        values = flat_surface()(name, label, first)
+        if point_of(label) == (110.0, 0.9) and " state " in label:
+            values["d1"] += (bump_a if "arc A->Y" in label else bump_b if "arc B->Y" in label else 0.0) * 1e-12
+        return values
+    fake, characterizer, _ = checked_run(monkeypatch, tmp_path, answer, cell="XOR2xp5_ASAP7_75t_L", cap=cap)
+    rounds = [name.split("-")[0] for name in fake.rounds]
+    grown = sorted(pin for (output, pin), grid in characterizer.grids.items() if len(grid[0]) > len(CHECK_SLEWS))
+    return list(dict.fromkeys(rounds)), grown, characterizer
+
+
+# probe 4, grid 48 and a first check of 12 transients come before the first round
+BEFORE_ROUND = 4 + 48 + 12
+
+
+@pytest.mark.parametrize("bumps, first", [((3.0, 6.0), "B"), ((6.0, 3.0), "A")])
+def test_round_takes_the_worst_pair_first(monkeypatch, tmp_path, bumps, first):
+    cap = BEFORE_ROUND + 16 + check_reserve(2)
+    rounds, grown, _ = two_pair_run(monkeypatch, tmp_path, *bumps, cap)
+    assert grown == [first], f"misses {bumps} grew {grown}"
+    assert "refine0_0" in rounds and "refine1_0" not in rounds
+
+
+def test_round_with_no_pair_inside_the_cap_is_not_taken(monkeypatch, tmp_path):
+    cap = BEFORE_ROUND + 16 + check_reserve(2) - 1
+    rounds, grown, characterizer = two_pair_run(monkeypatch, tmp_path, 3.0, 6.0, cap)
+    assert grown == [] and rounds == ["probe0", "grid0", "check0_0"]
+    assert characterizer.interval_frame().query("final")["ratio"].max() > 1.0
+
+
+@pytest.mark.parametrize("extra, both", [(0, True), (-1, False)])
+def test_pair_left_out_is_refined_in_the_next_round(monkeypatch, tmp_path, extra, both):
+    # after one pair's round and its check of 8 transients, the other pair needs 16 points and 72 in reserve
+    cap = BEFORE_ROUND + 16 + 8 + 16 + check_reserve(2) + extra
+    rounds, grown, characterizer = two_pair_run(monkeypatch, tmp_path, 3.0, 6.0, cap)
+    assert grown == (["A", "B"] if both else ["B"])
+    assert ("refine1_0" in rounds) == both
+    final = characterizer.interval_frame().query("final")
+    assert (final["ratio"].max() < 0.8) == both

@@ -113,20 +113,30 @@ class CheckRounds:
             grown = self.refine(last, pairs)
             if not grown:
                 break
-            new_points = [point for pair in grown for state in self.siblings(pair)
-                          for point in self.grid_points(state) if point not in self.done]
 
-            # A round that would not leave room for its own check under the cap is not taken,
-            # and the last judgement stands.
-            reserve = sum(check_reserve(len(self.siblings(pair))) for pair in grown)
-            if self.stats.transients + len(new_points) + reserve > self.setup.cap:
-                self.grids = before
-                print(f"{self.setup.cell}: refinement round {round_number} needs {len(new_points)} transients "
-                      f"and {reserve} for its check, past the cap of {self.setup.cap}, so it is not taken",
-                      flush=True)
+            # A round takes the pin pairs with the worst misses first, each only if its new points
+            # and the reserve of its own check still fit under the cap. A pair left out keeps its
+            # grid and its last judgement, and tries again in the next round.
+            taken, deferred, new_points, reserve = [], [], [], 0
+            for pair in sorted(grown, key=lambda pair: -max(record["ratio"] for record in last[pair])):
+                points = [point for state in self.siblings(pair) for point in self.grid_points(state)
+                          if point not in self.done]
+                need = check_reserve(len(self.siblings(pair)))
+                if self.stats.transients + len(new_points) + len(points) + reserve + need <= self.setup.cap:
+                    taken.append(pair)
+                    new_points += points
+                    reserve += need
+                else:
+                    self.grids[pair] = before[pair]
+                    deferred.append(pair)
+            if deferred:
+                names = ", ".join(f"{pin}->{output}" for output, pin in deferred)
+                print(f"{self.setup.cell}: refinement round {round_number} leaves out {names}, whose points and "
+                      f"check would pass the cap of {self.setup.cap}", flush=True)
+            if not taken:
                 break
             self.done.update(self.measure(new_points, f"refine{round_number}_", charge=False))
-            pairs = grown
+            pairs = taken + deferred
 
         final = {id(record) for records in last.values() for record in records}
         for record in self.judged:

@@ -40,7 +40,7 @@ The kit is found through `$FLOW_HOME` (OpenROAD-flow-scripts, for the ASAP7 Libe
 | `make merge` | merges the committed cells into one library per flavour |
 | `make bench` | prints transients, table points, their ratio, ngspice processes, CPU seconds and CPU seconds per transient for each cell, and fails above the count cap |
 | `make recell-CELL` | writes one committed cell again from its last characterisation in `build/char/CELL` and merges (the Liberty faults' build) |
-| `make rechar-CELL` | characterises one committed cell again on its committed grid, writes it and merges (the FAx1 fault's build) |
-| `make timing` | writes the SPEF of the 24 sample path designs in `tests/cases/designs` at nominal resistance, times them in OpenSTA and prints each stage table |
+| `make rechar-CELL` | characterises one committed cell again on its committed grid in `build/rechar/CELL`, writes it and merges; for FAx1 R (the FAx1 fault's build) only the CI->CON pin pair runs again and the rest of the committed file is kept |
+| `make timing` | writes the SPEF of the 24 sample path designs in `tests/cases/designs` at nominal resistance, times them in OpenSTA, prints each stage table and fails on a metal 1 `report_dcalc` gap that `signoff/pending` does not list as `stages:rho4/DESIGN` with its worst gap |
 | `make designs` | draws the sample design descriptions again from their seeds |
 | `make report` | writes `doc/results/kit_error.rst` and one error histogram per flavour from the last sign-off run |
