@@ -440,9 +440,14 @@ The new index belongs to the pin pair, not to the single table. The default arc 
 largest state value at each point, so every state of the pin pair must be measured there, and
 all states and the default arc share one index. Only the new points are simulated, for every
 state of the pin pair. There are at most four such rounds and at most 20 points on an axis, and
-after the last round the check runs once more, so a cell sees at most five checks. Each round
-is taken only if its new points and the next check's reserve fit under the cell's count cap
-(1,500 transients, AOI22xp33 3,000 and FAx1 4,000). A table that still misses the bound itself at a
+after the last round the check runs once more, so a cell sees at most five checks. The cell's
+count cap (1,500 transients, AOI22xp33 3,000 and FAx1 4,000) bounds every round. A round takes
+the pin pairs with the worst misses first, each only if its new points and the reserve of its
+own check (12 centres per table set and state) still fit under the cap. A pair left out keeps
+its grid and its last judgement and tries again in the next round. In the fresh FAx1 SL run
+the first round wanted 1,104 new points and a reserve of 864 for five pin pairs at 2,510
+transients, past the cap of 4,000 as one round, while the checks that followed each round
+took far less than their reserve, so rounds of fewer pairs use the cap better. A table that still misses the bound itself at a
 checked point keeps its cell out of the library. ``oswirepath liberty`` then writes
 ``build/cells/CELL.miss`` instead of the cell, holding the row for ``signoff/pending`` with the
 measured error in this form::

@@ -559,3 +559,101 @@ and 6 belong to later parts and stay open through their pending rows.
      - high
      - Three pin capacitance figures and a single-stage bench choose the one written.
      - the pin capacitance work (``pincap:hand_check``), then the ``paths`` bench
+
+
+Eighth round: review of the FAx1 and stage-figure change
+--------------------------------------------------------
+
+One fresh reviewer read the plan, its third review and the change (the stub shorts, the
+per-pair rebuild and splice, the stage figures and their pending rows, the package split) on
+commit 1644c9a, and reproduced rows 1 to 6 and 9 with small runs (the CI->CON rebuild, timing
+at rho1 to rho5 and other metal 1 lengths, a shorted against a hierarchical FAx1 transient, a
+wheel build). Rows 7 and 8 were reasoned from the code and row 10 was read. Row 11 came from
+the fresh library run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 29 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - ``test_fax1_build_reproduces_the_committed_file`` fails while FAx1 R is not in the
+       library, so ``make test`` and CI stop.
+     - high
+     - The test stays and fails, because it cannot run without the cell. It passes once FAx1 R
+       is committed.
+     - ``tests/test_rechar.py``
+   * - 2
+     - A ``stages:`` row bounded the gap from above only, so a rho4 row holding the rho5 gap
+       (5.180 ps against 2.200 ps measured) passed, and a row for a design that no run timed
+       was never judged.
+     - medium
+     - The listed gap must equal the measured one within 0.0005 ps. ``make timing`` runs with
+       ``--complete``, which fails on a row of the scenario whose design it did not time. The
+       "drop" message comes only for a design with no miss at all.
+     - ``test_timing_pending_rows`` (listed gap just above, just below and past),
+       ``test_row_of_a_design_not_timed``
+   * - 3
+     - The study will need some 490 ``stages:`` rows at all scenarios and lengths (metal 1 gaps
+       pass 0.01 ps from 1.73 um at rho4 and from 0.357 um at rho5).
+     - medium
+     - ``oswirepath timing`` prints the rows its gaps need in the pending list's own form. Writing
+       them for the study is left to the study.
+     - ``make timing`` output; ``stress:*``
+   * - 4
+     - Once FAx1 R is committed, CI runs the CI->CON rebuild twice (the test and the fault's
+       build), about 5.6 minutes in one process, and sign-off simulates the kit netlist with its
+       stubs (2.38 CPU s against 0.71 s for one point).
+     - medium
+     - None. The test of the build without its patch and the fault's build are different runs.
+       CI's 2-core time is measured and given with the change.
+     - ``.ci/run`` under ``taskset -c 0,1``
+   * - 5
+     - The flat FAx1 is no longer the kit's circuit in counts, and no transient compared the
+       shorted cell with the hierarchical one.
+     - low
+     - A transient test of FAx1 R B->CON with A low and CI high, shorted against hierarchical
+       on Gear, within 0.1% (0.06% on fall delay). The counts test keeps the kit's circuit, and
+       the shorts are tested on their own.
+     - ``test_fax1_with_shorted_stubs_matches_hierarchy``, ``test_fax1_stubs_become_shorts``,
+       ``test_stub_limit``
+   * - 6
+     - ``splice_pairs`` refuses a cell file whose first line names the writer before the split.
+     - low
+     - None. Every committed cell file is written again by the fresh run, which names the
+       writer after the split.
+     - the fresh library run
+   * - 7
+     - ``make rechar-FAx1_ASAP7_75t_R`` left a ``measure.csv`` of one pin pair in
+       ``build/char``, which the next ``make cells`` would take for the whole cell.
+     - low
+     - The rebuild works in ``build/rechar/CELL``.
+     - ``make -n rechar-FAx1_ASAP7_75t_R``
+   * - 8
+     - A refined CI->CON grid would make the fault's build larger than the 250 transients of the
+       budget, and nothing would report it.
+     - low
+     - The rebuild's count goes into its ``stats.json`` and the closing note of the change.
+     - ``make rechar-FAx1_ASAP7_75t_R``
+   * - 9
+     - ``pyproject.toml`` named only the top package, so a wheel lacked ``cells`` and ``paths``.
+     - low
+     - The package list is found with ``oswirepath*``.
+     - a wheel build
+   * - 10
+     - ``doc/design.rst`` still said two rounds, and ``read_rows`` set its result list twice.
+     - low
+     - Both fixed.
+     - reading
+   * - 11
+     - FAx1 SL's first refinement round wanted 1,104 new points and a reserve of 864 at 2,510
+       transients, past the cap of 4,000, so no round was taken and the cell stayed out.
+     - high
+     - A round takes the pin pairs with the worst misses first, as many as fit with their own
+       reserve, and the others wait for the next round.
+     - ``test_round_takes_the_worst_pair_first``, ``test_pair_left_out_is_refined_in_the_next_round``,
+       the FAx1 SL run
