@@ -87,7 +87,7 @@ merge: $(LIBS)
 sample: $(addprefix build/cells/,$(addsuffix .lib,$(SAMPLE)))
 
 test: $(VENV)/stamp
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 
 bench: $(addprefix build/char/,$(addsuffix /measure.csv,$(CELLS)))
 	$(OSW) bench $(CELLS)

@@ -256,8 +256,16 @@ positive unate arc gives them the other way round.
      - output at ``slew_upper_threshold_pct_fall`` (90%)
      - output at ``slew_lower_threshold_pct_fall`` (10%)
 
-Window
-~~~~~~
+Each edge is measured back from the first crossing of its far slew threshold (90% for a
+rising output, 10% for a falling one). The 50% point of the delay and the near slew threshold
+take their last crossing before it (``rise=last`` with ``to=`` at that crossing). A monotonic
+edge gives the same figures either way, and all 18 cells of the first library came out equal
+to the last digit. FAx1 does not always switch monotonically. With A high and B low a 5 ps
+rise on CI couples through the gate capacitances into SN, which bumps to 0.081 V (11.6% of the
+swing) at 16 ps, dips to -0.015 V and only then rises. Timed from its first 10% crossing the
+edge took 36.5 ps against 21.0 ps for the edge itself, and because the bump clears 10% only
+below about 6 ps and 1 fF, the table jumped by 15 ps between neighbouring points (FAx1 R
+CI->SN ``rise_transition`` missed by 3.5 times the bound after four refinement rounds).
 
 After each ramp the input holds for a window that must let the output settle. Before the
 grid run a probe simulates every arc state at the largest load and the smallest slew with a

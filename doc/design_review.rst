@@ -657,3 +657,13 @@ the fresh library run.
        reserve, and the others wait for the next round.
      - ``test_round_takes_the_worst_pair_first``, ``test_pair_left_out_is_refined_in_the_next_round``,
        the FAx1 SL run
+   * - 12
+     - After four rounds FAx1 R and L still missed, worst CI->SN ``rise_transition`` with A high and
+       B low at 5.625 ps and 0.45 fF (table 28.76 ps, ngspice 35.76 ps, 3.5 times the bound). The
+       table jumped by 15 ps between neighbouring points, because SN bumps past 10% of the swing
+       and back before its edge (input feedthrough at slews under about 6 ps), and the slew was
+       timed from that bump.
+     - high
+     - Each edge is measured back from its far slew threshold, taking the last crossing of the
+       near threshold and of 50% before it.
+     - the FAx1 runs of the fresh library run; the 18 other cells came out unchanged

@@ -80,6 +80,17 @@ def test_fax1_build_names_its_pair_and_keeps_the_rest():
     assert f"--keep lib/cells/{FAX1}.lib" in plan
 
 
+FAX1_ROW = f"oswirepath:liberty:{FAX1}/tt/present"
+
+
+def pending_keys() -> set[str]:
+    return {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.split()}
+
+
+# While FAx1 R is left out of the library, its row in signoff/pending says so, and this test
+# fails for want of a committed file. strict makes it fail CI as soon as it can pass.
+@pytest.mark.xfail(FAX1_ROW in pending_keys(), strict=True,
+                   reason=f"FAx1 R is left out of the library ({FAX1_ROW} in signoff/pending)")
 def test_fax1_build_reproduces_the_committed_file(tmp_path):
     assert FAX1_COMMITTED.exists(), f"{FAX1} is not in the library, so its fault's build cannot be checked"
     char, built = tmp_path / "char", tmp_path / f"{FAX1}.lib"
