@@ -802,10 +802,11 @@ OpenSTA's dmp calculator uses its zero-C2 model, whose delay is the 50% crossing
 pin with Rpi shielding C1, but ``report_dcalc`` prints the plain table value at Ceff = C1. The
 graph's figure is the one that reaches the arrival, so the gap is a reporting fault of the tool
 and not of our tables. ``test_metal1_report_dcalc_prints_our_table_at_c1`` shows it on the
-committed log of ``path_R_8_m1_200``: for NAND2xp33 R B->Y rising, the bilinear value of our
+committed log ``tests/fixtures/timing/path_R_m1_200_nand2.stages.log`` of an R chain over 200 um of
+metal 1 (drawn before FAx1 joined the R library): for NAND2xp33 R B->Y rising, the bilinear value of our
 own table at the printed slew (22.61 ps) and C1 (0.8314 fF), worked by hand, equals the
 printed 21.70 ps within 0.01 ps, while the graph holds 19.50 ps. In the CI sample the gap is
-0.14 to 0.19 ps at 18.6 um and grows to 2.2 ps at 200 um. A stage where the printed C2 is 0
+0.14 to 0.17 ps at 18.6 um and grows to 1.94 ps at 200 um. A stage where the printed C2 is 0
 and the two figures differ keeps its row and is reported with its gap, and each design with
 such a stage stands in ``signoff/pending`` as ``stages:SCENARIO/DESIGN`` with its worst gap in
 that scenario, so a drift in one scenario is not hidden by a larger gap in another.

@@ -526,7 +526,7 @@ def test_sdf_round_trip_limits(monkeypatch, library, tmp_path, iopath_shift, arr
 def test_metal1_report_dcalc_prints_our_table_at_c1():
     # NAND2xp33 R B->Y rising into 200 um of metal 1: the pi model has C2 = 0, and OpenSTA prints
     # our table at Ceff = C1 while the graph holds a smaller delay
-    text = (TIMING_FIXTURES / "path_R_8_m1_200.stages.log").read_text()
+    text = (TIMING_FIXTURES / "path_R_m1_200_nand2.stages.log").read_text()
     [block] = [block for block in parse_dcalc(text)["s4"] if (block.from_edge, block.to_edge) == ("fall", "rise")]
     assert block.pi_c2 == 0.0
     slew, c1 = block.first("input_net_transition", "s4"), block.pi_c1
