@@ -7,7 +7,7 @@ import pytest
 
 from oswirepath.cli import main
 from oswirepath.paths.designs import (DesignError, draw, design_text, parse_design, read_design, read_wire_plan,
-                                sdc_text, verilog_text, write_wire_plan)
+                                sdc_text, unused_outputs, verilog_text, write_wire_plan)
 from libraries import flavour_library
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -168,6 +168,16 @@ def test_unused_output_left_unconnected():
     assert len(lines) == 1, f"no single FAx1 instance in:\n{verilog}"
     assert ".CON(n2)" in lines[0], f"CON does not drive n2: {lines[0]}"
     assert ".SN()" in lines[0], f"SN is not left unconnected: {lines[0]}"
+
+
+def test_unconnected_outputs_are_named():
+    library = TIMING_CASES / "fax1_pins.lib"
+    assert unused_outputs(read_design(TIMING_CASES / "path_R_fax1_con.toml", library), library) == {"s2/SN"}
+
+
+def test_chain_without_fax1_has_no_unconnected_output(libraries):
+    design = read_design(TIMING_CASES / "path_R_aoi22_a1.toml", libraries["R"])
+    assert unused_outputs(design, libraries["R"]) == set()
 
 
 @pytest.mark.parametrize("path", sorted((ROOT / "tests" / "cases" / "designs").glob("*.toml")), ids=lambda path: path.stem)

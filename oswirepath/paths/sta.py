@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .designs import INPUT_PORT, OUTPUT_PORT, Design
+from .designs import INPUT_PORT, OUTPUT_PORT, Design, unused_outputs
 from ..cells.header import HeaderError, TimingGroup, read_timing_groups
 from ..tools import ToolError, ToolWarning, render, run_tool
 
@@ -184,7 +184,8 @@ _UNANNOTATED = re.compile(r"^Found (\d+) unannotated drivers\.\n((?: \S+\n)*)Fou
 
 
 def check_annotation(text: str, expected: set[str], where: str) -> None:
-    """Every driver carries SPEF parasitics except the ports and the receiver, whose nets have no wire."""
+    """Every driver carries SPEF parasitics except the ports, the receiver and unconnected outputs, whose
+    nets have no wire."""
     found = _UNANNOTATED.findall(text)
     if len(found) != 1:
         raise TimingError(f"{where}: sta printed no readable parasitic annotation report")
@@ -444,7 +445,9 @@ def time_design(design: Design, liberty: Path, verilog: Path, sdc: Path, spef: P
         raise TimingError(f"{design.name}: sta stopped before the end of its script (see {folder / 'stages.log'})")
     points = parse_points(text)
     receiver = design.stages[-1]
-    check_annotation(text, set(design.input_ports) | {f"{receiver.instance}/{receiver.output}"}, design.name)
+    # an unconnected output still counts as a driver, with no net to annotate
+    check_annotation(text, set(design.input_ports) | {f"{receiver.instance}/{receiver.output}"}
+                     | unused_outputs(design, liberty), design.name)
     rows, problems = stage_table(design, points, parse_dcalc(text), parse_edges(text), cell_files,
                                  parse_path_arrival(text))
     return Timing(design, points, rows, problems, folder, sdf)
