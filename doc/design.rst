@@ -10,14 +10,13 @@ a flat ngspice subcircuit, find the arcs and side states from the function, run 
 process over every arc state and grid point, and write the cell's Liberty group to a file of
 its own. Make then joins the cells of one flavour behind a header into one library.
 
-Six of the seven path cells (INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5 and BUFx8) are in
-the R, L and SL libraries, 18 cells, each grown from the kit's grid by an interval check until
-its tables hold between grid points. FAx1 is characterised in all three flavours, but its
-tables still miss between points within its count cap, so it is left out and listed with its
-errors (see `Measured so far`_). Path designs of these cells are written with their SPEF
-and timed in OpenSTA with a table of every stage (see `Path timing`_). The ngspice playback of
-their worst paths, the resistivity study and the boundary study follow. Sign-off holds the parts not built yet open through the rows
-of ``signoff/pending`` (see `Sign-off`_).
+All seven path cells (INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5, FAx1 and BUFx8) are in
+the R, L and SL libraries, 21 cells, each grown from the kit's grid by an interval check until
+its tables hold between grid points (see `Measured so far`_). Path designs of these cells are
+written with their SPEF and timed in OpenSTA with a table of every stage (see `Path timing`_).
+The ngspice playback of their worst paths, the resistivity study and the boundary study
+follow. Sign-off holds the parts not built yet open through the rows of ``signoff/pending``
+(see `Sign-off`_).
 
 
 Kit facts
@@ -833,30 +832,34 @@ in ``signoff/pending`` under ``formats:sdf``, and ``oswirepath timing`` fails ot
 both changes every sample design reads back with no warning and its arrival within 0.01 ps.
 
 ``make timing`` times the whole CI sample at rho4 and prints each stage table, and ``.ci/run``
-runs it. On commit 64fcad2 it timed all 24 designs with every SDF read back clean, and nine
-metal 1 designs had failed stages. The 12-stage 200 um metals 2-3 design of
-SL from that run (slew at the stage's input pin, load as OpenSTA looked it up, wire delay of the net the stage
-drives)::
+runs it. On commit c1fe219, with FAx1 in all three libraries, it timed all 24 designs with every
+SDF read back clean, and nine metal 1 designs stood in ``signoff/pending`` with their gaps. The
+12-stage 200 um metals 2-3 design of SL from that run, whose second stage is FAx1 SL from CI to
+SN with CON left unconnected (slew at the stage's input pin, load as OpenSTA looked it up, wire
+delay of the net the stage drives)::
 
-   path_SL_3_m2m3_200: arrival 3622.098 ps at out
+   path_SL_3_m2m3_200: arrival 3880.891 ps at out
    stage cell                     arc      when                   edge   slew ps  load fF   gate ps  dcalc ps   wire ps  off-table
-       1 INVx1_ASAP7_75t_SL       A->Y     default                rise    20.000   14.226    47.826    47.826   133.365  -
-       2 INVx1_ASAP7_75t_SL       A->Y     default                fall   459.915   20.442   115.753   115.753   125.324  -
-       3 NAND2xp33_ASAP7_75t_SL   B->Y     A                      rise   504.383   27.950   367.197   367.197   139.298  -
-       4 INVx1_ASAP7_75t_SL       A->Y     default                fall   899.556   24.367   160.405   160.405   132.391  -
-       5 XOR2xp5_ASAP7_75t_SL     B->Y     A                      rise   606.300   25.779   222.447   222.447   134.190  -
-       6 MAJIxp5_ASAP7_75t_SL     A->Y     (B * !C)               fall   687.972   25.406   215.438   215.438   135.619  -
-       7 XOR2xp5_ASAP7_75t_SL     B->Y     A                      rise   672.045   26.250   232.448   232.448   138.287  -
-       8 XOR2xp5_ASAP7_75t_SL     A->Y     !B                     rise   719.271   22.669   159.380   159.380   137.525  -
-       9 BUFx8_ASAP7_75t_SL       A->Y     default                rise   713.708   10.546    47.033    47.034   107.264  -
-      10 AOI22xp33_ASAP7_75t_SL   B1->Y    (!A1 * A2 * B2)        fall   340.132   24.877   191.988   191.988   132.850  -
-      11 NAND2xp33_ASAP7_75t_SL   B->Y     A                      rise   687.988   28.384   414.578   414.578   140.209  -
-      12 INVx1_ASAP7_75t_SL       A->Y     default                fall   926.409    0.720    -8.719    -8.719     0.000  -
+       1 INVx1_ASAP7_75t_SL       A->Y     default                fall    20.000   11.882    35.555    35.554   139.642  -
+       2 FAx1_ASAP7_75t_SL        CI->SN   (A * !B)               fall   457.076   19.813   144.792   144.792   137.796  -
+       3 MAJIxp5_ASAP7_75t_SL     C->Y     (!A * B)               rise   720.157   26.364   246.290   246.290   134.354  -
+       4 AOI22xp33_ASAP7_75t_SL   A2->Y    (A1 * !B1 * B2)        fall   706.534   27.112   296.588   296.588   137.362  -
+       5 MAJIxp5_ASAP7_75t_SL     A->Y     (B * !C)               rise   786.599   26.742   303.496   303.496   135.023  -
+       6 NAND2xp33_ASAP7_75t_SL   B->Y     A                      fall   741.688   27.075   287.950   287.950   137.446  -
+       7 INVx1_ASAP7_75t_SL       A->Y     default                rise   801.593   24.152   209.495   209.495   128.855  -
+       8 NAND2xp33_ASAP7_75t_SL   B->Y     A                      fall   590.335   26.392   266.811   266.811   134.069  -
+       9 NAND2xp33_ASAP7_75t_SL   A->Y     B                      rise   753.523   28.703   434.820   434.820   142.348  -
+      10 BUFx8_ASAP7_75t_SL       A->Y     default                rise   945.419   11.312    46.964    46.964   110.261  -
+      11 XOR2xp5_ASAP7_75t_SL     B->Y     !A                     rise   350.504   22.599   138.283   138.283   133.779  -
+      12 INVx1_ASAP7_75t_SL       A->Y     default                fall   641.230    0.720    -1.088    -1.088     0.000  -
+   designs off report_dcalc, worst gap in ps: path_R_8_m1_18p6 (0.159), path_R_8_m1_90p6 (0.926), path_R_8_m1_200 (1.938), path_L_7_m1_18p6 (0.175), path_L_7_m1_90
 
-At 200 um every wire adds 107 to 143 ps, from a third of the delay of the gate that drives it
-(NAND2xp33) to nearly three times it (the INVx1 launch stage), and the slowest slews reach
-926 ps, well inside the 2560 ps axis. The receiver's negative delay is the table's
-own: a 926 ps ramp into 0.72 fF lets the output cross 50% before the input does.
+At 200 um every wire adds 110 to 142 ps, from a third of the delay of the gate that drives it
+(NAND2xp33) to nearly four times it (the INVx1 launch stage), and the slowest slews reach
+945 ps, well inside the 2560 ps axis. The receiver's negative delay is the table's own: a
+641 ps ramp into 0.72 fF lets the output cross 50% before the input does. An output that the path leaves unconnected,
+such as CON here, still counts as a driver in OpenSTA's annotation report, so the expected
+drivers without parasitics are the input ports, the receiver and every such output.
 
 
 
@@ -931,37 +934,39 @@ The FAx1 fault below is written but has no entry yet (see the end of this sectio
 We chose the XOR2xp5 arc with B high because its rise and fall delays differ by more than the
 bound at every one of its grid points, so the swap is caught wherever ``arcs`` samples it.
 The two Liberty faults write the one cell again from the CI sample's characterisation and
-merge, so they cost no ngspice run of ours. The FAx1 fault must reach the netlist, so its build
-characterises FAx1 R again on its committed grid with no interval check. While FAx1 R is left
-out of the library its build has no committed grid and fails, and sign-off counts a failed
-build as an error, not a catch. Its ``[[fault]]`` entry (build ``make rechar-FAx1_ASAP7_75t_R``,
-``fails = "arcs:FAx1_ASAP7_75t_R/tt/delay/CI-CON@(A&!B)/fall"``) therefore comes back with the
-cell, and until then the fault stands in ``signoff/pending`` as ``faults:fax1_length_doubled``. Sign-off then
-re-simulates that cell alone. CON falls through M3 whenever CI rises, so every CI->CON fall
-delay moves. A run of the patched netlist at 20 and 160 ps and 1.44 and 11.52 fF moved the
+merge, so they cost no ngspice run of ours. The FAx1 fault must reach the netlist, and a whole
+FAx1 rebuild takes about 25 minutes in one process, more than CI can hold. Its build, ``make
+rechar-FAx1_ASAP7_75t_R``, therefore characterises again, in one ngspice process on the
+committed grid, only the pin pair that the doubled transistor serves: ``characterize --pairs
+'CI->CON'`` runs both side states (254 transients, 124 CPU s), and ``liberty --keep`` splices
+their three timing groups into the committed file, keeping every other line, pin capacitances
+included. The rebuild works in ``build/rechar/FAx1_ASAP7_75t_R``, so it never touches the
+full run in ``build/char``. Without the patch the build gives the committed file back
+(``test_fax1_build_reproduces_the_committed_file``, worst gap 0.000 ps), and with it sign-off
+re-simulates FAx1 alone and fails ``arcs:FAx1_ASAP7_75t_R/tt/delay/CI-CON@(A&!B)/fall``, the
+item named in the ``[[fault]]`` entry. CON falls through M3 whenever CI rises, so every CI->CON
+fall delay moves. A run of the patched netlist at 20 and 160 ps and 1.44 and 11.52 fF moved the
 CI->CON fall delay with A high and B low by 13.6% to 18.3% (9.8 to 17.2 ps), and the A->CON fall
 delay with B low and CI high by 3.1% to 15.3%, while the arcs that do not pass M3 stayed within
 0.2%.
 
 ``signoff/pending`` names the items that may stay open, each with its reason. It holds
-``arcs:*`` for arcs that a library leaves out because their model misses, one ``faults:`` row
-for each fault not yet planted, ``pincap:hand_check`` with the measured miss of the 50%
-charging time (see `Pin capacitance`_), a ``liberty`` row with the measured misses of each FAx1
-cell and the FAx1 fault's row, and one row for each later part (three ``oswirepath:spec:``
-rows, ``stress:*`` and ``rank:worst_path``). The reason of ``oswirepath:spec:path_error`` also
-names the sample designs with failed stages (see `OpenSTA stage table`_).
-When a part is built its rows leave the list.
+``pincap:hand_check`` with the measured miss of the 50% charging time (see `Pin capacitance`_),
+one ``stages:SCENARIO/DESIGN`` row for each sample design whose metal 1 ``report_dcalc`` gap
+OpenSTA leaves (see `OpenSTA stage table`_), and one row for each later part (three
+``oswirepath:spec:`` rows, ``stress:*`` and ``rank:worst_path``). When a part is built its rows
+leave the list.
 
 
 Measured so far
 ---------------
 
 The characterisation figures come from one fresh run of all 21 cells with the interval check,
-``make -k -j8`` of every ``build/char/CELL/measure.csv`` on the development machine (8 cores),
-FAx1 first. Transients count probes, doublings and checks, points are the table points
-written, and the ratio is transients over points. The worst check is the largest final ratio
-to the bound over the judged values of the cell's tables and default arcs, and misses are the
-judged values past the bound.
+``make -k -j8 cells`` from an empty ``build/`` and ``lib/cells/`` on the development machine
+(8 cores), FAx1 first, on commit 6d3499d. Transients count probes, doublings and checks,
+points are the table points written, and the ratio is transients over points. The worst check
+is the largest final ratio to the bound over the judged values of the cell's tables and default
+arcs, and misses are the judged values past the bound.
 
 .. list-table::
    :header-rows: 1
@@ -980,8 +985,8 @@ judged values past the bound.
      - 132 / 162 / 159
      - 126 / 150 / 150
      - 1.05 / 1.08 / 1.06
-     - 9 / 10 / 10
-     - 0.07 / 0.06 / 0.06
+     - 7 / 11 / 9
+     - 0.05 / 0.07 / 0.05
      - 0.63 / 0.64 / 0.74
      - 0 / 0 / 0
      - 1,500
@@ -989,8 +994,8 @@ judged values past the bound.
      - 271 / 371 / 443
      - 252 / 345 / 413
      - 1.08 / 1.08 / 1.07
-     - 30 / 41 / 49
-     - 0.11 / 0.11 / 0.11
+     - 31 / 38 / 45
+     - 0.11 / 0.10 / 0.10
      - 0.80 / 0.72 / 0.77
      - 0 / 0 / 0
      - 1,500
@@ -998,8 +1003,8 @@ judged values past the bound.
      - 1,623 / 1,755 / 2,013
      - 1,512 / 1,629 / 1,854
      - 1.07 / 1.08 / 1.09
-     - 337 / 361 / 421
-     - 0.21 / 0.21 / 0.21
+     - 310 / 331 / 400
+     - 0.19 / 0.19 / 0.20
      - 0.61 / 0.74 / 0.67
      - 0 / 0 / 0
      - 3,000
@@ -1007,8 +1012,8 @@ judged values past the bound.
      - 800 / 896 / 1,104
      - 756 / 834 / 1,020
      - 1.06 / 1.07 / 1.08
-     - 222 / 255 / 273
-     - 0.28 / 0.28 / 0.25
+     - 210 / 230 / 285
+     - 0.26 / 0.26 / 0.26
      - 0.59 / 0.70 / 0.65
      - 0 / 0 / 0
      - 1,500
@@ -1016,47 +1021,70 @@ judged values past the bound.
      - 556 / 580 / 740
      - 504 / 532 / 670
      - 1.10 / 1.09 / 1.10
-     - 144 / 148 / 188
-     - 0.26 / 0.25 / 0.25
+     - 139 / 176 / 218
+     - 0.25 / 0.30 / 0.29
      - 0.57 / 0.71 / 0.51
      - 0 / 0 / 0
      - 1,500
    * - FAx1
-     - 2,607 / 2,478 / 2,510
-     - 2,364 / 2,268 / 2,268
-     - 1.10 / 1.09 / 1.11
-     - 2,730 / 2,067 / 2,011
-     - 1.05 / 0.83 / 0.80
-     - 3.51 / 2.90 / 2.42
-     - 8 / 5 / 17
-     - 3,000
+     - 2,476 / 2,992 / 3,634
+     - 2,268 / 2,688 / 3,248
+     - 1.09 / 1.11 / 1.12
+     - 1,654 / 2,022 / 2,475
+     - 0.67 / 0.68 / 0.68
+     - 0.62 / 0.70 / 0.78
+     - 0 / 0 / 0
+     - 4,000
    * - BUFx8
      - 176 / 177 / 176
      - 168 / 168 / 168
      - 1.05 / 1.05 / 1.05
-     - 64 / 68 / 75
-     - 0.36 / 0.38 / 0.42
+     - 89 / 85 / 71
+     - 0.51 / 0.48 / 0.40
      - 0.36 / 0.39 / 0.50
      - 0 / 0 / 0
      - 1,500
 
-The run took 45 min 42 s of wall time and 157 CPU minutes. The 18 cells other than FAx1 were
-done within 14 minutes. FAx1 took 2,011 CPU s in SL, 2,067 in L and 2,731 in R, 0.81 to 1.05 s
-per transient against the plan's 0.5 s, so FAx1 R alone sets the library's wall time, beyond the
-plan's 25 minutes. A flavour takes 3,537 CPU s in R, 2,950 in L and 3,027 in SL, against the
-plan's 30 CPU minutes. The other cells got cheaper with the new step rule: AOI22xp33 SL took
-421 CPU s against 684 s before, BUFx8 R 64 s against 173 s, with each cell in one ngspice
-process (``procs`` 1 in ``make bench``).
+The run took 41 min 32 s of wall time and 147 CPU minutes for 21,236 transients, bounded by
+FAx1 SL, against the plan's 70 minutes. The 18 cells other than FAx1 were done within 16
+minutes, and every one of their files equals the committed one apart from the generator's name
+in its first line. A flavour takes 2,439 CPU s in R, 2,892 in L and 3,503 in SL.
 
-All three FAx1 cells miss between points and are left out of the library, each listed in
-``signoff/pending`` with its misses. The worst are the SN transitions from CI at the fastest
-slews into the lightest loads (FAx1 R: CI->SN ``fall_transition`` with A low and B high, 30 ps
-and 0.27 fF, table 22.95 ps against 15.93 ps in ngspice, 3.51 times the bound) and the
-``cell_fall`` of SN from CI with A and B low between 960 and 2560 ps. The check found them, but a
-refinement round would pass FAx1's count cap of 3,000 (R: 2,607 transients used, 216 more
-points and a reserve of 240 for the next check), so the round was not taken. With 1920 ps in
-the starting axis FAx1 R took one round and stopped before its second. Getting FAx1 in needs a
-larger cap or a finer starting grid for FAx1, which are changes of the plan.
+All three FAx1 cells pass their final check and are in the library. FAx1 R passed its first
+check, FAx1 L took one refinement round and FAx1 SL three, in which round 0 left out B->SN and
+round 1 left out CI->SN until their points and check fitted under the cap:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - FAx1
+     - Transients per round
+   * - R
+     - probe 18, grid 2,268, check 190
+   * - L
+     - probe 18, grid 2,268, check 184, refinement 420, check 102
+   * - SL
+     - probe 18, grid 2,268, check 220, refinement 708, check 108, refinement 156, check 28,
+       refinement 116, check 12
+
+Two changes brought FAx1 in. Its stubs are simulated as shorts (see `Deck and measurement`_),
+so every state starts from a DC operating point, and each edge is measured back from its far
+slew threshold, so SN's feedthrough bump no longer makes its slew table jump. The run before
+the second change, on commit 478ffa9, left FAx1 R out after four rounds with CI->SN
+``rise_transition`` at 5.625 ps and 0.45 fF 3.50 times the bound, and FAx1 L with 2.57 times the
+bound at the same slew.
+
+FAx1 costs 0.67 to 0.68 CPU s per transient in this run, against the plan's target of 0.6 s,
+which is not met. On FAx1 R's starting grid alone (2,268 points, one process, while the
+machine was shared), the shorts took the average from 0.920 to 0.631 CPU s per transient, and
+the four states that start with A and B low and CI high from 1.23 to 1.95 s down to 0.52 to
+0.64 s. Values at the 2,268 shared points moved by at most 0.115 ps or 0.99% (``cell_rise`` of
+SN from A with B and CI high, at 5 ps and 0.18 fF, whose earlier value came from a Gear retry),
+and pin capacitances by at most 0.23%. The operating point now costs 0.02 to 0.04 s a transient.
+The rest is the transient itself, about 70% of it in evaluating the transistor models, and the
+ramps of 1280 to 2560 ps, which run at the 2 ps limit over 2,200 to 4,200 time points and take
+1 to 2 s each, make up over half of a state's time.
 
 .. list-table::
    :header-rows: 1
@@ -1066,23 +1094,25 @@ larger cap or a finer starting grid for FAx1, which are changes of the plan.
      - Value
      - Run
    * - sign-off verdict
-     - SIGNOFF PARTIAL (all but ``faults`` and ``goals``)
-     - ``signoff run signoff/oswirepath.toml --only lock,liberty,logic,arcs,reference,rebuilt,spec``
-       on the 18 cells of the full library run
+     - SIGNOFF OPEN, open only in ``spec`` (its three rows without a bench)
+     - ``signoff run signoff/oswirepath.toml`` on the 21 cells of the fresh library run, commit
+       c1fe219
    * - checks that pass
-     - ``lock``, ``rebuilt`` (4 of 4), ``logic`` (18 of 18), ``arcs`` (879 of 879) and
-       ``reference``
-     - the same run
-   * - checks that are open
-     - ``liberty`` for the three FAx1 cells, ``spec`` for its four rows without a bench
+     - ``lock``, ``rebuilt`` (4 of 4), ``liberty`` (67 of 67), ``logic`` (21 cells, 24 items),
+       ``arcs`` (1,464 of 1,464, 585 of them FAx1's), ``reference`` and ``faults`` (5 of 5)
      - the same run
    * - kit median error (``kit_median_error_tt_plain_pct``)
-     - 2.22% against a bound of 25%
+     - 2.60% against a bound of 25%
      - the same run
-   * - closest ``arcs`` item, reading ``table_ps`` against the top of ``ngspice_ps``
-     - 0.81 of the bound, MAJIxp5 R B->Y with A low and C high, rise between points at
-       140 ps and 0.54 fF (32.03 ps against 33.65 ps)
+   * - closest ``arcs`` items, reading ``table_ps`` against the nearer end of ``ngspice_ps``
+     - 0.996 of the bound, FAx1 R B->CON default arc, fall slew between points at 100 ps and
+       2.16 fF (56.64 ps against 49.13 to 53.95 ps over its states); on a grid point 0.94 of the
+       bound, FAx1 R B->CON with A high and CI low, rise slew at 80 ps and 1.44 fF (53.87 ps
+       against 51.44 ps)
      - the same run
+   * - time of ``arcs`` and ``faults``
+     - 39 s and 222 s
+     - the same run, on 6 cores
    * - largest delay change
      - 0.03 ps
      - step study at 0.05 ps against the flow's step, 13 points of INVx1 R and 26 of
@@ -1096,6 +1126,10 @@ larger cap or a finer starting grid for FAx1, which are changes of the plan.
    * - one INVx1 R transient, 2560 ps ramp, 46.08 fF
      - 0.34 s
      - the same, at the slowest grid corner
+
+At a grid point the table holds our own ngspice figure, so a gap there comes from a difference
+between sign-off's deck and ours, not from interpolation. The largest such gap, 2.43 ps on the
+FAx1 R item above, has not been traced.
 
 A step limit that grew with the ramp (a twentieth of the ramp time, up to 10 ps) saved a
 quarter of the CPU time on the step study's points but moved transitions by up to 10% at

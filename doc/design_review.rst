@@ -299,9 +299,9 @@ Rows 8 to 13 are its findings.
      - high
      - 1920 ps joins the starting slew axis of every cell, which costs FAx1 162 points. The
        reserve stays the worst case (12 centres per table set and state), because a smaller
-       guess could let the last check pass the cap. FAx1 still misses in all three flavours
-       (worst 3.51, 2.90 and 2.42 times the bound in R, L and SL) and stays out, listed in
-       ``signoff/pending``; a larger cap or a finer FAx1 start is a change of the plan.
+       guess could let the last check pass the cap. The plan then raised FAx1's cap to 4,000
+       (seventh round, row 5), and FAx1 is in all three libraries since the edge measurement of
+       the eighth round (row 12).
      - the full library run and the ``liberty`` check
    * - 7
      - The settled level was read at the stop time, where the last time point can land just
@@ -332,7 +332,7 @@ Rows 8 to 13 are its findings.
      - medium
      - The fault names the CI->CON fall delay with A high and B low, which passes M3 on every
        edge and moved by 13.6% to 18.3% at the four points run.
-     - the ``faults`` check, once FAx1 R is in the library (``faults:fax1_length_doubled``)
+     - the ``faults`` check (``fax1_length_doubled``)
    * - 11
      - A piped command that ngspice could not apply (an unknown parameter) was skipped with an
        error, and the run went on with the old value and a complete result line.
@@ -390,11 +390,11 @@ a helper that rebuilt each case on a small library.
        report does not print (0.02 to 2.2 ps off in the sample, 2.2 ps on NAND2xp33 R at
        200 um). Every DMP calculator and ``prima`` gave the same gaps.
      - high
-     - None on our side, because the arrivals are OpenSTA's own. The stage fails and keeps its
-       row with no matched delay. The locked pending list takes no new key, so each such design
-       is named with its worst gap in the reason of ``oswirepath:spec:path_error``, and
-       ``oswirepath timing`` fails on a miss it does not name and on a name with no miss.
-     - ``make timing`` (nine designs named); ``test_timing_pending_rows``
+     - None on our side, because the arrivals are OpenSTA's own. Each such design first stood,
+       with its worst gap, in the reason of ``oswirepath:spec:path_error``, and since the plan's
+       third review it stands as ``stages:SCENARIO/DESIGN`` (seventh round, row 4), with the
+       printed delay listed beside the graph's.
+     - ``make timing`` (nine designs listed); ``test_timing_pending_rows``
    * - 4
      - The stage sum added arrival increments that telescope, so it could never fail (found by
        the test helper with a doctored arrival).
@@ -550,7 +550,8 @@ and 6 belong to later parts and stay open through their pending rows.
      - medium
      - FAx1's cap is 4,000 with up to four rounds. The transient operating point of some
        16,500 iterations came from two 10 micro-ohm stubs, now simulated as shorts, which took
-       FAx1 R from 0.92 to 0.63 CPU s per transient on its starting grid.
+       FAx1 R from 0.92 to 0.63 CPU s per transient on its starting grid. The fresh library run
+       gave 0.67 to 0.68 s, so the 0.6 s target is not met, and the library took 41 min 32 s.
      - ``make bench`` and the fresh library run in `Measured so far` of ``doc/design.rst``
    * - 6
      - STA is pessimistic on every played path (7.5% on ``path_L_7_m1_0p162``, 15.0% on
@@ -584,9 +585,10 @@ the fresh library run.
      - ``test_fax1_build_reproduces_the_committed_file`` fails while FAx1 R is not in the
        library, so ``make test`` and CI stop.
      - high
-     - The test stays and fails, because it cannot run without the cell. It passes once FAx1 R
-       is committed.
-     - ``tests/test_rechar.py``
+     - FAx1 R is in the library now, and the test passes. While the row of FAx1 R stands in
+       ``signoff/pending`` the test is an expected failure tied to that row, strict, so it fails
+       CI as soon as it could pass with the row still there.
+     - ``tests/test_rechar.py``, ``make test`` prints the reason of every expected failure
    * - 2
      - A ``stages:`` row bounded the gap from above only, so a rho4 row holding the rho5 gap
        (5.180 ps against 2.200 ps measured) passed, and a row for a design that no run timed

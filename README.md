@@ -2,7 +2,7 @@
 
 oswirepath asks whether OpenSTA still tracks SPICE on ASAP7 paths once local wire resistance rises well above its nominal value. It characterises its own NLDM tables for the path cells in ngspice, so that the timing models and the reference simulator share one device model, and later times generated paths in OpenSTA and plays the worst ones back in ngspice under the resistivity scenarios of the 7 nm size-effects study.
 
-Built so far: INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5 and BUFx8 in the R, L and SL flavours, 18 cells with their Liberty in `lib/cells/`. FAx1 is characterised in all three flavours but left out, because its tables still miss between points within its count cap; `signoff/pending` lists each FAx1 cell with its misses. Path designs of these cells are drawn from seeds, written as Verilog, SDC and SPEF on metal 1 or metals 2-3, and timed in OpenSTA with a table of every stage. The ngspice playback of the worst paths and the resistivity study come next. The design is described in `doc/design.rst`, and what is still open stands in `signoff/pending`.
+Built so far: INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5, FAx1 and BUFx8 in the R, L and SL flavours, 21 cells with their Liberty in `lib/cells/`. Path designs of these cells are drawn from seeds, written as Verilog, SDC and SPEF on metal 1 or metals 2-3, and timed in OpenSTA with a table of every stage. The ngspice playback of the worst paths and the resistivity study come next. The design is described in `doc/design.rst`, and what is still open stands in `signoff/pending`.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ Both commands create a virtual environment in `.venv` inside the checkout and wo
 | `make lib` | characterises every built cell with ngspice on its committed grid, writes `lib/cells/CELL.lib` and merges one library per flavour into `build/lib/oswirepath_{R,L,SL}_tt.lib` |
 | `make test` | runs the unit tests |
 
-`make -j8 lib` runs one ngspice process per cell on eight cores, FAx1 first because it takes longest (a fresh run of all 21 cells took 45 minutes, set by FAx1 R). A cell whose `lib/cells/CELL.lib` is removed first is characterised afresh, with the interval check that grows its grid where the tables miss between points. The user who outgrows one machine can pass a scheduler prefix, for example `make -j RUN="srun -n1 -c1" lib`.
+`make -j8 lib` runs one ngspice process per cell on eight cores, FAx1 first because it takes longest (a fresh run of all 21 cells took 42 minutes, set by FAx1 SL). A cell whose `lib/cells/CELL.lib` is removed first is characterised afresh, with the interval check that grows its grid where the tables miss between points. The user who outgrows one machine can pass a scheduler prefix, for example `make -j RUN="srun -n1 -c1" lib`.
 
 ## Tools
 
