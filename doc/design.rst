@@ -609,11 +609,11 @@ run (tool version, verdict and a digest of ``report.json``) and the commit given
 A missing or garbled file, a report without an ``arcs`` section or a flavour with no rows stops
 the report.
 
-FAx1 lies furthest from the kit. In the sign-off of commit c1fe219 its median error is 2.4% to
-9.3% per table, but its 95th percentile reaches 51% to 62% on ``cell_rise`` and ``cell_fall``
-and its worst is -66% (R ``cell_fall``, 634 ps faster than the kit), while the other six cells
-stay within about 15% at their 95th percentile. The flavour medians stay at 2.3% to 3.0%
-against the reference bound of 25%. Where FAx1's tables part from the kit's has not been traced
+FAx1 lies furthest from the kit. In the sign-off of commit c1fe219 its median error is 2.3% to
+9.3% per table, but its 95th percentile reaches 51% to 62% (152 to 472 ps) on ``cell_rise`` and
+``cell_fall``, and its worst is -66% (R ``cell_fall``, 634 ps faster than the kit), while no
+table of the other six cells passes 18.4 ps at its 95th percentile. The flavour medians stay at
+2.3% to 3.0% against the reference bound of 25%. Where FAx1's tables part from the kit's has not been traced
 yet, and ``arcs`` holds our tables to our own ngspice runs within the bound at 585 items.
 
 
