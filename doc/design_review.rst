@@ -97,8 +97,9 @@ First round
        57 minutes of CI on two cores.
      - high
      - The fault rebuilds FAx1 in R on its committed grid and names FAx1 in ``fails``.
-     - The ``fax1_length_doubled`` fault (``make rechar-FAx1_ASAP7_75t_R``) and ``.ci/run``
-       on two cores, with each check's time from ``report.json``.
+     - The ``fax1_length_doubled`` fault (``make rechar-FAx1_ASAP7_75t_R``, CI->CON alone since
+       the eighth round) and ``.ci/run`` on two cores, 18 min 15 s on c1fe219, with each check's
+       time from ``report.json``.
 
 
 Second round
@@ -612,7 +613,8 @@ the fresh library run.
        stubs (2.38 CPU s against 0.71 s for one point).
      - medium
      - None. The test of the build without its patch and the fault's build are different runs.
-       CI's 2-core time is measured and given with the change.
+       ``.ci/run`` on a fresh clone of c1fe219 under ``taskset -c 0,1`` with an empty HOME took
+       18 min 15 s: unit tests 3 min 53 s, and in sign-off ``faults`` 265 s and ``arcs`` 76 s.
      - ``.ci/run`` under ``taskset -c 0,1``
    * - 5
      - The flat FAx1 is no longer the kit's circuit in counts, and no transient compared the
