@@ -225,9 +225,10 @@ current tolerance, so Newton never settled the operating point. Gmin and source 
 failed too, and every point of the four states that start there fell back to a transient
 operating point of some 16,500 iterations. Node sets on every node at the exact solution did
 not help, and a 1 Tohm shunt on every node (``rshunt``) made FAx1 R stop on "timestep too
-small" in 8% of its grid points. The characteriser therefore simulates every resistor under
-1 mohm as a short (``short_stubs``), which only FAx1 has. ``write_flat`` does the same, so the
-path decks of ``write_path_spice`` play back the circuit that was characterised. Since then
+small" in 8% of its grid points. Every resistor under 1 mohm, which only FAx1 has, is therefore
+simulated as a short. ``simulated_cell`` in ``oswirepath.cells.netlist`` gives the flat cell with
+the shorts, and both the characteriser and ``write_flat`` take it from there, so the path decks
+of ``write_path_spice`` play back the circuit that was characterised. Since then
 every FAx1 state starts from a DC operating point, in at most 367 iterations (L, inputs 010).
 
 Each transient drives the switching input with a straight ramp up and then a straight ramp

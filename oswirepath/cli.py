@@ -12,11 +12,10 @@ from pathlib import Path
 import pandas as pd
 
 from .cells import kit as kitmod
-from .cells.characterize import CharacterizeError, Characterizer, Setup, count_cap, write_results
+from .cells.characterize import CharacterizeError, Characterizer, Setup, count_cap, select_pairs, write_results
 from .cells.header import CHECK_PREFIX, HeaderError, read_cell, read_check_line, read_grids, read_header
-from .cells.arcs import arc_states
 from .cells.liberty import LibertyError, cell_text, header_text, splice_pairs, templates_of
-from .cells.netlist import STUB_OHMS, NetlistError, flat_cell, short_stubs, write_flat
+from .cells.netlist import STUB_OHMS, NetlistError, simulated_cell, write_flat
 from .cells.tables import TableError, starting_grid
 from .paths import designs as designmod
 from .paths import timing as path_timing
@@ -24,6 +23,7 @@ from .paths.designs import DesignError, flavour_library
 from .paths.spefcheck import SpefCheckError, run_bench
 from .paths.sta import TimingError
 from .paths.wires import SCENARIOS, WireError, read_rc
+from .tools import PendingError, pending_rows
 
 
 MEASURE_COLUMNS = ("output", "pin", "when", "sdf_cond", "sense", "slew_ps", "load_ff",
@@ -94,10 +94,7 @@ def command_characterize(args):
     grid = starting_grid(facts.slews, facts.loads, base)
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
-    # FAx1's 10 micro-ohm stubs go in as shorts. Through 1e5 S one rounding step of a node near
-    # 0.65 V is some 10 pA, over ngspice's 1 pA current tolerance, so FAx1 R with A and B low and CI
-    # high never settled its operating point and fell back to a transient one of 17,000 iterations.
-    flat, shorted = short_stubs(flat_cell(kit.netlist(flavour), args.cell))
+    flat, shorted = simulated_cell(kit.netlist(flavour), args.cell)
     if shorted:
         print(f"{args.cell}: {', '.join(shorted)} removed, stubs under {STUB_OHMS:g} ohm simulated as shorts",
               flush=True)
@@ -109,15 +106,7 @@ def command_characterize(args):
     committed_check = read_check_line(Path(args.grid)) if args.grid else None
     states = []
     if args.pairs:
-        if not grids:
-            raise CharacterizeError(f"{args.cell}: --pairs needs the committed grid (--grid)")
-        wanted = [parse_pair(text) for text in args.pairs]
-        unknown = [f"{pin}->{output}" for output, pin in wanted if (output, pin) not in grids]
-        if unknown:
-            raise CharacterizeError(f"{args.cell}: no pin pair {', '.join(unknown)} in {args.grid}")
-        grids = {pair: grids[pair] for pair in wanted}
-        states = [state for output in facts.outputs for state in arc_states(facts.functions[output], output)
-                  if (state.output, state.pin) in grids]
+        grids, states = select_pairs(args.cell, facts, grids, args.pairs, args.grid)
     setup = Setup(cell=args.cell, ports=flat.ports, facts=facts, header=header, slews=grid[0], loads=grid[1],
                   models=kit.models(), osdi=kit.osdi, netlist=netlist.resolve(), grids=grids,
                   states=states, check=not grids and not args.grid_only)
@@ -129,14 +118,6 @@ def command_characterize(args):
     stats = characterizer.stats
     print(f"{args.cell}: {stats.transients} transients ({stats.grid_points} grid points) in {stats.rounds} "
           f"rounds, {stats.cpu_seconds:.1f} CPU s", flush=True)
-
-
-def parse_pair(text: str) -> tuple[str, str]:
-    """A pin pair written PIN->OUTPUT, as (output, pin)."""
-    pin, arrow, output = text.partition("->")
-    if not arrow or not pin.strip() or not output.strip():
-        raise CharacterizeError(f"pin pair {text!r} is not written PIN->OUTPUT")
-    return output.strip(), pin.strip()
 
 
 def read_check(folder: Path) -> str:
@@ -187,11 +168,7 @@ def command_liberty(args):
 def command_install(args):
     """Copy the written cells into lib/cells; a cell left out loses its old file and needs its row."""
     built, target = Path(args.built), Path(args.to)
-    pending_path = Path(args.pending)
-    try:
-        listed = {line.split()[0] for line in pending_path.read_text().splitlines() if line.split()}
-    except OSError as error:
-        raise LibertyError(f"{pending_path}: cannot be read ({error})") from None
+    listed = set(pending_rows(Path(args.pending)))
     target.mkdir(parents=True, exist_ok=True)
     unlisted, stale = [], []
     for cell in args.cells:
@@ -383,7 +360,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (kitmod.KitError, HeaderError, NetlistError, CharacterizeError, LibertyError, TableError,
-            DesignError, TimingError, WireError, SpefCheckError, path_timing.PendingError) as error:
+            DesignError, TimingError, WireError, SpefCheckError, PendingError) as error:
         print(f"oswirepath {args.command}: {error}", file=sys.stderr)
         raise SystemExit(1) from None
 

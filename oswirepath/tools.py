@@ -19,6 +19,24 @@ class ToolError(Exception):
     pass
 
 
+class PendingError(Exception):
+    pass
+
+
+def pending_rows(path: Path) -> dict[str, str]:
+    """Each row of a pending list, its key and its reason."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PendingError(f"{path}: cannot read ({error})") from None
+    rows = {}
+    for line in lines:
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
 class ToolWarning(ToolError):
     """A tool ended normally but printed warnings or errors."""
 

@@ -175,9 +175,8 @@ def run_ngspice(folder: Path, deck: str) -> dict[str, float]:
     return found
 
 
-@pytest.mark.ngspice
-def test_flat_transient_matches_hierarchy(tmp_path):
-    cell = "NAND2xp33_ASAP7_75t_R"
+def flat_against_hierarchy(tmp_path: Path, cell: str, flat_text: str, deck) -> tuple[dict, dict]:
+    """One deck run on the kit's hierarchical cell and on the given flat text, in R."""
     root = pdk_root()
     models = root / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
     osdi = root / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
@@ -186,12 +185,17 @@ def test_flat_transient_matches_hierarchy(tmp_path):
 
     (tmp_path / ".spiceinit").write_text(f"osdi {osdi}\n")
     (tmp_path / "hierarchical.sp").write_text(hierarchical_cell(cell, "R"))
-    (tmp_path / "flat.sp").write_text(flat_cell(kit_netlist("R"), cell).text(kit_netlist("R").name))
+    (tmp_path / "flat.sp").write_text(flat_text)
     for name in ("hierarchical", "flat"):
-        (tmp_path / f"{name}_deck.sp").write_text(nand_deck(name, models, cell))
+        (tmp_path / f"{name}_deck.sp").write_text(deck(name, models, cell))
+    return run_ngspice(tmp_path, "hierarchical_deck.sp"), run_ngspice(tmp_path, "flat_deck.sp")
 
-    hierarchical = run_ngspice(tmp_path, "hierarchical_deck.sp")
-    flat = run_ngspice(tmp_path, "flat_deck.sp")
+
+@pytest.mark.ngspice
+def test_flat_transient_matches_hierarchy(tmp_path):
+    cell = "NAND2xp33_ASAP7_75t_R"
+    hierarchical, flat = flat_against_hierarchy(
+        tmp_path, cell, flat_cell(kit_netlist("R"), cell).text(kit_netlist("R").name), nand_deck)
     for name in MEASUREMENTS:
         assert 1e-12 < hierarchical[name] < 200e-12, (name, hierarchical[name])
         assert flat[name] == pytest.approx(hierarchical[name], rel=1e-3), name
@@ -346,19 +350,9 @@ run
 @pytest.mark.ngspice
 def test_fax1_with_shorted_stubs_matches_hierarchy(tmp_path):
     cell = "FAx1_ASAP7_75t_R"
-    root = pdk_root()
-    models = root / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
-    osdi = root / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    (tmp_path / ".spiceinit").write_text(f"osdi {osdi}\n")
-    (tmp_path / "hierarchical.sp").write_text(hierarchical_cell(cell, "R"))
     shorted, removed = short_stubs(flat_cell(kit_netlist("R"), cell))
     assert removed == ["r_7_16", "r_8_19"]
-    (tmp_path / "flat.sp").write_text(shorted.text(kit_netlist("R").name))
-    for name in ("hierarchical", "flat"):
-        (tmp_path / f"{name}_deck.sp").write_text(fax1_deck(name, models, cell))
-
-    hierarchical = run_ngspice(tmp_path, "hierarchical_deck.sp")
-    flat = run_ngspice(tmp_path, "flat_deck.sp")
+    hierarchical, flat = flat_against_hierarchy(tmp_path, cell, shorted.text(kit_netlist("R").name), fax1_deck)
     for name in MEASUREMENTS:
         assert 1e-12 < hierarchical[name] < 200e-12, (name, hierarchical[name])
         assert flat[name] == pytest.approx(hierarchical[name], rel=1e-3), name

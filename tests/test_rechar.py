@@ -6,6 +6,7 @@ import pytest
 from oswirepath import cli
 from oswirepath.cells.header import read_timing_groups
 from oswirepath.cells.liberty import _pair_span as pair_span
+from oswirepath.tools import pending_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 XOR = "XOR2xp5_ASAP7_75t_L"
@@ -83,13 +84,9 @@ def test_fax1_build_names_its_pair_and_keeps_the_rest():
 FAX1_ROW = f"oswirepath:liberty:{FAX1}/tt/present"
 
 
-def pending_keys() -> set[str]:
-    return {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.split()}
-
-
 # While FAx1 R is left out of the library, its row in signoff/pending says so, and this test
 # fails for want of a committed file. strict makes it fail CI as soon as it can pass.
-@pytest.mark.xfail(FAX1_ROW in pending_keys(), strict=True,
+@pytest.mark.xfail(FAX1_ROW in pending_rows(ROOT / "signoff" / "pending"), strict=True,
                    reason=f"FAx1 R is left out of the library ({FAX1_ROW} in signoff/pending)")
 def test_fax1_build_reproduces_the_committed_file(tmp_path):
     assert FAX1_COMMITTED.exists(), f"{FAX1} is not in the library, so its fault's build cannot be checked"

@@ -31,6 +31,28 @@ def state_blocks(entries: list[dict], states: list[ArcState]) -> list[tuple[ArcS
         blocks[-1][1].append(entry)
     return blocks
 
+def parse_pair(text: str) -> tuple[str, str]:
+    """A pin pair written PIN->OUTPUT, as (output, pin)."""
+    pin, arrow, output = text.partition("->")
+    if not arrow or not pin.strip() or not output.strip():
+        raise CharacterizeError(f"pin pair {text!r} is not written PIN->OUTPUT")
+    return output.strip(), pin.strip()
+
+
+def select_pairs(cell: str, facts: CellFacts, grids: dict, pairs: list[str], source: str) -> tuple[dict, list[ArcState]]:
+    """The committed grids and the arc states of the named pin pairs alone."""
+    if not grids:
+        raise CharacterizeError(f"{cell}: --pairs needs the committed grid (--grid)")
+    wanted = [parse_pair(text) for text in pairs]
+    unknown = [f"{pin}->{output}" for output, pin in wanted if (output, pin) not in grids]
+    if unknown:
+        raise CharacterizeError(f"{cell}: no pin pair {', '.join(unknown)} in {source}")
+    kept = {pair: grids[pair] for pair in wanted}
+    states = [state for output in facts.outputs for state in arc_states(facts.functions[output], output)
+              if (state.output, state.pin) in kept]
+    return kept, states
+
+
 # Transients per cell, probes, doublings and interval checks included.
 COUNT_CAP = {"AOI22xp33": 3000, "FAx1": 4000}
 COUNT_CAP_DEFAULT = 1500

@@ -267,13 +267,21 @@ def _flat_from_text(text: str, cell: str, source: Path) -> FlatCell:
         raise NetlistError(f"{source}: {error}") from None
 
 
+def simulated_cell(kit_netlist: Path, cell: str) -> tuple[FlatCell, list[str]]:
+    """The flat cell that every deck simulates, and the stubs taken out of it.
+
+    FAx1's 10 micro-ohm stubs go in as shorts. Through 1e5 S one rounding step of a node near
+    0.65 V is some 10 pA, over ngspice's 1 pA current tolerance, so FAx1 R with A and B low and CI
+    high never settled its operating point and fell back to a transient one of 17,000 iterations.
+    """
+    return short_stubs(flat_cell(kit_netlist, cell))
+
+
 def write_flat(kit_netlist: Path, cells: list[str], out: Path) -> Path:
-    """Write one file holding the flat subcircuit of every cell named."""
-    text = Path(kit_netlist).read_text()
+    """Write one file holding the flat subcircuit of every cell named, as the characteriser simulated it."""
     parts = [f"* flat cells written by oswirepath.cells.netlist from {Path(kit_netlist).name}"]
     for cell in cells:
-        # the cells as the characteriser simulated them, so that a path deck plays back the same circuit
-        flat, _ = short_stubs(_flat_from_text(text, cell, Path(kit_netlist)))
+        flat, _ = simulated_cell(kit_netlist, cell)
         parts.append(flat.text(Path(kit_netlist).name))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

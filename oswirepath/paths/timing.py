@@ -10,6 +10,7 @@ import pandas as pd
 
 from ..cells import kit as kitmod
 from ..cells.header import HeaderError
+from ..tools import PendingError, pending_rows
 from . import designs as designmod
 from . import sta as stamod
 from .designs import DesignError, flavour_library
@@ -23,10 +24,6 @@ GAP_DIGITS_PS = 0.0005
 _GAP = re.compile(r"\bworst gap ([0-9]+(?:\.[0-9]+)?) ps\b")
 STAGE_REASON = ("OpenSTA 3.1.0 report_dcalc prints the table at Ceff = C1 for a metal 1 driver whose pi model has "
                 "C2 = 0, while the timing graph holds a smaller delay")
-
-
-class PendingError(Exception):
-    pass
 
 
 def time_one(path: Path, scenario_name: str, libraries: Path, cells: Path, out: Path,
@@ -58,20 +55,6 @@ def time_one(path: Path, scenario_name: str, libraries: Path, cells: Path, out: 
     return timing, sdf_misses
 
 
-def pending_rows(path: Path) -> dict[str, str]:
-    """Each row of the pending list, its key and its reason."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PendingError(f"{path}: cannot read ({error})") from None
-    rows = {}
-    for line in lines:
-        if line.strip() and not line.startswith("#"):
-            key, _, reason = line.strip().partition(" ")
-            rows[key] = reason.strip()
-    return rows
-
-
 def stage_key(scenario_name: str, design: str) -> str:
     return f"stages:{scenario_name}/{design}"
 
@@ -90,15 +73,20 @@ def listed_gaps(rows: dict[str, str], scenario_name: str) -> dict[str, float]:
     return gaps
 
 
+def zero_c2_gap(timing: Timing) -> float | None:
+    """The worst report_dcalc gap of the design's stages whose pi model has C2 = 0, if any."""
+    gaps = [miss.gap_ps for miss in timing.problems if miss.zero_c2]
+    return max(gaps) if gaps else None
+
+
 def judge_stages(timing: Timing, scenario_name: str, gaps: dict[str, float], pending: Path) -> list[str]:
     """What is wrong with one design's stage misses against the pending rows of its scenario."""
     name = timing.design.name
     key = stage_key(scenario_name, name)
     failures = [f"{name}: {miss}, where no gap is allowed" for miss in timing.problems if not miss.zero_c2]
-    zero = [miss.gap_ps for miss in timing.problems if miss.zero_c2]
-    if zero:
+    worst = zero_c2_gap(timing)
+    if worst is not None:
         # the row records the gap as measured, so a drift either way shows
-        worst = max(zero)
         if name not in gaps:
             failures.append(f"{name}: report_dcalc is {worst:.3f} ps off the graph where C2 = 0 and {pending} "
                             f"has no row {key}")
@@ -136,9 +124,8 @@ def time_designs(paths: list[str], scenario_name: str, libraries: Path, cells: P
         timed.add(name)
         if timing.problems:
             stage_misses[name] = max(miss.gap_ps for miss in timing.problems)
-            zero = [miss.gap_ps for miss in timing.problems if miss.zero_c2]
-            if zero:
-                rows_found[name] = max(zero)
+            if zero_c2_gap(timing) is not None:
+                rows_found[name] = zero_c2_gap(timing)
             print(f"  {len(timing.problems)} of {len(timing.rows)} stages off report_dcalc, worst "
                   f"{stage_misses[name]:.3f} ps", flush=True)
         failed += judge_stages(timing, scenario_name, gaps, pending)
