@@ -6,6 +6,7 @@ import pytest
 from oswirepath.cells import kit as kitmod
 from oswirepath.cells.characterize import Characterizer, Setup
 from oswirepath.cells.session import SpiceSession
+from oswirepath.cells.arcs import arc_states
 from oswirepath.cells.header import read_cell, read_header
 from oswirepath.cells.netlist import flat_cell, short_stubs
 
@@ -70,3 +71,24 @@ def test_every_fax1_input_state_has_a_dc_operating_point(tmp_path, flavour):
     iterations = [int(line.split("=")[1]) for line in output.splitlines() if line.startswith("Total iterations")]
     assert len(iterations) == 8
     assert max(iterations) < 1000
+
+
+def test_slew_is_taken_from_the_edge_not_the_feedthrough_bump(tmp_path):
+    # A 5 ps rise on CI with A high and B low couples into FAx1 R's SN, which bumps past 10% of the
+    # swing and back before its edge; timed from the first 10% crossing the slew was 36.5 ps
+    # against 21.0 ps for the edge, while at 20 ps there is no bump.
+    cell = "FAx1_ASAP7_75t_R"
+    kit = kitmod.find_kit()
+    liberty = kit.liberty(cell)
+    facts = read_cell(liberty, cell)
+    netlist = tmp_path / "cell.sp"
+    flat, _ = short_stubs(flat_cell(kit.netlist("R"), cell))
+    netlist.write_text(flat.text(kit.netlist("R").name))
+    [state] = [state for state in arc_states(facts.functions["SN"], "SN")
+               if state.pin == "CI" and state.when == "(A * !B)"]
+    setup = Setup(cell=cell, ports=flat.ports, facts=facts, header=read_header(liberty), slews=(5.0, 20.0),
+                  loads=(0.45,), models=kit.models(), osdi=kit.osdi, netlist=netlist, states=[state],
+                  check=False)
+    measures, _ = Characterizer(setup, tmp_path / "run").run()
+    rise = measures.set_index("slew_ps")["rise_transition"]
+    assert abs(rise[5.0] - rise[20.0]) < 2.0, f"rise transition {rise[5.0]:.2f} ps at 5 ps, {rise[20.0]:.2f} ps at 20 ps"
