@@ -24,7 +24,7 @@ chain_name = path_$(word 1,$(subst :, ,$(1)))_$(word 2,$(subst :, ,$(1)))
 TIMING_SAMPLE := $(foreach chain,$(DESIGN_CHAINS),$(foreach group,$(DESIGN_GROUPS),$(foreach length,$(DESIGN_LENGTHS),\
 	tests/cases/designs/$(call chain_name,$(chain))_$(group)_$(subst .,p,$(length)).toml)))
 
-.PHONY: all lib cells merge sample test bench bench-sample signoff report designs timing clean
+.PHONY: all lib cells merge pins pincap-study pincap-sample sample test bench bench-sample signoff report designs timing clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -72,6 +72,48 @@ rechar-%: $(VENV)/stamp
 	$(OSW) liberty $* --char build/rechar/$* --out lib/cells/$*.lib \
 		$(if $(RECHAR_PAIRS_$*),--keep lib/cells/$*.lib)
 	$(MAKE) merge
+
+# the pin capacitance run alone, on the committed grid, written into the committed cell file with
+# every timing group kept; make pins runs it for every cell
+build/pins/%/pincap.csv: $(VENV)/stamp
+	$(RUN) $(OSW) characterize $* --out build/pins/$* --grid lib/cells/$*.lib --pins-only
+
+pins-%: $(VENV)/stamp
+	rm -rf build/pins/$*
+	$(MAKE) build/pins/$*/pincap.csv
+	$(MAKE) pinlib-$*
+
+pinlib-%: $(VENV)/stamp
+	$(OSW) liberty $* --char build/pins/$* --keep lib/cells/$*.lib --pins-only --out lib/cells/$*.lib
+
+pins: $(addprefix pins-,$(CELLS))
+	$(MAKE) merge
+
+# The pin capacitance study: every key (driver, receiving pin, layer group, scenario) is one
+# ngspice process on the stage bench. Its key list comes from the committed cells.
+ifneq ($(filter pincap-study,$(MAKECMDGOALS)),)
+include build/pinstudy/keys.mk
+endif
+
+build/pinstudy/keys.mk: $(VENV)/stamp
+	mkdir -p $(@D)
+	$(OSW) pinstudy-keys > $@
+
+build/pinstudy/%/result.csv: $(addprefix build/pins/,$(addsuffix /pincap.csv,$(CELLS)))
+	$(RUN) $(OSW) pinstudy-run $* --out build/pinstudy/$*
+
+pincap-study: $(foreach key,$(PINSTUDY_KEYS),build/pinstudy/$(key)/result.csv)
+	$(OSW) pinstudy-report build/pinstudy --out doc/results --run "$$(git describe --always --dirty)"
+
+# the CI sample of the study: 24 cases over 200 um of metal 1, against the committed study
+PINCAP_SAMPLE := $(foreach driver,INVx1 NAND2xp33,$(foreach receiver,INVx1.A NAND2xp33.B,\
+	$(foreach scenario,rho4 rho5,R-$(driver)-$(receiver)-m1-$(scenario))))
+
+build/pinsample/%/result.csv: build/pins/INVx1_ASAP7_75t_R/pincap.csv build/pins/NAND2xp33_ASAP7_75t_R/pincap.csv
+	$(RUN) $(OSW) pinstudy-run $* --out build/pinsample/$* --lengths 200
+
+pincap-sample: $(foreach key,$(PINCAP_SAMPLE),build/pinsample/$(key)/result.csv)
+	$(OSW) pinstudy-sample build/pinsample
 
 # libraries of each flavour from the committed cells, with a lookup template for each table shape
 .SECONDEXPANSION:

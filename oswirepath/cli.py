@@ -14,7 +14,10 @@ import pandas as pd
 from .cells import kit as kitmod
 from .cells.characterize import CharacterizeError, Characterizer, Setup, count_cap, select_pairs, write_results
 from .cells.header import CHECK_PREFIX, HeaderError, read_cell, read_check_line, read_grids, read_header
-from .cells.liberty import LibertyError, cell_text, header_text, splice_pairs, templates_of
+from .cells.liberty import LibertyError, cell_text, header_text, splice_pairs, splice_pins, templates_of
+from .cells.measure import pincap_columns
+from .cells import pincap as pincapmod
+from .cells import pinstudy
 from .cells.netlist import STUB_OHMS, NetlistError, simulated_cell, write_flat
 from .cells.tables import TableError, starting_grid
 from .paths import designs as designmod
@@ -28,7 +31,7 @@ from .tools import PendingError, pending_rows
 
 MEASURE_COLUMNS = ("output", "pin", "when", "sdf_cond", "sense", "slew_ps", "load_ff",
                    "cell_rise", "cell_fall", "rise_transition", "fall_transition")
-PINCAP_COLUMNS = ("pin", "when", "rise_capacitance", "fall_capacitance")
+PINCAP_COLUMNS = ("pin", "when", *pincap_columns())
 
 
 def read_measures(folder: Path) -> tuple[pd.DataFrame, pd.DataFrame]:
@@ -102,6 +105,8 @@ def command_characterize(args):
     netlist.write_text(flat.text(kit.netlist(flavour).name))
 
     # A committed cell keeps its grid and skips the interval check.
+    if args.pins_only and not args.grid:
+        raise CharacterizeError(f"{args.cell}: a pin run alone takes the committed grid, so --pins-only needs --grid")
     grids = read_grids(Path(args.grid), args.cell) if args.grid else {}
     committed_check = read_check_line(Path(args.grid)) if args.grid else None
     states = []
@@ -109,7 +114,7 @@ def command_characterize(args):
         grids, states = select_pairs(args.cell, facts, grids, args.pairs, args.grid)
     setup = Setup(cell=args.cell, ports=flat.ports, facts=facts, header=header, slews=grid[0], loads=grid[1],
                   models=kit.models(), osdi=kit.osdi, netlist=netlist.resolve(), grids=grids,
-                  states=states, check=not grids and not args.grid_only)
+                  states=states, check=not grids and not args.grid_only, pins_only=args.pins_only)
     characterizer = Characterizer(setup, folder / "run")
     source = f"the committed grid of {args.grid}" if grids else f"{len(grid[0])} x {len(grid[1])} points"
     print(f"{args.cell}: {len(setup.states)} arc states, {source}", flush=True)
@@ -153,13 +158,19 @@ def command_liberty(args):
         print(f"{args.cell} is left out of the library, its tables miss between points:\n{row}", file=sys.stderr)
         return
     miss.unlink(missing_ok=True)
+    if args.pins_only and not args.keep:
+        raise LibertyError(f"{args.cell}: pin capacitances alone go into a committed file, so --pins-only needs --keep")
     if args.keep:
         try:
             committed = Path(args.keep).read_text()
         except (OSError, UnicodeDecodeError) as error:
             raise LibertyError(f"{args.keep}: cannot be read ({error})") from None
-        out.write_text(splice_pairs(committed, facts, measures, committed_name=args.keep,
-                                    source=f"a characterisation run of {args.cell}"))
+        if args.pins_only:
+            out.write_text(splice_pins(committed, facts, pincaps, committed_name=args.keep,
+                                       source=f"a pin run of {args.cell}"))
+        else:
+            out.write_text(splice_pairs(committed, facts, measures, committed_name=args.keep,
+                                        source=f"a characterisation run of {args.cell}"))
         return
     out.write_text(cell_text(facts, area, measures, pincaps, source=f"a characterisation run of {args.cell}",
                              check=check))
@@ -277,6 +288,59 @@ def command_timing(args):
         raise SystemExit(1)
 
 
+def study_pins(library: Path) -> dict[str, tuple[str, ...]]:
+    """Input pins of each built cell kind, which every flavour must share."""
+    pins: dict[str, set] = {}
+    for cell, pin in pinstudy.library_figures(library):
+        base, flavour = kitmod.split_cell_name(cell)
+        pins.setdefault(base, {}).setdefault(flavour, set()).add(pin)
+    found = {}
+    for base, flavours in pins.items():
+        sets = {frozenset(value) for value in flavours.values()}
+        if len(flavours) != len(kitmod.FLAVOURS) or len(sets) != 1:
+            raise pinstudy.StudyError(f"{base}: input pins differ between flavours or a flavour is missing")
+        found[base] = tuple(sorted(next(iter(sets))))
+    missing = [base for base in kitmod.PATH_CELLS if base not in found]
+    if missing:
+        raise pinstudy.StudyError(f"{library}: no cell files of {', '.join(missing)}")
+    return found
+
+
+def command_pinstudy_keys(args):
+    keys = pinstudy.study_keys(study_pins(Path(args.library)))
+    print("PINSTUDY_KEYS := " + " ".join(key.name for key in keys))
+
+
+def command_pinstudy_run(args):
+    key = pinstudy.parse_key(args.key)
+    out = Path(args.out)
+    frame = pinstudy.run_key(key, Path(args.library), Path(args.pins), out / "run",
+                             lengths=args.lengths, kit=kitmod.find_kit(args.kit))
+    frame.to_csv(out / "result.csv", index=False, float_format="%.6g")
+
+
+def command_pinstudy_report(args):
+    folder = Path(args.results)
+    keys = pinstudy.study_keys(study_pins(Path(args.library)))
+    results = pinstudy.read_results([folder / key.name / "result.csv" for key in keys])
+    seconds = pinstudy.bench_seconds([folder / key.name / "run" for key in keys])
+    chosen = pinstudy.write_report(results, keys, Path(args.library), Path(args.out), args.run, seconds)
+    print(f"pin capacitance study: {len(results)} cases, chosen figure {chosen}; "
+          f"the library writes {pincapmod.WRITTEN_FIGURE}")
+
+
+def command_pinstudy_sample(args):
+    folder = Path(args.results)
+    results = pinstudy.read_results([folder / key / "result.csv" for key in pinstudy.SAMPLE_KEYS])
+    problems = pinstudy.check_sample(results, Path(args.committed), Path(args.library), pincapmod.WRITTEN_FIGURE)
+    for problem in problems:
+        print(f"oswirepath pinstudy-sample: {problem}", file=sys.stderr)
+    if problems:
+        raise SystemExit(1)
+    print(f"pin capacitance sample: {len(results)} rows of {len(pinstudy.SAMPLE_KEYS)} keys agree with the "
+          f"committed study within {pinstudy.SAMPLE_TOLERANCE_PS:g} ps")
+
+
 def command_spef_bench(args):
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or "build/spef_bench")
     worst, lines = run_bench(read_rc(kitmod.find_kit(args.kit).setrc), folder)
@@ -303,6 +367,8 @@ def main(argv=None):
                               help="only these pin pairs, on the committed grid")
     characterize.add_argument("--grid-only", action="store_true",
                               help="stop after the grid, with no interval check; liberty refuses such a run")
+    characterize.add_argument("--pins-only", action="store_true",
+                              help="only the pin capacitance run, on the committed grid of --grid")
     characterize.set_defaults(run=command_characterize)
 
     liberty = sub.add_parser("liberty", help="write one cell's Liberty group")
@@ -311,6 +377,8 @@ def main(argv=None):
     liberty.add_argument("--out", required=True)
     liberty.add_argument("--keep", metavar="COMMITTED",
                          help="committed cell file whose other timing groups and pins are kept as they are")
+    liberty.add_argument("--pins-only", action="store_true",
+                         help="write only the input pin groups into the --keep file, from a pin run")
     liberty.set_defaults(run=command_liberty)
 
     install = sub.add_parser("install", help="copy written cells into lib/cells and check pending rows")
@@ -356,11 +424,36 @@ def main(argv=None):
     spef_bench.add_argument("--out", help="folder for the written SPEF (default: $SIGNOFF_DIR)")
     spef_bench.set_defaults(run=command_spef_bench)
 
+    keys = sub.add_parser("pinstudy-keys", help="the pin capacitance study's keys, as a make variable")
+    keys.add_argument("--library", default="lib/cells")
+    keys.set_defaults(run=command_pinstudy_keys)
+
+    study_run = sub.add_parser("pinstudy-run", help="one key of the pin capacitance study on the stage bench")
+    study_run.add_argument("key", help="FLAVOUR-DRIVER-RECEIVER.PIN-GROUP-SCENARIO")
+    study_run.add_argument("--out", required=True)
+    study_run.add_argument("--library", default="lib/cells")
+    study_run.add_argument("--pins", default="build/pins", help="folder of the pin runs, one per cell")
+    study_run.add_argument("--lengths", type=float, nargs="+", help="only these wire lengths (um)")
+    study_run.set_defaults(run=command_pinstudy_run)
+
+    study_report = sub.add_parser("pinstudy-report", help="errors of each pin figure, the choice and the plot")
+    study_report.add_argument("results")
+    study_report.add_argument("--library", default="lib/cells")
+    study_report.add_argument("--out", default="doc/results")
+    study_report.add_argument("--run", required=True, help="name of the run, such as the commit")
+    study_report.set_defaults(run=command_pinstudy_report)
+
+    study_sample = sub.add_parser("pinstudy-sample", help="the CI sample of the study against the committed one")
+    study_sample.add_argument("results")
+    study_sample.add_argument("--library", default="lib/cells")
+    study_sample.add_argument("--committed", default="doc/results/pin_capacitance_sample.csv")
+    study_sample.set_defaults(run=command_pinstudy_sample)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (kitmod.KitError, HeaderError, NetlistError, CharacterizeError, LibertyError, TableError,
-            DesignError, TimingError, WireError, SpefCheckError, PendingError) as error:
+            DesignError, TimingError, WireError, SpefCheckError, PendingError, pinstudy.StudyError) as error:
         print(f"oswirepath {args.command}: {error}", file=sys.stderr)
         raise SystemExit(1) from None
 

@@ -33,7 +33,10 @@ meas tran s2 find v({{ output }}) at={{ run.stop_ps }}p
 {% if run.charge %}
 meas tran q1 integ i(v{{ pin }}) from={{ start_ps }}p to={{ run.second_ps }}p
 meas tran q2 integ i(v{{ pin }}) from={{ run.second_ps }}p to={{ run.stop_ps }}p
-echo "@ {{ run.id }} d1 $&d1 t1 $&t1 s1 $&s1 d2 $&d2 t2 $&t2 s2 $&s2 q1 $&q1 q2 $&q2"
+{% for name, window in run.charge_windows.items() %}
+meas tran {{ name }} integ i(v{{ pin }}) from={{ window[0] }}p to={{ window[1] }}p
+{% endfor %}
+echo "@ {{ run.id }} d1 $&d1 t1 $&t1 s1 $&s1 d2 $&d2 t2 $&t2 s2 $&s2 q1 $&q1 q2 $&q2{% for name in run.charge_windows %} {{ name }} $&{{ name }}{% endfor %}"
 {% else %}
 echo "@ {{ run.id }} d1 $&d1 t1 $&t1 s1 $&s1 d2 $&d2 t2 $&t2 s2 $&s2"
 {% endif %}

@@ -4,6 +4,8 @@
 {% endif %}
 .include "{{ netlist }}"
 .temp {{ temp }}
+* KLU, as in the characteriser's circuit, for FAx1's parasitic network
+.option klu
 
 * supplies
 vvdd vdd 0 {{ vdd }}
@@ -25,10 +27,19 @@ cload_{{ output }} {{ output }} 0 {{ load }}f
 .control
 set num_threads=1
 tran {{ resolution_ps }}p {{ tran_stop_ps }}p 0 {{ resolution_ps }}p
-meas tran t50 trig v(drive) val={{ half }} {{ edge }}=1 targ v({{ pin }}) val={{ half }} {{ edge }}=1
-meas tran settled find v({{ pin }}) at={{ stop_ps }}p
-meas tran charge integ i(vsense) from=0 to={{ stop_ps }}p
-echo "@ t50 $&t50 settled $&settled charge $&charge"
+{% for m in edges %}
+{% for name, level in m.crossings.items() %}
+meas tran {{ name }} when v({{ pin }})={{ level }} td={{ m.begin_ps }}p {{ m.edge }}=1
+{% endfor %}
+meas tran charge_{{ m.edge }} integ i(vsense) from={{ m.charge_from }} to={{ m.charge_to }}
+meas tran pin_{{ m.edge }} find v({{ pin }}) at={{ m.end_ps }}p
+{% if output %}
+meas tran output_{{ m.edge }} find v({{ output }}) at={{ m.end_ps }}p
+echo "@ pincap {{ m.edge }} pin $&pin_{{ m.edge }} output $&output_{{ m.edge }} charge $&charge_{{ m.edge }}"
+{% else %}
+echo "@ pincap {{ m.edge }} pin $&pin_{{ m.edge }} charge $&charge_{{ m.edge }}"
+{% endif %}
+{% endfor %}
 echo "@ end"
 quit
 .endc

@@ -26,7 +26,9 @@ CELLS = {
 
 
 # canned measurements, all different so that a swap shows
-MEASURED = {"d1": 11e-12, "t1": 12e-12, "d2": 13e-12, "t2": 14e-12, "q1": -0.30e-15 * VDD, "q2": 0.28e-15 * VDD}
+MEASURED = {"d1": 11e-12, "t1": 12e-12, "d2": 13e-12, "t2": 14e-12, "q1": -0.30e-15 * VDD, "q2": 0.28e-15 * VDD,
+            "qdelay1": -0.11e-15 * VDD, "qdelay2": 0.12e-15 * VDD, "qslew1": -0.21e-15 * VDD,
+            "qslew2": 0.22e-15 * VDD}
 
 
 def make_setup(cell: str, check: bool = False, slews=SLEWS, loads=LOADS, **more) -> Setup:
@@ -49,6 +51,7 @@ class FakeSpice:
         self.closed = 0
         self.killed = 0
         self.methods = []
+        self.commands = []
 
     def __call__(self, circuit, folder, osdi, stats=None):
         """Called in place of SpiceSession: one call is one ngspice process."""
@@ -59,6 +62,7 @@ class FakeSpice:
 
     def round(self, commands, name):
         self.rounds.append(name)
+        self.commands.append(commands)
         lines, label, first, hold, step = [], "", "", 0.0, 0.0
         for line in commands.splitlines():
             if line.startswith("* "):
@@ -749,3 +753,60 @@ def test_pair_left_out_is_refined_in_the_next_round(monkeypatch, tmp_path, extra
     assert ("refine1_0" in rounds) == both
     final = characterizer.interval_frame().query("final")
     assert (final["ratio"].max() < 0.8) == both
+
+
+# pin capacitance figures of the pin run
+
+def test_pin_figures_from_the_charges_by_hand(monkeypatch, tmp_path):
+    install(monkeypatch)
+    _, pincaps = Characterizer(make_setup("INVx1_ASAP7_75t_R"), tmp_path).run()
+    [row] = pincaps.to_dict("records")
+
+    # full: q over the swing; delay: q over half of it; slew: q over 0.8 of it
+    assert (row["rise_full"], row["fall_full"]) == (pytest.approx(0.30), pytest.approx(0.28))
+    assert (row["rise_delay"], row["fall_delay"]) == (pytest.approx(0.22), pytest.approx(0.24))
+    assert (row["rise_slew"], row["fall_slew"]) == (pytest.approx(0.2625), pytest.approx(0.275))
+    assert (row["slew_ps"], row["load_ff"]) == (20.0, 0.36)
+
+
+def test_pin_charge_windows_follow_the_ramp(monkeypatch, tmp_path):
+    fake = install(monkeypatch)
+    Characterizer(make_setup("INVx1_ASAP7_75t_R"), tmp_path).run()
+    commands = "\n".join(fake.commands)
+    second = next(line for line in commands.splitlines() if line.startswith("meas tran q2 "))
+    second_ps = float(second.split("from=")[1].split("p")[0])
+
+    # the 20 ps ramp runs 0 to 100% in 25 ps from 10 ps
+    assert "meas tran qdelay1 integ i(va) from=10p to=22.5p" in commands
+    assert "meas tran qslew1 integ i(va) from=12.5p to=32.5p" in commands
+    assert f"meas tran qdelay2 integ i(va) from={second_ps:g}p to={second_ps + 12.5:g}p" in commands
+    assert f"meas tran qslew2 integ i(va) from={second_ps + 2.5:g}p to={second_ps + 22.5:g}p" in commands
+
+
+@pytest.mark.parametrize("missing", ["qdelay1", "qslew2"])
+def test_pin_figure_missing_runs_again(monkeypatch, tmp_path, missing):
+    calls = []
+
+    def answer(name, label, first):
+        if name == "grid0" and "slew 20 ps load 0.36 fF" in label:
+            calls.append(name)
+            return {missing: None}
+        return {}
+
+    fake = install(monkeypatch, answer)
+    Characterizer(make_setup("INVx1_ASAP7_75t_R"), tmp_path).run()
+    assert calls and fake.rounds == ["probe0", "grid0", "grid1"]
+
+
+def test_pins_only_runs_the_probe_and_the_pin_points(monkeypatch, tmp_path):
+    fake = install(monkeypatch)
+    setup = make_setup("NAND2xp33_ASAP7_75t_SL", pins_only=True)
+    measures, pincaps = Characterizer(setup, tmp_path).run()
+    assert sorted({name.split("-")[0] for name in fake.rounds}) == ["pins0", "probe0"]
+    assert sorted(pincaps["pin"]) == ["A", "B"]
+    assert set(zip(measures["slew_ps"], measures["load_ff"])) == {(20.0, 0.36)}
+
+
+def test_pins_only_with_an_interval_check_fails():
+    with pytest.raises(CharacterizeError, match="committed grid"):
+        make_setup("INVx1_ASAP7_75t_R", check=True, pins_only=True)

@@ -12,7 +12,7 @@ from oswirepath.cells.header import CellFacts, HeaderFacts
 
 from facts import HEADER, VDD
 from oswirepath.cells.liberty import (GENERATOR, QUANTITIES, LibertyError, cell_text, default_sense_from,
-                                header_text, pin_capacitance, splice_pairs, table_arrays, template_name,
+                                header_text, input_pin_text, pin_figures, splice_pairs, splice_pins, table_arrays, template_name,
                                 templates_of)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,9 +50,12 @@ def measure_frame(cell: str, loads_of=lambda state: LOADS) -> pd.DataFrame:
     return pd.DataFrame(rows)
 
 
+FIGURE_VALUES = {"rise_full": 0.35, "fall_full": 0.34, "rise_delay": 0.27, "fall_delay": 0.28,
+                 "rise_slew": 0.33, "fall_slew": 0.30}
+
+
 def pincap_frame(cell: str) -> pd.DataFrame:
-    return pd.DataFrame([{"pin": pin, "when": "", "rise_capacitance": 0.35, "fall_capacitance": 0.34}
-                         for pin in FUNCTIONS[cell][0]])
+    return pd.DataFrame([{"pin": pin, "when": "", **FIGURE_VALUES} for pin in FUNCTIONS[cell][0]])
 
 
 def parse_cell(text: str):
@@ -243,21 +246,28 @@ def test_read_measures_of_a_run(tmp_path):
     (tmp_path / "measure.csv").write_text(
         "cell,output,pin,when,sdf_cond,sense,slew_ps,load_ff,cell_rise,cell_fall,rise_transition,fall_transition\n"
         "INVx1_ASAP7_75t_R,Y,A,,,negative_unate,5,0.36,5.2,4.7,5.7,4.5\n")
-    (tmp_path / "pincap.csv").write_text("cell,pin,output,when,rise_capacitance,fall_capacitance\n"
-                                          "INVx1_ASAP7_75t_R,A,Y,,0.62,0.61\n")
+    (tmp_path / "pincap.csv").write_text(f"cell,pin,output,when,{FIGURE_HEAD}\n"
+                                          "INVx1_ASAP7_75t_R,A,Y,,0.62,0.61,0.45,0.45,0.6,0.59\n")
     measures, pincaps = read_measures(tmp_path)
-    assert measures["when"].tolist() == [""] and pincaps["rise_capacitance"].tolist() == [0.62]
+    assert measures["when"].tolist() == [""] and pincaps["rise_full"].tolist() == [0.62]
+
+
+FIGURE_HEAD = "rise_full,fall_full,rise_delay,fall_delay,rise_slew,fall_slew"
+GOOD_PINCAP = f"pin,when,{FIGURE_HEAD}\nA,,0.6,0.6,0.45,0.45,0.6,0.59\n"
+GOOD_MEASURE = ("cell,output,pin,when,sdf_cond,sense,slew_ps,load_ff,cell_rise,cell_fall,rise_transition,"
+                "fall_transition\nC,Y,A,,,negative_unate,5,0.36,5.2,4.7,5.7,4.5\n")
 
 
 @pytest.mark.parametrize("measure, pincap", [
-    (None, "pin,when,rise_capacitance,fall_capacitance\nA,,0.6,0.6\n"),
-    ("", "pin,when,rise_capacitance,fall_capacitance\nA,,0.6,0.6\n"),
-    ("output,pin\nY,A\n", "pin,when,rise_capacitance,fall_capacitance\nA,,0.6,0.6\n"),
+    (None, GOOD_PINCAP),
+    ("", GOOD_PINCAP),
+    ("output,pin\nY,A\n", GOOD_PINCAP),
     ("cell,output,pin,when,sdf_cond,sense,slew_ps,load_ff,cell_rise,cell_fall,rise_transition,fall_transition\n",
-     "pin,when,rise_capacitance,fall_capacitance\nA,,0.6,0.6\n"),
-    ("cell,output,pin,when,sdf_cond,sense,slew_ps,load_ff,cell_rise,cell_fall,rise_transition,fall_transition\n"
-     "C,Y,A,,,negative_unate,5,0.36,5.2,4.7,5.7,4.5\n", ""),
-], ids=["no measure.csv", "empty measure.csv", "columns missing", "no rows", "empty pincap.csv"])
+     GOOD_PINCAP),
+    (GOOD_MEASURE, ""),
+    (GOOD_MEASURE, "pin,when,rise_full,fall_full,rise_delay,fall_delay\nA,,0.6,0.6,0.45,0.45\n"),
+], ids=["no measure.csv", "empty measure.csv", "columns missing", "no rows", "empty pincap.csv",
+        "a figure missing"])
 def test_read_measures_bad_folder_fails(tmp_path, measure, pincap):
     from oswirepath.cli import read_measures
 
@@ -411,15 +421,26 @@ def test_cells_without_templates_fail():
         templates_of(["cell (X) { }"])
 # pin capacitance
 
+FIGURE_COLUMNS = ["rise_full", "fall_full", "rise_delay", "fall_delay", "rise_slew", "fall_slew"]
+
+
 def pin_rows(rows) -> pd.DataFrame:
-    return pd.DataFrame(rows, columns=["pin", "when", "rise_capacitance", "fall_capacitance"])
+    """Rows of (pin, when, rise, fall); every figure takes the same values, scaled apart."""
+    frame = []
+    for pin, when, rise, fall in rows:
+        frame.append({"pin": pin, "when": when,
+                      "rise_full": rise, "fall_full": fall, "rise_delay": rise * 0.7, "fall_delay": fall * 0.75,
+                      "rise_slew": rise * 0.9, "fall_slew": fall * 0.95})
+    return pd.DataFrame(frame, columns=["pin", "when"] + FIGURE_COLUMNS)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_pin_capacitance_takes_largest(order):
+def test_pin_figures_take_largest_state(order):
     states = [("A", "!B", 0.31, 0.42), ("A", "B", 0.37, 0.29)][::order]
-    frame = pin_rows(states + [("B", "A", 0.9, 0.8)])
-    assert pin_capacitance(frame, "A") == (0.37, 0.42)
+    figures = pin_figures(pin_rows(states + [("B", "A", 0.9, 0.8)]), "A")
+    assert figures["full"] == (0.37, 0.42)
+    assert figures["delay"] == (pytest.approx(0.37 * 0.7), pytest.approx(0.42 * 0.75))
+    assert figures["slew"] == (pytest.approx(0.37 * 0.9), pytest.approx(0.42 * 0.95))
 
 
 @pytest.mark.parametrize("rows", [
@@ -428,14 +449,47 @@ def test_pin_capacitance_takes_largest(order):
     [("A", "!B", 0.31, 0.42), ("A", "B", 0.0, 0.29)],
     [("A", "!B", 0.31, -0.42), ("A", "B", 0.37, 0.29)],
 ], ids=["no rows", "nan", "zero", "negative"])
-def test_pin_capacitance_bad_values_fail(rows):
+def test_pin_figures_bad_values_fail(rows):
     with pytest.raises(LibertyError, match="A"):
-        pin_capacitance(pin_rows(rows), "A")
+        pin_figures(pin_rows(rows), "A")
 
 
-def test_pin_capacitance_empty_frame_fails():
+def test_pin_figures_empty_frame_fails():
     with pytest.raises(LibertyError, match="A"):
-        pin_capacitance(pd.DataFrame(), "A")
+        pin_figures(pd.DataFrame(), "A")
+
+
+def test_pin_figures_missing_figure_fails():
+    with pytest.raises(LibertyError, match="rise_slew"):
+        pin_figures(pin_rows([("A", "", 0.3, 0.3)]).drop(columns=["rise_slew"]), "A")
+
+
+FIGURES_OF_A = {"full": (0.615, 0.614), "delay": (0.449, 0.454), "slew": (0.628, 0.596)}
+
+
+@pytest.mark.parametrize("written, rise, fall", [("full", 0.615, 0.614), ("delay", 0.449, 0.454),
+                                                 ("slew", 0.628, 0.596)])
+def test_input_pin_writes_the_chosen_figure_and_spans_all_three(written, rise, fall):
+    text = "\n".join(input_pin_text("A", FIGURES_OF_A, written))
+    [group] = parse_cell("  cell (X) {\n" + text + "\n  }\n").get_groups("pin")
+    assert float(group["rise_capacitance"]) == rise
+    assert float(group["fall_capacitance"]) == fall
+    assert float(group["capacitance"]) == max(rise, fall)
+    assert "rise_capacitance_range (0.449, 0.628);" in text
+    assert "fall_capacitance_range (0.454, 0.614);" in text
+    assert "full 0.615 0.614, delay 0.449 0.454, slew 0.628 0.596" in text
+
+
+def test_input_pin_unknown_figure_fails():
+    with pytest.raises(LibertyError, match="nofigure"):
+        input_pin_text("A", FIGURES_OF_A, "nofigure")
+
+
+def test_input_pin_follows_the_written_figure(monkeypatch):
+    from oswirepath.cells import pincap
+    monkeypatch.setattr(pincap, "WRITTEN_FIGURE", "delay")
+    assert "      rise_capacitance : 0.449;" in input_pin_text("A", FIGURES_OF_A)
+
 
 # one pin pair written again into a committed file
 
@@ -511,3 +565,40 @@ def test_splice_with_a_state_missing_fails():
 def test_splice_with_no_measurements_fails():
     with pytest.raises(LibertyError, match="no measurements"):
         splice_pairs(committed_xor(), facts(XOR), rerun_of("B").iloc[0:0], "c.lib", "a rerun")
+
+
+# input pin groups written again from a pin run
+
+def test_splice_pins_rewrites_only_the_input_pins():
+    committed = committed_xor()
+    rerun = pin_rows([("A", "B", 0.5, 0.45), ("A", "!B", 0.4, 0.49), ("B", "A", 0.6, 0.61), ("B", "!A", 0.3, 0.3)])
+    spliced = splice_pins(committed, facts(XOR), rerun, "lib/cells/X.lib", "a pin run")
+    assert spliced.splitlines()[0] == (f"/* generated by {GENERATOR} from lib/cells/X.lib, "
+                                       "with pin capacitances from a pin run */")
+    before, after = parse_cell(committed), parse_cell(spliced)
+    assert [str(g) for g in after.get_groups("pin", "Y")] == [str(g) for g in before.get_groups("pin", "Y")]
+    [pin_a] = after.get_groups("pin", "A")
+    [pin_b] = after.get_groups("pin", "B")
+    assert (float(pin_a["rise_capacitance"]), float(pin_a["fall_capacitance"])) == (0.5, 0.49)
+    assert (float(pin_b["rise_capacitance"]), float(pin_b["fall_capacitance"])) == (0.6, 0.61)
+
+
+def test_splice_pins_of_the_committed_values_gives_the_committed_file_back():
+    committed = committed_xor()
+    spliced = splice_pins(committed, facts(XOR), pincap_frame(XOR), "c.lib", "a pin run")
+    assert spliced.splitlines()[1:] == committed.splitlines()[1:]
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda text: text.replace("generated by", "written by", 1), "not a cell file"),
+    (lambda text: text.replace("    pin (B) {", "    pin (C) {"), r"no closed pin \(B\)"),
+    (lambda text: text.replace("direction : input", "direction : output"), "not an input"),
+], ids=["foreign file", "pin missing", "not an input"])
+def test_splice_pins_into_a_garbled_committed_file_fails(change, match):
+    with pytest.raises(LibertyError, match=match):
+        splice_pins(change(committed_xor()), facts(XOR), pincap_frame(XOR), "c.lib", "a pin run")
+
+
+def test_splice_pins_with_a_pin_unmeasured_fails():
+    with pytest.raises(LibertyError, match="no pin capacitance measured for B"):
+        splice_pins(committed_xor(), facts(XOR), pincap_frame(XOR).iloc[0:1], "c.lib", "a pin run")

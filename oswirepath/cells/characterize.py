@@ -12,7 +12,7 @@ from .. import tools
 from .arcs import ArcState, arc_states
 from .header import CHECK_PREFIX, CellFacts, HeaderFacts
 from .measure import (FIRST_STEP_PS, MAX_DOUBLINGS, PINCAP_SLEW_PS, PROBE_STEP_PS, RAMP_SEGMENTS, START_PS, Point,
-                      read_rows, step_ps, tran_stop_ps)
+                      charge_windows, pincap_columns, read_rows, step_ps, tran_stop_ps)
 from .rounds import CheckRounds
 from .session import SKIPPED_COMMAND, CharacterizeError, SpiceSession, Stats
 
@@ -80,6 +80,7 @@ class Setup:
     grids: dict[tuple[str, str], Grid] = field(default_factory=dict)
     check: bool = True
     cap: int | None = None
+    pins_only: bool = False
 
     def __post_init__(self):
         if not self.states:
@@ -87,6 +88,8 @@ class Setup:
                 self.states.extend(arc_states(self.facts.functions[output], output))
         if self.cap is None:
             self.cap = count_cap(self.cell)
+        if self.pins_only and self.check:
+            raise CharacterizeError(f"{self.cell}: a pin run alone needs a committed grid, so it has no interval check")
 
         # every pin pair starts on the cell's grid unless a committed one is given
         pairs = sorted({(state.output, state.pin) for state in self.states})
@@ -177,6 +180,7 @@ class Characterizer(CheckRounds):
             "slew_first": [f"{v:g}" for v in slew_pair(first)],
             "slew_second": [f"{v:g}" for v in slew_pair(second)],
             "charge": charge,
+            "charge_windows": charge_windows(START_PS, second_ps, tr) if charge else {},
         }
 
     def circuit(self) -> str:
@@ -315,7 +319,11 @@ class Characterizer(CheckRounds):
         """Probe, grid and interval check, all in the cell's one ngspice process."""
         try:
             self.probe()
-            self.done.update(self.measure(self.points(), "grid", charge=self.is_pincap_point))
+            if self.setup.pins_only:
+                pins = [point for point in self.points() if self.is_pincap_point(point)]
+                self.done.update(self.measure(pins, "pins", charge=True))
+            else:
+                self.done.update(self.measure(self.points(), "grid", charge=self.is_pincap_point))
             if self.setup.check:
                 self.interval_check()
         except BaseException:
@@ -329,6 +337,8 @@ class Characterizer(CheckRounds):
     def _frames(self, done: dict[Point, dict]) -> tuple[pd.DataFrame, pd.DataFrame]:
         rows, caps = [], []
         for point in self.points():
+            if self.setup.pins_only and not self.is_pincap_point(point):
+                continue
             row = done[point]
             state = point.state
             rows.append({
@@ -338,11 +348,10 @@ class Characterizer(CheckRounds):
                 "rise_transition": row["rise_transition"], "fall_transition": row["fall_transition"],
                 "hold_ps": row["hold_ps"],
             })
-            if "rise_capacitance" in row:
+            if "rise_full" in row:
                 caps.append({"cell": self.setup.cell, "pin": state.pin, "output": state.output, "when": state.when,
                              "slew_ps": point.slew, "load_ff": point.load,
-                             "rise_capacitance": row["rise_capacitance"],
-                             "fall_capacitance": row["fall_capacitance"]})
+                             **{column: row[column] for column in pincap_columns()}})
         return pd.DataFrame(rows), pd.DataFrame(caps)
 
 def final_rows(checks: pd.DataFrame) -> pd.DataFrame:

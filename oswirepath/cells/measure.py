@@ -39,9 +39,36 @@ class Point:
 MEASURES = ("d1", "t1", "s1", "d2", "t2", "s2", "q1", "q2")
 
 
+def charge_names() -> dict[str, tuple[str, str]]:
+    """Measurement names of each pin capacitance figure, rising pin then falling pin. The full-swing
+    figure takes each half of the transient whole, so it keeps the charge that flows after the ramp."""
+    from .pincap import FIGURES  # imported here, because pincap uses this module's step rules
+    return {figure: ("q1", "q2") if figure == "full" else (f"q{figure}1", f"q{figure}2") for figure in FIGURES}
+
+
+def pincap_columns() -> list[str]:
+    """Columns of the pin run's figures, rise and fall of each."""
+    return [f"{edge}_{figure}" for figure in charge_names() for edge in ("rise", "fall")]
+
+
+def charge_windows(start_ps: float, second_ps: float, ramp_ps: float) -> dict[str, tuple[str, str]]:
+    """From and to times, in ps, of every partial-swing charge of the pin run. The input source is an
+    ideal ramp, so the pin crosses each share of its swing at a known time."""
+    from .pincap import FIGURES
+    windows = {}
+    for figure, (rising, falling) in charge_names().items():
+        if figure == "full":
+            continue
+        first, last = FIGURES[figure]
+        for name, edge_start in ((rising, start_ps), (falling, second_ps)):
+            windows[name] = (f"{edge_start + first * ramp_ps:.6g}", f"{edge_start + last * ramp_ps:.6g}")
+    return windows
+
+
 def parse_results(output: str) -> dict[int, dict[str, float | None]]:
     """Read the '@ ID name value ...' lines; a measurement that failed has no value."""
     results = {}
+    known = {name for pair in charge_names().values() for name in pair}
     for line in output.splitlines():
         if not line.startswith("@ ") or line.split()[:2] == ["@", "end"]:
             continue
@@ -53,7 +80,7 @@ def parse_results(output: str) -> dict[int, dict[str, float | None]]:
         values: dict[str, float | None] = {}
         name = None
         for word in words[1:]:
-            if word in MEASURES:
+            if word in MEASURES or word in known:
                 name = word
                 values[name] = None
                 continue
@@ -70,13 +97,17 @@ def parse_results(output: str) -> dict[int, dict[str, float | None]]:
 def read_rows(output: str, entries: list[dict], holds: list[float], vdd: float, where: Path) -> list[dict | None]:
     """Table rows of one round in the order of its entries; None where a measurement is missing or
     the output has not settled at its rail."""
+    from .pincap import FIGURES
     raw = parse_results(output)
     results = []
     for entry, hold in zip(entries, holds, strict=True):
         values = raw.get(entry["id"])
         if values is None:
             raise CharacterizeError(f"no result line for {entry['label']} in the logs of {where}")
-        needed = ["d1", "t1", "s1", "d2", "t2", "s2"] + (["q1", "q2"] if entry["charge"] else [])
+        charges = charge_names()
+        needed = ["d1", "t1", "s1", "d2", "t2", "s2"]
+        if entry["charge"]:
+            needed += [name for pair in charges.values() for name in pair]
         if any(values.get(key) is None for key in needed):
             results.append(None)
             continue
@@ -95,8 +126,11 @@ def read_rows(output: str, entries: list[dict], holds: list[float], vdd: float, 
         }
         if entry["charge"]:
             # The source's branch current flows into its + node, so the charge it delivers is -q.
-            row["rise_capacitance"] = -values["q1"] / vdd * 1e15
-            row["fall_capacitance"] = values["q2"] / vdd * 1e15
+            for figure, (rising, falling) in charges.items():
+                first, last = FIGURES[figure]
+                swing = vdd * (last - first)
+                row[f"rise_{figure}"] = -values[rising] / swing * 1e15
+                row[f"fall_{figure}"] = values[falling] / swing * 1e15
         results.append(row)
     return results
 

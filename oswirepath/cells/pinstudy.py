@@ -1,0 +1,538 @@
+"""Pin capacitance study: the real receiving pin against a capacitor of each pin figure, on the stage bench."""
+
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from .arcs import ArcError, ArcState, arc_states, parse_when
+from .header import read_cell
+from .kit import FLAVOURS, PATH_CELLS, cell_name, find_kit
+from .liberty import FIGURE_COMMENT
+from .pincap import FIGURES
+from . import stage
+from .stage import Drive, Receive, StageCase, StageKey
+
+DRIVERS = ("INVx1", "NAND2xp33", "BUFx8", "AOI22xp33")
+SLEWS_PS = (10.0, 40.0, 160.0)
+LENGTHS_UM = {"m1": (0.162, 18.6, 200.0), "m2m3": (18.6, 200.0)}
+SCENARIOS = ("rho4", "rho5")
+
+# every receiving output carries this load, a pin on a short wire
+RECEIVER_LOAD_FF = 1.44
+
+FIGURE_COLUMNS = ("gate_ps", "wire_ps", "pin_slew_ps", "output_ps")
+ERRORS = {"output": "the receiving output", "stage": "the receiving pin", "pin_slew": "the pin slew"}
+
+
+class StudyError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class StudyKey:
+    flavour: str
+    driver: str
+    receiver: str
+    pin: str
+    group: str
+    scenario: str
+
+    @property
+    def name(self) -> str:
+        return f"{self.flavour}-{self.driver}-{self.receiver}.{self.pin}-{self.group}-{self.scenario}"
+
+    @property
+    def driver_cell(self) -> str:
+        return cell_name(self.driver, self.flavour)
+
+    @property
+    def receiver_cell(self) -> str:
+        return cell_name(self.receiver, self.flavour)
+
+
+_KEY = re.compile(r"^(R|L|SL)-(\w+)-(\w+)\.(\w+)-(m1|m2m3)-(rho\d)$")
+
+
+def parse_key(text: str) -> StudyKey:
+    match = _KEY.match(text)
+    if match is None:
+        raise StudyError(f"study key {text!r} is not FLAVOUR-DRIVER-RECEIVER.PIN-GROUP-SCENARIO")
+    key = StudyKey(*match.groups())
+    if key.driver not in DRIVERS:
+        raise StudyError(f"study key {text!r}: {key.driver} is not one of the drivers {', '.join(DRIVERS)}")
+    if key.receiver not in PATH_CELLS:
+        raise StudyError(f"study key {text!r}: {key.receiver} is not a path cell")
+    if key.scenario not in SCENARIOS:
+        raise StudyError(f"study key {text!r}: scenario {key.scenario} is not studied")
+    return key
+
+
+def study_keys(pins: dict[str, tuple[str, ...]]) -> list[StudyKey]:
+    """Every key of the study, given the input pins of each cell kind."""
+    return [StudyKey(flavour, driver, receiver, pin, group, scenario)
+            for flavour in FLAVOURS for driver in DRIVERS for receiver in PATH_CELLS
+            for pin in pins[receiver] for group in LENGTHS_UM for scenario in SCENARIOS]
+
+
+# pin figures written in the library
+
+_FIGURE_LINE = re.compile(r"^\s*/\* " + re.escape(FIGURE_COMMENT) + r" (.*) \*/\s*$")
+
+
+def library_figures(folder: Path) -> dict[tuple[str, str], dict[str, tuple[float, float]]]:
+    """The three figures of every input pin, rise and fall, from the comment the writer puts in each pin group."""
+    found = {}
+    files = sorted(Path(folder).glob("*.lib"))
+    if not files:
+        raise StudyError(f"{folder}: no cell files")
+    for path in files:
+        cell, pin = path.stem, None
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            opening = re.match(r"^    pin \((\w+)\) \{$", line)
+            if opening:
+                pin = opening.group(1)
+                continue
+            match = _FIGURE_LINE.match(line)
+            if match is None:
+                continue
+            where = f"{path} line {number}"
+            if pin is None:
+                raise StudyError(f"{where}: pin figures outside a pin group")
+            figures = {}
+            for part in match.group(1).split(", "):
+                words = part.split()
+                if len(words) != 3 or words[0] not in FIGURES or words[0] in figures:
+                    raise StudyError(f"{where}: unparsed pin figure {part!r}")
+                try:
+                    values = (float(words[1]), float(words[2]))
+                except ValueError:
+                    raise StudyError(f"{where}: garbled pin figure {part!r}") from None
+                if not all(math.isfinite(value) and value > 0 for value in values):
+                    raise StudyError(f"{where}: pin figure {part!r} is not positive")
+                figures[words[0]] = values
+            if set(figures) != set(FIGURES):
+                raise StudyError(f"{where}: pin {pin} lacks figures {sorted(set(FIGURES) - set(figures))}")
+            found[(cell, pin)] = figures
+    return found
+
+
+def figures_digest(figures: dict[tuple[str, str], dict[str, tuple[float, float]]]) -> str:
+    """A short digest of every pin figure, as written to six digits."""
+    lines = [f"{cell} {pin} {figure} {values[0]:.6g} {values[1]:.6g}"
+             for (cell, pin), entry in sorted(figures.items()) for figure, values in sorted(entry.items())]
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:16]
+
+
+# the receiving pin's state
+
+def largest_state(pincaps: pd.DataFrame, pin: str, where: str) -> dict:
+    """The pin run row of the side state with the largest full-swing charge, rise and fall together."""
+    rows = pincaps[pincaps["pin"] == pin] if "pin" in pincaps.columns else pincaps.iloc[0:0]
+    if rows.empty:
+        raise StudyError(f"{where}: no pin run rows for pin {pin}")
+    total = pd.to_numeric(rows["rise_full"], errors="coerce") + pd.to_numeric(rows["fall_full"], errors="coerce")
+    if total.isna().any():
+        raise StudyError(f"{where}: garbled full-swing figures of pin {pin}")
+    return rows.loc[total.idxmax()].to_dict()
+
+
+def check_pin_run(pincaps: pd.DataFrame, pin: str, written: dict[str, tuple[float, float]], where: str) -> None:
+    """The pin run must give the figures that the library holds."""
+    rows = pincaps[pincaps["pin"] == pin]
+    for figure, values in written.items():
+        measured = (rows[f"rise_{figure}"].astype(float).max(), rows[f"fall_{figure}"].astype(float).max())
+        for edge, run, lib in zip(("rise", "fall"), measured, values):
+            if not math.isclose(run, lib, rel_tol=2e-6):
+                raise StudyError(f"{where}: pin {pin} {figure} {edge} is {run:.6g} fF in the pin run and "
+                                 f"{lib:.6g} fF in the library, so the library is not the pin run's")
+
+
+# errors
+
+def error_frame(results: pd.DataFrame) -> pd.DataFrame:
+    """Per case, driver edge and figure: the error in percent of the capacitor against the real pin."""
+    rows = []
+    for record in results.to_dict("records"):
+        real_stage = record["real_gate_ps"] + record["real_wire_ps"]
+        for figure in FIGURES:
+            stage = record[f"{figure}_gate_ps"] + record[f"{figure}_wire_ps"]
+            rows.append({
+                "key": record["key"], "flavour": record["flavour"], "group": record["group"],
+                "scenario": record["scenario"], "slew_ps": record["slew_ps"], "length_um": record["length_um"],
+                "driver_edge": record["driver_edge"], "pin_edge": record["pin_edge"], "figure": figure,
+                "output": percent(record[f"{figure}_output_ps"], record["real_output_ps"]),
+                "stage": percent(stage, real_stage),
+                "pin_slew": percent(record[f"{figure}_pin_slew_ps"], record["real_pin_slew_ps"]),
+            })
+    return pd.DataFrame(rows)
+
+
+def percent(value: float, reference: float) -> float:
+    if not (math.isfinite(value) and math.isfinite(reference)) or reference <= 0:
+        raise StudyError(f"cannot take an error of {value} against {reference}")
+    return (value - reference) / reference * 100.0
+
+
+def worst(errors: pd.Series) -> float:
+    """The error of largest size, with its sign."""
+    if errors.empty:
+        raise StudyError("no errors to take the worst of")
+    values = errors.to_numpy(dtype=float)
+    if np.isnan(values).any():
+        raise StudyError("an error is missing")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def summary(errors: pd.DataFrame) -> pd.DataFrame:
+    """Worst and median error size per figure and layer group, for each of the three places."""
+    rows = []
+    for (figure, group), frame in errors.groupby(["figure", "group"], sort=False):
+        row = {"figure": figure, "group": group, "cases": len(frame)}
+        for place in ERRORS:
+            row[f"{place}_worst"] = worst(frame[place])
+            row[f"{place}_median"] = float(frame[place].abs().median())
+        rows.append(row)
+    return pd.DataFrame(rows)
+
+
+def choose(errors: pd.DataFrame) -> str:
+    """The figure with the smallest worst error at the receiving output over every case."""
+    if errors.empty:
+        raise StudyError("no cases to choose a figure from")
+    sizes = {figure: abs(worst(frame["output"])) for figure, frame in errors.groupby("figure")}
+    missing = sorted(set(FIGURES) - set(sizes))
+    if missing:
+        raise StudyError(f"no cases for the figures {', '.join(missing)}")
+    return min(sizes, key=lambda figure: (sizes[figure], figure))
+
+
+# one key on the bench
+
+RESULT_COLUMNS = ("key", "flavour", "driver", "receiver", "pin", "when", "group", "scenario", "slew_ps", "length_um",
+                  "driver_edge", "pin_edge", "real_gate_ps", "real_wire_ps", "real_pin_slew_ps", "real_output_ps",
+                  *[f"{figure}_{column}" for figure in FIGURES for column in ("cap_ff",) + FIGURE_COLUMNS])
+
+
+def driver_arc(facts) -> ArcState:
+    """The driving arc: the cell's first input in its first side state."""
+    output = facts.outputs[0]
+    pin = facts.inputs[0]
+    return next(state for state in arc_states(facts.functions[output], output) if state.pin == pin)
+
+
+def receiver_arc(facts, row: dict, where: str) -> ArcState:
+    pin, output, when = row["pin"], row["output"], row["when"] or ""
+    others = [name for name in facts.inputs if name != pin]
+    try:
+        side = parse_when(when, others)
+    except ArcError as error:
+        raise StudyError(f"{where}: {error}") from None
+    for state in arc_states(facts.functions[output], output):
+        if state.pin == pin and state.side_levels() == side:
+            return state
+    raise StudyError(f"{where}: {pin}->{output} when '{when}' is no arc state of the cell")
+
+
+def read_pin_run(path: Path) -> pd.DataFrame:
+    try:
+        frame = pd.read_csv(path, keep_default_na=False, dtype={"when": str})
+    except (FileNotFoundError, pd.errors.EmptyDataError, pd.errors.ParserError) as error:
+        raise StudyError(f"{path}: cannot be read ({error}); run make pins first") from None
+    needed = ["pin", "output", "when"] + [f"{edge}_{figure}" for figure in FIGURES for edge in ("rise", "fall")]
+    lacking = [column for column in needed if column not in frame.columns]
+    if lacking or frame.empty:
+        raise StudyError(f"{path}: no rows or missing columns {lacking}")
+    return frame
+
+
+def key_cases(figures: dict[str, tuple[float, float]], slews, lengths) -> list[StageCase]:
+    """The real pin and a capacitor of each distinct figure value, at every slew and length."""
+    values = sorted({value for pair in figures.values() for value in pair})
+    return [StageCase(slew, length, cap) for slew in slews for length in lengths for cap in [None, *values]]
+
+
+def key_rows(key: StudyKey, when: str, figures: dict[str, tuple[float, float]], results) -> list[dict]:
+    """One row per case and driver edge: the real pin, and each figure's capacitor at the pin's own edge."""
+    found: dict[tuple, object] = {}
+    for result in results:
+        case = result.case
+        entry = (case.slew_ps, case.length_um, case.cap_ff, result.input_edge)
+        if entry in found:
+            raise StudyError(f"{key.name}: two results for {case.label} at a {result.input_edge} input")
+        found[entry] = result
+
+    rows = []
+    for (slew, length, cap, edge), real in sorted(found.items(), key=lambda item: str(item[0])):
+        if cap is not None:
+            continue
+        row = {"key": key.name, "flavour": key.flavour, "driver": key.driver, "receiver": key.receiver,
+               "pin": key.pin, "when": when, "group": key.group, "scenario": key.scenario, "slew_ps": slew,
+               "length_um": length, "driver_edge": edge, "pin_edge": real.receive_edge,
+               "real_gate_ps": real.gate_ps, "real_wire_ps": real.wire_ps,
+               "real_pin_slew_ps": real.receive_slew_ps, "real_output_ps": real.total_ps}
+        for figure, (rise, fall) in figures.items():
+            value = rise if real.receive_edge == "rise" else fall
+            other = found.get((slew, length, value, edge))
+            if other is None:
+                raise StudyError(f"{key.name}: no result for {value:g} fF ({figure}) at slew {slew:g} ps, "
+                                 f"{length:g} um, {edge} input")
+            if other.receive_edge != real.receive_edge:
+                raise StudyError(f"{key.name}: the capacitor's edge {other.receive_edge} is not the pin's "
+                                 f"{real.receive_edge}")
+            row.update({f"{figure}_cap_ff": value, f"{figure}_gate_ps": other.gate_ps,
+                        f"{figure}_wire_ps": other.wire_ps, f"{figure}_pin_slew_ps": other.receive_slew_ps,
+                        f"{figure}_output_ps": other.total_ps})
+        rows.append(row)
+    if not rows:
+        raise StudyError(f"{key.name}: the bench gave no real-pin result")
+    return rows
+
+
+def run_key(key: StudyKey, library: Path, pins: Path, folder: Path, slews=SLEWS_PS, lengths=None,
+            kit=None) -> pd.DataFrame:
+    kit = kit or find_kit()
+    where = key.name
+    figures = library_figures(library).get((key.receiver_cell, key.pin))
+    if figures is None:
+        raise StudyError(f"{where}: {library} holds no figures of {key.receiver_cell} pin {key.pin}")
+    pincaps = read_pin_run(Path(pins) / key.receiver_cell / "pincap.csv")
+    check_pin_run(pincaps, key.pin, figures, where)
+    row = largest_state(pincaps, key.pin, where)
+
+    receiver_facts = read_cell(kit.liberty(key.receiver_cell), key.receiver_cell)
+    driver_facts = read_cell(kit.liberty(key.driver_cell), key.driver_cell)
+    receive = Receive.from_state(key.receiver_cell, receiver_arc(receiver_facts, row, where), RECEIVER_LOAD_FF)
+    drive = Drive.from_state(key.driver_cell, driver_arc(driver_facts))
+    cases = key_cases(figures, slews, lengths or LENGTHS_UM[key.group])
+    results = stage.run_key(StageKey(drive, receive, key.group, key.scenario), cases, Path(folder), kit=kit)
+    frame = pd.DataFrame(key_rows(key, row["when"] or "", figures, results), columns=list(RESULT_COLUMNS))
+    return frame
+
+
+def read_results(paths) -> pd.DataFrame:
+    frames = []
+    for path in paths:
+        try:
+            frame = pd.read_csv(path, keep_default_na=False, dtype={"when": str})
+        except (FileNotFoundError, pd.errors.EmptyDataError, pd.errors.ParserError) as error:
+            raise StudyError(f"{path}: cannot be read ({error})") from None
+        lacking = [column for column in RESULT_COLUMNS if column not in frame.columns]
+        if lacking or frame.empty:
+            raise StudyError(f"{path}: no rows or missing columns {lacking}")
+        numeric = [column for column in RESULT_COLUMNS if column.endswith(("_ps", "_ff", "_um"))]
+        try:
+            frame[numeric] = frame[numeric].apply(pd.to_numeric, errors="raise")
+        except ValueError as error:
+            raise StudyError(f"{path}: garbled figure ({error})") from None
+        if frame[numeric].isna().any().any():
+            raise StudyError(f"{path}: a figure is missing")
+        frames.append(frame)
+    if not frames:
+        raise StudyError("no study results to read")
+    return pd.concat(frames, ignore_index=True)
+
+
+# results pages
+
+GENERATOR = "oswirepath.cells.pinstudy"
+SAMPLE_KEYS = tuple(f"R-{driver}-{receiver}-m1-{scenario}" for driver in ("INVx1", "NAND2xp33")
+                    for receiver in ("INVx1.A", "NAND2xp33.B") for scenario in SCENARIOS)
+SAMPLE_LENGTH_UM = 200.0
+SAMPLE_TOLERANCE_PS = 0.01
+PLACES = {"output": "receiving output", "stage": "receiving pin", "pin_slew": "pin slew"}
+
+
+def complete(results: pd.DataFrame, keys: list[StudyKey], slews=SLEWS_PS) -> None:
+    """Every key, slew, length and driver edge of the study must have its row."""
+    have = set(zip(results["key"], results["slew_ps"].astype(float), results["length_um"].astype(float),
+                   results["driver_edge"]))
+    lacking = [f"{key.name} slew {slew:g} ps {length:g} um {edge}"
+               for key in keys for slew in slews for length in LENGTHS_UM[key.group] for edge in ("rise", "fall")
+               if (key.name, float(slew), float(length), edge) not in have]
+    if lacking:
+        raise StudyError(f"{len(lacking)} study cases have no result, first {lacking[0]}")
+    extra = len(results) - len(have)
+    if extra:
+        raise StudyError(f"{extra} study rows repeat a case")
+
+
+def sample_rows(results: pd.DataFrame) -> pd.DataFrame:
+    rows = results[results["key"].isin(SAMPLE_KEYS) & (results["length_um"].astype(float) == SAMPLE_LENGTH_UM)]
+    return rows.sort_values(["key", "slew_ps", "driver_edge"]).reset_index(drop=True)
+
+
+def stamp(run: str, digest: str, chosen: str) -> str:
+    return f"generated by {GENERATOR} from run {run}, pin figures digest {digest}, chosen figure {chosen}"
+
+
+_STAMP = re.compile(r"generated by " + re.escape(GENERATOR) +
+                    r" from run (\S+), pin figures digest ([0-9a-f]{16}), chosen figure (\w+)")
+
+
+def read_stamp(line: str, where: str) -> tuple[str, str, str]:
+    match = _STAMP.search(line)
+    if match is None:
+        raise StudyError(f"{where}: first line {line.strip()!r} carries no study stamp")
+    return match.group(1), match.group(2), match.group(3)
+
+
+def plot(errors: pd.DataFrame, path: Path, run: str) -> None:
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(9, 3.6))
+    FigureCanvasAgg(figure)
+    axes = figure.subplots(1, len(LENGTHS_UM), sharey=True)
+    offsets = {name: offset for name, offset in zip(FIGURES, (0.92, 1.0, 1.08))}
+    for axis, group in zip(axes, LENGTHS_UM):
+        frame = errors[errors["group"] == group]
+        for name in FIGURES:
+            rows = frame[frame["figure"] == name]
+            axis.scatter(rows["length_um"].astype(float) * offsets[name], rows["output"], s=6, alpha=0.4,
+                         label=name)
+        axis.set_xscale("log")
+        axis.axhline(0.0, color="black", linewidth=0.5)
+        axis.set_title(group)
+        axis.set_xlabel("wire length (um)")
+    axes[0].set_ylabel("error at the receiving output (%)")
+    axes[-1].legend(title="pin figure", markerscale=3)
+    figure.suptitle(f"Capacitor in place of the real pin, run {run}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, format="png", metadata={"Software": GENERATOR})
+
+
+def rst_table(header: list[str], rows: list[list[str]]) -> list[str]:
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return [rule, line(header), rule, *[line(row) for row in rows], rule]
+
+
+def worst_case(errors: pd.DataFrame, figure: str, group: str, length: float, scenario: str) -> dict:
+    rows = errors[(errors["figure"] == figure) & (errors["group"] == group) &
+                  (errors["length_um"].astype(float) == length) & (errors["scenario"] == scenario)]
+    if rows.empty:
+        raise StudyError(f"no {figure} cases on {group} at {length:g} um and {scenario}")
+    return rows.loc[rows["output"].abs().idxmax()].to_dict()
+
+
+def report_text(results: pd.DataFrame, errors: pd.DataFrame, run: str, digest: str, chosen: str,
+                seconds: dict) -> str:
+    table = summary(errors)
+    rows = []
+    for record in table.to_dict("records"):
+        rows.append([record["figure"], record["group"], str(record["cases"])] +
+                    [f"{record[f'{place}_worst']:+.2f} / {record[f'{place}_median']:.2f}" for place in PLACES])
+    lines = [f".. {stamp(run, digest, chosen)}", "",
+             "Pin capacitance study", "=====================", "",
+             f"Run {run} put a capacitor of each pin figure in place of the real receiving pin on the stage bench "
+             f"and compared the delays with the real pin's. It judged {results['key'].nunique()} keys and "
+             f"{len(results)} cases (each a slew, a length and a driver edge) of four drivers into every input pin "
+             f"of the seven cell kinds, at rho4 and rho5. Each error is (capacitor minus real pin) over real pin, "
+             f"given as worst (with its sign) and median size in percent.", "",
+             *rst_table(["figure", "group", "cases"] + [f"{place} worst / median %" for place in PLACES.values()],
+                        rows), "",
+             f"The figure with the smallest worst error at the receiving output is **{chosen}**.", ""]
+
+    chosen_rows = []
+    for scenario in SCENARIOS:
+        case = worst_case(errors, chosen, "m1", 200.0, scenario)
+        chosen_rows.append([scenario, case["key"], f"{float(case['slew_ps']):g}", case["driver_edge"],
+                            f"{case['output']:+.2f}", f"{case['stage']:+.2f}", f"{case['pin_slew']:+.2f}"])
+    lines += [f"Worst case of the chosen figure on 200 um of metal 1:", "",
+              *rst_table(["scenario", "key", "slew ps", "driver edge", "output %", "pin %", "pin slew %"],
+                         chosen_rows), ""]
+    if seconds:
+        lines += [f"The bench spent {seconds['cpu']:.0f} CPU s on {seconds['transients']:.0f} transients.", ""]
+    lines += [".. image:: pin_capacitance.png", ""]
+    return "\n".join(lines)
+
+
+def write_report(results: pd.DataFrame, keys: list[StudyKey], library: Path, out: Path, run: str,
+                 seconds: dict | None = None) -> str:
+    complete(results, keys)
+    digest = figures_digest(library_figures(library))
+    judged = {(cell_name(row["receiver"], row["flavour"]), row["pin"]) for row in results.to_dict("records")}
+    written = library_figures(library)
+    for record in results.to_dict("records"):
+        figures = written[(cell_name(record["receiver"], record["flavour"]), record["pin"])]
+        for figure, (rise, fall) in figures.items():
+            value = rise if record["pin_edge"] == "rise" else fall
+            if not math.isclose(float(record[f"{figure}_cap_ff"]), value, rel_tol=1e-9):
+                raise StudyError(f"{record['key']}: the {figure} capacitor {record[f'{figure}_cap_ff']} fF is not "
+                                 f"the library's {value:g} fF")
+    if judged != set(written):
+        raise StudyError(f"the study judged {len(judged)} pins and the library holds {len(written)}")
+
+    errors = error_frame(results)
+    chosen = choose(errors)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "pin_capacitance.rst").write_text(report_text(results, errors, run, digest, chosen, seconds or {}))
+    plot(errors, out / "pin_capacitance.png", run)
+    sample = sample_rows(results)
+    with open(out / "pin_capacitance_sample.csv", "w") as handle:
+        handle.write(f"# {stamp(run, digest, chosen)}\n")
+        sample.to_csv(handle, index=False, float_format="%.6g")
+    return chosen
+
+
+def read_sample(path: Path) -> tuple[tuple[str, str, str], pd.DataFrame]:
+    try:
+        with open(path) as handle:
+            first = handle.readline()
+            frame = pd.read_csv(handle, keep_default_na=False, dtype={"when": str})
+    except (OSError, pd.errors.EmptyDataError, pd.errors.ParserError) as error:
+        raise StudyError(f"{path}: cannot be read ({error})") from None
+    return read_stamp(first, str(path)), frame
+
+
+def check_sample(built: pd.DataFrame, committed_path: Path, library: Path, written_figure: str) -> list[str]:
+    """The CI sample against the committed study: same pin figures, same choice, same delays."""
+    (run, digest, chosen), committed = read_sample(committed_path)
+    problems = []
+    current = figures_digest(library_figures(library))
+    if digest != current:
+        problems.append(f"the committed study judged pin figures {digest}, the library holds {current}; "
+                        f"run make pincap-study again")
+    if chosen != written_figure:
+        problems.append(f"the committed study chose {chosen}, the library writes {written_figure}")
+    built = sample_rows(built)
+    if len(built) != len(committed) or len(built) != 2 * len(SAMPLE_KEYS) * len(SLEWS_PS):
+        problems.append(f"the sample has {len(built)} rows, the committed study {len(committed)}, "
+                        f"and {2 * len(SAMPLE_KEYS) * len(SLEWS_PS)} are expected")
+        return problems
+    merged = built.merge(committed, on=["key", "slew_ps", "length_um", "driver_edge"], suffixes=("", "_committed"))
+    if len(merged) != len(built):
+        problems.append(f"only {len(merged)} of {len(built)} sample rows are in the committed study")
+    columns = [column for column in RESULT_COLUMNS if column.endswith("_ps") and column != "slew_ps"]
+    for record in merged.to_dict("records"):
+        for column in columns:
+            gap = abs(float(record[column]) - float(record[f"{column}_committed"]))
+            if not gap <= SAMPLE_TOLERANCE_PS:
+                problems.append(f"{record['key']} slew {record['slew_ps']:g} ps {record['driver_edge']}: {column} "
+                                f"{float(record[column]):.4f} ps against {float(record[f'{column}_committed']):.4f} "
+                                f"ps committed")
+    return problems
+
+
+def bench_seconds(folders) -> dict:
+    """CPU seconds and transients that the bench spent over every key."""
+    cpu = transients = 0.0
+    for folder in folders:
+        path = Path(folder) / "stats.json"
+        try:
+            stats = json.loads(path.read_text())
+            cpu += float(stats["cpu_seconds"])
+            transients += int(stats["transients"])
+        except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+            raise StudyError(f"{path}: cannot be read ({error})") from None
+    return {"cpu": cpu, "transients": transients}
