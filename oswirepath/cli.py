@@ -306,8 +306,13 @@ def study_pins(library: Path) -> dict[str, tuple[str, ...]]:
     return found
 
 
+# receivers in falling order of transistor count, so that make -j starts the longest keys first
+RECEIVER_ORDER = ("FAx1", "AOI22xp33", "MAJIxp5", "XOR2xp5", "BUFx8", "NAND2xp33", "INVx1")
+
+
 def command_pinstudy_keys(args):
     keys = pinstudy.study_keys(study_pins(Path(args.library)))
+    keys.sort(key=lambda key: (key.group != "m2m3", key.scenario != "rho5", RECEIVER_ORDER.index(key.receiver)))
     print("PINSTUDY_KEYS := " + " ".join(key.name for key in keys))
 
 
