@@ -328,53 +328,115 @@ NAND2xp33 SL (``find v(y) at=2956.53p failed``) and XOR2xp5 R (``at=5654.68p``).
 Pin capacitance
 ---------------
 
-The grid run also measures pin capacitance at the point with a 20 ps slew and the cell's
-smallest load, in every side state of the pin, so it costs no extra transient. ngspice
-integrates the current of the pin's source over each ramp and its window, and the charge
-over the swing gives ``rise_capacitance`` from the rising ramp and ``fall_capacitance`` from
-the falling one. Note that the source current flows into its positive node, so the charge
-delivered on the rising ramp is the negated integral. Each pin takes the largest rise and
-the largest fall value over its side states, and ``capacitance`` is the larger of the two.
-A missing or non-positive value stops the Liberty writer, and a slew axis without 20 ps
-stops the characteriser.
+A receiving pin is not a linear capacitor. Its gate charge flows in two parts: the charge of
+the input itself, and the Miller charge that follows the receiver's output once the input has
+passed mid-rail. The full-swing charge that the kit and most characterisers write counts both,
+but the driver reaches its own 50% point before the second part flows, so a stage into that
+figure is too slow. On metal 1 the pin is the whole load, because the flow gives M1 no
+capacitance. We therefore measure three figures for every pin and edge and write the one that
+makes a stage agree best with the real pin.
 
-We use charge rather than a small-signal AC value, because AC leaves out the Miller charge
-of a switching output.
-
-The second simulation drives the pin from a 1 ps step through a 15 kohm resistor, with the
-side inputs at their state and the smallest load on the output (``templates/pincap_series.sp``,
-``oswirepath.cells.pincap``). The run gives two figures. A linear
-capacitor reaches 50% after R C ln 2, so the 50% charging time gives C = t50 / (R ln 2), and a
-zero-volt source in series with the resistor carries the current whose integral over the
-swing, divided by the swing, gives C as well. A plain 0.6 fF capacitor in place of the cell
-comes back as 0.6 fF within 0.5% by both figures and on both edges (t50 is 6.24 ps), which is
-the hand check of the method.
+The grid run measures them at the point with a 20 ps slew and the cell's smallest load, in
+every side state of the pin, so they cost no extra transient. ngspice integrates the current
+of the pin's source over three windows of each ramp:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 15 45 40
 
-   * - INVx1 R, pin A, 0.18 fF on Y
-     - charge method (Liberty)
-     - charge through 15 kohm
-     - 50% charging time
-   * - rise
-     - 0.615 fF
-     - 0.615 fF
-     - 0.436 fF (-29%)
-   * - fall
-     - 0.615 fF
-     - 0.615 fF
-     - 0.447 fF (-27%)
+   * - figure
+     - charge taken
+     - divided by
+   * - ``full``
+     - over the whole half of the transient, ramp and settling
+     - the swing
+   * - ``delay``
+     - from the start of the ramp to the delay threshold (50%)
+     - half the swing
+   * - ``slew``
+     - between the slew thresholds (10% and 90%)
+     - 0.8 of the swing
 
-These figures come from ``pincap.series_capacitance`` on the committed INVx1 R file of the full
-library run. The charge through the resistor agrees within 0.1%. The 50% time, which the plan names as
-the figure, misses by more than the plan's 10%. The inverter switches when its input is near
-mid-rail, so most of its Miller charge flows after the pin has passed 50%, and the 50% time
-never sees it. A larger resistor narrows the gap but does not close it (0.589 fF and 0.526 fF
-at 1 Mohm). ``pincap:hand_check`` therefore stays in ``signoff/pending`` with these figures
-until the plan chooses its figure. Its test holds the charge figure to 10% always, and holds
-the 50% figure as a listed miss: it fails as soon as that figure agrees while the row stands.
+The input source is an ideal ramp cut into 20 pieces, so the pin crosses each threshold at a
+known time, on a breakpoint. Note that the source current flows into its positive node, so the
+charge delivered on the rising ramp is the negated integral. Each figure and edge is the
+largest over the pin's side states. The Liberty writer puts the chosen figure (``WRITTEN_FIGURE``
+in ``oswirepath.cells.pincap``) in ``rise_capacitance`` and ``fall_capacitance``, the larger of
+the two in ``capacitance``, and the span of the three figures in ``rise_capacitance_range`` and
+``fall_capacitance_range``. A comment line in each input pin group lists all six values, which is
+how the study and its digest read them back. INVx1 R pin A, for example, has full 0.615 and
+0.615 fF, delay 0.449 and 0.454 fF, and slew 0.628 and 0.596 fF. A missing or non-positive value
+stops the Liberty writer, and a slew axis without 20 ps stops the characteriser.
+
+``make pins`` runs the pin points alone (``characterize --pins-only`` on the committed grid, the
+probe first so that windows and steps are the grid run's) and splices the input pin groups into
+the committed files (``liberty --pins-only --keep``), keeping every timing group. For all 21
+cells it took 35 s on 8 cores, and every full-swing figure came back identical to the last
+digit, so the tables were not characterised again.
+
+We use charge rather than a small-signal AC value, because AC leaves out the same Miller
+charge.
+
+Single-stage bench
+~~~~~~~~~~~~~~~~~~
+
+``oswirepath.cells.stage`` runs one driving arc into a wire and, at the wire's end, either the
+receiving cell's real pin or a linear capacitor (``templates/stage.sp``). In the capacitor case
+a copy of the receiving cell follows the capacitor node through a unity-gain voltage source, so
+both cases end at the same receiving output and the capacitor alone loads the wire. The input
+is a straight ramp up and then down, which gives both edges in one transient. The bench
+measures the driver's gate delay, the slew at the driver pin, the wire delay (driver pin 50% to
+receiving pin 50%), the slew at the receiving pin and the delay from the driver's input to the
+receiving output, each edge measured back from its far slew threshold as in the
+characteriser.
+
+Every metal piece is a ladder of 20 pi sections at every length, with element values set by
+parameters, so one ngspice process per key (driver arc, receiving pin, layer group, scenario)
+sweeps slews, lengths and capacitor values with ``alterparam``. The process holds one circuit
+at a time and swaps the real pin for the capacitor once per key with ``remcirc`` and
+``source``. We do not switch with ``setcirc``, because in ngspice 45 ``alterparam`` on a
+circuit that was reset and then left prints "No internal deck available" and ``reset`` then
+reloads the other circuit. Each reset's title is checked against the circuit intended. The
+window of each edge is sized from the wire and a drive resistance of 18 kohm, the weakest
+driver's, and must leave the receiving pin within 0.25% of its rail, because charge left on
+the wire shifts the second edge (1.2% on the wire delay with the pin 1.5% short). A run that
+misses doubles its window at most three times and then fails with the key and case named.
+
+``tests/test_stage.py`` holds the bench to hand figures. The bench ladder has the SPEF writer's
+total resistance and capacitance for both groups at 0.162, 18.6 and 200 um at rho4 and rho5,
+in Python and read back from ngspice, and at 0.162 um the delay through the two ladders agrees
+to the printed precision. With an ideal ramp at the driver pin and 0.44 fF at the end of
+200 um of M1 at rho5 (57,407.8 ohm, the ladder's own capacitance being 2e-8 fF), the wire delay
+and the 10 to 90% slew match the analytic ramp response of one RC pole within 0.01% at 10 and
+160 ps (17.765 against 17.766 ps and 56.282 against 56.283 ps at 10 ps), against a bound of 1%.
+Every capacitor of the deck is read back with ``print @c[capacitance]`` after its
+``alterparam``, and a deck with the capacitor written 1.3 times too small fails.
+
+Second simulations
+~~~~~~~~~~~~~~~~~~
+
+Two runs of ``oswirepath.cells.pincap`` hold the written figure. The first drives the pin from
+an ideal step through 15 kohm (``templates/pincap_series.sp``) and integrates the resistor
+current between the pin's crossings of the figure's start and end shares. For the first input
+pin of each of the seven cell kinds in R, the figure, taken as the largest over the pin's side
+states, must agree with the written one within 10%. The second repeats the pin run's 20 ps ramp
+through a 1 ohm sense resistor (``templates/pincap_sense.sp``, 0.05 ps step) at the pin whose
+written rise and fall differ most, and each edge must lie within half their difference of its
+own written value, so that swapped edges fail. A plain 0.6 fF capacitor comes back within
+0.05% in both runs for every figure and edge, which is the hand check of the method.
+
+The series run was first planned with the 50% charging time, C = t50 / (R ln 2). It missed the
+full-swing charge by 29% and 27% on INVx1 R (0.436 and 0.447 fF), because most of the Miller
+charge flows after the pin passes mid-rail, and that miss led to the three figures.
+
+Two effects showed up in these runs. FAx1's rise and fall figures depend on the order of its
+edges: started from DC the series run gives nearly equal edges (FAx1 R pin A, 1.792 and
+1.786 fF), while the pin run, whose fall follows a rise 63 ps later, writes 1.772 and 1.695 fF,
+and its full figure keeps growing with the hold (1.999, 2.011 and 2.024 fF at 63, 200 and
+1000 ps on FAx1 SL). The sense deck therefore holds the pin run's 60 ps. And the pin run's
+``delay`` figure, integrated at the grid point's 1.25 ps step, lies about 0.4% below the sense
+deck at 0.05 ps (INVx1 R 0.4489 against 0.4506 fF on the rise), while the ``slew`` figures agree
+within 0.03%.
 
 
 Starting grid
@@ -479,9 +541,9 @@ the committed check line, and a committed file without one is refused, so a grid
 never checked cannot come back through a rebuild. ``make fresh-CELL`` removes the committed
 file and the build folder, and the next ``make cells`` characterises the cell afresh.
 
-Each cell has a count cap on transients, probes, doublings and checks included: 1,500, or
-3,000 for AOI22xp33 and FAx1. A refinement round is taken only if its new points and the
-largest check it can need still fit under the cap. Otherwise the last judgement stands, so a
+Each cell has a count cap on transients, probes, doublings and checks included: 1,500, 3,000
+for AOI22xp33 and 4,000 for FAx1. A refinement round takes only the pin pairs whose new points
+and own check still fit under the cap. Otherwise the last judgement stands, so a
 cell that runs out of room is still written or listed with its error. A check or doubling
 round that would pass the cap stops the run, and ``make bench`` fails a cell above it.
 
@@ -492,7 +554,7 @@ Liberty files
 ``oswirepath liberty CELL`` writes ``build/cells/CELL.lib``, which holds only the cell group
 and starts with a comment that names its generator. A cell carries ``area`` from the kit LEF,
 ``pg_pin`` groups for VDD and VSS, and on each pin ``direction``, ``related_power_pin``,
-``related_ground_pin`` and the three capacitances. An output pin adds its ``function`` and a
+``related_ground_pin``, the three capacitances and the two capacitance ranges. An output pin adds its ``function`` and a
 ``max_capacitance`` equal to its largest load. Each timing group carries ``related_pin``,
 ``timing_sense``, ``timing_type : combinational``, ``when`` and ``sdf_cond`` (except on the
 default arc, which follows the states of its pin pair), and ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``
@@ -547,7 +609,7 @@ scheduler take the jobs (``make -j RUN="srun -n1 -c1"``).
 
 The code is split by side. ``oswirepath/cells`` holds the cell side: ``kit``, ``header``,
 ``netlist``, ``arcs``, ``tables``, ``interval``, ``liberty``, ``pincap``, ``mapping``,
-``report`` and the characteriser, which is ``session`` (the ngspice process and its CPU
+``report``, the single-stage bench ``stage`` with the pin study ``pinstudy``, and the characteriser, which is ``session`` (the ngspice process and its CPU
 accounting), ``measure`` (the deck figures of a transient and the reading of its
 measurements), ``rounds`` (the interval-check rounds) and ``characterize`` (probe, grid and
 window doublings). ``oswirepath/paths`` holds ``wires``, ``spef``, ``spefcheck``, ``designs``,
@@ -959,7 +1021,6 @@ delay with B low and CI high by 3.1% to 15.3%, while the arcs that do not pass M
 0.2%.
 
 ``signoff/pending`` names the items that may stay open, each with its reason. It holds
-``pincap:hand_check`` with the measured miss of the 50% charging time (see `Pin capacitance`_),
 one ``stages:SCENARIO/DESIGN`` row for each sample design whose metal 1 ``report_dcalc`` gap
 OpenSTA leaves (see `OpenSTA stage table`_), and one row for each later part (three
 ``oswirepath:spec:`` rows, ``stress:*`` and ``rank:worst_path``). When a part is built its rows

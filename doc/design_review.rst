@@ -82,7 +82,8 @@ First round
        by AC at a rail and 5.68 fF at mid-rail for INVx1).
      - medium
      - A second run drives the pin through a series resistor. Its 50% charging time was the
-       planned figure, but it misses too (third round, finding 8).
+       planned figure, but it missed too (third round, finding 8), and the run now integrates
+       the charge through the resistor.
      - ``tests/test_pincap.py``
    * - 8
      - The interval check would refine every cell, and whole-cell reruns make FAx1 alone 31 to
@@ -221,10 +222,11 @@ Third round: interval check and multi-state cells
        27% on INVx1 R (0.436 and 0.447 fF against 0.615 and 0.615 fF), because the Miller
        charge flows after the pin passes mid-rail.
      - medium
-     - The same run also integrates the charge through the resistor, which agrees within
-       0.2%. The 50% figure stays a listed miss in ``pincap:hand_check`` until the plan
-       chooses its figure.
-     - ``test_inverter_against_charge_method``, ``test_linear_capacitor_by_hand``
+     - The same run also integrated the charge through the resistor, which agreed within
+       0.2%. The 50% figure was a listed miss in ``pincap:hand_check`` until the plan's fourth
+       review chose three charge figures and a study between them, and the series run now
+       takes the charge over the chosen figure's part of the swing.
+     - ``test_series_agrees_with_the_library``, ``test_linear_capacitor_by_hand``
    * - 9
      - Each round starts a new ngspice process, three to eight per cell, where the plan asks
        for one piped process. Loading the models takes 0.04 s.

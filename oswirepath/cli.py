@@ -329,7 +329,7 @@ def command_pinstudy_report(args):
     keys = pinstudy.study_keys(study_pins(Path(args.library)))
     results = pinstudy.read_results([folder / key.name / "result.csv" for key in keys])
     seconds = pinstudy.bench_seconds([folder / key.name / "run" for key in keys])
-    chosen = pinstudy.write_report(results, keys, Path(args.library), Path(args.out), args.run, seconds)
+    chosen = pinstudy.write_report(results, keys, Path(args.library), Path(args.out), args.run_name, seconds)
     print(f"pin capacitance study: {len(results)} cases, chosen figure {chosen}; "
           f"the library writes {pincapmod.WRITTEN_FIGURE}")
 
@@ -445,7 +445,7 @@ def main(argv=None):
     study_report.add_argument("results")
     study_report.add_argument("--library", default="lib/cells")
     study_report.add_argument("--out", default="doc/results")
-    study_report.add_argument("--run", required=True, help="name of the run, such as the commit")
+    study_report.add_argument("--run", required=True, dest="run_name", help="name of the run, such as the commit")
     study_report.set_defaults(run=command_pinstudy_report)
 
     study_sample = sub.add_parser("pinstudy-sample", help="the CI sample of the study against the committed one")

@@ -263,12 +263,12 @@ def test_retried_point_keeps_doubled_hold(monkeypatch, tmp_path):
     characterizer = Characterizer(make_setup(cell), tmp_path)
     measures, pincaps = characterizer.run()
 
-    assert fake.rounds == ["probe0", "grid0", "grid1"]
+    assert fake.rounds == ["probe0", "grid0", "grid1", "pins0"]
     assert [run[1] for run in fake.runs if run[0] == "grid1"] == [target]
     first_hold = next(run[3] for run in fake.runs if run[0] == "grid0" and run[1] == target)
     row = measures[(measures["slew_ps"] == 20.0) & (measures["load_ff"] == 0.72)]
     assert row["hold_ps"].tolist() == [pytest.approx(2 * first_hold)]
-    assert (characterizer.stats.transients, characterizer.stats.rounds) == (1 + 4 + 1, 3)
+    assert (characterizer.stats.transients, characterizer.stats.rounds) == (1 + 4 + 1 + 1, 4)
     assert len(measures) == 4 and len(pincaps) == 1
 
 
@@ -305,7 +305,7 @@ def checked_run(monkeypatch, tmp_path, answer, cell="INVx1_ASAP7_75t_R", **more)
 
 def test_flat_tables_pass_in_one_check(monkeypatch, tmp_path):
     fake, characterizer, measures = checked_run(monkeypatch, tmp_path, flat_surface())
-    assert fake.rounds == ["probe0", "grid0", "check0_0"]
+    assert fake.rounds == ["probe0", "grid0", "pins0", "check0_0"]
 
     # worst predicted (a tie, so the first), last slew interval, last load interval
     checked = [point_of(run[1]) for run in fake.runs if run[0] == "check0_0"]
@@ -328,13 +328,13 @@ def test_check_triggers_just_past_its_share_of_the_bound(monkeypatch, tmp_path, 
 
     grid = characterizer.grids[("Y", "A")]
     if not refined:
-        assert fake.rounds == ["probe0", "grid0", "check0_0"]
+        assert fake.rounds == ["probe0", "grid0", "pins0", "check0_0"]
         assert grid == (CHECK_SLEWS, CHECK_LOADS)
         return
 
     # no axis carries the prediction, so both get the midpoint, and only the new points run
     assert grid == ((5.0, 20.0, 60.0, 110.0, 160.0), (0.36, 0.9, 1.44, 5.76))
-    assert fake.rounds == ["probe0", "grid0", "check0_0", "refine0_0", "check1_0"]
+    assert fake.rounds == ["probe0", "grid0", "pins0", "check0_0", "refine0_0", "check1_0"]
     new = [point_of(run[1]) for run in fake.runs if run[0] == "refine0_0"]
     assert len(new) == 5 * 4 - 4 * 3
     assert all(slew == 110.0 or load == 0.9 for slew, load in new)
@@ -345,7 +345,7 @@ def test_check_triggers_just_past_its_share_of_the_bound(monkeypatch, tmp_path, 
 
 def test_table_that_still_misses_is_reported(monkeypatch, tmp_path):
     fake, characterizer, _ = checked_run(monkeypatch, tmp_path, flat_surface(every_check=10.0))
-    assert fake.rounds == ["probe0", "grid0", "check0_0", "refine0_0", "check1_0", "refine1_0", "check2_0",
+    assert fake.rounds == ["probe0", "grid0", "pins0", "check0_0", "refine0_0", "check1_0", "refine1_0", "check2_0",
                            "refine2_0", "check3_0", "refine3_0", "check4_0"]
     frame = characterizer.interval_frame()
     final = frame[frame["final"]]
@@ -385,13 +385,13 @@ def test_full_axis_takes_no_midpoint(monkeypatch, tmp_path, points):
     assert grid[1] == (0.36, 0.9, 1.44, 5.76)
 
 
-@pytest.mark.parametrize("cap, fails", [(1 + 12 + 3, False), (1 + 12 + 3 - 1, True)])
+@pytest.mark.parametrize("cap, fails", [(1 + 12 + 1 + 3, False), (1 + 12 + 1 + 3 - 1, True)])
 def test_count_cap(monkeypatch, tmp_path, cap, fails):
     install(monkeypatch, flat_surface())
     characterizer = Characterizer(make_setup("INVx1_ASAP7_75t_R", check=True, slews=CHECK_SLEWS,
                                              loads=CHECK_LOADS, cap=cap), tmp_path)
     if fails:
-        with pytest.raises(CharacterizeError, match="cap of 15"):
+        with pytest.raises(CharacterizeError, match="cap of 16"):
             characterizer.run()
     else:
         characterizer.run()
@@ -403,7 +403,7 @@ def test_committed_grid_is_reused_without_a_check(monkeypatch, tmp_path):
     fake = install(monkeypatch, flat_surface({(110.0, 0.9): 5.0}))
     setup = make_setup("INVx1_ASAP7_75t_R", slews=CHECK_SLEWS, loads=CHECK_LOADS, grids=grids)
     measures, _ = Characterizer(setup, tmp_path).run()
-    assert fake.rounds == ["probe0", "grid0"]
+    assert fake.rounds == ["probe0", "grid0", "pins0"]
     assert len(measures) == 20
 
 
@@ -463,9 +463,9 @@ def test_default_arc_is_judged_where_states_cross(monkeypatch, tmp_path):
 
 
 def test_round_past_the_cap_is_not_taken(monkeypatch, tmp_path):
-    cap = 1 + 12 + 3 + 8 + check_reserve(1) - 1
+    cap = 1 + 12 + 1 + 3 + 8 + check_reserve(1) - 1
     fake, characterizer, measures = checked_run(monkeypatch, tmp_path, flat_surface(every_check=10.0), cap=cap)
-    assert fake.rounds == ["probe0", "grid0", "check0_0"]
+    assert fake.rounds == ["probe0", "grid0", "pins0", "check0_0"]
     assert characterizer.grids[("Y", "A")] == (CHECK_SLEWS, CHECK_LOADS)
     final = characterizer.interval_frame().query("final")
     assert (final["round"] == 0).all() and final["ratio"].max() > 1.0
@@ -473,9 +473,9 @@ def test_round_past_the_cap_is_not_taken(monkeypatch, tmp_path):
 
 
 def test_round_just_inside_the_cap_is_taken(monkeypatch, tmp_path):
-    cap = 1 + 12 + 3 + 8 + check_reserve(1)
+    cap = 1 + 12 + 1 + 3 + 8 + check_reserve(1)
     fake, characterizer, _ = checked_run(monkeypatch, tmp_path, flat_surface({(110.0, 0.9): 5.0}), cap=cap)
-    assert fake.rounds == ["probe0", "grid0", "check0_0", "refine0_0", "check1_0"]
+    assert fake.rounds == ["probe0", "grid0", "pins0", "check0_0", "refine0_0", "check1_0"]
 
 
 def test_check_reserve():
@@ -640,7 +640,7 @@ def test_cpu_seconds_per_state(monkeypatch, tmp_path):
     install(monkeypatch)
     characterizer = Characterizer(make_setup("NAND2xp33_ASAP7_75t_SL"), tmp_path)
     measures, pincaps = characterizer.run()
-    expected = {"cpu_seconds": 5.0, "transients": 5}
+    expected = {"cpu_seconds": 6.0, "transients": 6}
     assert characterizer.stats.states == {"A->Y B": expected, "B->Y A": expected}
 
     from oswirepath.cells.characterize import write_results
@@ -725,8 +725,8 @@ def two_pair_run(monkeypatch, tmp_path, bump_a, bump_b, cap):
     return list(dict.fromkeys(rounds)), grown, characterizer
 
 
-# probe 4, grid 48 and a first check of 12 transients come before the first round
-BEFORE_ROUND = 4 + 48 + 12
+# probe 4, grid 48, pin run 4 and a first check of 12 transients come before the first round
+BEFORE_ROUND = 4 + 48 + 4 + 12
 
 
 @pytest.mark.parametrize("bumps, first", [((3.0, 6.0), "B"), ((6.0, 3.0), "A")])
@@ -740,7 +740,7 @@ def test_round_takes_the_worst_pair_first(monkeypatch, tmp_path, bumps, first):
 def test_round_with_no_pair_inside_the_cap_is_not_taken(monkeypatch, tmp_path):
     cap = BEFORE_ROUND + 16 + check_reserve(2) - 1
     rounds, grown, characterizer = two_pair_run(monkeypatch, tmp_path, 3.0, 6.0, cap)
-    assert grown == [] and rounds == ["probe0", "grid0", "check0_0"]
+    assert grown == [] and rounds == ["probe0", "grid0", "pins0", "check0_0"]
     assert characterizer.interval_frame().query("final")["ratio"].max() > 1.0
 
 
@@ -788,14 +788,14 @@ def test_pin_figure_missing_runs_again(monkeypatch, tmp_path, missing):
     calls = []
 
     def answer(name, label, first):
-        if name == "grid0" and "slew 20 ps load 0.36 fF" in label:
+        if name == "pins0":
             calls.append(name)
             return {missing: None}
         return {}
 
     fake = install(monkeypatch, answer)
     Characterizer(make_setup("INVx1_ASAP7_75t_R"), tmp_path).run()
-    assert calls and fake.rounds == ["probe0", "grid0", "grid1"]
+    assert calls and fake.rounds == ["probe0", "grid0", "pins0", "pins1"]
 
 
 def test_pins_only_runs_the_probe_and_the_pin_points(monkeypatch, tmp_path):
@@ -810,3 +810,15 @@ def test_pins_only_runs_the_probe_and_the_pin_points(monkeypatch, tmp_path):
 def test_pins_only_with_an_interval_check_fails():
     with pytest.raises(CharacterizeError, match="committed grid"):
         make_setup("INVx1_ASAP7_75t_R", check=True, pins_only=True)
+
+
+def test_pin_run_is_its_own_transient_at_the_fine_step(monkeypatch, tmp_path):
+    fake = install(monkeypatch)
+    Characterizer(make_setup("INVx1_ASAP7_75t_R"), tmp_path).run()
+    pins = [run for run in fake.runs if run[0] == "pins0"]
+    grid = [run for run in fake.runs if run[0] == "grid0"]
+    assert [run[4] for run in pins] == [measure.PIN_STEP_PS]
+    assert all(run[4] > measure.PIN_STEP_PS for run in grid)
+    assert "q1" in fake.commands[[name for name in fake.rounds].index("pins0")]
+    assert all("meas tran q1 " not in commands for name, commands in zip(fake.rounds, fake.commands)
+               if name != "pins0")

@@ -467,16 +467,19 @@ def test_pin_figures_missing_figure_fails():
 FIGURES_OF_A = {"full": (0.615, 0.614), "delay": (0.449, 0.454), "slew": (0.628, 0.596)}
 
 
-@pytest.mark.parametrize("written, rise, fall", [("full", 0.615, 0.614), ("delay", 0.449, 0.454),
-                                                 ("slew", 0.628, 0.596)])
-def test_input_pin_writes_the_chosen_figure_and_spans_all_three(written, rise, fall):
+@pytest.mark.parametrize("written, rise, fall, ranges", [
+    ("full", 0.615, 0.614, ("(0.449, 0.615)", "(0.454, 0.614)")),
+    ("delay", 0.449, 0.454, ("(0.449, 0.449)", "(0.454, 0.454)")),
+    ("slew", 0.628, 0.596, ("(0.449, 0.628)", "(0.454, 0.596)")),
+])
+def test_input_pin_writes_the_chosen_figure_with_a_range_up_to_it(written, rise, fall, ranges):
     text = "\n".join(input_pin_text("A", FIGURES_OF_A, written))
     [group] = parse_cell("  cell (X) {\n" + text + "\n  }\n").get_groups("pin")
     assert float(group["rise_capacitance"]) == rise
     assert float(group["fall_capacitance"]) == fall
     assert float(group["capacitance"]) == max(rise, fall)
-    assert "rise_capacitance_range (0.449, 0.628);" in text
-    assert "fall_capacitance_range (0.454, 0.614);" in text
+    assert f"rise_capacitance_range {ranges[0]};" in text
+    assert f"fall_capacitance_range {ranges[1]};" in text
     assert "full 0.615 0.614, delay 0.449 0.454, slew 0.628 0.596" in text
 
 

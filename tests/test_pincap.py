@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -229,8 +230,18 @@ def test_states_of_a_missing_file_fail(tmp_path):
 
 # written values
 
-def test_written_values_read():
-    written = pincap.written_capacitance(CELLS / "INVx1_ASAP7_75t_R.lib", "INVx1_ASAP7_75t_R")
+def inverter_file(folder: Path) -> Path:
+    """The committed INVx1 R file with its pin capacitances set to known values."""
+    text = (CELLS / "INVx1_ASAP7_75t_R.lib").read_text()
+    text = re.sub(r"rise_capacitance : [0-9.]+;", "rise_capacitance : 0.614543;", text)
+    text = re.sub(r"fall_capacitance : [0-9.]+;", "fall_capacitance : 0.614611;", text)
+    path = folder / "INVx1_ASAP7_75t_R.lib"
+    path.write_text(text)
+    return path
+
+
+def test_written_values_read(tmp_path):
+    written = pincap.written_capacitance(inverter_file(tmp_path), "INVx1_ASAP7_75t_R")
     assert written == {"A": {"rise": 0.614543, "fall": 0.614611}}
 
 
@@ -241,8 +252,8 @@ def test_written_values_read():
     (("cell (INVx1_ASAP7_75t_R)", "cell (INVx2_ASAP7_75t_R)"), "0 cell groups"),
 ])
 def test_bad_written_values_fail(tmp_path, change, problem):
-    path = tmp_path / "INVx1_ASAP7_75t_R.lib"
-    text = (CELLS / path.name).read_text()
+    path = inverter_file(tmp_path)
+    text = path.read_text()
     assert change[0] in text
     path.write_text(text.replace(*change))
     with pytest.raises(CharacterizeError, match=problem):

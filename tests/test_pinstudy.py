@@ -135,7 +135,15 @@ def test_errors_by_hand():
         "records")
     assert (full["figure"], full["output"]) == ("full", pytest.approx(10.0))
     assert (delay["figure"], delay["output"]) == ("delay", pytest.approx(-5.0))
-    assert slew["output"] == 0.0 and slew["stage"] == 0.0 and slew["pin_slew"] == 0.0
+    assert (full["output_ps"], delay["output_ps"]) == (pytest.approx(2.0), pytest.approx(-1.0))
+    assert slew["output"] == 0.0 and slew["stage_ps"] == 0.0 and slew["pin_slew"] == 0.0
+
+
+def test_stage_to_the_pin_in_ps_also_where_the_gate_delay_is_negative():
+    row = {**result_row(20.0), "real_gate_ps": -3.0, "real_wire_ps": 2.5, "delay_gate_ps": -3.5, "delay_wire_ps": 2.25}
+    errors = {record["figure"]: record for record in pinstudy.error_frame(pd.DataFrame([row])).to_dict("records")}
+    assert errors["delay"]["stage_ps"] == pytest.approx(-0.75)
+    assert errors["full"]["stage_ps"] == pytest.approx(15.0 - (-0.5))
 
 
 @pytest.mark.parametrize("values, expected", [([1.0, -3.0, 2.0], -3.0), ([-3.0, 1.0, 3.5], 3.5),
@@ -311,3 +319,34 @@ def test_committed_study_judged_the_library_figures():
     assert chosen == WRITTEN_FIGURE
     first = (ROOT / "doc" / "results" / "pin_capacitance.rst").read_text().splitlines()[0]
     assert pinstudy.read_stamp(first, "pin_capacitance.rst") == (run, digest, chosen)
+
+
+# what OpenSTA takes as the pin's load
+
+@pytest.mark.parametrize("flavour", ["R", "L", "SL"])
+def test_opensta_times_max_paths_at_the_written_figure(tmp_path, flavour):
+    """OpenSTA takes a capacitance range as the pin's min and max capacitance, so the top of each
+    range must be the written figure, or max paths would be timed at another one."""
+    from libraries import flavour_library
+    from oswirepath.cells.pincap import library_written
+    from oswirepath.tools import run_tool
+
+    library = flavour_library(flavour, tmp_path)
+    written = {key: value for key, value in library_written(ROOT / "lib" / "cells").items()
+               if key[0].endswith(f"_{flavour}")}
+    lines = [f"read_liberty {library}"]
+    for cell, pin in sorted(written):
+        lines.append(f'puts "@ {cell} {pin} [[get_lib_pins oswirepath_{flavour}_tt/{cell}/{pin}] '
+                     f'capacitance [sta::cmd_scene] max]"')
+    lines.append("exit")
+    (tmp_path / "caps.tcl").write_text("\n".join(lines) + "\n")
+    text = run_tool("sta", ["-no_init", "-no_splash", "-exit", "caps.tcl"], tmp_path, "caps")
+
+    read = {}
+    for line in text.splitlines():
+        if line.startswith("@ "):
+            _, cell, pin, value = line.split()
+            read[(cell, pin)] = float(value) * 1e15
+    assert len(read) == len(written) == 16
+    for (cell, pin), values in written.items():
+        assert read[(cell, pin)] == pytest.approx(max(values["rise"], values["fall"]), rel=1e-5), (cell, pin)

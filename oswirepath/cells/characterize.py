@@ -11,7 +11,7 @@ import pandas as pd
 from .. import tools
 from .arcs import ArcState, arc_states
 from .header import CHECK_PREFIX, CellFacts, HeaderFacts
-from .measure import (FIRST_STEP_PS, MAX_DOUBLINGS, PINCAP_SLEW_PS, PROBE_STEP_PS, RAMP_SEGMENTS, START_PS, Point,
+from .measure import (FIRST_STEP_PS, MAX_DOUBLINGS, PIN_STEP_PS, PINCAP_SLEW_PS, PROBE_STEP_PS, RAMP_SEGMENTS, START_PS, Point,
                       charge_windows, pincap_columns, read_rows, step_ps, tran_stop_ps)
 from .rounds import CheckRounds
 from .session import SKIPPED_COMMAND, CharacterizeError, SpiceSession, Stats
@@ -119,6 +119,7 @@ class Characterizer(CheckRounds):
         self.edge_rate: dict[ArcState, float] = {}
         self.grids: dict[tuple[str, str], Grid] = dict(setup.grids)
         self.done: dict[Point, dict] = {}
+        self.pins: dict[Point, dict] = {}
         self.judged: list[dict] = []
         templates = tools.templates()
         self.circuit_template = templates.get_template("characterize.sp")
@@ -142,7 +143,7 @@ class Characterizer(CheckRounds):
 
     def _run_entry(self, run_id: int, point: Point, hold: float, charge: bool, attempt: int = 0) -> dict:
         setup, header, state = self.setup, self.setup.header, point.state
-        step = self.step(point, attempt)
+        step = PIN_STEP_PS / 2 ** attempt if charge else self.step(point, attempt)
         vdd = setup.vdd
         rising_first = state.sense == "positive_unate"
         first, second = ("rise", "fall") if rising_first else ("fall", "rise")
@@ -291,9 +292,10 @@ class Characterizer(CheckRounds):
     def points(self) -> list[Point]:
         return [point for state in self.setup.states for point in self.grid_points(state)]
 
-    def is_pincap_point(self, point: Point) -> bool:
-        loads = self.grids[(point.state.output, point.state.pin)][1]
-        return point.slew == PINCAP_SLEW_PS and point.load == min(loads)
+    def pin_points(self) -> list[Point]:
+        """The pin run: every arc state at the 20 ps ramp and its pin pair's smallest load."""
+        return [Point(state, PINCAP_SLEW_PS, min(self.grids[(state.output, state.pin)][1]))
+                for state in self.setup.states]
 
     def measure(self, points: list[Point], name: str, charge) -> dict[Point, dict]:
         """Simulate the points, doubling the window and halving the step of those that miss, at most three times."""
@@ -319,12 +321,12 @@ class Characterizer(CheckRounds):
         """Probe, grid and interval check, all in the cell's one ngspice process."""
         try:
             self.probe()
-            if self.setup.pins_only:
-                pins = [point for point in self.points() if self.is_pincap_point(point)]
-                self.done.update(self.measure(pins, "pins", charge=True))
-            else:
-                self.done.update(self.measure(self.points(), "grid", charge=self.is_pincap_point))
-            if self.setup.check:
+            if not self.setup.pins_only:
+                self.done.update(self.measure(self.points(), "grid", charge=False))
+
+            # before the interval check, so that its rounds see the pin run under the count cap
+            self.pins = self.measure(self.pin_points(), "pins", charge=True)
+            if self.setup.check and not self.setup.pins_only:
                 self.interval_check()
         except BaseException:
             if self.spice is not None:
@@ -336,10 +338,9 @@ class Characterizer(CheckRounds):
 
     def _frames(self, done: dict[Point, dict]) -> tuple[pd.DataFrame, pd.DataFrame]:
         rows, caps = [], []
-        for point in self.points():
-            if self.setup.pins_only and not self.is_pincap_point(point):
-                continue
-            row = done[point]
+        points = self.pin_points() if self.setup.pins_only else self.points()
+        for point in points:
+            row = (self.pins if self.setup.pins_only else done)[point]
             state = point.state
             rows.append({
                 "cell": self.setup.cell, "output": state.output, "pin": state.pin, "when": state.when,
@@ -348,10 +349,11 @@ class Characterizer(CheckRounds):
                 "rise_transition": row["rise_transition"], "fall_transition": row["fall_transition"],
                 "hold_ps": row["hold_ps"],
             })
-            if "rise_full" in row:
-                caps.append({"cell": self.setup.cell, "pin": state.pin, "output": state.output, "when": state.when,
-                             "slew_ps": point.slew, "load_ff": point.load,
-                             **{column: row[column] for column in pincap_columns()}})
+        for point in self.pin_points():
+            row, state = self.pins[point], point.state
+            caps.append({"cell": self.setup.cell, "pin": state.pin, "output": state.output, "when": state.when,
+                         "slew_ps": point.slew, "load_ff": point.load,
+                         **{column: row[column] for column in pincap_columns()}})
         return pd.DataFrame(rows), pd.DataFrame(caps)
 
 def final_rows(checks: pd.DataFrame) -> pd.DataFrame:

@@ -117,13 +117,18 @@ FIGURE_COMMENT = "pin run figures in fF, rise and fall:"
 
 
 def input_pin_text(pin: str, figures: dict[str, tuple[float, float]], written: str | None = None) -> list[str]:
-    """An input pin group: the written figure, and the range that the three figures span."""
+    """An input pin group: the written figure, a range from the smallest figure up to it, and every
+    figure in a comment.
+
+    OpenSTA 3.1.0 reads each capacitance range as the pin's min and max capacitance and times max
+    paths at its top, so a range reaching past the written figure would replace it. The range
+    therefore stops at the written figure, as the kit's own ranges do."""
     written = written or pincap.WRITTEN_FIGURE
     if written not in figures:
         raise LibertyError(f"pin {pin}: no {written!r} figure among {', '.join(figures)}")
     rise, fall = figures[written]
-    rises = [value[0] for value in figures.values()]
-    falls = [value[1] for value in figures.values()]
+    rises = [value[0] for value in figures.values() if value[0] <= rise]
+    falls = [value[1] for value in figures.values() if value[1] <= fall]
     listed = ", ".join(f"{figure} {values[0]:.6g} {values[1]:.6g}" for figure, values in figures.items())
     return [f"    pin ({pin}) {{",
             "      direction : input;",
@@ -133,8 +138,8 @@ def input_pin_text(pin: str, figures: dict[str, tuple[float, float]], written: s
             f"      capacitance : {max(rise, fall):.6g};",
             f"      rise_capacitance : {rise:.6g};",
             f"      fall_capacitance : {fall:.6g};",
-            f"      rise_capacitance_range ({min(rises):.6g}, {max(rises):.6g});",
-            f"      fall_capacitance_range ({min(falls):.6g}, {max(falls):.6g});",
+            f"      rise_capacitance_range ({min(rises):.6g}, {rise:.6g});",
+            f"      fall_capacitance_range ({min(falls):.6g}, {fall:.6g});",
             "    }"]
 
 

@@ -164,3 +164,8 @@ FIRST_STEP_PS = 0.05
 
 # Pieces of each input ramp; the breakpoints between them keep the step to a twentieth of the ramp.
 RAMP_SEGMENTS = 20
+
+# Largest step of the pin run, which is a transient of its own. The pin current jumps at the ramp's
+# first corner, and at the grid's 1.25 ps the integral up to the delay threshold came out 0.4% low
+# on INVx1 R against a deck at this step, while the slew and full-swing figures agreed within 0.03%.
+PIN_STEP_PS = 0.05

@@ -29,7 +29,11 @@ SCENARIOS = ("rho4", "rho5")
 RECEIVER_LOAD_FF = 1.44
 
 FIGURE_COLUMNS = ("gate_ps", "wire_ps", "pin_slew_ps", "output_ps")
-ERRORS = {"output": "the receiving output", "stage": "the receiving pin", "pin_slew": "the pin slew"}
+# Errors of a capacitor against the real pin, by place. The stage to the receiving pin is given in
+# ps, because its delay is near zero or even negative for a fast driver on a slow ramp over a short
+# wire (its output crosses 50% before its input does).
+ERRORS = {"output": "receiving output (%)", "output_ps": "receiving output (ps)", "stage_ps": "receiving pin (ps)",
+          "pin_slew": "pin slew (%)"}
 
 
 class StudyError(Exception):
@@ -163,13 +167,14 @@ def error_frame(results: pd.DataFrame) -> pd.DataFrame:
     for record in results.to_dict("records"):
         real_stage = record["real_gate_ps"] + record["real_wire_ps"]
         for figure in FIGURES:
-            stage = record[f"{figure}_gate_ps"] + record[f"{figure}_wire_ps"]
+            to_pin = record[f"{figure}_gate_ps"] + record[f"{figure}_wire_ps"]
             rows.append({
                 "key": record["key"], "flavour": record["flavour"], "group": record["group"],
                 "scenario": record["scenario"], "slew_ps": record["slew_ps"], "length_um": record["length_um"],
                 "driver_edge": record["driver_edge"], "pin_edge": record["pin_edge"], "figure": figure,
                 "output": percent(record[f"{figure}_output_ps"], record["real_output_ps"]),
-                "stage": percent(stage, real_stage),
+                "output_ps": record[f"{figure}_output_ps"] - record["real_output_ps"],
+                "stage_ps": to_pin - real_stage,
                 "pin_slew": percent(record[f"{figure}_pin_slew_ps"], record["real_pin_slew_ps"]),
             })
     return pd.DataFrame(rows)
@@ -347,7 +352,6 @@ SAMPLE_KEYS = tuple(f"R-{driver}-{receiver}-m1-{scenario}" for driver in ("INVx1
                     for receiver in ("INVx1.A", "NAND2xp33.B") for scenario in SCENARIOS)
 SAMPLE_LENGTH_UM = 200.0
 SAMPLE_TOLERANCE_PS = 0.01
-PLACES = {"output": "receiving output", "stage": "receiving pin", "pin_slew": "pin slew"}
 
 
 def complete(results: pd.DataFrame, keys: list[StudyKey], slews=SLEWS_PS) -> None:
@@ -430,7 +434,7 @@ def report_text(results: pd.DataFrame, errors: pd.DataFrame, run: str, digest: s
     rows = []
     for record in table.to_dict("records"):
         rows.append([record["figure"], record["group"], str(record["cases"])] +
-                    [f"{record[f'{place}_worst']:+.2f} / {record[f'{place}_median']:.2f}" for place in PLACES])
+                    [f"{record[f'{place}_worst']:+.2f} / {record[f'{place}_median']:.2f}" for place in ERRORS])
     lines = [f".. {stamp(run, digest, chosen)}", "",
              "Pin capacitance study", "=====================", "",
              f"Run {run} put a capacitor of each pin figure in place of the real receiving pin on the stage bench "
@@ -438,7 +442,7 @@ def report_text(results: pd.DataFrame, errors: pd.DataFrame, run: str, digest: s
              f"{len(results)} cases (each a slew, a length and a driver edge) of four drivers into every input pin "
              f"of the seven cell kinds, at rho4 and rho5. Each error is (capacitor minus real pin) over real pin, "
              f"given as worst (with its sign) and median size in percent.", "",
-             *rst_table(["figure", "group", "cases"] + [f"{place} worst / median %" for place in PLACES.values()],
+             *rst_table(["figure", "group", "cases"] + [f"{place} worst / median" for place in ERRORS.values()],
                         rows), "",
              f"The figure with the smallest worst error at the receiving output is **{chosen}**.", ""]
 
@@ -446,10 +450,11 @@ def report_text(results: pd.DataFrame, errors: pd.DataFrame, run: str, digest: s
     for scenario in SCENARIOS:
         case = worst_case(errors, chosen, "m1", 200.0, scenario)
         chosen_rows.append([scenario, case["key"], f"{float(case['slew_ps']):g}", case["driver_edge"],
-                            f"{case['output']:+.2f}", f"{case['stage']:+.2f}", f"{case['pin_slew']:+.2f}"])
-    lines += [f"Worst case of the chosen figure on 200 um of metal 1:", "",
-              *rst_table(["scenario", "key", "slew ps", "driver edge", "output %", "pin %", "pin slew %"],
-                         chosen_rows), ""]
+                            f"{case['output']:+.2f}", f"{case['output_ps']:+.2f}", f"{case['stage_ps']:+.2f}",
+                            f"{case['pin_slew']:+.2f}"])
+    lines += ["Worst case of the chosen figure on 200 um of metal 1:", "",
+              *rst_table(["scenario", "key", "slew ps", "driver edge", "output %", "output ps", "pin ps",
+                          "pin slew %"], chosen_rows), ""]
     if seconds:
         lines += [f"The bench spent {seconds['cpu']:.0f} CPU s on {seconds['transients']:.0f} transients.", ""]
     lines += [".. image:: pin_capacitance.png", ""]
