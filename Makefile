@@ -75,7 +75,10 @@ rechar-%: $(VENV)/stamp
 
 # the pin capacitance run alone, on the committed grid, written into the committed cell file with
 # every timing group kept; make pins runs it for every cell
-build/pins/%/pincap.csv: $(VENV)/stamp
+# the code and decks that the pin runs and the study's results come from
+STUDY_SOURCES := $(wildcard oswirepath/*.py oswirepath/cells/*.py oswirepath/paths/*.py templates/*.sp)
+
+build/pins/%/pincap.csv: $(VENV)/stamp $(STUDY_SOURCES)
 	$(RUN) $(OSW) characterize $* --out build/pins/$* --grid lib/cells/$*.lib --pins-only
 
 pins-%: $(VENV)/stamp
@@ -99,7 +102,7 @@ build/pinstudy/keys.mk: $(VENV)/stamp
 	mkdir -p $(@D)
 	$(OSW) pinstudy-keys > $@
 
-build/pinstudy/%/result.csv: $(addprefix build/pins/,$(addsuffix /pincap.csv,$(CELLS)))
+build/pinstudy/%/result.csv: $(addprefix build/pins/,$(addsuffix /pincap.csv,$(CELLS))) $(STUDY_SOURCES)
 	$(RUN) $(OSW) pinstudy-run $* --out build/pinstudy/$*
 
 pincap-study: $(foreach key,$(PINSTUDY_KEYS),build/pinstudy/$(key)/result.csv)
@@ -109,7 +112,8 @@ pincap-study: $(foreach key,$(PINSTUDY_KEYS),build/pinstudy/$(key)/result.csv)
 PINCAP_SAMPLE := $(foreach driver,INVx1 NAND2xp33,$(foreach receiver,INVx1.A NAND2xp33.B,\
 	$(foreach scenario,rho4 rho5,R-$(driver)-$(receiver)-m1-$(scenario))))
 
-build/pinsample/%/result.csv: build/pins/INVx1_ASAP7_75t_R/pincap.csv build/pins/NAND2xp33_ASAP7_75t_R/pincap.csv
+build/pinsample/%/result.csv: build/pins/INVx1_ASAP7_75t_R/pincap.csv build/pins/NAND2xp33_ASAP7_75t_R/pincap.csv \
+		$(STUDY_SOURCES)
 	$(RUN) $(OSW) pinstudy-run $* --out build/pinsample/$* --lengths 200
 
 pincap-sample: $(foreach key,$(PINCAP_SAMPLE),build/pinsample/$(key)/result.csv)

@@ -336,9 +336,10 @@ figure is too slow. On metal 1 the pin is the whole load, because the flow gives
 capacitance. We therefore measure three figures for every pin and edge and write the one that
 makes a stage agree best with the real pin.
 
-The grid run measures them at the point with a 20 ps slew and the cell's smallest load, in
-every side state of the pin, so they cost no extra transient. ngspice integrates the current
-of the pin's source over three windows of each ramp:
+The pin run is a transient of its own for every arc state, at a 20 ps slew and the smallest
+load of the state's pin pair, on the other outputs no load. It runs after the grid and before
+the interval check, so the check's rounds see it under the count cap. ngspice integrates the
+current of the pin's source over three windows of each ramp:
 
 .. list-table::
    :header-rows: 1
@@ -358,21 +359,35 @@ of the pin's source over three windows of each ramp:
      - 0.8 of the swing
 
 The input source is an ideal ramp cut into 20 pieces, so the pin crosses each threshold at a
-known time, on a breakpoint. Note that the source current flows into its positive node, so the
-charge delivered on the rising ramp is the negated integral. Each figure and edge is the
+known time, on a breakpoint. The pin run's step is at most 0.05 ps. The pin current jumps at the
+ramp's first corner, and when the pin run shared the grid transient at its 1.25 ps step, the
+``delay`` figure came out 0.4% low on INVx1 R and up to 1.1% low elsewhere (BUFx8 R, fall),
+against a deck at 0.05 ps, while the ``slew`` figure moved by at most 0.03% and ``full`` by at
+most 0.37%. That was enough to decide between figures, because the study's first run put
+``full`` and ``delay`` within 0.12% of each other. Note that the source current flows into its
+positive node, so the charge delivered on the rising ramp is the negated integral. Each figure and edge is the
 largest over the pin's side states. The Liberty writer puts the chosen figure (``WRITTEN_FIGURE``
 in ``oswirepath.cells.pincap``) in ``rise_capacitance`` and ``fall_capacitance``, the larger of
-the two in ``capacitance``, and the span of the three figures in ``rise_capacitance_range`` and
-``fall_capacitance_range``. A comment line in each input pin group lists all six values, which is
-how the study and its digest read them back. INVx1 R pin A, for example, has full 0.615 and
-0.615 fF, delay 0.449 and 0.454 fF, and slew 0.628 and 0.596 fF. A missing or non-positive value
+the two in ``capacitance``, and ranges from the smallest figure up to the written one in
+``rise_capacitance_range`` and ``fall_capacitance_range``. A comment line in each input pin
+group lists all six values, which is how the study and its digest read them back.
+
+The ranges stop at the written figure, where the plan asks them to span all three figures.
+OpenSTA 3.1.0 reads a capacitance range as the pin's min and max capacitance and times max
+paths at its top, so a range reaching past the written figure replaces it. With ranges over
+all three figures, OpenSTA read XOR2xp5 R pin B at 0.895 fF (its ``slew`` figure) against the
+0.831 fF written, and the metal 1 ``report_dcalc`` gap of ``path_L_7_m1_200`` moved from 2.021
+to 2.374 ps. ``slew`` lies above ``full`` on some pins, so those ranges leave it out, and only
+the comment carries it. This is the kit's own convention too, whose INVx1 R range
+(0.453, 0.620) ends at its written 0.620 fF. ``test_opensta_times_max_paths_at_the_written_figure``
+reads every pin of the merged libraries back from OpenSTA at its written figure. INVx1 R pin A, for example, has full 0.615 and
+0.615 fF, delay 0.451 and 0.456 fF, and slew 0.628 and 0.596 fF. A missing or non-positive value
 stops the Liberty writer, and a slew axis without 20 ps stops the characteriser.
 
-``make pins`` runs the pin points alone (``characterize --pins-only`` on the committed grid, the
-probe first so that windows and steps are the grid run's) and splices the input pin groups into
-the committed files (``liberty --pins-only --keep``), keeping every timing group. For all 21
-cells it took 35 s on 8 cores, and every full-swing figure came back identical to the last
-digit, so the tables were not characterised again.
+``make pins`` runs the pin run alone (``characterize --pins-only`` on the committed grid, the
+probe first so that the windows are the full run's) and splices the input pin groups into the
+committed files (``liberty --pins-only --keep``), keeping every timing group, so the tables are
+not characterised again. For all 21 cells it took 71 s on 8 cores.
 
 We use charge rather than a small-signal AC value, because AC leaves out the same Miller
 charge.
@@ -431,12 +446,12 @@ charge flows after the pin passes mid-rail, and that miss led to the three figur
 
 Two effects showed up in these runs. FAx1's rise and fall figures depend on the order of its
 edges: started from DC the series run gives nearly equal edges (FAx1 R pin A, 1.792 and
-1.786 fF), while the pin run, whose fall follows a rise 63 ps later, writes 1.772 and 1.695 fF,
+1.786 fF), while the pin run, whose fall follows a rise 63 ps later, writes 1.774 and 1.693 fF,
 and its full figure keeps growing with the hold (1.999, 2.011 and 2.024 fF at 63, 200 and
 1000 ps on FAx1 SL). The sense deck therefore holds the pin run's 60 ps. And the pin run's
 ``delay`` figure, integrated at the grid point's 1.25 ps step, lies about 0.4% below the sense
-deck at 0.05 ps (INVx1 R 0.4489 against 0.4506 fF on the rise), while the ``slew`` figures agree
-within 0.03%.
+deck at 0.05 ps (INVx1 R 0.4489 against 0.4506 fF on the rise), which moved the pin run to a
+transient of its own at that step. It now gives 0.4506 fF.
 
 
 Starting grid

@@ -55,8 +55,8 @@ ecopy copy 0 rcv 0 1
 v{{ node }} {{ node }} 0 {{ level }}
 {% endfor %}
 xrcv {{ receiver.nodes | join(' ') }} {{ receiver.cell }}
-{% for node in receiver.loads %}
-c{{ node }} {{ node }} 0 {{ receiver.load }}
+{% for node, value in receiver.loads %}
+c{{ node }} {{ node }} 0 {{ value }}
 {% endfor %}
 
 .end

@@ -73,6 +73,25 @@ def test_garbled_library_figures_fail(tmp_path, change, match):
         pinstudy.library_figures(tmp_path)
 
 
+def test_input_pin_without_figures_fails(tmp_path):
+    path = cell_file(tmp_path, "NAND2xp33_ASAP7_75t_R", {"A": FIGURES_OF_A, "B": FIGURES_OF_A})
+    lines = path.read_text().splitlines()
+    comment = [number for number, line in enumerate(lines) if "pin run figures" in line][1]
+    path.write_text("\n".join(lines[:comment] + lines[comment + 1:]) + "\n")
+    with pytest.raises(StudyError, match="input pins B carry no pin run figures"):
+        pinstudy.library_figures(tmp_path)
+
+
+def test_committed_pins_write_the_written_figure():
+    """Each committed input pin's rise and fall capacitance are its comment's pair of the written figure."""
+    from oswirepath.cells.pincap import WRITTEN_FIGURE, library_written
+    figures = pinstudy.library_figures(ROOT / "lib" / "cells")
+    written = library_written(ROOT / "lib" / "cells")
+    assert set(figures) == set(written)
+    for key, values in written.items():
+        assert (values["rise"], values["fall"]) == figures[key][WRITTEN_FIGURE], key
+
+
 def test_no_library_fails(tmp_path):
     with pytest.raises(StudyError, match="no cell files"):
         pinstudy.library_figures(tmp_path)
@@ -93,45 +112,64 @@ def test_committed_library_holds_figures_of_every_pin():
 # receiving pin state and the pin run
 
 def pin_run(rows) -> pd.DataFrame:
-    return pd.DataFrame([{"pin": pin, "output": "Y", "when": when, "rise_full": rise, "fall_full": fall,
-                          "rise_delay": rise * 0.7, "fall_delay": fall * 0.7, "rise_slew": rise * 0.9,
-                          "fall_slew": fall * 0.9} for pin, when, rise, fall in rows])
+    """Rows of (pin, when, rise, fall, delay scale, slew scale) at 0.18 fF."""
+    return pd.DataFrame([{"pin": pin, "output": "Y", "when": when, "load_ff": 0.18, "rise_full": rise,
+                          "fall_full": fall, "rise_delay": rise * delay, "fall_delay": fall * delay,
+                          "rise_slew": rise * slew, "fall_slew": fall * slew}
+                         for pin, when, rise, fall, delay, slew in rows])
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_largest_state_from_unequal_totals(order):
-    rows = [("A", "B", 0.50, 0.40), ("A", "!B", 0.44, 0.47), ("B", "A", 0.9, 0.9)][::order]
-    assert pinstudy.largest_state(pin_run(rows), "A", "t")["when"] == "!B"
+def test_each_figure_peaks_in_its_own_state(order):
+    rows = [("A", "B", 0.50, 0.40, 0.7, 0.8), ("A", "!B", 0.44, 0.47, 0.9, 0.7), ("B", "A", 0.9, 0.9, 1.0, 1.0)]
+    peaks = pinstudy.peak_states(pin_run(rows[::order]), "A", "t")
+
+    # full rise 0.50 (B) against 0.44; full fall 0.47 (!B); delay rise 0.396 (!B) against 0.35
+    assert peaks[("full", "rise")]["when"] == "B" and peaks[("full", "fall")]["when"] == "!B"
+    assert peaks[("delay", "rise")]["when"] == "!B" and peaks[("slew", "rise")]["when"] == "B"
 
 
-def test_largest_state_of_a_missing_pin_fails():
+def test_peak_of_a_missing_pin_or_a_garbled_figure_fails():
     with pytest.raises(StudyError, match="no pin run rows for pin C"):
-        pinstudy.largest_state(pin_run([("A", "B", 0.5, 0.4)]), "C", "t")
+        pinstudy.peak_states(pin_run([("A", "B", 0.5, 0.4, 0.7, 0.8)]), "C", "t")
+    garbled = pin_run([("A", "B", 0.5, 0.4, 0.7, 0.8)])
+    garbled["rise_slew"] = "x"
+    with pytest.raises(StudyError, match="garbled slew rise"):
+        pinstudy.peak_states(garbled, "A", "t")
 
 
 def test_pin_run_against_the_library():
-    rows = pin_run([("A", "B", 0.5, 0.4), ("A", "!B", 0.45, 0.42)])
-    written = {"full": (0.5, 0.42), "delay": (0.35, 0.42 * 0.7), "slew": (0.45, 0.42 * 0.9)}
+    rows = pin_run([("A", "B", 0.5, 0.4, 0.7, 0.9), ("A", "!B", 0.45, 0.42, 0.7, 0.9)])
+    written = {"full": (0.5, 0.42), "delay": (0.35, 0.294), "slew": (0.45, 0.378)}
     pinstudy.check_pin_run(rows, "A", written, "t")
-    with pytest.raises(StudyError, match="delay rise is 0.35 fF in the pin run and 0.36 fF"):
-        pinstudy.check_pin_run(rows, "A", {**written, "delay": (0.36, 0.42 * 0.7)}, "t")
+
+    # one unit of the sixth digit either way passes, two fail
+    pinstudy.check_pin_run(rows, "A", {**written, "delay": (0.350001, 0.294)}, "t")
+    pinstudy.check_pin_run(rows, "A", {**written, "delay": (0.349999, 0.294)}, "t")
+    with pytest.raises(StudyError, match="delay rise is 0.35 fF in the pin run and 0.350002 fF"):
+        pinstudy.check_pin_run(rows, "A", {**written, "delay": (0.350002, 0.294)}, "t")
+    with pytest.raises(StudyError, match="full fall"):
+        pinstudy.check_pin_run(rows, "A", {**written, "full": (0.5, 0.41)}, "t")
 
 
 # errors, worst and choice
 
-def result_row(real: float, **outputs) -> dict:
+def result_row(real: float, output: float | None = None, figure: str = "full", **more) -> dict:
     row = {"key": "R-INVx1-INVx1.A-m1-rho4", "flavour": "R", "driver": "INVx1", "receiver": "INVx1", "pin": "A",
-           "when": "", "group": "m1", "scenario": "rho4", "slew_ps": 10.0, "length_um": 200.0,
-           "driver_edge": "rise", "pin_edge": "fall", "real_gate_ps": 5.0, "real_wire_ps": 10.0,
-           "real_pin_slew_ps": 40.0, "real_output_ps": real}
-    for figure in pinstudy.FIGURES:
-        row.update({f"{figure}_cap_ff": 0.5, f"{figure}_gate_ps": 5.0, f"{figure}_wire_ps": 10.0,
-                    f"{figure}_pin_slew_ps": 40.0, f"{figure}_output_ps": outputs.get(figure, real)})
+           "group": "m1", "scenario": "rho4", "slew_ps": 10.0, "length_um": 200.0, "driver_edge": "rise",
+           "pin_edge": "fall", "figure": figure, "when": "", "load_ff": 0.18, "cap_ff": 0.5,
+           "real_gate_ps": 5.0, "real_wire_ps": 10.0, "real_pin_slew_ps": 40.0, "real_output_ps": real,
+           "gate_ps": 5.0, "wire_ps": 10.0, "pin_slew_ps": 40.0, "output_ps": real if output is None else output}
+    row.update(more)
     return row
 
 
+def figure_rows(real: float, **outputs) -> list[dict]:
+    return [result_row(real, outputs.get(figure), figure) for figure in pinstudy.FIGURES]
+
+
 def test_errors_by_hand():
-    [full, delay, slew] = pinstudy.error_frame(pd.DataFrame([result_row(20.0, full=22.0, delay=19.0)])).to_dict(
+    [full, delay, slew] = pinstudy.error_frame(pd.DataFrame(figure_rows(20.0, full=22.0, delay=19.0))).to_dict(
         "records")
     assert (full["figure"], full["output"]) == ("full", pytest.approx(10.0))
     assert (delay["figure"], delay["output"]) == ("delay", pytest.approx(-5.0))
@@ -140,10 +178,10 @@ def test_errors_by_hand():
 
 
 def test_stage_to_the_pin_in_ps_also_where_the_gate_delay_is_negative():
-    row = {**result_row(20.0), "real_gate_ps": -3.0, "real_wire_ps": 2.5, "delay_gate_ps": -3.5, "delay_wire_ps": 2.25}
-    errors = {record["figure"]: record for record in pinstudy.error_frame(pd.DataFrame([row])).to_dict("records")}
-    assert errors["delay"]["stage_ps"] == pytest.approx(-0.75)
-    assert errors["full"]["stage_ps"] == pytest.approx(15.0 - (-0.5))
+    row = result_row(20.0, real_gate_ps=-3.0, real_wire_ps=2.5, gate_ps=-3.5, wire_ps=2.25, pin_slew_ps=30.0)
+    [error] = pinstudy.error_frame(pd.DataFrame([row])).to_dict("records")
+    assert error["stage_ps"] == pytest.approx(-0.75)
+    assert error["pin_slew"] == pytest.approx(-25.0)
 
 
 @pytest.mark.parametrize("values, expected", [([1.0, -3.0, 2.0], -3.0), ([-3.0, 1.0, 3.5], 3.5),
@@ -161,7 +199,7 @@ def test_worst_of_nothing_or_a_gap_fails():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_choice_is_the_smallest_worst_at_the_output(order):
-    rows = [result_row(20.0, full=23.0, delay=19.5, slew=21.0), result_row(30.0, full=31.0, delay=27.0, slew=31.5)]
+    rows = figure_rows(20.0, full=23.0, delay=19.5, slew=21.0) + figure_rows(30.0, full=31.0, delay=27.0, slew=31.5)
     errors = pinstudy.error_frame(pd.DataFrame(rows[::order]))
 
     # worst sizes: full 15%, delay 10%, slew 5%
@@ -169,7 +207,7 @@ def test_choice_is_the_smallest_worst_at_the_output(order):
 
 
 def test_choice_without_a_figure_fails():
-    errors = pinstudy.error_frame(pd.DataFrame([result_row(20.0)]))
+    errors = pinstudy.error_frame(pd.DataFrame(figure_rows(20.0)))
     with pytest.raises(StudyError, match="no cases for the figures slew"):
         pinstudy.choose(errors[errors["figure"] != "slew"])
 
@@ -184,17 +222,17 @@ def test_error_against_a_missing_real_delay_fails():
 def test_result_file_missing_or_garbled_fails(tmp_path):
     with pytest.raises(StudyError, match="cannot be read"):
         pinstudy.read_results([tmp_path / "none.csv"])
-    good = pd.DataFrame([result_row(20.0)], columns=list(pinstudy.RESULT_COLUMNS))
+    good = pd.DataFrame(figure_rows(20.0), columns=list(pinstudy.RESULT_COLUMNS))
     garbled = good.copy()
-    garbled["delay_output_ps"] = "x"
+    garbled["output_ps"] = ["x", "1", "2"]
     garbled.to_csv(tmp_path / "garbled.csv", index=False)
     with pytest.raises(StudyError, match="garbled"):
         pinstudy.read_results([tmp_path / "garbled.csv"])
-    good.drop(columns=["slew_output_ps"]).to_csv(tmp_path / "short.csv", index=False)
-    with pytest.raises(StudyError, match="slew_output_ps"):
+    good.drop(columns=["pin_slew_ps"]).to_csv(tmp_path / "short.csv", index=False)
+    with pytest.raises(StudyError, match="pin_slew_ps"):
         pinstudy.read_results([tmp_path / "short.csv"])
     empty = good.copy()
-    empty["real_wire_ps"] = ""
+    empty["real_wire_ps"] = ["", "1", "2"]
     empty.to_csv(tmp_path / "empty.csv", index=False)
     with pytest.raises(StudyError, match="missing|garbled"):
         pinstudy.read_results([tmp_path / "empty.csv"])
@@ -202,10 +240,11 @@ def test_result_file_missing_or_garbled_fails(tmp_path):
 
 def test_incomplete_study_fails():
     key = pinstudy.parse_key("R-INVx1-INVx1.A-m1-rho4")
-    rows = [{**result_row(20.0), "slew_ps": slew, "length_um": length, "driver_edge": edge}
-            for slew in pinstudy.SLEWS_PS for length in pinstudy.LENGTHS_UM["m1"] for edge in ("rise", "fall")]
+    rows = [result_row(20.0, None, figure, slew_ps=slew, length_um=length, driver_edge=edge)
+            for slew in pinstudy.SLEWS_PS for length in pinstudy.LENGTHS_UM["m1"] for edge in ("rise", "fall")
+            for figure in pinstudy.FIGURES]
     pinstudy.complete(pd.DataFrame(rows), [key])
-    with pytest.raises(StudyError, match="1 study cases have no result"):
+    with pytest.raises(StudyError, match="1 study rows are missing"):
         pinstudy.complete(pd.DataFrame(rows[1:]), [key])
     with pytest.raises(StudyError, match="repeat"):
         pinstudy.complete(pd.DataFrame(rows + rows[:1]), [key])
@@ -221,30 +260,40 @@ class Result:
         self.gate_ps, self.wire_ps, self.receive_slew_ps, self.total_ps = 5.0, 10.0, 40.0, total
 
 
-def test_rows_take_each_figure_at_the_pin_edge():
+STATE = {"when": "B", "load_ff": 0.18}
+
+
+def test_rows_take_each_figure_at_its_pin_edge():
     key = pinstudy.parse_key("R-INVx1-INVx1.A-m1-rho4")
-    figures = {"full": (0.6, 0.5), "delay": (0.4, 0.45), "slew": (0.55, 0.5)}
+    judged = [("full", "rise", 0.6), ("full", "fall", 0.5), ("delay", "fall", 0.45)]
     results = [Result(10.0, 200.0, None, "rise", "fall", 20.0), Result(10.0, 200.0, None, "fall", "rise", 21.0)]
     results += [Result(10.0, 200.0, value, edge, pin_edge, 100 * value)
-                for value in (0.4, 0.45, 0.5, 0.55, 0.6) for edge, pin_edge in (("rise", "fall"), ("fall", "rise"))]
-    rows = {row["driver_edge"]: row for row in pinstudy.key_rows(key, "", figures, results)}
+                for value in (0.45, 0.5, 0.6) for edge, pin_edge in (("rise", "fall"), ("fall", "rise"))]
+    rows = pinstudy.key_rows(key, STATE, judged, results)
 
-    # a falling pin takes the fall figure, a rising pin the rise figure
-    assert rows["rise"]["full_cap_ff"] == 0.5 and rows["rise"]["full_output_ps"] == pytest.approx(50.0)
-    assert rows["fall"]["full_cap_ff"] == 0.6 and rows["fall"]["delay_cap_ff"] == 0.4
-    assert rows["rise"]["delay_cap_ff"] == 0.45
+    # a falling pin takes the fall figures, a rising pin the rise figure
+    found = {(row["driver_edge"], row["figure"]): row for row in rows}
+    assert sorted(found) == [("fall", "full"), ("rise", "delay"), ("rise", "full")]
+    assert found[("rise", "full")]["cap_ff"] == 0.5 and found[("rise", "full")]["output_ps"] == pytest.approx(50.0)
+    assert found[("fall", "full")]["cap_ff"] == 0.6 and found[("fall", "full")]["real_output_ps"] == 21.0
+    assert found[("rise", "delay")]["cap_ff"] == 0.45 and found[("rise", "delay")]["when"] == "B"
 
 
 def test_rows_with_a_capacitor_missing_fail():
     key = pinstudy.parse_key("R-INVx1-INVx1.A-m1-rho4")
-    figures = {"full": (0.6, 0.5), "delay": (0.4, 0.45), "slew": (0.55, 0.5)}
     results = [Result(10.0, 200.0, None, "rise", "fall", 20.0), Result(10.0, 200.0, 0.5, "rise", "fall", 20.0)]
     with pytest.raises(StudyError, match="no result for 0.45 fF"):
-        pinstudy.key_rows(key, "", figures, results)
+        pinstudy.key_rows(key, STATE, [("full", "fall", 0.5), ("delay", "fall", 0.45)], results)
+
+
+def test_rows_without_a_real_pin_fail():
+    key = pinstudy.parse_key("R-INVx1-INVx1.A-m1-rho4")
+    with pytest.raises(StudyError, match="no real-pin result"):
+        pinstudy.key_rows(key, STATE, [("full", "fall", 0.5)], [Result(10.0, 200.0, 0.5, "rise", "fall", 20.0)])
 
 
 def test_cases_hold_each_distinct_value_once():
-    cases = pinstudy.key_cases({"full": (0.6, 0.5), "delay": (0.5, 0.45), "slew": (0.6, 0.6)}, (10.0,), (200.0,))
+    cases = pinstudy.key_cases([0.6, 0.5, 0.5, 0.45, 0.6], (10.0,), (200.0,))
     assert [case.cap_ff for case in cases] == [None, 0.45, 0.5, 0.6]
 
 
@@ -255,7 +304,8 @@ def sample_frame(shift: float = 0.0) -> pd.DataFrame:
     for key in pinstudy.SAMPLE_KEYS:
         for slew in pinstudy.SLEWS_PS:
             for edge in ("rise", "fall"):
-                rows.append({**result_row(20.0 + shift), "key": key, "slew_ps": slew, "driver_edge": edge})
+                for figure in pinstudy.FIGURES:
+                    rows.append(result_row(20.0 + shift, None, figure, key=key, slew_ps=slew, driver_edge=edge))
     return pd.DataFrame(rows, columns=list(pinstudy.RESULT_COLUMNS))
 
 
@@ -284,7 +334,7 @@ def test_sample_just_past_the_tolerance_fails(tmp_path, library):
     path = committed_sample(tmp_path, library)
     assert pinstudy.check_sample(sample_frame(0.0099), path, library, "full") == []
     problems = pinstudy.check_sample(sample_frame(0.0101), path, library, "full")
-    assert problems and all("real_output_ps" in line or "_output_ps" in line for line in problems)
+    assert problems and all("output_ps" in line for line in problems)
 
 
 def test_sample_with_other_figures_fails(tmp_path, library):
@@ -300,7 +350,7 @@ def test_sample_with_another_choice_fails(tmp_path, library):
 
 def test_sample_with_a_row_missing_fails(tmp_path, library):
     [problem] = pinstudy.check_sample(sample_frame().iloc[1:], committed_sample(tmp_path, library), library, "full")
-    assert "the sample has 47 rows" in problem
+    assert "the sample has 143 rows" in problem
 
 
 def test_sample_without_a_stamp_fails(tmp_path, library):

@@ -167,5 +167,5 @@ RAMP_SEGMENTS = 20
 
 # Largest step of the pin run, which is a transient of its own. The pin current jumps at the ramp's
 # first corner, and at the grid's 1.25 ps the integral up to the delay threshold came out 0.4% low
-# on INVx1 R against a deck at this step, while the slew and full-swing figures agreed within 0.03%.
+# on INVx1 R (up to 1.1% elsewhere) against this step, the full-swing one up to 0.37% low.
 PIN_STEP_PS = 0.05

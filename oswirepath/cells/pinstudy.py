@@ -25,10 +25,8 @@ SLEWS_PS = (10.0, 40.0, 160.0)
 LENGTHS_UM = {"m1": (0.162, 18.6, 200.0), "m2m3": (18.6, 200.0)}
 SCENARIOS = ("rho4", "rho5")
 
-# every receiving output carries this load, a pin on a short wire
-RECEIVER_LOAD_FF = 1.44
-
 FIGURE_COLUMNS = ("gate_ps", "wire_ps", "pin_slew_ps", "output_ps")
+EDGES = ("rise", "fall")
 # Errors of a capacitor against the real pin, by place. The stage to the receiving pin is given in
 # ps, because its delay is near zero or even negative for a fast driver on a slow ramp over a short
 # wire (its output crosses 50% before its input does).
@@ -99,11 +97,14 @@ def library_figures(folder: Path) -> dict[tuple[str, str], dict[str, tuple[float
         raise StudyError(f"{folder}: no cell files")
     for path in files:
         cell, pin = path.stem, None
+        inputs, commented = set(), set()
         for number, line in enumerate(path.read_text().splitlines(), 1):
             opening = re.match(r"^    pin \((\w+)\) \{$", line)
             if opening:
                 pin = opening.group(1)
                 continue
+            if pin is not None and line.strip() == "direction : input;":
+                inputs.add(pin)
             match = _FIGURE_LINE.match(line)
             if match is None:
                 continue
@@ -125,6 +126,10 @@ def library_figures(folder: Path) -> dict[tuple[str, str], dict[str, tuple[float
             if set(figures) != set(FIGURES):
                 raise StudyError(f"{where}: pin {pin} lacks figures {sorted(set(FIGURES) - set(figures))}")
             found[(cell, pin)] = figures
+            commented.add(pin)
+        lacking = sorted(inputs - commented)
+        if lacking:
+            raise StudyError(f"{path}: input pins {', '.join(lacking)} carry no pin run figures")
     return found
 
 
@@ -137,24 +142,35 @@ def figures_digest(figures: dict[tuple[str, str], dict[str, tuple[float, float]]
 
 # the receiving pin's state
 
-def largest_state(pincaps: pd.DataFrame, pin: str, where: str) -> dict:
-    """The pin run row of the side state with the largest full-swing charge, rise and fall together."""
+def peak_states(pincaps: pd.DataFrame, pin: str, where: str) -> dict[tuple[str, str], dict]:
+    """For each figure and edge, the pin run row of the side state where it is largest, which is the
+    state whose value the library writes."""
     rows = pincaps[pincaps["pin"] == pin] if "pin" in pincaps.columns else pincaps.iloc[0:0]
     if rows.empty:
         raise StudyError(f"{where}: no pin run rows for pin {pin}")
-    total = pd.to_numeric(rows["rise_full"], errors="coerce") + pd.to_numeric(rows["fall_full"], errors="coerce")
-    if total.isna().any():
-        raise StudyError(f"{where}: garbled full-swing figures of pin {pin}")
-    return rows.loc[total.idxmax()].to_dict()
+    peaks = {}
+    for figure in FIGURES:
+        for edge in EDGES:
+            values = pd.to_numeric(rows[f"{edge}_{figure}"], errors="coerce")
+            if values.isna().any():
+                raise StudyError(f"{where}: garbled {figure} {edge} figures of pin {pin}")
+            peaks[(figure, edge)] = rows.loc[values.idxmax()].to_dict()
+    return peaks
+
+
+def same_printed(first: float, second: float) -> bool:
+    """Equal as written to six digits, give or take one unit of the last."""
+    unit = 10 ** (math.floor(math.log10(abs(second))) - 5) if second else 0.0
+    return abs(first - second) <= unit * 1.0000001
 
 
 def check_pin_run(pincaps: pd.DataFrame, pin: str, written: dict[str, tuple[float, float]], where: str) -> None:
     """The pin run must give the figures that the library holds."""
-    rows = pincaps[pincaps["pin"] == pin]
+    peaks = peak_states(pincaps, pin, where)
     for figure, values in written.items():
-        measured = (rows[f"rise_{figure}"].astype(float).max(), rows[f"fall_{figure}"].astype(float).max())
-        for edge, run, lib in zip(("rise", "fall"), measured, values):
-            if not math.isclose(run, lib, rel_tol=2e-6):
+        for edge, lib in zip(EDGES, values):
+            run = float(peaks[(figure, edge)][f"{edge}_{figure}"])
+            if not same_printed(run, lib):
                 raise StudyError(f"{where}: pin {pin} {figure} {edge} is {run:.6g} fF in the pin run and "
                                  f"{lib:.6g} fF in the library, so the library is not the pin run's")
 
@@ -162,21 +178,19 @@ def check_pin_run(pincaps: pd.DataFrame, pin: str, written: dict[str, tuple[floa
 # errors
 
 def error_frame(results: pd.DataFrame) -> pd.DataFrame:
-    """Per case, driver edge and figure: the error in percent of the capacitor against the real pin."""
+    """Per case, driver edge and figure: the capacitor's error against the real pin in its state."""
     rows = []
     for record in results.to_dict("records"):
         real_stage = record["real_gate_ps"] + record["real_wire_ps"]
-        for figure in FIGURES:
-            to_pin = record[f"{figure}_gate_ps"] + record[f"{figure}_wire_ps"]
-            rows.append({
-                "key": record["key"], "flavour": record["flavour"], "group": record["group"],
-                "scenario": record["scenario"], "slew_ps": record["slew_ps"], "length_um": record["length_um"],
-                "driver_edge": record["driver_edge"], "pin_edge": record["pin_edge"], "figure": figure,
-                "output": percent(record[f"{figure}_output_ps"], record["real_output_ps"]),
-                "output_ps": record[f"{figure}_output_ps"] - record["real_output_ps"],
-                "stage_ps": to_pin - real_stage,
-                "pin_slew": percent(record[f"{figure}_pin_slew_ps"], record["real_pin_slew_ps"]),
-            })
+        rows.append({
+            "key": record["key"], "flavour": record["flavour"], "group": record["group"],
+            "scenario": record["scenario"], "slew_ps": record["slew_ps"], "length_um": record["length_um"],
+            "driver_edge": record["driver_edge"], "pin_edge": record["pin_edge"], "figure": record["figure"],
+            "output": percent(record["output_ps"], record["real_output_ps"]),
+            "output_ps": record["output_ps"] - record["real_output_ps"],
+            "stage_ps": record["gate_ps"] + record["wire_ps"] - real_stage,
+            "pin_slew": percent(record["pin_slew_ps"], record["real_pin_slew_ps"]),
+        })
     return pd.DataFrame(rows)
 
 
@@ -221,9 +235,9 @@ def choose(errors: pd.DataFrame) -> str:
 
 # one key on the bench
 
-RESULT_COLUMNS = ("key", "flavour", "driver", "receiver", "pin", "when", "group", "scenario", "slew_ps", "length_um",
-                  "driver_edge", "pin_edge", "real_gate_ps", "real_wire_ps", "real_pin_slew_ps", "real_output_ps",
-                  *[f"{figure}_{column}" for figure in FIGURES for column in ("cap_ff",) + FIGURE_COLUMNS])
+RESULT_COLUMNS = ("key", "flavour", "driver", "receiver", "pin", "group", "scenario", "slew_ps", "length_um",
+                  "driver_edge", "pin_edge", "figure", "when", "load_ff", "cap_ff", "real_gate_ps", "real_wire_ps",
+                  "real_pin_slew_ps", "real_output_ps", *FIGURE_COLUMNS)
 
 
 def driver_arc(facts) -> ArcState:
@@ -251,21 +265,22 @@ def read_pin_run(path: Path) -> pd.DataFrame:
         frame = pd.read_csv(path, keep_default_na=False, dtype={"when": str})
     except (FileNotFoundError, pd.errors.EmptyDataError, pd.errors.ParserError) as error:
         raise StudyError(f"{path}: cannot be read ({error}); run make pins first") from None
-    needed = ["pin", "output", "when"] + [f"{edge}_{figure}" for figure in FIGURES for edge in ("rise", "fall")]
+    needed = ["pin", "output", "when", "load_ff"] + [f"{edge}_{figure}" for figure in FIGURES for edge in EDGES]
     lacking = [column for column in needed if column not in frame.columns]
     if lacking or frame.empty:
         raise StudyError(f"{path}: no rows or missing columns {lacking}")
     return frame
 
 
-def key_cases(figures: dict[str, tuple[float, float]], slews, lengths) -> list[StageCase]:
-    """The real pin and a capacitor of each distinct figure value, at every slew and length."""
-    values = sorted({value for pair in figures.values() for value in pair})
-    return [StageCase(slew, length, cap) for slew in slews for length in lengths for cap in [None, *values]]
+def key_cases(values, slews, lengths) -> list[StageCase]:
+    """The real pin and a capacitor of each distinct value, at every slew and length."""
+    return [StageCase(slew, length, cap) for slew in slews for length in lengths
+            for cap in [None, *sorted(set(values))]]
 
 
-def key_rows(key: StudyKey, when: str, figures: dict[str, tuple[float, float]], results) -> list[dict]:
-    """One row per case and driver edge: the real pin, and each figure's capacitor at the pin's own edge."""
+def key_rows(key: StudyKey, state: dict, judged: list[tuple[str, str, float]], results) -> list[dict]:
+    """One row per case, driver edge and figure judged in this state: the real pin and the figure's
+    capacitor at the pin's own edge."""
     found: dict[tuple, object] = {}
     for result in results:
         case = result.case
@@ -278,13 +293,9 @@ def key_rows(key: StudyKey, when: str, figures: dict[str, tuple[float, float]], 
     for (slew, length, cap, edge), real in sorted(found.items(), key=lambda item: str(item[0])):
         if cap is not None:
             continue
-        row = {"key": key.name, "flavour": key.flavour, "driver": key.driver, "receiver": key.receiver,
-               "pin": key.pin, "when": when, "group": key.group, "scenario": key.scenario, "slew_ps": slew,
-               "length_um": length, "driver_edge": edge, "pin_edge": real.receive_edge,
-               "real_gate_ps": real.gate_ps, "real_wire_ps": real.wire_ps,
-               "real_pin_slew_ps": real.receive_slew_ps, "real_output_ps": real.total_ps}
-        for figure, (rise, fall) in figures.items():
-            value = rise if real.receive_edge == "rise" else fall
+        for figure, pin_edge, value in judged:
+            if pin_edge != real.receive_edge:
+                continue
             other = found.get((slew, length, value, edge))
             if other is None:
                 raise StudyError(f"{key.name}: no result for {value:g} fF ({figure}) at slew {slew:g} ps, "
@@ -292,17 +303,23 @@ def key_rows(key: StudyKey, when: str, figures: dict[str, tuple[float, float]], 
             if other.receive_edge != real.receive_edge:
                 raise StudyError(f"{key.name}: the capacitor's edge {other.receive_edge} is not the pin's "
                                  f"{real.receive_edge}")
-            row.update({f"{figure}_cap_ff": value, f"{figure}_gate_ps": other.gate_ps,
-                        f"{figure}_wire_ps": other.wire_ps, f"{figure}_pin_slew_ps": other.receive_slew_ps,
-                        f"{figure}_output_ps": other.total_ps})
-        rows.append(row)
+            rows.append({"key": key.name, "flavour": key.flavour, "driver": key.driver, "receiver": key.receiver,
+                         "pin": key.pin, "group": key.group, "scenario": key.scenario, "slew_ps": slew,
+                         "length_um": length, "driver_edge": edge, "pin_edge": pin_edge, "figure": figure,
+                         "when": state["when"] or "", "load_ff": float(state["load_ff"]), "cap_ff": value,
+                         "real_gate_ps": real.gate_ps, "real_wire_ps": real.wire_ps,
+                         "real_pin_slew_ps": real.receive_slew_ps, "real_output_ps": real.total_ps,
+                         "gate_ps": other.gate_ps, "wire_ps": other.wire_ps, "pin_slew_ps": other.receive_slew_ps,
+                         "output_ps": other.total_ps})
     if not rows:
-        raise StudyError(f"{key.name}: the bench gave no real-pin result")
+        raise StudyError(f"{key.name}: the bench gave no real-pin result for the state '{state['when']}'")
     return rows
 
 
 def run_key(key: StudyKey, library: Path, pins: Path, folder: Path, slews=SLEWS_PS, lengths=None,
             kit=None) -> pd.DataFrame:
+    """Each figure and edge judged on the real pin in the state where the figure is largest, at the
+    pin run's own loads: the state's output at its pin pair's smallest load, the other outputs bare."""
     kit = kit or find_kit()
     where = key.name
     figures = library_figures(library).get((key.receiver_cell, key.pin))
@@ -310,16 +327,25 @@ def run_key(key: StudyKey, library: Path, pins: Path, folder: Path, slews=SLEWS_
         raise StudyError(f"{where}: {library} holds no figures of {key.receiver_cell} pin {key.pin}")
     pincaps = read_pin_run(Path(pins) / key.receiver_cell / "pincap.csv")
     check_pin_run(pincaps, key.pin, figures, where)
-    row = largest_state(pincaps, key.pin, where)
+
+    states: dict[tuple[str, str], tuple[dict, list]] = {}
+    for (figure, edge), row in peak_states(pincaps, key.pin, where).items():
+        value = figures[figure][EDGES.index(edge)]
+        entry = states.setdefault((row["output"], row["when"] or ""), (row, []))
+        entry[1].append((figure, edge, value))
 
     receiver_facts = read_cell(kit.liberty(key.receiver_cell), key.receiver_cell)
     driver_facts = read_cell(kit.liberty(key.driver_cell), key.driver_cell)
-    receive = Receive.from_state(key.receiver_cell, receiver_arc(receiver_facts, row, where), RECEIVER_LOAD_FF)
     drive = Drive.from_state(key.driver_cell, driver_arc(driver_facts))
-    cases = key_cases(figures, slews, lengths or LENGTHS_UM[key.group])
-    results = stage.run_key(StageKey(drive, receive, key.group, key.scenario), cases, Path(folder), kit=kit)
-    frame = pd.DataFrame(key_rows(key, row["when"] or "", figures, results), columns=list(RESULT_COLUMNS))
-    return frame
+    rows = []
+    for number, (row, judged) in enumerate(states.values()):
+        receive = Receive.from_state(key.receiver_cell, receiver_arc(receiver_facts, row, where),
+                                     float(row["load_ff"]), others_ff=0.0)
+        cases = key_cases([value for _, _, value in judged], slews, lengths or LENGTHS_UM[key.group])
+        results = stage.run_key(StageKey(drive, receive, key.group, key.scenario), cases,
+                                Path(folder) / f"state{number}", kit=kit)
+        rows += key_rows(key, row, judged, results)
+    return pd.DataFrame(rows, columns=list(RESULT_COLUMNS))
 
 
 def read_results(paths) -> pd.DataFrame:
@@ -355,22 +381,25 @@ SAMPLE_TOLERANCE_PS = 0.01
 
 
 def complete(results: pd.DataFrame, keys: list[StudyKey], slews=SLEWS_PS) -> None:
-    """Every key, slew, length and driver edge of the study must have its row."""
-    have = set(zip(results["key"], results["slew_ps"].astype(float), results["length_um"].astype(float),
-                   results["driver_edge"]))
-    lacking = [f"{key.name} slew {slew:g} ps {length:g} um {edge}"
-               for key in keys for slew in slews for length in LENGTHS_UM[key.group] for edge in ("rise", "fall")
-               if (key.name, float(slew), float(length), edge) not in have]
+    """Every key, slew, length, driver edge and figure of the study must have its row, once."""
+    have = list(zip(results["key"], results["slew_ps"].astype(float), results["length_um"].astype(float),
+                    results["driver_edge"], results["figure"]))
+    unique = set(have)
+    lacking = [f"{key.name} slew {slew:g} ps {length:g} um {edge} {figure}"
+               for key in keys for slew in slews for length in LENGTHS_UM[key.group] for edge in EDGES
+               for figure in FIGURES if (key.name, float(slew), float(length), edge, figure) not in unique]
     if lacking:
-        raise StudyError(f"{len(lacking)} study cases have no result, first {lacking[0]}")
-    extra = len(results) - len(have)
-    if extra:
-        raise StudyError(f"{extra} study rows repeat a case")
+        raise StudyError(f"{len(lacking)} study rows are missing, first {lacking[0]}")
+    if len(have) != len(unique):
+        raise StudyError(f"{len(have) - len(unique)} study rows repeat a case")
+
+
+SAMPLE_ORDER = ["key", "slew_ps", "driver_edge", "figure"]
 
 
 def sample_rows(results: pd.DataFrame) -> pd.DataFrame:
     rows = results[results["key"].isin(SAMPLE_KEYS) & (results["length_um"].astype(float) == SAMPLE_LENGTH_UM)]
-    return rows.sort_values(["key", "slew_ps", "driver_edge"]).reset_index(drop=True)
+    return rows.sort_values(SAMPLE_ORDER).reset_index(drop=True)
 
 
 def stamp(run: str, digest: str, chosen: str) -> str:
@@ -435,16 +464,25 @@ def report_text(results: pd.DataFrame, errors: pd.DataFrame, run: str, digest: s
     for record in table.to_dict("records"):
         rows.append([record["figure"], record["group"], str(record["cases"])] +
                     [f"{record[f'{place}_worst']:+.2f} / {record[f'{place}_median']:.2f}" for place in ERRORS])
+    sizes = {figure: abs(worst(frame["output"])) for figure, frame in errors.groupby("figure")}
+    ranked = sorted(sizes, key=lambda figure: (sizes[figure], figure))
+    edges = len(results) // len(FIGURES)
     lines = [f".. {stamp(run, digest, chosen)}", "",
              "Pin capacitance study", "=====================", "",
              f"Run {run} put a capacitor of each pin figure in place of the real receiving pin on the stage bench "
-             f"and compared the delays with the real pin's. It judged {results['key'].nunique()} keys and "
-             f"{len(results)} cases (each a slew, a length and a driver edge) of four drivers into every input pin "
-             f"of the seven cell kinds, at rho4 and rho5. Each error is (capacitor minus real pin) over real pin, "
-             f"given as worst (with its sign) and median size in percent.", "",
+             f"and compared the delays with the real pin's. It judged {results['key'].nunique()} keys, "
+             f"{edges // 2} cases (each a slew and a length) and both driver edges of each, with four drivers into "
+             f"every input pin of the seven cell kinds at rho4 and rho5. Each figure and edge is judged on the real "
+             f"pin in the side state where it is largest, whose value the library holds, at the pin run's loads "
+             f"(the state's output at its smallest table load, the other outputs bare). Errors are capacitor minus "
+             f"real pin, given as worst (with its sign) and median size, in percent of the real pin's figure or in "
+             f"ps. The stage to the receiving pin is given in ps, because its delay is near zero or negative for a "
+             f"fast driver on a slow ramp over a short wire.", "",
              *rst_table(["figure", "group", "cases"] + [f"{place} worst / median" for place in ERRORS.values()],
                         rows), "",
-             f"The figure with the smallest worst error at the receiving output is **{chosen}**.", ""]
+             f"The figure with the smallest worst error at the receiving output is **{chosen}**, "
+             + ", ".join(f"{figure} {sizes[figure]:.2f}%" for figure in ranked)
+             + f" (a margin of {sizes[ranked[1]] - sizes[ranked[0]]:.2f} points to the next).", ""]
 
     chosen_rows = []
     for scenario in SCENARIOS:
@@ -464,16 +502,15 @@ def report_text(results: pd.DataFrame, errors: pd.DataFrame, run: str, digest: s
 def write_report(results: pd.DataFrame, keys: list[StudyKey], library: Path, out: Path, run: str,
                  seconds: dict | None = None) -> str:
     complete(results, keys)
-    digest = figures_digest(library_figures(library))
-    judged = {(cell_name(row["receiver"], row["flavour"]), row["pin"]) for row in results.to_dict("records")}
     written = library_figures(library)
+    digest = figures_digest(written)
     for record in results.to_dict("records"):
         figures = written[(cell_name(record["receiver"], record["flavour"]), record["pin"])]
-        for figure, (rise, fall) in figures.items():
-            value = rise if record["pin_edge"] == "rise" else fall
-            if not math.isclose(float(record[f"{figure}_cap_ff"]), value, rel_tol=1e-9):
-                raise StudyError(f"{record['key']}: the {figure} capacitor {record[f'{figure}_cap_ff']} fF is not "
-                                 f"the library's {value:g} fF")
+        value = figures[record["figure"]][EDGES.index(record["pin_edge"])]
+        if not math.isclose(float(record["cap_ff"]), value, rel_tol=1e-9):
+            raise StudyError(f"{record['key']}: the {record['figure']} capacitor {record['cap_ff']} fF is not "
+                             f"the library's {value:g} fF")
+    judged = {(cell_name(row["receiver"], row["flavour"]), row["pin"]) for row in results.to_dict("records")}
     if judged != set(written):
         raise StudyError(f"the study judged {len(judged)} pins and the library holds {len(written)}")
 
@@ -511,11 +548,13 @@ def check_sample(built: pd.DataFrame, committed_path: Path, library: Path, writt
     if chosen != written_figure:
         problems.append(f"the committed study chose {chosen}, the library writes {written_figure}")
     built = sample_rows(built)
-    if len(built) != len(committed) or len(built) != 2 * len(SAMPLE_KEYS) * len(SLEWS_PS):
+    expected = len(EDGES) * len(SAMPLE_KEYS) * len(SLEWS_PS) * len(FIGURES)
+    if len(built) != len(committed) or len(built) != expected:
         problems.append(f"the sample has {len(built)} rows, the committed study {len(committed)}, "
-                        f"and {2 * len(SAMPLE_KEYS) * len(SLEWS_PS)} are expected")
+                        f"and {expected} are expected")
         return problems
-    merged = built.merge(committed, on=["key", "slew_ps", "length_um", "driver_edge"], suffixes=("", "_committed"))
+    merged = built.merge(committed, on=["key", "slew_ps", "length_um", "driver_edge", "figure"],
+                         suffixes=("", "_committed"))
     if len(merged) != len(built):
         problems.append(f"only {len(merged)} of {len(built)} sample rows are in the committed study")
     columns = [column for column in RESULT_COLUMNS if column.endswith("_ps") and column != "slew_ps"]

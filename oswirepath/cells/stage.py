@@ -94,28 +94,40 @@ class Drive:
 
 @dataclass(frozen=True)
 class Receive:
-    """The receiving cell's pin in one side state, every output loaded by load_ff; the delay runs
-    to `output`."""
+    """The receiving cell's pin in one side state; the delay runs to `output`, which carries load_ff,
+    and every other output carries others_ff, or load_ff where that is not given."""
 
     cell: str
     pin: str
     output: str
     side: tuple[tuple[str, int], ...] = ()
     load_ff: float = 0.0
+    others_ff: float | None = None
 
     def __post_init__(self):
         label = f"{self.cell} {self.pin}->{self.output}"
         object.__setattr__(self, "side", _levels(self.side, label))
-        if not _finite(self.load_ff) or self.load_ff < 0:
-            raise StageError(f"{label}: output load {self.load_ff!r} fF is not a number of 0 or more")
+        for name in ("load_ff", "others_ff"):
+            value = getattr(self, name)
+            if name == "others_ff" and value is None:
+                continue
+            if not _finite(value) or value < 0:
+                raise StageError(f"{label}: output load {value!r} fF is not a number of 0 or more")
 
     @classmethod
-    def from_state(cls, cell: str, state: ArcState, load_ff: float) -> "Receive":
-        return cls(cell, state.pin, state.output, state.side, load_ff)
+    def from_state(cls, cell: str, state: ArcState, load_ff: float, others_ff: float | None = None) -> "Receive":
+        return cls(cell, state.pin, state.output, state.side, load_ff, others_ff)
+
+    def load_of(self, output: str) -> float:
+        """The load on one output: load_ff on the measured one, others_ff (if given) on the rest."""
+        if output == self.output or self.others_ff is None:
+            return self.load_ff
+        return self.others_ff
 
     @property
     def label(self) -> str:
-        return f"{_arc_label(self.cell, self.pin, self.output, self.side)} load {self.load_ff:g} fF"
+        others = "" if self.others_ff is None else f", others {self.others_ff:g} fF"
+        return f"{_arc_label(self.cell, self.pin, self.output, self.side)} load {self.load_ff:g} fF{others}"
 
 
 def _arc_label(cell: str, pin: str, output: str, side) -> str:
@@ -590,8 +602,8 @@ class StageBench:
         nodes, sources = _instance(self.receiver, "r", key.receiver.pin, "rcv" if end == REAL else "copy",
                                    key.receiver.side, vdd)
         receive = {"cell": self.receiver.name, "nodes": nodes, "side": sources,
-                   "loads": [f"r_{name.lower()}" for name in self.receiver.outputs],
-                   "load": f"{key.receiver.load_ff:g}f"}
+                   "loads": [(f"r_{name.lower()}", f"{key.receiver.load_of(name):g}f")
+                             for name in self.receiver.outputs if key.receiver.load_of(name) > 0]}
         start = StageCase(20.0, self.spef_um or 1.0, None if end == REAL else 1.0)
         return self.circuit_template.render(
             title=self.titles[end], models=self.kit.models(), cells=self.folder.resolve() / "cells.sp",

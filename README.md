@@ -2,7 +2,7 @@
 
 oswirepath asks whether OpenSTA still tracks SPICE on ASAP7 paths once local wire resistance rises well above its nominal value. It characterises its own NLDM tables for the path cells in ngspice, so that the timing models and the reference simulator share one device model, and later times generated paths in OpenSTA and plays the worst ones back in ngspice under the resistivity scenarios of the 7 nm size-effects study.
 
-Built so far: INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5, FAx1 and BUFx8 in the R, L and SL flavours, 21 cells with their Liberty in `lib/cells/`. Path designs of these cells are drawn from seeds, written as Verilog, SDC and SPEF on metal 1 or metals 2-3, and timed in OpenSTA with a table of every stage. The ngspice playback of the worst paths and the resistivity study come next. The design is described in `doc/design.rst`, and what is still open stands in `signoff/pending`.
+Built so far: INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5, FAx1 and BUFx8 in the R, L and SL flavours, 21 cells with their Liberty in `lib/cells/`. Each input pin carries three pin capacitance figures from its own pin run, and a single-stage study in ngspice chose the one the libraries write (`doc/results/pin_capacitance.rst`). Path designs of these cells are drawn from seeds, written as Verilog, SDC and SPEF on metal 1 or metals 2-3, and timed in OpenSTA with a table of every stage. The ngspice playback of the worst paths and the resistivity study come next. The design is described in `doc/design.rst`, and what is still open stands in `signoff/pending`.
 
 ## Set-up
 
