@@ -427,6 +427,53 @@ and the 10 to 90% slew match the analytic ramp response of one RC pole within 0.
 Every capacitor of the deck is read back with ``print @c[capacitance]`` after its
 ``alterparam``, and a deck with the capacitor written 1.3 times too small fails.
 
+Study
+~~~~~
+
+``make pincap-study`` runs one make target per key, 768 in all: the four drivers INVx1,
+NAND2xp33, BUFx8 and AOI22xp33 of a flavour, each on its first input in its first side state,
+into every input pin of the seven cell kinds of the same flavour, on metal 1 and on metals 2-3,
+at rho4 and rho5. Each key sweeps slews of 10, 40 and 160 ps, 0.162, 18.6 and 200 um of M1 or
+18.6 and 200 um of metals 2-3, and the real pin and a capacitor of every distinct figure value.
+
+Each figure and edge is judged on the real pin in the side state where the pin run found it
+largest, because that state's value is the one the library writes, and at the pin run's loads:
+the state's output at the smallest load of its pin pair (0.18 fF), the other outputs bare. A key
+whose figures peak in different states runs one bench per state. The error is the capacitor's
+delay minus the real pin's, over the real pin's, from the driver's input to the receiving
+output, which decides, and is also given at the receiving pin (in ps, because a fast driver on a
+slow ramp over 0.162 um crosses 50% before its input does, so the stage delay there is near zero
+or negative) and for the pin slew. The figure with the smallest worst error at the receiving
+output over every case is chosen.
+
+Before a key runs, the pin run in ``build/pins`` must give the library's figures to one unit of
+the sixth digit, so the study always judges the figures that the library holds. The results page
+carries a digest of every pin figure in the library. CI runs ``make pincap-sample``: 24 of the
+study's cases (INVx1 R and NAND2xp33 R into INVx1 R pin A and NAND2xp33 R pin B over 200 um of M1
+at rho4 and rho5, at three slews) on the bench again, which must match the committed rows within
+0.01 ps, and it fails when the digest differs from the library's or the committed choice from
+``WRITTEN_FIGURE``. The pin runs and results depend on the package sources and decks, so a change
+to the bench runs them again.
+
+The library writes ``full``, the charge over the full swing. In run 90b2746 of the study
+(``doc/results/pin_capacitance.rst``) its worst error at the receiving output was +13.77%, against
++13.79% for ``slew`` and -18.57% for ``delay``, so it has the smallest worst error, which is the
+plan's rule. The margin of 0.02 points is far below what the figures can resolve: moving the pin
+run off the grid's step changed ``delay`` figures by up to 1.1%, and the first two runs of the
+study, with the real pin in one state and at 1.44 fF, chose ``full`` by 0.12 points over ``delay``.
+On every other measure ``slew`` fits better. On metal 1 its median error is 1.16% against 3.42%
+for ``full``, 22 of its 11,520 judged edges (all on metal 1) miss by more than 10% against 100 for
+``full``, and
+its worst case is a 1.4 ps error on a 10 ps stage (NAND2xp33 SL into INVx1 SL over 0.162 um at
+160 ps), where the worst of ``full`` is 4.1 ps (INVx1 R into NAND2xp33 R pin B over 200 um at
+rho5, 10 ps). ``full`` errs on the slow side on metal 1 wherever the receiver's Miller charge
+flows after the driver's 50% point, which is the pessimism that the playback of six paths found,
+while ``delay`` leaves out the charge that slows the pin's tail and errs fast by up to 18.6%. On
+metals 2-3 the wire's own capacitance hides the pin, and every figure stays within 3.8%. Because
+the rule picked ``full``, the library's capacitances are the full-swing figures they were, no
+``differs`` entry is needed for the sign-off's charge comparison, and the choice between ``full``
+and ``slew`` is left open for the plan to settle with a second measure.
+
 Second simulations
 ~~~~~~~~~~~~~~~~~~
 
@@ -1166,6 +1213,16 @@ the four states that start with A and B low and CI high from 1.23 to 1.95 s down
 0.64 s. Values at the 2,268 shared points moved by at most 0.115 ps or 0.99% (``cell_rise`` of
 SN from A with B and CI high, at 5 ps and 0.18 fF, whose earlier value came from a Gear retry),
 and pin capacitances by at most 0.23%. The operating point now costs 0.02 to 0.04 s a transient.
+
+The pin capacitance study, ``make -k -j8 pincap-study`` on commit 90b2746 from an empty
+``build/pinstudy`` and ``build/pins``, took 51 min 6 s of wall time on 8 cores against the plan's
+35 minutes, and 403 CPU minutes of which ngspice spent 362 on 46,490 transients (0.47 CPU s per
+transient). The plan's estimate of 19,000 to 33,000 transients for 4,680 cases left out FAx1's
+three pins (5,760 cases with them) and the extra runs of pins whose figures peak in different
+side states, and the keys with FAx1 as receiver on 200 um of metals 2-3 at rho5 take 1.4 to 1.8
+CPU s per transient,
+because FAx1 costs about 0.2 ms per Newton iteration and such an edge runs for some 3.5 ns.
+``make pins`` took 71 s on 8 cores for all 21 cells.
 The rest is the transient itself, about 70% of it in evaluating the transistor models, and the
 ramps of 1280 to 2560 ps, which run at the 2 ps limit over 2,200 to 4,200 time points and take
 1 to 2 s each, make up over half of a state's time.

@@ -673,3 +673,102 @@ the fresh library run.
      - Each edge is measured back from its far slew threshold, taking the last crossing of the
        near threshold and of 50% before it.
      - the FAx1 runs of the fresh library run; the 18 other cells came out unchanged
+
+
+Ninth round: review of the pin capacitance change
+-------------------------------------------------
+
+One fresh reviewer read the change (the stage bench, the pin run's three figures, the study, the
+second simulations, the Liberty writer, the Makefile and ``.ci/run``, their tests and the pin
+capacitance section of ``doc/design.rst``) on commit cec5341 with the uncommitted tree, while the
+study's second run was going. It measured rows 1 to 3 with the project's own code on one core
+and reasoned the others from the code. Rows 10 and 11 came from runs before the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The real pin sat in the state with the largest full-swing charge, while each capacitor
+       took the library's value, the largest over states. ``full`` therefore met its own state,
+       but ``delay`` and ``slew`` often came from another (XOR2xp5 pin B, 16 to 22% above the
+       state run). On INVx1 R into XOR2xp5 R pin B over 200 um of M1 at rho5, the library's
+       ``slew`` gave +12.2% at the receiving output and the state's own value +0.1%.
+     - high
+     - Each figure and edge is judged on the real pin in the state where it peaks, which is the
+       state whose value the library writes. A key runs one bench per distinct peak state.
+     - ``test_each_figure_peaks_in_its_own_state``, ``test_rows_take_each_figure_at_its_pin_edge``,
+       the study's third run
+   * - 2
+     - The figures come from the pin run at the pin pair's smallest load (0.18 fF) with the other
+       outputs bare, but the study loaded every receiver output with 1.44 fF. The ``slew`` figure of
+       INVx1 R pin A is 0.628 fF at 0.18 fF and 0.500 fF at 1.44 fF.
+     - high
+     - The study loads the receiver as the pin run does: the state's output at its smallest table
+       load, the other outputs bare. Heavier receiver loads are not judged.
+     - the study's third run
+   * - 3
+     - ``full`` depends on the pin run's hold and on the order of the edges: XOR2xp5 R pin B rise
+       0.8318, 0.8334 and 0.8355 fF at 60, 200 and 1000 ps, FAx1 R pin A fall 1.693 fF after a rise
+       against 1.786 fF from DC. The sense deck repeats the pin run's hold and cannot see it.
+     - medium
+     - None yet. Between a 60 and a 1000 ps hold it moves XOR2xp5 R pin B by 0.44% and FAx1 SL pin
+       A by 1.25%, and it explains FAx1's rise and fall split. The study's real pin sees it, so
+       it is inside the study's errors, and it stands in the pin capacitance section.
+     - none
+   * - 4
+     - The choice rule has no margin: the first run chose ``full`` at 13.55% against ``delay`` at
+       13.67%, and a 0.4 to 1.1% error in the ``delay`` figure could turn it.
+     - medium
+     - The results page prints every figure's worst error and the margin to the next. The rule
+       itself is the plan's.
+     - the results page
+   * - 5
+     - Study and sample results depended only on the pin runs, which depended only on the venv,
+       so a change to the bench or its decks kept old results under a new commit.
+     - medium
+     - The pin runs and every study and sample result depend on the package sources and decks.
+     - ``make -n pincap-sample`` after touching a template
+   * - 6
+     - The design document had no account of the study (state, loads, driver arc, choice, sample,
+       digest), and the step comment in ``measure.py`` gave the full-swing change as 0.03%.
+     - low
+     - Both written.
+     - reading
+   * - 7
+     - Nothing checked that the written capacitances are the comment's pair of
+       ``WRITTEN_FIGURE``, so a changed figure name without ``make pins`` went unseen.
+     - low
+     - A test compares every committed input pin with its comment.
+     - ``test_committed_pins_write_the_written_figure``
+   * - 8
+     - ``library_figures`` skipped an input pin group without the comment line, so the pin fell
+       out of the keys, the digest and the completeness check.
+     - low
+     - A missing comment on any input pin fails.
+     - ``test_input_pin_without_figures_fails``
+   * - 9
+     - The pin run was compared with the library at a relative 2e-6, finer than one unit of the
+       sixth digit below 0.5 fF, so a last-digit flip in CI's pin run would fail.
+     - low
+     - One unit of the sixth digit is allowed, two fail.
+     - ``test_pin_run_against_the_library``
+   * - 10
+     - With ``rise_capacitance_range`` and ``fall_capacitance_range`` over all three figures, as
+       the plan asks, OpenSTA 3.1.0 timed max paths at the top of each range: XOR2xp5 R pin B read
+       at 0.895 fF against 0.831 fF written.
+     - high
+     - Each range ends at the written figure, as the kit's do. The plan's item stays unmet on the
+       pins whose ``slew`` figure lies above it, and the comment carries all three.
+     - ``test_opensta_times_max_paths_at_the_written_figure``
+   * - 11
+     - The pin run shared the grid transient at 1.25 ps, and its ``delay`` figure came out 0.4% to
+       1.1% low against a 0.05 ps deck, more than the first run's margin between figures.
+     - high
+     - The pin run is a transient of its own at 0.05 ps.
+     - ``test_pin_run_is_its_own_transient_at_the_fine_step``, ``test_sense_edges_match_the_library``

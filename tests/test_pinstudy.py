@@ -400,3 +400,16 @@ def test_opensta_times_max_paths_at_the_written_figure(tmp_path, flavour):
     assert len(read) == len(written) == 16
     for (cell, pin), values in written.items():
         assert read[(cell, pin)] == pytest.approx(max(values["rise"], values["fall"]), rel=1e-5), (cell, pin)
+
+
+def test_bench_seconds_add_up_over_states(tmp_path):
+    for number, (cpu, transients) in enumerate([(2.5, 10), (1.0, 4)]):
+        folder = tmp_path / "run" / f"state{number}"
+        folder.mkdir(parents=True)
+        (folder / "stats.json").write_text(f'{{"cpu_seconds": {cpu}, "transients": {transients}}}')
+    assert pinstudy.bench_seconds([tmp_path / "run"]) == {"cpu": 3.5, "transients": 14}
+    with pytest.raises(StudyError, match="no bench stats"):
+        pinstudy.bench_seconds([tmp_path / "none"])
+    (tmp_path / "run" / "state1" / "stats.json").write_text('{"cpu_seconds": "x"}')
+    with pytest.raises(StudyError, match="cannot be read"):
+        pinstudy.bench_seconds([tmp_path / "run"])

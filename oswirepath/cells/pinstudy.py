@@ -420,6 +420,7 @@ def read_stamp(line: str, where: str) -> tuple[str, str, str]:
 def plot(errors: pd.DataFrame, path: Path, run: str) -> None:
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
+    from matplotlib.ticker import NullFormatter
 
     figure = Figure(figsize=(9, 3.6))
     FigureCanvasAgg(figure)
@@ -432,6 +433,7 @@ def plot(errors: pd.DataFrame, path: Path, run: str) -> None:
             axis.scatter(rows["length_um"].astype(float) * offsets[name], rows["output"], s=6, alpha=0.4,
                          label=name)
         axis.set_xscale("log")
+        axis.xaxis.set_minor_formatter(NullFormatter())
         axis.axhline(0.0, color="black", linewidth=0.5)
         axis.set_title(group)
         axis.set_xlabel("wire length (um)")
@@ -571,8 +573,13 @@ def check_sample(built: pd.DataFrame, committed_path: Path, library: Path, writt
 def bench_seconds(folders) -> dict:
     """CPU seconds and transients that the bench spent over every key."""
     cpu = transients = 0.0
+    paths = []
     for folder in folders:
-        path = Path(folder) / "stats.json"
+        found = sorted(Path(folder).glob("state*/stats.json"))
+        if not found:
+            raise StudyError(f"{folder}: no bench stats of any state")
+        paths += found
+    for path in paths:
         try:
             stats = json.loads(path.read_text())
             cpu += float(stats["cpu_seconds"])
