@@ -1219,9 +1219,8 @@ The pin capacitance study, ``make -k -j8 pincap-study`` on commit 90b2746 from a
 35 minutes, and 403 CPU minutes of which ngspice spent 362 on 46,490 transients (0.47 CPU s per
 transient). The plan's estimate of 19,000 to 33,000 transients for 4,680 cases left out FAx1's
 three pins (5,760 cases with them) and the extra runs of pins whose figures peak in different
-side states, and the keys with FAx1 as receiver on 200 um of metals 2-3 at rho5 take 1.4 to 1.8
-CPU s per transient,
-because FAx1 costs about 0.2 ms per Newton iteration and such an edge runs for some 3.5 ns.
+side states, and the benches with FAx1 as receiver on metals 2-3 at rho5 take 0.81 to 1.99 CPU s
+per transient (median 1.31 over 120), because FAx1 costs about 0.2 ms per Newton iteration and such an edge runs for some 3.5 ns.
 ``make pins`` took 71 s on 8 cores for all 21 cells.
 The rest is the transient itself, about 70% of it in evaluating the transistor models, and the
 ramps of 1280 to 2560 ps, which run at the 2 ps limit over 2,200 to 4,200 time points and take
