@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -65,33 +66,46 @@ def charge_windows(start_ps: float, second_ps: float, ramp_ps: float) -> dict[st
     return windows
 
 
-def parse_results(output: str) -> dict[int, dict[str, float | None]]:
-    """Read the '@ ID name value ...' lines; a measurement that failed has no value."""
-    results = {}
-    known = {name for pair in charge_names().values() for name in pair}
+def result_lines(output: str, known, label: str, error=CharacterizeError) -> dict[int, dict[str, float | None]]:
+    """The '@ ID name value ...' lines of one round; a failed measurement has no value. A run or a
+    name given twice, an unknown word or a value that is not a finite number fails."""
+    results: dict[int, dict[str, float | None]] = {}
     for line in output.splitlines():
         if not line.startswith("@ ") or line.split()[:2] == ["@", "end"]:
             continue
         words = line.split()[1:]
         try:
             run_id = int(words[0])
-        except ValueError:
-            raise CharacterizeError(f"unparsed result line: {line!r}") from None
+        except (ValueError, IndexError):
+            raise error(f"{label}: unparsed result line {line!r}") from None
+        if run_id in results:
+            raise error(f"{label}: result line for run {run_id} twice, {line!r}")
         values: dict[str, float | None] = {}
         name = None
         for word in words[1:]:
-            if word in MEASURES or word in known:
+            if word in known:
+                if word in values:
+                    raise error(f"{label}: {word} twice in {line!r}")
                 name = word
                 values[name] = None
                 continue
             if name is None or values[name] is not None:
-                raise CharacterizeError(f"unparsed result line: {line!r}")
+                raise error(f"{label}: unparsed result line {line!r}")
             try:
-                values[name] = float(word)
+                number = float(word)
             except ValueError:
-                raise CharacterizeError(f"garbled value {word!r} for {name} in {line!r}") from None
+                raise error(f"{label}: garbled value {word!r} for {name} in {line!r}") from None
+            if not math.isfinite(number):
+                raise error(f"{label}: garbled value {word!r} for {name} in {line!r}")
+            values[name] = number
         results[run_id] = values
     return results
+
+
+def parse_results(output: str, label: str = "ngspice") -> dict[int, dict[str, float | None]]:
+    """The characteriser's result lines."""
+    known = set(MEASURES) | {name for pair in charge_names().values() for name in pair}
+    return result_lines(output, known, label)
 
 
 def read_rows(output: str, entries: list[dict], holds: list[float], vdd: float, where: Path) -> list[dict | None]:

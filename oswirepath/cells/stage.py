@@ -14,8 +14,8 @@ from ..paths import spef, wires
 from .arcs import ArcError, ArcState, sense_in_state
 from .header import HeaderFacts, read_header, read_pins
 from .kit import Kit, find_kit, split_cell_name
-from .measure import (FIRST_STEP_PS, MAX_DOUBLINGS, RAMP_SEGMENTS, SETTLE_SHARE, START_PS, STEP_CAP_PS, step_ps,
-                      tran_stop_ps)
+from .measure import (FIRST_STEP_PS, MAX_DOUBLINGS, RAMP_SEGMENTS, SETTLE_SHARE, START_PS, STEP_CAP_PS,
+                      result_lines, step_ps, tran_stop_ps)
 from .netlist import simulated_cell
 from .session import SKIPPED_COMMAND, CharacterizeError, SpiceSession
 
@@ -386,37 +386,7 @@ def _flip(edge: str) -> str:
 def parse_lines(output: str, label: str) -> dict[int, dict[str, float | None]]:
     """The '@ ID name value ...' lines of one round; a failed measurement has no value."""
     known = {f"{name}{n}" for name in MEASURES for n in (1, 2)} | set(TOTALS)
-    results: dict[int, dict[str, float | None]] = {}
-    for line in output.splitlines():
-        if not line.startswith("@ ") or line.split()[:2] == ["@", "end"]:
-            continue
-        words = line.split()[1:]
-        try:
-            run_id = int(words[0])
-        except (ValueError, IndexError):
-            raise StageError(f"{label}: unparsed result line {line!r}") from None
-        if run_id in results:
-            raise StageError(f"{label}: result line for run {run_id} twice, {line!r}")
-        values: dict[str, float | None] = {}
-        name = None
-        for word in words[1:]:
-            if word in known:
-                if word in values:
-                    raise StageError(f"{label}: {word} twice in {line!r}")
-                name = word
-                values[name] = None
-                continue
-            if name is None or values[name] is not None:
-                raise StageError(f"{label}: unparsed result line {line!r}")
-            try:
-                number = float(word)
-            except ValueError:
-                raise StageError(f"{label}: garbled value {word!r} for {name} in {line!r}") from None
-            if not math.isfinite(number):
-                raise StageError(f"{label}: garbled value {word!r} for {name} in {line!r}")
-            values[name] = number
-        results[run_id] = values
-    return results
+    return result_lines(output, known, label, StageError)
 
 
 class StageMiss(StageError):
