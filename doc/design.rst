@@ -487,6 +487,12 @@ written rise and fall differ most, and each edge must lie within half their diff
 own written value, so that swapped edges fail. A plain 0.6 fF capacitor comes back within
 0.05% in both runs for every figure and edge, which is the hand check of the method.
 
+On the committed library (``full`` written, commit 0695c7d) the series run agrees within 0.07% on
+INVx1, NAND2xp33, MAJIxp5 and BUFx8 and within 1.5% on AOI22xp33 and XOR2xp5, and misses most on
+FAx1 R pin A fall, 1.786 against 1.693 fF (+5.5%), the edge-order effect below. The widest split
+is FAx1 SL pin A (1.999 and 1.889 fF, 5.5%), and the sense deck gives 1.998 and 1.889 fF, 0.03% and
+0.02% off against a bound of 0.055 fF.
+
 The series run was first planned with the 50% charging time, C = t50 / (R ln 2). It missed the
 full-swing charge by 29% and 27% on INVx1 R (0.436 and 0.447 fF), because most of the Miller
 charge flows after the pin passes mid-rail, and that miss led to the three figures.
