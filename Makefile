@@ -73,11 +73,11 @@ rechar-%: $(VENV)/stamp
 		$(if $(RECHAR_PAIRS_$*),--keep lib/cells/$*.lib)
 	$(MAKE) merge
 
-# the pin capacitance run alone, on the committed grid, written into the committed cell file with
-# every timing group kept; make pins runs it for every cell
 # the code and decks that the pin runs and the study's results come from
 STUDY_SOURCES := $(wildcard oswirepath/*.py oswirepath/cells/*.py oswirepath/paths/*.py templates/*.sp)
 
+# the pin capacitance run alone, on the committed grid, written into the committed cell file with
+# every timing group kept; make pins runs it for every cell
 build/pins/%/pincap.csv: $(VENV)/stamp $(STUDY_SOURCES)
 	$(RUN) $(OSW) characterize $* --out build/pins/$* --grid lib/cells/$*.lib --pins-only
 

@@ -288,32 +288,8 @@ def command_timing(args):
         raise SystemExit(1)
 
 
-def study_pins(library: Path) -> dict[str, tuple[str, ...]]:
-    """Input pins of each built cell kind, which every flavour must share."""
-    pins: dict[str, set] = {}
-    for cell, pin in pinstudy.library_figures(library):
-        base, flavour = kitmod.split_cell_name(cell)
-        pins.setdefault(base, {}).setdefault(flavour, set()).add(pin)
-    found = {}
-    for base, flavours in pins.items():
-        sets = {frozenset(value) for value in flavours.values()}
-        if len(flavours) != len(kitmod.FLAVOURS) or len(sets) != 1:
-            raise pinstudy.StudyError(f"{base}: input pins differ between flavours or a flavour is missing")
-        found[base] = tuple(sorted(next(iter(sets))))
-    missing = [base for base in kitmod.PATH_CELLS if base not in found]
-    if missing:
-        raise pinstudy.StudyError(f"{library}: no cell files of {', '.join(missing)}")
-    return found
-
-
-# receivers in falling order of transistor count, so that make -j starts the longest keys first
-RECEIVER_ORDER = ("FAx1", "AOI22xp33", "MAJIxp5", "XOR2xp5", "BUFx8", "NAND2xp33", "INVx1")
-
-
 def command_pinstudy_keys(args):
-    keys = pinstudy.study_keys(study_pins(Path(args.library)))
-    keys.sort(key=lambda key: (key.group != "m2m3", key.scenario != "rho5", RECEIVER_ORDER.index(key.receiver)))
-    print("PINSTUDY_KEYS := " + " ".join(key.name for key in keys))
+    print("PINSTUDY_KEYS := " + " ".join(key.name for key in pinstudy.library_keys(Path(args.library))))
 
 
 def command_pinstudy_run(args):
@@ -326,7 +302,7 @@ def command_pinstudy_run(args):
 
 def command_pinstudy_report(args):
     folder = Path(args.results)
-    keys = pinstudy.study_keys(study_pins(Path(args.library)))
+    keys = pinstudy.library_keys(Path(args.library))
     results = pinstudy.read_results([folder / key.name / "result.csv" for key in keys])
     seconds = pinstudy.bench_seconds([folder / key.name / "run" for key in keys])
     chosen = pinstudy.write_report(results, keys, Path(args.library), Path(args.out), args.run_name, seconds)

@@ -413,3 +413,20 @@ def test_bench_seconds_add_up_over_states(tmp_path):
     (tmp_path / "run" / "state1" / "stats.json").write_text('{"cpu_seconds": "x"}')
     with pytest.raises(StudyError, match="cannot be read"):
         pinstudy.bench_seconds([tmp_path / "run"])
+
+
+def test_library_keys_of_the_committed_cells_longest_first():
+    keys = pinstudy.library_keys(ROOT / "lib" / "cells")
+    assert len(keys) == 768 == len(set(keys))
+    assert (keys[0].receiver, keys[0].group, keys[0].scenario) == ("FAx1", "m2m3", "rho5")
+    assert (keys[-1].receiver, keys[-1].group, keys[-1].scenario) == ("INVx1", "m1", "rho4")
+
+
+@pytest.mark.parametrize("drop, match", [("INVx1_ASAP7_75t_L.lib", "INVx1: input pins differ"),
+                                         ("BUFx8_ASAP7_75t_", "no cell files of BUFx8")])
+def test_library_keys_with_a_cell_missing_fail(tmp_path, drop, match):
+    for path in (ROOT / "lib" / "cells").glob("*.lib"):
+        if not path.name.startswith(drop):
+            (tmp_path / path.name).write_text(path.read_text())
+    with pytest.raises(StudyError, match=match):
+        pinstudy.library_keys(tmp_path)

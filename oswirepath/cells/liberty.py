@@ -9,9 +9,8 @@ import pandas as pd
 
 from .arcs import ArcError, ArcState, arc_states, parse_when, sense_in_state, worst_of
 from .header import CellFacts, HeaderFacts
-from .measure import pincap_columns
 from . import pincap
-from .pincap import FIGURES
+from .measure import FIGURES, pincap_columns
 
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TEMPLATE = "oswirepath_delay"

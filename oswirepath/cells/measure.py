@@ -39,23 +39,27 @@ class Point:
 
 MEASURES = ("d1", "t1", "s1", "d2", "t2", "s2", "q1", "q2")
 
+# Pin capacitance figures, each the charge over a part of the swing divided by that part. The
+# part is given as shares of the swing counted from the rail that the pin leaves: "delay" ends at
+# the delay threshold and "slew" spans the slew thresholds.
+FIGURES = {"full": (0.0, 1.0), "delay": (0.0, 0.5), "slew": (0.1, 0.9)}
+EDGES = ("rise", "fall")
+
 
 def charge_names() -> dict[str, tuple[str, str]]:
     """Measurement names of each pin capacitance figure, rising pin then falling pin. The full-swing
     figure takes each half of the transient whole, so it keeps the charge that flows after the ramp."""
-    from .pincap import FIGURES  # imported here, because pincap uses this module's step rules
     return {figure: ("q1", "q2") if figure == "full" else (f"q{figure}1", f"q{figure}2") for figure in FIGURES}
 
 
 def pincap_columns() -> list[str]:
     """Columns of the pin run's figures, rise and fall of each."""
-    return [f"{edge}_{figure}" for figure in charge_names() for edge in ("rise", "fall")]
+    return [f"{edge}_{figure}" for figure in charge_names() for edge in EDGES]
 
 
 def charge_windows(start_ps: float, second_ps: float, ramp_ps: float) -> dict[str, tuple[str, str]]:
     """From and to times, in ps, of every partial-swing charge of the pin run. The input source is an
     ideal ramp, so the pin crosses each share of its swing at a known time."""
-    from .pincap import FIGURES
     windows = {}
     for figure, (rising, falling) in charge_names().items():
         if figure == "full":
@@ -111,7 +115,6 @@ def parse_results(output: str, label: str = "ngspice") -> dict[int, dict[str, fl
 def read_rows(output: str, entries: list[dict], holds: list[float], vdd: float, where: Path) -> list[dict | None]:
     """Table rows of one round in the order of its entries; None where a measurement is missing or
     the output has not settled at its rail."""
-    from .pincap import FIGURES
     raw = parse_results(output)
     results = []
     for entry, hold in zip(entries, holds, strict=True):

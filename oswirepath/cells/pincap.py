@@ -13,21 +13,15 @@ from ..tools import templates
 from .arcs import POSITIVE, arc_states
 from .header import HeaderError, _cell_file_group, _text, read_cell, read_grids, read_header
 from .kit import Kit, split_cell_name
-from .measure import PINCAP_SLEW_PS, SETTLE_SHARE, START_PS, tran_stop_ps
+from .measure import EDGES, FIGURES, PINCAP_SLEW_PS, SETTLE_SHARE, START_PS, tran_stop_ps
 from .netlist import simulated_cell
 from .session import CharacterizeError, run_ngspice
 
 SERIES_OHMS = 15e3
 SENSE_OHMS = 1.0
 
-# Pin capacitance figures, each the charge over a part of the swing divided by that part. The
-# part is given as shares of the swing counted from the rail that the pin leaves: "delay" ends at
-# the delay threshold and "slew" spans the slew thresholds.
-FIGURES = {"full": (0.0, 1.0), "delay": (0.0, 0.5), "slew": (0.1, 0.9)}
-
 # the figure that the library writes as the pin's capacitance
 WRITTEN_FIGURE = "full"
-EDGES = ("rise", "fall")
 
 # series run
 STEP_PS = 10.0

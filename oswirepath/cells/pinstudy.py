@@ -9,15 +9,14 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 import pandas as pd
 
 from .arcs import ArcError, ArcState, arc_states, parse_when
 from .header import read_cell
-from .kit import FLAVOURS, PATH_CELLS, cell_name, find_kit
+from .kit import FLAVOURS, PATH_CELLS, cell_name, find_kit, split_cell_name
+from . import report, stage
 from .liberty import FIGURE_COMMENT
-from .pincap import FIGURES
-from . import stage
+from .measure import EDGES, FIGURES
 from .stage import Drive, Receive, StageCase, StageKey
 
 DRIVERS = ("INVx1", "NAND2xp33", "BUFx8", "AOI22xp33")
@@ -26,7 +25,6 @@ LENGTHS_UM = {"m1": (0.162, 18.6, 200.0), "m2m3": (18.6, 200.0)}
 SCENARIOS = ("rho4", "rho5")
 
 FIGURE_COLUMNS = ("gate_ps", "wire_ps", "pin_slew_ps", "output_ps")
-EDGES = ("rise", "fall")
 # Errors of a capacitor against the real pin, by place. The stage to the receiving pin is given in
 # ps, because its delay is near zero or even negative for a fast driver on a slow ramp over a short
 # wire (its output crosses 50% before its input does).
@@ -82,6 +80,31 @@ def study_keys(pins: dict[str, tuple[str, ...]]) -> list[StudyKey]:
     return [StudyKey(flavour, driver, receiver, pin, group, scenario)
             for flavour in FLAVOURS for driver in DRIVERS for receiver in PATH_CELLS
             for pin in pins[receiver] for group in LENGTHS_UM for scenario in SCENARIOS]
+
+
+# receivers in falling order of transistor count, so that make -j starts the longest keys first
+RECEIVER_ORDER = ("FAx1", "AOI22xp33", "MAJIxp5", "XOR2xp5", "BUFx8", "NAND2xp33", "INVx1")
+
+
+def library_keys(library: Path) -> list[StudyKey]:
+    """The study's keys for the input pins of the library's cells, which every flavour must share,
+    longest first."""
+    pins: dict[str, dict[str, set]] = {}
+    for cell, pin in library_figures(library):
+        base, flavour = split_cell_name(cell)
+        pins.setdefault(base, {}).setdefault(flavour, set()).add(pin)
+    found = {}
+    for base, flavours in pins.items():
+        sets = {frozenset(value) for value in flavours.values()}
+        if len(flavours) != len(FLAVOURS) or len(sets) != 1:
+            raise StudyError(f"{base}: input pins differ between flavours or a flavour is missing")
+        found[base] = tuple(sorted(next(iter(sets))))
+    missing = [base for base in PATH_CELLS if base not in found]
+    if missing:
+        raise StudyError(f"{library}: no cell files of {', '.join(missing)}")
+    keys = study_keys(found)
+    keys.sort(key=lambda key: (key.group != "m2m3", key.scenario != "rho5", RECEIVER_ORDER.index(key.receiver)))
+    return keys
 
 
 # pin figures written in the library
@@ -201,36 +224,44 @@ def percent(value: float, reference: float) -> float:
 
 
 def worst(errors: pd.Series) -> float:
-    """The error of largest size, with its sign."""
+    """The error of largest size, with its sign; none, or one missing, fails."""
     if errors.empty:
         raise StudyError("no errors to take the worst of")
-    values = errors.to_numpy(dtype=float)
-    if np.isnan(values).any():
+    if errors.isna().any():
         raise StudyError("an error is missing")
-    return float(values[np.argmax(np.abs(values))])
+    return report.worst(errors)
 
 
 def summary(errors: pd.DataFrame) -> pd.DataFrame:
     """Worst and median error size per figure and layer group, for each of the three places."""
     rows = []
-    for (figure, group), frame in errors.groupby(["figure", "group"], sort=False):
-        row = {"figure": figure, "group": group, "cases": len(frame)}
-        for place in ERRORS:
-            row[f"{place}_worst"] = worst(frame[place])
-            row[f"{place}_median"] = float(frame[place].abs().median())
-        rows.append(row)
+    for group in LENGTHS_UM:
+        for figure in FIGURES:
+            frame = errors[(errors["group"] == group) & (errors["figure"] == figure)]
+            if frame.empty:
+                continue
+            row = {"figure": figure, "group": group, "cases": len(frame)}
+            for place in ERRORS:
+                row[f"{place}_worst"] = worst(frame[place])
+                row[f"{place}_median"] = float(frame[place].abs().median())
+            rows.append(row)
     return pd.DataFrame(rows)
 
 
-def choose(errors: pd.DataFrame) -> str:
-    """The figure with the smallest worst error at the receiving output over every case."""
+def ranked(errors: pd.DataFrame) -> list[tuple[str, float]]:
+    """Every figure with the size of its worst error at the receiving output, smallest first."""
     if errors.empty:
         raise StudyError("no cases to choose a figure from")
     sizes = {figure: abs(worst(frame["output"])) for figure, frame in errors.groupby("figure")}
     missing = sorted(set(FIGURES) - set(sizes))
     if missing:
         raise StudyError(f"no cases for the figures {', '.join(missing)}")
-    return min(sizes, key=lambda figure: (sizes[figure], figure))
+    return sorted(sizes.items(), key=lambda item: (item[1], item[0]))
+
+
+def choose(errors: pd.DataFrame) -> str:
+    """The figure with the smallest worst error at the receiving output over every case."""
+    return ranked(errors)[0][0]
 
 
 # one key on the bench
@@ -444,13 +475,6 @@ def plot(errors: pd.DataFrame, path: Path, run: str) -> None:
     figure.savefig(path, format="png", metadata={"Software": GENERATOR})
 
 
-def rst_table(header: list[str], rows: list[list[str]]) -> list[str]:
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return [rule, line(header), rule, *[line(row) for row in rows], rule]
-
-
 def worst_case(errors: pd.DataFrame, figure: str, group: str, length: float, scenario: str) -> dict:
     rows = errors[(errors["figure"] == figure) & (errors["group"] == group) &
                   (errors["length_um"].astype(float) == length) & (errors["scenario"] == scenario)]
@@ -466,8 +490,7 @@ def report_text(results: pd.DataFrame, errors: pd.DataFrame, run: str, digest: s
     for record in table.to_dict("records"):
         rows.append([record["figure"], record["group"], str(record["cases"])] +
                     [f"{record[f'{place}_worst']:+.2f} / {record[f'{place}_median']:.2f}" for place in ERRORS])
-    sizes = {figure: abs(worst(frame["output"])) for figure, frame in errors.groupby("figure")}
-    ranked = sorted(sizes, key=lambda figure: (sizes[figure], figure))
+    order = ranked(errors)
     edges = len(results) // len(FIGURES)
     lines = [f".. {stamp(run, digest, chosen)}", "",
              "Pin capacitance study", "=====================", "",
@@ -480,11 +503,11 @@ def report_text(results: pd.DataFrame, errors: pd.DataFrame, run: str, digest: s
              f"real pin, given as worst (with its sign) and median size, in percent of the real pin's figure or in "
              f"ps. The stage to the receiving pin is given in ps, because its delay is near zero or negative for a "
              f"fast driver on a slow ramp over a short wire.", "",
-             *rst_table(["figure", "group", "cases"] + [f"{place} worst / median" for place in ERRORS.values()],
-                        rows), "",
+             *report.rst_table(["figure", "group", "cases"] + [f"{place} worst / median" for place in ERRORS.values()],
+                               rows),
              f"The figure with the smallest worst error at the receiving output is **{chosen}**, "
-             + ", ".join(f"{figure} {sizes[figure]:.2f}%" for figure in ranked)
-             + f" (a margin of {sizes[ranked[1]] - sizes[ranked[0]]:.2f} points to the next).", ""]
+             + ", ".join(f"{figure} {size:.2f}%" for figure, size in order)
+             + f" (a margin of {order[1][1] - order[0][1]:.2f} points to the next).", ""]
 
     chosen_rows = []
     for scenario in SCENARIOS:
@@ -493,8 +516,8 @@ def report_text(results: pd.DataFrame, errors: pd.DataFrame, run: str, digest: s
                             f"{case['output']:+.2f}", f"{case['output_ps']:+.2f}", f"{case['stage_ps']:+.2f}",
                             f"{case['pin_slew']:+.2f}"])
     lines += ["Worst case of the chosen figure on 200 um of metal 1:", "",
-              *rst_table(["scenario", "key", "slew ps", "driver edge", "output %", "output ps", "pin ps",
-                          "pin slew %"], chosen_rows), ""]
+              *report.rst_table(["scenario", "key", "slew ps", "driver edge", "output %", "output ps", "pin ps",
+                                 "pin slew %"], chosen_rows)]
     if seconds:
         lines += [f"The bench spent {seconds['cpu']:.0f} CPU s on {seconds['transients']:.0f} transients.", ""]
     lines += [".. image:: pin_capacitance.png", ""]

@@ -272,7 +272,7 @@ def write_histogram(frame: pd.DataFrame, flavour: str, path: Path) -> int:
 
 # rst
 
-def _table(header: list[str], rows: list[list[str]]) -> list[str]:
+def rst_table(header: list[str], rows: list[list[str]]) -> list[str]:
     widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
     border = "  ".join("=" * width for width in widths)
 
@@ -316,7 +316,7 @@ def rst_text(run: Run, run_text: str | None, kit: pd.DataFrame, arcs: pd.DataFra
 
     lines += _heading("Median per flavour", "-")
     summaries = {flavour: kit_summaries(kit, flavour) for flavour in flavours}
-    lines += _table(["Flavour"] + KIT_HEADER,
+    lines += rst_table(["Flavour"] + KIT_HEADER,
                     [[flavour] + _kit_cells(summaries[flavour][0]) for flavour in flavours])
     lines += [
         "The median over all points of a flavour is the figure we quote. The percent columns can "
@@ -327,7 +327,7 @@ def rst_text(run: Run, run_text: str | None, kit: pd.DataFrame, arcs: pd.DataFra
 
     for flavour in flavours:
         lines += _heading(f"{flavour} flavour", "-")
-        lines += _table(["Cell", "Table"] + KIT_HEADER,
+        lines += rst_table(["Cell", "Table"] + KIT_HEADER,
                         [[base, f"``{table}``"] + _kit_cells(summary)
                          for base, table, summary in summaries[flavour][1]])
         lines += [
@@ -354,7 +354,7 @@ def rst_text(run: Run, run_text: str | None, kit: pd.DataFrame, arcs: pd.DataFra
             rows.append([flavour, kind, str(summary.count),
                          f"{summary.median_pct:.2f}", f"{summary.worst_pct:+.2f}",
                          f"{summary.median_ps:.2f}", f"{summary.worst_ps:+.2f}"])
-    lines += _table(["Flavour", "Kind", "Points", "Median %", "Worst %", "Median ps", "Worst ps"], rows)
+    lines += rst_table(["Flavour", "Kind", "Points", "Median %", "Worst %", "Median ps", "Worst ps"], rows)
     return "\n".join(lines).rstrip() + "\n"
 
 
