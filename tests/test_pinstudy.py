@@ -430,3 +430,33 @@ def test_library_keys_with_a_cell_missing_fail(tmp_path, drop, match):
             (tmp_path / path.name).write_text(path.read_text())
     with pytest.raises(StudyError, match=match):
         pinstudy.library_keys(tmp_path)
+
+
+def test_pin_run_file_missing_or_short_fails(tmp_path):
+    with pytest.raises(StudyError, match="run make pins first"):
+        pinstudy.read_pin_run(tmp_path / "pincap.csv")
+    pin_run([("A", "B", 0.5, 0.4, 0.7, 0.8)]).drop(columns=["load_ff"]).to_csv(tmp_path / "short.csv", index=False)
+    with pytest.raises(StudyError, match="load_ff"):
+        pinstudy.read_pin_run(tmp_path / "short.csv")
+    header = ",".join(pin_run([("A", "B", 0.5, 0.4, 0.7, 0.8)]).columns)
+    (tmp_path / "empty.csv").write_text(header + "\n")
+    with pytest.raises(StudyError, match="no rows"):
+        pinstudy.read_pin_run(tmp_path / "empty.csv")
+
+
+def test_capacitor_on_the_other_edge_fails():
+    key = pinstudy.parse_key("R-INVx1-INVx1.A-m1-rho4")
+    results = [Result(10.0, 200.0, None, "rise", "fall", 20.0), Result(10.0, 200.0, 0.5, "rise", "rise", 20.0)]
+    with pytest.raises(StudyError, match="the capacitor's edge rise is not the pin's fall"):
+        pinstudy.key_rows(key, STATE, [("full", "fall", 0.5)], results)
+
+
+def test_receiving_state_that_is_no_arc_state_fails():
+    from oswirepath.cells.header import CellFacts
+    facts = CellFacts(name="NAND2xp33_ASAP7_75t_R", inputs=("A", "B"), outputs=("Y",),
+                      functions={"Y": "(!A) + (!B)"}, slews=(5.0,), loads=(0.18,))
+    assert pinstudy.receiver_arc(facts, {"pin": "B", "output": "Y", "when": "A"}, "t").side_levels() == {"A": 1}
+    with pytest.raises(StudyError, match="no arc state"):
+        pinstudy.receiver_arc(facts, {"pin": "B", "output": "Y", "when": "!A"}, "t")
+    with pytest.raises(StudyError, match="t:"):
+        pinstudy.receiver_arc(facts, {"pin": "B", "output": "Y", "when": "C"}, "t")
