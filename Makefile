@@ -24,7 +24,8 @@ chain_name = path_$(word 1,$(subst :, ,$(1)))_$(word 2,$(subst :, ,$(1)))
 TIMING_SAMPLE := $(foreach chain,$(DESIGN_CHAINS),$(foreach group,$(DESIGN_GROUPS),$(foreach length,$(DESIGN_LENGTHS),\
 	tests/cases/designs/$(call chain_name,$(chain))_$(group)_$(subst .,p,$(length)).toml)))
 
-.PHONY: all lib cells merge pins pincap-study pincap-sample sample test bench bench-sample signoff report designs timing clean
+.PHONY: all lib cells merge pins pincap-study pincap-sample sample test bench bench-sample signoff report designs timing \
+	paths pin-figures bench-paths clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -159,6 +160,43 @@ designs: merge
 # SPEF, OpenSTA timing and the stage table of every sample design at nominal resistance
 timing: merge
 	$(OSW) timing $(TIMING_SAMPLE) --scenario rho4 --complete
+
+# flat subcircuits of each flavour, which write_path_spice and our own path deck read
+FLATS := $(foreach flavour,$(FLAVOURS),build/flat/$(flavour).sp)
+
+build/flat/%.sp: $(VENV)/stamp
+	$(OSW) netlist $* --out $@
+
+PATH_SOURCES := $(wildcard oswirepath/*.py oswirepath/cells/*.py oswirepath/paths/*.py templates/sta_stages.tcl)
+
+# The nominal run: every design of the committed set at rho4, one target and folder per design
+ifneq ($(filter paths,$(MAKECMDGOALS)),)
+include build/paths/designs.mk
+endif
+
+build/paths/designs.mk: designs/set.toml $(LIBS)
+	mkdir -p $(@D)
+	$(OSW) design-set --out build/paths/designs > $@
+
+build/paths/rho4/%/result.csv: build/paths/designs/%.toml $(FLATS) $(LIBS) $(PATH_SOURCES)
+	$(RUN) $(OSW) playback $< --scenario rho4 --out build/paths
+
+paths: $(foreach design,$(PATH_DESIGNS),build/paths/rho4/$(design)/result.csv)
+	$(OSW) paths-report build/paths/rho4 $(PATH_DESIGNS) --out doc/results --run "$$(git describe --always --dirty)"
+
+# The CI sample timed with each pin figure written and played back, which chose the written figure
+PIN_FIGURES := full delay slew
+
+build/figures/%/oswirepath_R_tt.lib: $(LIBS)
+	$(OSW) figure-library $* --out build/figures/$*
+
+build/figures/%/done: build/figures/%/oswirepath_R_tt.lib $(FLATS) $(PATH_SOURCES)
+	$(RUN) $(OSW) playback $(TIMING_SAMPLE) --libraries build/figures/$* --out build/figures/$*/paths
+	touch $@
+
+pin-figures: $(foreach figure,$(PIN_FIGURES),build/figures/$(figure)/done)
+	$(OSW) figures-report build/figures $(PIN_FIGURES) --designs $(TIMING_SAMPLE) --out doc/results \
+		--run "$$(git describe --always --dirty)"
 
 clean:
 	rm -rf build

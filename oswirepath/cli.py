@@ -14,13 +14,15 @@ import pandas as pd
 from .cells import kit as kitmod
 from .cells.characterize import CharacterizeError, Characterizer, Setup, count_cap, select_pairs, write_results
 from .cells.header import CHECK_PREFIX, HeaderError, read_cell, read_check_line, read_grids, read_header
-from .cells.liberty import LibertyError, cell_text, header_text, splice_pairs, splice_pins, templates_of
+from .cells.liberty import LibertyError, cell_text, header_text, refigure, splice_pairs, splice_pins, templates_of
 from .cells.measure import pincap_columns
 from .cells import pincap as pincapmod
 from .cells import pinstudy
 from .cells.netlist import STUB_OHMS, NetlistError, simulated_cell, write_flat
 from .cells.tables import TableError, starting_grid
 from .paths import designs as designmod
+from .paths import correlate
+from .paths import report as path_report
 from .paths import timing as path_timing
 from .paths.designs import DesignError, flavour_library
 from .paths.spefcheck import SpefCheckError, run_bench
@@ -278,6 +280,23 @@ def command_design(args):
     print(out)
 
 
+def command_design_set(args):
+    """Write the description of every design of the set, and their names as a make variable."""
+    chains = designmod.read_set(Path(args.set))
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    names = []
+    for chain in chains:
+        for design in designmod.draw_set([chain], Path(args.libraries)):
+            text = designmod.design_text(design, designmod.command_words(design, chain.stages))
+            path = out / f"{design.name}.toml"
+            # rewriting an unchanged description would make every playback run again
+            if not path.is_file() or path.read_text() != text:
+                path.write_text(text)
+            names.append(design.name)
+    print("PATH_DESIGNS := " + " ".join(names))
+
+
 def command_timing(args):
     """Time each design; a design whose stages or SDF miss must stand in signoff/pending, and only then."""
     failed = path_timing.time_designs(args.designs, args.scenario, Path(args.libraries), Path(args.cells),
@@ -286,6 +305,179 @@ def command_timing(args):
         for line in failed:
             print(f"oswirepath timing: {line}", file=sys.stderr)
         raise SystemExit(1)
+
+
+def flat_files(folder: Path) -> dict[str, Path]:
+    """The flat subcircuit file of each flavour, as make netlist-FLAVOUR wrote it."""
+    files = {flavour: Path(folder) / f"{flavour}.sp" for flavour in kitmod.FLAVOURS}
+    missing = [str(path) for path in files.values() if not path.is_file()]
+    if missing:
+        raise SystemExit(f"oswirepath: no flat subcircuits {', '.join(missing)}; make writes them")
+    return files
+
+
+def command_playback(args):
+    """Time, play back and compare each design; write its stage table and its result row."""
+    kit = kitmod.find_kit(args.kit)
+    rc = read_rc(kit.setrc)
+    flat = flat_files(Path(args.flat))
+    digest = correlate.library_digest(Path(args.libraries))
+    failed = []
+    for number, path in enumerate(args.designs, 1):
+        try:
+            result, playback, _ = correlate.play_one(Path(path), args.scenario, Path(args.libraries), Path(args.cells),
+                                                  flat, Path(args.out), rc, kit)
+        except correlate.CorrelateError as error:
+            print(f"[{number}/{len(args.designs)}] {path}: failed: {error}", flush=True)
+            failed.append(f"{path}: {error}")
+            continue
+        folder = Path(args.out) / args.scenario / result.design.name
+        pd.DataFrame([correlate.result_row(result, args.scenario, digest)]).to_csv(
+            folder / "result.csv", index=False, float_format="%.6g")
+        print(f"[{number}/{len(args.designs)}] {correlate.format_stages(result)}", flush=True)
+        print(f"  {playback.runs} transient{'s' if playback.runs > 1 else ''}, {playback.cpu_s:.1f} CPU s"
+              + (", run again with Gear" if playback.retried else ""), flush=True)
+    if failed:
+        for line in failed:
+            print(f"oswirepath playback: {line}", file=sys.stderr)
+        raise SystemExit(1)
+
+
+def command_figure_library(args):
+    """The merged libraries of every flavour with another pin figure written, for the comparison on paths."""
+    figures = pinstudy.library_figures(Path(args.cells))
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for flavour in kitmod.FLAVOURS:
+        head = Path(args.headers) / f"oswirepath_{flavour}_tt.head"
+        parts = [head.read_text()]
+        for path in sorted(Path(args.cells).glob(f"*_{flavour}.lib")):
+            pins = {pin: values for (cell, pin), values in figures.items() if cell == path.stem}
+            try:
+                parts.append(refigure(path.read_text(), pins, args.figure, str(path)))
+            except LibertyError as error:
+                raise SystemExit(f"oswirepath figure-library: {error}")
+        flavour_library(out, flavour).write_text("".join(parts) + "}\n")
+
+
+def design_name(path: str) -> str:
+    return Path(path).stem
+
+
+def command_paths_report(args):
+    """The nominal run's page, CSV and plot; a judged path past the specification's bound fails."""
+    folder = Path(args.results)
+    try:
+        frame = path_report.read_results([folder / name / "result.csv" for name in args.designs])
+        bound = path_report.spec_bound("path_error")
+        digests = set(frame["library_digest"])
+        if len(digests) != 1:
+            raise path_report.ReportError(f"results made with libraries {sorted(digests)}")
+        digest = digests.pop()
+        top = path_report.worst(path_report.judged(frame))
+        table = correlate.format_stages(correlate.read_compare(folder / top["design"]))
+    except (path_report.ReportError, correlate.CorrelateError) as error:
+        raise SystemExit(f"oswirepath paths-report: {error}")
+    out = Path(args.out)
+    path_report.write_csv(frame, out / "paths_nominal.csv", path_report.stamp(args.run_name, digest))
+    (out / "paths_nominal.rst").write_text(path_report.report_text(frame, args.run_name, digest, bound, table))
+    path_report.plot(frame, out / "paths_nominal.png", args.run_name)
+    print(table)
+    missed = path_report.misses(frame, bound)
+    print(f"{len(frame)} paths, {len(path_report.judged(frame))} judged, worst {top['design']} "
+          f"{top['error_pct']:+.2f}%, {len(missed)} past {bound:g}%")
+    if not missed.empty:
+        raise SystemExit("oswirepath paths-report: past the bound: " + ", ".join(
+            f"{row['design']} {row['error_pct']:+.2f}%" for row in missed.to_dict("records")))
+
+
+def command_figures_report(args):
+    """Worst path error of the CI sample with each pin figure written, and the figure it chooses."""
+    try:
+        frames = {figure: path_report.read_results(
+            [Path(args.results) / figure / "paths" / "rho4" / design_name(path) / "result.csv"
+             for path in args.designs]) for figure in args.figures}
+        chosen = path_report.choose_figure(frames)
+    except path_report.ReportError as error:
+        raise SystemExit(f"oswirepath figures-report: {error}")
+    digest = pinstudy.figures_digest(pinstudy.library_figures(Path(args.cells)))
+    out = Path(args.out)
+    rows = pd.concat([frame.assign(figure=figure) for figure, frame in frames.items()], ignore_index=True)
+    path_report.write_csv(rows[["figure", "design", "group", "length_um", "sta_ps", "spice_ps", "error_pct",
+                                "off_table"]], out / "pin_figure_paths.csv",
+                          path_report.figure_stamp(args.run_name, digest, chosen))
+    (out / "pin_figure_paths.rst").write_text(path_report.figures_text(frames, args.run_name, digest, chosen))
+    print(f"pin figure on the path sample: {chosen}; the library writes {pincapmod.WRITTEN_FIGURE}")
+
+
+# the path of the deck cross-check: twelve stages over metals 2-3, with FAx1's spare output bare
+CROSSCHECK_DESIGN = "path_SL_3_m2m3_18p6"
+
+
+def command_paths_bench(args):
+    """Play back the CI sample at rho4 and print the worst path error over it and the committed nominal
+    run, and the cross-check of one deck against our own."""
+    kit = kitmod.find_kit(args.kit)
+    rc = read_rc(kit.setrc)
+    libraries = Path(args.libraries)
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or "build/paths_bench")
+    flat = {flavour: write_flat(kit.netlist(flavour), [kitmod.cell_name(base, flavour) for base in kitmod.PATH_CELLS],
+                                folder / "flat" / f"{flavour}.sp") for flavour in kitmod.FLAVOURS}
+    failures, errors, crosscheck = [], [], None
+    digest = correlate.library_digest(libraries)
+    if CROSSCHECK_DESIGN not in [design_name(path) for path in args.designs]:
+        failures.append(f"the cross-check design {CROSSCHECK_DESIGN} is not in the sample")
+    for number, path in enumerate(args.designs, 1):
+        try:
+            result, playback, timing = correlate.play_one(Path(path), "rho4", libraries, Path(args.cells), flat,
+                                                          folder / "paths", rc, kit)
+        except correlate.CorrelateError as error:
+            failures.append(f"{path}: {error}")
+            continue
+        print(f"[{number}/{len(args.designs)}] {result.design.name}: STA {result.sta_ps:.3f} ps, SPICE "
+              f"{result.spice_ps:.3f} ps, error {result.error_pct:+.2f}%", flush=True)
+        if result.off_table:
+            failures.append(f"{result.design.name}: off-table stages in the sample ({result.off_table})")
+            continue
+        errors.append((abs(result.error_pct), result.design.name))
+        if result.design.name == CROSSCHECK_DESIGN:
+            try:
+                arrival, crosscheck = correlate.deck_crosscheck(timing, playback, flat[result.design.flavour], rc,
+                                                                "rho4", kit, folder / "own")
+                print(f"  our own deck: {arrival:.3f} ps against {playback.arrival_ps:.3f} ps", flush=True)
+            except correlate.CorrelateError as error:
+                failures.append(f"{CROSSCHECK_DESIGN} cross-check: {error}")
+
+    # the committed nominal run counts when it was made with these libraries and this pin figure
+    try:
+        run, committed_digest, committed = path_report.read_committed(Path(args.committed))
+        if committed_digest != digest:
+            failures.append(f"{args.committed} was made with libraries {committed_digest}, these are {digest}")
+        gated = path_report.judged(committed)
+        errors += [(abs(value), name) for value, name in zip(gated["error_pct"], gated["design"])]
+        print(f"committed nominal run {run}: {len(gated)} of {len(committed)} paths judged", flush=True)
+        run, figures_digest, chosen = path_report.read_figure_choice(Path(args.figures))
+        current = pinstudy.figures_digest(pinstudy.library_figures(Path(args.cells)))
+        if figures_digest != current:
+            failures.append(f"{args.figures} judged pin figures {figures_digest}, the library holds {current}")
+        if chosen != pincapmod.WRITTEN_FIGURE:
+            failures.append(f"{args.figures} chose {chosen}, the library writes {pincapmod.WRITTEN_FIGURE}")
+    except (path_report.ReportError, pinstudy.StudyError) as error:
+        failures.append(str(error))
+
+    if not errors:
+        failures.append("no path judged")
+    if crosscheck is None and not any("cross-check" in line for line in failures):
+        failures.append(f"no cross-check of {CROSSCHECK_DESIGN}")
+    if failures:
+        for line in failures:
+            print(f"oswirepath paths-bench: {line}", file=sys.stderr)
+        raise SystemExit(1)
+    worst, name = max(errors)
+    print(f"worst path: {name}")
+    print(f"paths_judged = {len(errors)}")
+    print(f"path_error_worst_pct = {worst:.6g}")
+    print(f"deck_crosscheck_pct = {crosscheck:.6g}")
 
 
 def command_pinstudy_keys(args):
@@ -306,14 +498,14 @@ def command_pinstudy_report(args):
     results = pinstudy.read_results([folder / key.name / "result.csv" for key in keys])
     seconds = pinstudy.bench_seconds([folder / key.name / "run" for key in keys])
     chosen = pinstudy.write_report(results, keys, Path(args.library), Path(args.out), args.run_name, seconds)
-    print(f"pin capacitance study: {len(results)} cases, chosen figure {chosen}; "
-          f"the library writes {pincapmod.WRITTEN_FIGURE}")
+    print(f"pin capacitance study: {len(results)} cases, the smallest worst stage error is {chosen}'s; "
+          f"the library writes {pincapmod.WRITTEN_FIGURE}, chosen on paths")
 
 
 def command_pinstudy_sample(args):
     folder = Path(args.results)
     results = pinstudy.read_results([folder / key / "result.csv" for key in pinstudy.SAMPLE_KEYS])
-    problems = pinstudy.check_sample(results, Path(args.committed), Path(args.library), pincapmod.WRITTEN_FIGURE)
+    problems = pinstudy.check_sample(results, Path(args.committed), Path(args.library))
     for problem in problems:
         print(f"oswirepath pinstudy-sample: {problem}", file=sys.stderr)
     if problems:
@@ -390,6 +582,12 @@ def main(argv=None):
     design.add_argument("--out", required=True, help="a .toml file or a folder")
     design.set_defaults(run=command_design)
 
+    design_set = sub.add_parser("design-set", help="write every design of the committed set")
+    design_set.add_argument("--set", default="designs/set.toml")
+    design_set.add_argument("--libraries", default="build/lib")
+    design_set.add_argument("--out", required=True)
+    design_set.set_defaults(run=command_design_set)
+
     timing = sub.add_parser("timing", help="write SPEF for designs, time them in OpenSTA and print stage tables")
     timing.add_argument("designs", nargs="+")
     timing.add_argument("--scenario", default="rho4", choices=sorted(SCENARIOS))
@@ -400,6 +598,48 @@ def main(argv=None):
     timing.add_argument("--complete", action="store_true",
                         help="the designs are the whole set for the scenario's stages rows, so a row for another fails")
     timing.set_defaults(run=command_timing)
+
+    playback = sub.add_parser("playback", help="time designs, play their worst paths back in ngspice and compare")
+    playback.add_argument("designs", nargs="+")
+    playback.add_argument("--scenario", default="rho4", choices=sorted(SCENARIOS))
+    playback.add_argument("--libraries", default="build/lib")
+    playback.add_argument("--cells", default="lib/cells")
+    playback.add_argument("--flat", default="build/flat", help="folder of the flavours' flat subcircuits")
+    playback.add_argument("--out", default="build/paths")
+    playback.set_defaults(run=command_playback)
+
+    figure_library = sub.add_parser("figure-library", help="merged libraries writing another pin figure")
+    figure_library.add_argument("figure", choices=pincapmod.FIGURES)
+    figure_library.add_argument("--cells", default="lib/cells")
+    figure_library.add_argument("--headers", default="build/lib")
+    figure_library.add_argument("--out", required=True)
+    figure_library.set_defaults(run=command_figure_library)
+
+    paths_report = sub.add_parser("paths-report", help="page, CSV and plot of the nominal run, held to path_error")
+    paths_report.add_argument("results", help="folder of the scenario's design folders")
+    paths_report.add_argument("designs", nargs="+")
+    paths_report.add_argument("--out", default="doc/results")
+    paths_report.add_argument("--run", dest="run_name", required=True)
+    paths_report.set_defaults(run=command_paths_report)
+
+    figures_report = sub.add_parser("figures-report", help="the CI sample's path error with each pin figure")
+    figures_report.add_argument("results")
+    figures_report.add_argument("figures", nargs="+", choices=pincapmod.FIGURES)
+    figures_report.add_argument("--designs", nargs="+", required=True)
+    figures_report.add_argument("--cells", default="lib/cells")
+    figures_report.add_argument("--out", default="doc/results")
+    figures_report.add_argument("--run", dest="run_name", required=True)
+    figures_report.set_defaults(run=command_figures_report)
+
+    paths_bench = sub.add_parser("paths-bench", help="the CI path sample at rho4 and the deck cross-check")
+    paths_bench.add_argument("designs", nargs="*", default=sorted(str(path) for path in
+                                                              Path("tests/cases/designs").glob("*.toml")))
+    paths_bench.add_argument("--libraries", default="build/lib")
+    paths_bench.add_argument("--cells", default="lib/cells")
+    paths_bench.add_argument("--committed", default="doc/results/paths_nominal.csv")
+    paths_bench.add_argument("--figures", default="doc/results/pin_figure_paths.csv")
+    paths_bench.add_argument("--out", help="work folder (default: $SIGNOFF_DIR)")
+    paths_bench.set_defaults(run=command_paths_bench)
 
     spef_bench = sub.add_parser("spef-bench", help="SPEF totals of fixed nets against a hand calculation")
     spef_bench.add_argument("--out", help="folder for the written SPEF (default: $SIGNOFF_DIR)")

@@ -82,4 +82,11 @@ foreach {instance from to} { {% for stage in stages %}{{ stage.instance }} {{ st
 }
 
 write_sdf -digits 4 {{ sdf }}
+{% if spice %}
+
+# the deck of the same path, against the flavour's flat subcircuits
+write_path_spice -path_args [list -from [get_ports {{ input }}] -to [get_ports {{ output }}]] \
+    -spice_file {{ spice.prefix }} -lib_subckt_file {{ spice.subckt }} -model_file {{ spice.models }} \
+    -power VDD -ground VSS -simulator ngspice
+{% endif %}
 puts "oswirepath: done"

@@ -7,6 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
+from oswirepath.cells import pincap
 from oswirepath.cells.arcs import arc_states
 from oswirepath.cells.header import CellFacts, HeaderFacts
 
@@ -582,8 +583,10 @@ def test_splice_pins_rewrites_only_the_input_pins():
     assert [str(g) for g in after.get_groups("pin", "Y")] == [str(g) for g in before.get_groups("pin", "Y")]
     [pin_a] = after.get_groups("pin", "A")
     [pin_b] = after.get_groups("pin", "B")
-    assert (float(pin_a["rise_capacitance"]), float(pin_a["fall_capacitance"])) == (0.5, 0.49)
-    assert (float(pin_b["rise_capacitance"]), float(pin_b["fall_capacitance"])) == (0.6, 0.61)
+    for group, pin in ((pin_a, "A"), (pin_b, "B")):
+        written = pin_figures(rerun, pin)[pincap.WRITTEN_FIGURE]
+        assert (float(group["rise_capacitance"]), float(group["fall_capacitance"])) == pytest.approx(written)
+    assert pin_figures(rerun, "A")["full"] == (0.5, 0.49)
 
 
 def test_splice_pins_of_the_committed_values_gives_the_committed_file_back():

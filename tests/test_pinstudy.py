@@ -327,29 +327,24 @@ def library(tmp_path):
 
 
 def test_sample_agrees(tmp_path, library):
-    assert pinstudy.check_sample(sample_frame(), committed_sample(tmp_path, library), library, "full") == []
+    assert pinstudy.check_sample(sample_frame(), committed_sample(tmp_path, library), library) == []
 
 
 def test_sample_just_past_the_tolerance_fails(tmp_path, library):
     path = committed_sample(tmp_path, library)
-    assert pinstudy.check_sample(sample_frame(0.0099), path, library, "full") == []
-    problems = pinstudy.check_sample(sample_frame(0.0101), path, library, "full")
+    assert pinstudy.check_sample(sample_frame(0.0099), path, library) == []
+    problems = pinstudy.check_sample(sample_frame(0.0101), path, library)
     assert problems and all("output_ps" in line for line in problems)
 
 
 def test_sample_with_other_figures_fails(tmp_path, library):
     path = committed_sample(tmp_path, library, digest="0" * 16)
-    [problem] = pinstudy.check_sample(sample_frame(), path, library, "full")
+    [problem] = pinstudy.check_sample(sample_frame(), path, library)
     assert "run make pincap-study again" in problem
 
 
-def test_sample_with_another_choice_fails(tmp_path, library):
-    [problem] = pinstudy.check_sample(sample_frame(), committed_sample(tmp_path, library), library, "delay")
-    assert "chose full, the library writes delay" in problem
-
-
 def test_sample_with_a_row_missing_fails(tmp_path, library):
-    [problem] = pinstudy.check_sample(sample_frame().iloc[1:], committed_sample(tmp_path, library), library, "full")
+    [problem] = pinstudy.check_sample(sample_frame().iloc[1:], committed_sample(tmp_path, library), library)
     assert "the sample has 143 rows" in problem
 
 
@@ -357,16 +352,14 @@ def test_sample_without_a_stamp_fails(tmp_path, library):
     path = committed_sample(tmp_path, library)
     path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
     with pytest.raises(StudyError, match="no study stamp"):
-        pinstudy.check_sample(sample_frame(), path, library, "full")
+        pinstudy.check_sample(sample_frame(), path, library)
 
 
 def test_committed_study_judged_the_library_figures():
-    """The committed study's digest and choice hold for the committed library."""
-    from oswirepath.cells.pincap import WRITTEN_FIGURE
+    """The committed study's digest holds for the committed library."""
     (run, digest, chosen), frame = pinstudy.read_sample(ROOT / "doc" / "results" / "pin_capacitance_sample.csv")
     assert digest == pinstudy.figures_digest(pinstudy.library_figures(ROOT / "lib" / "cells")), \
         "the library's pin figures changed after the study; run make pincap-study again"
-    assert chosen == WRITTEN_FIGURE
     first = (ROOT / "doc" / "results" / "pin_capacitance.rst").read_text().splitlines()[0]
     assert pinstudy.read_stamp(first, "pin_capacitance.rst") == (run, digest, chosen)
 

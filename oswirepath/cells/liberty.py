@@ -267,6 +267,21 @@ def splice_pins(committed: str, facts: CellFacts, pincaps: pd.DataFrame, committ
     return "\n".join(lines) + "\n"
 
 
+def refigure(committed: str, figures: dict[str, dict[str, tuple[float, float]]], written: str,
+             committed_name: str) -> str:
+    """A committed cell file with every input pin group written again from its figures, writing
+    another of them; the timing groups are kept as they are."""
+    lines = committed.splitlines()
+    for pin, values in figures.items():
+        try:
+            first = lines.index(f"    pin ({pin}) {{")
+            last = lines.index("    }", first) + 1
+        except ValueError:
+            raise LibertyError(f"{committed_name}: no closed pin ({pin}) group") from None
+        lines[first:last] = input_pin_text(pin, values, written)
+    return "\n".join(lines) + "\n"
+
+
 def check_states(facts: CellFacts, output: str, pin: str, states: pd.DataFrame,
                  expected: list[ArcState]) -> None:
     """Each measured state must sensitise its pin with its recorded sense, and none may be missing."""

@@ -20,8 +20,9 @@ from .session import CharacterizeError, run_ngspice
 SERIES_OHMS = 15e3
 SENSE_OHMS = 1.0
 
-# the figure that the library writes as the pin's capacitance
-WRITTEN_FIGURE = "full"
+# The figure that the library writes as the pin's capacitance, chosen on played-back paths
+# (make pin-figures). The full-swing charge left OpenSTA up to 15.6% slow on the CI path sample.
+WRITTEN_FIGURE = "delay"
 
 # series run
 STEP_PS = 10.0

@@ -562,16 +562,14 @@ def read_sample(path: Path) -> tuple[tuple[str, str, str], pd.DataFrame]:
     return read_stamp(first, str(path)), frame
 
 
-def check_sample(built: pd.DataFrame, committed_path: Path, library: Path, written_figure: str) -> list[str]:
-    """The CI sample against the committed study: same pin figures, same choice, same delays."""
+def check_sample(built: pd.DataFrame, committed_path: Path, library: Path) -> list[str]:
+    """The CI sample against the committed study: same pin figures, same delays."""
     (run, digest, chosen), committed = read_sample(committed_path)
     problems = []
     current = figures_digest(library_figures(library))
     if digest != current:
         problems.append(f"the committed study judged pin figures {digest}, the library holds {current}; "
                         f"run make pincap-study again")
-    if chosen != written_figure:
-        problems.append(f"the committed study chose {chosen}, the library writes {written_figure}")
     built = sample_rows(built)
     expected = len(EDGES) * len(SAMPLE_KEYS) * len(SLEWS_PS) * len(FIGURES)
     if len(built) != len(committed) or len(built) != expected:

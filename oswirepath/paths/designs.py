@@ -375,3 +375,61 @@ def write_design_files(design: Design, library: Path, folder: Path) -> dict[str,
     files["sdc"].write_text(sdc_text(design))
     write_wire_plan(files["wires"], design)
     return files
+
+
+# the committed design set
+
+@dataclass(frozen=True)
+class Chain:
+    flavour: str
+    seed: int
+    stages: int | None
+
+
+def read_set(path: Path) -> list[Chain]:
+    """The chains of the design set, in file order; a flavour or seed given twice fails."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise DesignError(f"{path}: cannot read ({error})") from None
+    entries = table.get("chain")
+    if not isinstance(entries, list) or not entries or set(table) != {"chain"}:
+        raise DesignError(f"{path}: needs [[chain]] entries and nothing else")
+    chains, flavours = [], set()
+    for number, entry in enumerate(entries, 1):
+        where = f"{path} chain {number}"
+        if not isinstance(entry, dict) or set(entry) - {"flavour", "seeds", "stages"}:
+            raise DesignError(f"{where}: keys are flavour, seeds and stages")
+        flavour = _require(entry, "flavour", str, where)
+        if flavour not in kitmod.FLAVOURS or flavour in flavours:
+            raise DesignError(f"{where}: flavour {flavour!r} is unknown or given twice")
+        flavours.add(flavour)
+        seeds = _require(entry, "seeds", list, where)
+        counts = entry.get("stages", {})
+        if not seeds or len(set(seeds)) != len(seeds) or \
+                not all(isinstance(seed, int) and not isinstance(seed, bool) for seed in seeds):
+            raise DesignError(f"{where}: seeds {seeds!r} must be distinct integers")
+        if not isinstance(counts, dict) or set(counts) - {str(seed) for seed in seeds}:
+            raise DesignError(f"{where}: stages {counts!r} must name seeds of the chain")
+        for seed in seeds:
+            count = counts.get(str(seed))
+            if count is not None and (not isinstance(count, int) or not STAGES_MIN <= count <= STAGES_MAX):
+                raise DesignError(f"{where}: seed {seed} has {count!r} stages, a design has {STAGES_MIN} to "
+                                  f"{STAGES_MAX}")
+            chains.append(Chain(flavour, seed, count))
+    return chains
+
+
+def draw_set(chains: list[Chain], libraries: Path, groups=None, lengths=LENGTHS_UM) -> list[Design]:
+    """Every chain at every length in every layer group."""
+    from .wires import GROUPS
+    return [draw(chain.flavour, chain.seed, flavour_library(libraries, chain.flavour), group, length,
+                 chain.stages)
+            for chain in chains for group in (groups or GROUPS) for length in lengths]
+
+
+def command_words(design: Design, stages: int | None) -> str:
+    words = f"oswirepath design {design.flavour} --seed {design.seed} --group {design.wires[0].group} " \
+            f"--length {design.wires[0].length_um:g}"
+    return words + (f" --stages {stages}" if stages is not None else "")

@@ -429,14 +429,32 @@ class Timing:
         return self.points[-1].arrival_ps - self.points[0].arrival_ps
 
 
+@dataclass(frozen=True)
+class PathDeck:
+    """Where write_path_spice puts the path's deck, and the flat subcircuits and models it names."""
+
+    prefix: Path
+    subckt: Path
+    models: Path
+
+    @property
+    def deck(self) -> Path:
+        return self.prefix.parent / f"{self.prefix.name}_1.sp"
+
+    @property
+    def cells(self) -> Path:
+        return self.prefix.parent / f"{self.prefix.name}_1.subckt"
+
+
 def time_design(design: Design, liberty: Path, verilog: Path, sdc: Path, spef: Path, folder: Path,
-                cell_files: Path = Path("lib/cells")) -> Timing:
+                cell_files: Path = Path("lib/cells"), spice: PathDeck | None = None) -> Timing:
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sdf = folder / f"{design.name}.sdf"
     script = render("sta_stages.tcl", folder / "stages.tcl", design=design.name, input=INPUT_PORT,
                      output=OUTPUT_PORT, liberty=Path(liberty).resolve(), verilog=Path(verilog).resolve(),
-                     sdc=Path(sdc).resolve(), spef=Path(spef).resolve(), sdf=sdf.resolve(), stages=design.stages)
+                     sdc=Path(sdc).resolve(), spef=Path(spef).resolve(), sdf=sdf.resolve(), stages=design.stages,
+                     spice=spice)
     try:
         text = run_tool("sta", ["-no_init", "-no_splash", "-exit", script.name], folder, "stages")
     except ToolError as error:
@@ -450,6 +468,8 @@ def time_design(design: Design, liberty: Path, verilog: Path, sdc: Path, spef: P
                      | unused_outputs(design, liberty), design.name)
     rows, problems = stage_table(design, points, parse_dcalc(text), parse_edges(text), cell_files,
                                  parse_path_arrival(text))
+    if spice is not None and not (spice.deck.is_file() and spice.cells.is_file()):
+        raise TimingError(f"{design.name}: write_path_spice wrote no {spice.deck.name} and {spice.cells.name}")
     return Timing(design, points, rows, problems, folder, sdf)
 
 

@@ -1,0 +1,232 @@
+"""Playback of a timed path in ngspice: the write_path_spice deck, rewritten and measured at every pin."""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from .designs import INPUT_PORT, OUTPUT_PORT, Design
+from .sta import Point
+
+STEP_PS = 1.0
+LIMIT_PS = 2.0
+STOP_MARGIN_PS = 200.0
+# slew is measured from 10 to 90%, so the ramp spans the slew over 0.8
+RAMP_SHARE = 0.8
+RAMP_MATCH_PS = 0.01
+LEVEL_MATCH_V = 1e-3
+NUMERICAL_STOP = "timestep too small"
+TIMEOUT_S = 1800
+
+_TRAN = re.compile(r"^\.tran\s+\S+\s+\S+\s*$", re.MULTILINE | re.IGNORECASE)
+_PRINT = re.compile(r"^\.print\s.*$", re.MULTILINE | re.IGNORECASE)
+_END = re.compile(r"^\.end\s*$", re.MULTILINE | re.IGNORECASE)
+_SOURCE = re.compile(r"^v\S*\s+" + INPUT_PORT + r"\s+0\s+pwl\(\s*\n((?:\+.*\n)+?)\+\)", re.MULTILINE | re.IGNORECASE)
+_PAIR = re.compile(r"^\+\s*(\S+)\s+(\S+)\s*$")
+_MEASURE = re.compile(r"^\s*(arrival\d+)\s*=\s*(\S+)", re.MULTILINE)
+
+
+class PlaybackError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Playback:
+    """SPICE arrivals in ps at every pin of the path, from the input port's 50% crossing."""
+
+    arrivals: dict[str, float]
+    runs: int
+    cpu_s: float
+    retried: bool
+    vdd: float
+    temp_c: float
+
+    @property
+    def arrival_ps(self) -> float:
+        return self.arrivals[OUTPUT_PORT]
+
+
+def _number(text: str, where: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise PlaybackError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise PlaybackError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def input_ramp(text: str, where: str) -> list[tuple[float, float]]:
+    """The PWL points of the input port's source, in ps and V."""
+    found = _SOURCE.findall(text)
+    if len(found) != 1:
+        raise PlaybackError(f"{where}: {len(found)} PWL sources on {INPUT_PORT}, need one")
+    points = []
+    for line in found[0].splitlines():
+        match = _PAIR.match(line)
+        if match is None:
+            raise PlaybackError(f"{where}: unreadable PWL point {line!r}")
+        points.append((_number(match.group(1), f"{where} PWL time") * 1e12,
+                       _number(match.group(2), f"{where} PWL level")))
+    return points
+
+
+def check_ramp(points: list[tuple[float, float]], transition_ps: float, edge: str, vdd: float, where: str) -> None:
+    """The source must be one straight ramp over the input transition, in the start edge's sense."""
+    start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    if len(points) < 2 or points[0] != (0.0, start) or abs(points[1][1] - end) > LEVEL_MATCH_V \
+            or any(abs(level - end) > LEVEL_MATCH_V for _, level in points[1:]):
+        raise PlaybackError(f"{where}: the input source {points} is no {edge} ramp from {start} to {end} V")
+    ramp = points[1][0] - points[0][0]
+    if abs(ramp - transition_ps / RAMP_SHARE) > RAMP_MATCH_PS:
+        raise PlaybackError(f"{where}: the input ramp takes {ramp:.4f} ps, the transition of {transition_ps:g} ps "
+                            f"needs {transition_ps / RAMP_SHARE:.4f} ps")
+
+
+def stage_sources(text: str, where: str) -> dict[str, dict[str, float]]:
+    """The DC level of each tied input of each gate, as the deck's stage subcircuits give them."""
+    levels: dict[str, dict[str, float]] = {}
+    for block in re.findall(r"^\.subckt stage\d+ .*?^\.ends", text, re.MULTILINE | re.DOTALL):
+        gate = re.search(r"^\* Gate (\S+) ", block, re.MULTILINE)
+        if gate is None:
+            continue
+        instance = gate.group(1)
+        sources = levels.setdefault(instance, {})
+        for node, level in re.findall(r"^v\d+\s+" + re.escape(instance) + r"/(\S+)\s+0\s+(\S+)\s*$", block,
+                                      re.MULTILINE):
+            sources[node] = _number(level, f"{where} source {instance}/{node}")
+    return levels
+
+
+def check_side_inputs(text: str, design: Design, vdd: float, where: str) -> None:
+    """Every side input sits at the level of the stage's state (OpenSTA issue 474 ties XOR side
+    inputs without regard to the arc)."""
+    levels = stage_sources(text, where)
+    for stage in design.stages:
+        tied = levels.get(stage.instance)
+        if tied is None:
+            raise PlaybackError(f"{where}: the deck has no gate {stage.instance}")
+        for pin, level in stage.side:
+            if pin not in tied:
+                raise PlaybackError(f"{where}: {stage.instance}/{pin} has no source in the deck")
+            if abs(tied[pin] - level * vdd) > LEVEL_MATCH_V:
+                raise PlaybackError(f"{where}: {stage.instance}/{pin} is tied to {tied[pin]:g} V, the stage's state "
+                                    f"{stage.when} needs {level * vdd:g} V")
+
+
+def stop_ps(arrival_ps: float) -> float:
+    return math.ceil(2 * arrival_ps + STOP_MARGIN_PS)
+
+
+def rewrite(text: str, points: list[Point], design: Design, vdd: float, temp_c: float, arrival_ps: float,
+            limit_ps: float = LIMIT_PS, gear: bool = False) -> str:
+    """The deck with our transient, temperature, solver, port load and one measurement per path pin."""
+    where = design.name
+    if len(_TRAN.findall(text)) != 1 or len(_END.findall(text)) != 1:
+        raise PlaybackError(f"{where}: the deck needs one .tran and one .end")
+    check_ramp(input_ramp(text, where), points[0].slew_ps, points[0].edge, vdd, where)
+    check_side_inputs(text, design, vdd, where)
+
+    # write_path_spice leaves port loads out and sets no temperature, so ngspice would run at 27 C
+    head = [f".temp {temp_c:g}", ".option klu"]
+    if gear:
+        head.append(".option method=gear")
+    head += [f".tran {STEP_PS:g}p {stop_ps(arrival_ps):g}p 0 {limit_ps:g}p",
+             f"cport_load {OUTPUT_PORT} 0 {design.output_load_ff!r}f"]
+    text = _TRAN.sub("\n".join(head), text)
+    text = _PRINT.sub("", text)
+    measures = [f".meas tran arrival{index} when v({point.pin})={vdd / 2:g} {point.edge}=1"
+                for index, point in enumerate(points)]
+    return _END.sub("\n".join(measures) + "\n.end", text)
+
+
+def parse_arrivals(output: str, points: list[Point], where: str) -> dict[str, float]:
+    """Arrival at each pin in ps from the input port's crossing; a missing or garbled one fails."""
+    found: dict[str, float] = {}
+    for name, value in _MEASURE.findall(output):
+        index = int(name[len("arrival"):])
+        if index >= len(points):
+            raise PlaybackError(f"{where}: measurement {name} names no pin of the path")
+        if name in found:
+            raise PlaybackError(f"{where}: measurement {name} printed twice")
+        found[name] = _number(value, f"{where} arrival at {points[index].pin}") * 1e12
+    times = []
+    for index, point in enumerate(points):
+        if f"arrival{index}" not in found:
+            raise PlaybackError(f"{where}: no {point.edge} crossing measured at {point.pin}")
+        times.append(found[f"arrival{index}"])
+    if points[0].pin != INPUT_PORT:
+        raise PlaybackError(f"{where}: the path starts at {points[0].pin}, not at {INPUT_PORT}")
+    return {point.pin: moment - times[0] for point, moment in zip(points, times)}
+
+
+def _run(deck: Path) -> tuple[str, int, float]:
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise PlaybackError(f"ngspice ran longer than {TIMEOUT_S} s on {deck}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = done.stdout + done.stderr
+    deck.with_suffix(".log").write_text(output)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return output, done.returncode, cpu
+
+
+def run_deck(text: str, folder: Path, name: str, osdi: Path, where: str) -> str:
+    """Run one deck of ours in its own folder; an ngspice error or a numerical stop fails."""
+    if shutil.which("ngspice") is None:
+        raise PlaybackError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\n")
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    output, status, _ = _run(path)
+    if status != 0 or NUMERICAL_STOP in output.lower():
+        raise PlaybackError(f"{where}: ngspice failed on {path} (exit {status})")
+    return output
+
+
+def play(deck: Path, subckt: Path, points: list[Point], design: Design, vdd: float, temp_c: float,
+         arrival_ps: float, folder: Path, osdi: Path, log=print) -> Playback:
+    """Run the rewritten deck in its own folder; a numerical stop runs once more with Gear and half the limit."""
+    if shutil.which("ngspice") is None:
+        raise PlaybackError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\n")
+    text = Path(deck).read_text()
+    if Path(subckt).resolve() != (folder / Path(subckt).name).resolve():
+        shutil.copy(subckt, folder / Path(subckt).name)
+
+    runs, cpu, retried = 0, 0.0, False
+    for limit, gear in ((LIMIT_PS, False), (LIMIT_PS / 2, True)):
+        path = folder / ("playback_gear.sp" if gear else "playback.sp")
+        path.write_text(rewrite(text, points, design, vdd, temp_c, arrival_ps, limit, gear))
+        output, status, seconds = _run(path)
+        runs, cpu = runs + 1, cpu + seconds
+        stopped = NUMERICAL_STOP in output.lower()
+        if not (stopped and not gear):
+            break
+        log(f"  {design.name}: ngspice stopped on a time step too small, run again with Gear and a "
+            f"{LIMIT_PS / 2:g} ps limit")
+        retried = True
+
+    if status != 0 or stopped:
+        first = next((line.strip() for line in output.splitlines() if NUMERICAL_STOP in line.lower()),
+                     f"exit {status}")
+        raise PlaybackError(f"{design.name}: ngspice failed on {path}: {first}")
+    errors = [line.strip() for line in output.splitlines()
+              if re.match(r"\s*error\b", line, re.IGNORECASE) and not re.match(r"\s*error: measure\b", line, re.IGNORECASE)]
+    if errors:
+        raise PlaybackError(f"{design.name}: ngspice printed {errors[0]!r} on {path}")
+    return Playback(parse_arrivals(output, points, f"{design.name} ({path})"), runs, cpu, retried, vdd, temp_c)
