@@ -179,7 +179,7 @@ build/paths/designs.mk: designs/set.toml $(LIBS)
 	$(OSW) design-set --out build/paths/designs > $@
 
 build/paths/rho4/%/result.csv: build/paths/designs/%.toml $(FLATS) $(LIBS) $(PATH_SOURCES)
-	$(RUN) $(OSW) playback $< --scenario rho4 --out build/paths
+	$(RUN) $(OSW) playback $< --scenario rho4 --out build/paths --of $(words $(PATH_DESIGNS))
 
 paths: $(foreach design,$(PATH_DESIGNS),build/paths/rho4/$(design)/result.csv)
 	$(OSW) paths-report build/paths/rho4 $(PATH_DESIGNS) --out doc/results --run "$$(git describe --always --dirty)"
@@ -197,6 +197,10 @@ build/figures/%/done: build/figures/%/oswirepath_R_tt.lib $(FLATS) $(PATH_SOURCE
 pin-figures: $(foreach figure,$(PIN_FIGURES),build/figures/$(figure)/done)
 	$(OSW) figures-report build/figures $(PIN_FIGURES) --designs $(TIMING_SAMPLE) --out doc/results \
 		--run "$$(git describe --always --dirty)"
+
+# the longest playback of the plan, 12 stages over 200 um of metals 2-3 at rho5, against its 60 s budget
+bench-paths: $(FLATS) $(LIBS)
+	$(OSW) playback tests/cases/designs/path_SL_3_m2m3_200.toml --scenario rho5 --out build/bench_paths --budget-s 60
 
 clean:
 	rm -rf build

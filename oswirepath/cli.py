@@ -335,8 +335,13 @@ def command_playback(args):
         pd.DataFrame([correlate.result_row(result, args.scenario, digest)]).to_csv(
             folder / "result.csv", index=False, float_format="%.6g")
         print(f"[{number}/{len(args.designs)}] {correlate.format_stages(result)}", flush=True)
+        if args.of:
+            done = len(list((Path(args.out) / args.scenario).glob("*/result.csv")))
+            print(f"  {done} of {args.of} designs done at {args.scenario}, {args.of - done} left", flush=True)
         print(f"  {playback.runs} transient{'s' if playback.runs > 1 else ''}, {playback.cpu_s:.1f} CPU s"
-              + (", run again with Gear" if playback.retried else ""), flush=True)
+              + (", run again with Gear" if playback.retried else "")
+              + (f", {playback.cpu_s / args.budget_s:.2f} of the {args.budget_s:g} s playback budget"
+                 if args.budget_s else ""), flush=True)
     if failed:
         for line in failed:
             print(f"oswirepath playback: {line}", file=sys.stderr)
@@ -379,6 +384,7 @@ def command_paths_report(args):
     except (path_report.ReportError, correlate.CorrelateError) as error:
         raise SystemExit(f"oswirepath paths-report: {error}")
     out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
     path_report.write_csv(frame, out / "paths_nominal.csv", path_report.stamp(args.run_name, digest))
     (out / "paths_nominal.rst").write_text(path_report.report_text(frame, args.run_name, digest, bound, table))
     path_report.plot(frame, out / "paths_nominal.png", args.run_name)
@@ -402,6 +408,7 @@ def command_figures_report(args):
         raise SystemExit(f"oswirepath figures-report: {error}")
     digest = pinstudy.figures_digest(pinstudy.library_figures(Path(args.cells)))
     out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
     rows = pd.concat([frame.assign(figure=figure) for figure, frame in frames.items()], ignore_index=True)
     path_report.write_csv(rows[["figure", "design", "group", "length_um", "sta_ps", "spice_ps", "error_pct",
                                 "off_table"]], out / "pin_figure_paths.csv",
@@ -450,9 +457,7 @@ def command_paths_bench(args):
 
     # the committed nominal run counts when it was made with these libraries and this pin figure
     try:
-        run, committed_digest, committed = path_report.read_committed(Path(args.committed))
-        if committed_digest != digest:
-            failures.append(f"{args.committed} was made with libraries {committed_digest}, these are {digest}")
+        run, committed = path_report.committed_for(Path(args.committed), digest)
         gated = path_report.judged(committed)
         errors += [(abs(value), name) for value, name in zip(gated["error_pct"], gated["design"])]
         print(f"committed nominal run {run}: {len(gated)} of {len(committed)} paths judged", flush=True)
@@ -606,6 +611,8 @@ def main(argv=None):
     playback.add_argument("--cells", default="lib/cells")
     playback.add_argument("--flat", default="build/flat", help="folder of the flavours' flat subcircuits")
     playback.add_argument("--out", default="build/paths")
+    playback.add_argument("--of", type=int, help="the run's design count, for the progress line")
+    playback.add_argument("--budget-s", type=float, help="print each playback's CPU time as a share of this")
     playback.set_defaults(run=command_playback)
 
     figure_library = sub.add_parser("figure-library", help="merged libraries writing another pin figure")

@@ -197,7 +197,7 @@ def run_deck(text: str, folder: Path, name: str, osdi: Path, where: str) -> str:
 
 
 def play(deck: Path, subckt: Path, points: list[Point], design: Design, vdd: float, temp_c: float,
-         arrival_ps: float, folder: Path, osdi: Path, log=print) -> Playback:
+         arrival_ps: float, folder: Path, osdi: Path, log=print, limit_ps: float = LIMIT_PS) -> Playback:
     """Run the rewritten deck in its own folder; a numerical stop runs once more with Gear and half the limit."""
     if shutil.which("ngspice") is None:
         raise PlaybackError("ngspice is not on PATH")
@@ -209,7 +209,7 @@ def play(deck: Path, subckt: Path, points: list[Point], design: Design, vdd: flo
         shutil.copy(subckt, folder / Path(subckt).name)
 
     runs, cpu, retried = 0, 0.0, False
-    for limit, gear in ((LIMIT_PS, False), (LIMIT_PS / 2, True)):
+    for limit, gear in ((limit_ps, False), (limit_ps / 2, True)):
         path = folder / ("playback_gear.sp" if gear else "playback.sp")
         path.write_text(rewrite(text, points, design, vdd, temp_c, arrival_ps, limit, gear))
         output, status, seconds = _run(path)
@@ -218,7 +218,7 @@ def play(deck: Path, subckt: Path, points: list[Point], design: Design, vdd: flo
         if not (stopped and not gear):
             break
         log(f"  {design.name}: ngspice stopped on a time step too small, run again with Gear and a "
-            f"{LIMIT_PS / 2:g} ps limit")
+            f"{limit_ps / 2:g} ps limit")
         retried = True
 
     if status != 0 or stopped:

@@ -1,0 +1,353 @@
+import math
+import shutil
+from dataclasses import replace
+from pathlib import Path
+
+import pandas as pd
+import pytest
+
+from oswirepath.cells import kit as kitmod
+from oswirepath.cells.netlist import write_flat
+from oswirepath.paths import correlate, designs as designmod, pathsim
+from oswirepath.paths import report as path_report
+from oswirepath.paths.correlate import CorrelateError, StageCompare
+from oswirepath.paths.pathsim import PlaybackError
+from oswirepath.paths.sta import Point
+from oswirepath.paths.wires import read_rc
+from libraries import flavour_library
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FOUR_STAGES = CASES / "paths" / "path_R_2_m1_0p162.toml"
+XOR_STATES = CASES / "paths" / "xor_states_R.toml"
+LONG_M1 = CASES / "designs" / "path_R_8_m1_200.toml"
+BOUND = path_report.spec_bound("path_error", ROOT / "signoff" / "oswirepath.limits.toml")
+
+
+@pytest.fixture(scope="module")
+def kit():
+    try:
+        return kitmod.find_kit("asap7")
+    except kitmod.KitError as error:
+        pytest.fail(f"the kit is needed: {error}")
+
+
+@pytest.fixture(scope="module")
+def setup(kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("paths")
+    flavour_library("R", folder / "lib")
+    flat = {"R": write_flat(kit.netlist("R"), [kitmod.cell_name(base, "R") for base in kitmod.PATH_CELLS],
+                            folder / "flat" / "R.sp")}
+    return folder, flat, read_rc(kit.setrc)
+
+
+def play(setup, kit, design: Path, name: str):
+    folder, flat, rc = setup
+    return correlate.play_one(design, "rho4", folder / "lib", ROOT / "lib" / "cells", flat, folder / name, rc, kit)
+
+
+@pytest.fixture(scope="module")
+def four(setup, kit):
+    return play(setup, kit, FOUR_STAGES, "four")
+
+
+@pytest.fixture(scope="module")
+def long_m1(setup, kit):
+    return play(setup, kit, LONG_M1, "long")
+
+
+# the deck against the design (review findings 3 and 5)
+
+@pytest.mark.ngspice
+def test_deck_ramp_is_the_input_transition_over_0p8(four):
+    result, playback, timing = four
+    deck = (timing.folder / "path_1.sp").read_text()
+    points = pathsim.input_ramp(deck, "deck")
+    assert timing.points[0].slew_ps == pytest.approx(20.0, abs=1e-6)
+    assert points[0] == (0.0, 0.0) and points[1][0] == pytest.approx(25.0, abs=0.01)
+
+
+@pytest.mark.ngspice
+def test_launch_stage_agrees_with_sta(four):
+    result, _, _ = four
+    launch = result.stages[0]
+    assert len(result.stages) == 4
+    assert abs(launch.sta_gate_ps - launch.spice_gate_ps) <= 0.5, launch
+
+
+@pytest.mark.ngspice
+def test_half_the_step_limit_moves_no_arrival(setup, kit, long_m1):
+    _, playback, timing = long_m1
+    folder, _, _ = setup
+    fine = pathsim.play(timing.folder / "path_1.sp", timing.folder / "path_1.subckt", timing.points, timing.design,
+                        playback.vdd, playback.temp_c, timing.arrival_ps, folder / "fine", kit.osdi,
+                        limit_ps=0.5)
+    launch = timing.points[2].pin
+    for pin, arrival in playback.arrivals.items():
+        if arrival >= playback.arrivals[launch]:
+            assert abs(fine.arrivals[pin] - arrival) <= 0.005 * arrival, pin
+
+
+@pytest.mark.ngspice
+def test_stage_figures_add_up_to_the_path(long_m1):
+    result, playback, timing = long_m1
+    assert sum(row.spice_stage_ps for row in result.stages) == pytest.approx(result.spice_ps, abs=1e-9)
+    assert sum(row.sta_stage_ps for row in result.stages) == pytest.approx(result.sta_ps, abs=0.01)
+    assert result.spice_ps == pytest.approx(playback.arrival_ps)
+
+
+# side inputs of XOR-like gates (OpenSTA issue 474)
+
+@pytest.mark.ngspice
+def test_xor_side_inputs_sit_at_their_states(setup, kit):
+    _, playback, timing = play(setup, kit, XOR_STATES, "xor")
+    deck = (timing.folder / "path_1.sp").read_text()
+    levels = pathsim.stage_sources(deck, "deck")
+    assert levels["s2"]["A"] == 0.0 and levels["s3"]["A"] == pytest.approx(playback.vdd)
+    swapped = deck.replace("s2/A 0 0.000", "s2/A 0 0.700")
+    assert swapped != deck
+    with pytest.raises(PlaybackError, match="s2/A is tied to 0.7 V"):
+        pathsim.check_side_inputs(swapped, timing.design, playback.vdd, "deck")
+
+
+# a deck that cannot be read or run
+
+def points(pins=("in", "s1/A", "s1/Y", "out"), edges=("rise", "rise", "fall", "fall")):
+    return [Point(pin, edge, 0.0, 20.0) for pin, edge in zip(pins, edges)]
+
+
+def test_arrivals_are_taken_from_the_input_crossing():
+    output = "arrival0 = 1.25e-11\narrival1 = 1.26e-11\narrival2 = 2.0e-11\narrival3 = 2.1e-11\n"
+    arrivals = pathsim.parse_arrivals(output, points(), "deck")
+    assert arrivals["in"] == 0.0 and arrivals["out"] == pytest.approx(8.5)
+
+
+@pytest.mark.parametrize("output, match", [
+    ("arrival0 = 1.25e-11\narrival1 = 1.26e-11\narrival3 = 2.1e-11\n", r"no fall crossing measured at s1/Y"),
+    ("arrival0 = 1.25e-11\narrival1 = 1.26e-11\narrival2 = 2.0e-1x\narrival3 = 2.1e-11\n", "not a number"),
+    ("arrival0 = 1.25e-11\narrival1 = 1.26e-11\narrival2 = nan\narrival3 = 2.1e-11\n", "not a finite"),
+    ("arrival0 = 1.25e-11\narrival0 = 1.26e-11\n", "printed twice"),
+], ids=["missing", "garbled", "nan", "twice"])
+def test_missing_or_garbled_arrival_fails(output, match):
+    with pytest.raises(PlaybackError, match=match):
+        pathsim.parse_arrivals(output, points(), "deck")
+
+
+@pytest.mark.ngspice
+def test_ngspice_error_fails_with_the_design_named(setup, kit, four, tmp_path):
+    _, playback, timing = four
+    deck = tmp_path / "path_1.sp"
+    deck.write_text((timing.folder / "path_1.sp").read_text().replace('.include "path_1.subckt"',
+                                                                       '.include "nosuchfile.subckt"'))
+    with pytest.raises(PlaybackError, match=f"{timing.design.name}: ngspice failed"):
+        pathsim.play(deck, timing.folder / "path_1.subckt", timing.points, timing.design, playback.vdd,
+                     playback.temp_c, timing.arrival_ps, tmp_path / "run", kit.osdi)
+
+
+@pytest.mark.ngspice
+def test_measurement_that_never_crosses_fails_with_the_pin_named(setup, kit, four, tmp_path):
+    _, playback, timing = four
+    flipped = list(timing.points)
+    flipped[2] = replace(flipped[2], edge="rise" if flipped[2].edge == "fall" else "fall")
+    with pytest.raises(PlaybackError, match=f"no {flipped[2].edge} crossing measured at {flipped[2].pin}"):
+        pathsim.play(timing.folder / "path_1.sp", timing.folder / "path_1.subckt", flipped, timing.design,
+                     playback.vdd, playback.temp_c, timing.arrival_ps, tmp_path / "run", kit.osdi)
+
+
+def test_rewrite_sets_transient_temperature_load_and_measures(setup, four):
+    _, playback, timing = four
+    deck = (timing.folder / "path_1.sp").read_text()
+    text = pathsim.rewrite(deck, timing.points, timing.design, 0.7, 25.0, 100.4)
+    assert ".tran 1p 401p 0 2p" in text and ".temp 25" in text and ".option klu" in text
+    assert "cport_load out 0 0.72f" in text and ".print" not in text
+    measures = [line for line in text.splitlines() if line.startswith(".meas")]
+    assert len(measures) == len(timing.points)
+    assert all(f"v({point.pin})=0.35 {point.edge}=1" in line for point, line in zip(timing.points, measures))
+    with pytest.raises(PlaybackError, match="one .tran"):
+        pathsim.rewrite(deck + ".tran 1p 2p\n", timing.points, timing.design, 0.7, 25.0, 100.0)
+
+
+@pytest.mark.parametrize("ramp, match", [
+    ([(0.0, 0.0), (25.02, 0.7)], "takes 25.0200 ps"),
+    ([(0.0, 0.7), (25.0, 0.0)], "no rise ramp"),
+], ids=["long ramp", "falling"])
+def test_ramp_other_than_the_transition_fails(ramp, match):
+    with pytest.raises(PlaybackError, match=match):
+        pathsim.check_ramp(ramp, 20.0, "rise", 0.7, "deck")
+
+
+# the comparison (review finding 1)
+
+def stage(number: int, sta: float, spice: float) -> StageCompare:
+    return StageCompare(number, f"s{number}", "INVx1_ASAP7_75t_R", "A->Y", "default", "rise", 20.0, 0.5,
+                        sta, sta, 0.0, spice, 0.0, sta - spice, 0.0, sta, spice, (sta - spice) / spice * 100, "")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_stage_is_the_largest_gap_in_either_sense(order):
+    rows = [stage(1, 10.0, 9.0), stage(2, 10.0, 12.5), stage(3, 10.0, 10.5)][::order]
+    assert correlate.worst_stage(rows).stage == 2
+
+
+@pytest.mark.ngspice
+def test_stage_delays_by_hand(long_m1):
+    result, playback, timing = long_m1
+    arrivals = playback.arrivals
+    third = result.stages[2]
+    assert third.spice_gate_ps == pytest.approx(arrivals["s3/Y"] - arrivals["s3/A2"])
+    assert third.spice_wire_ps == pytest.approx(arrivals["s4/B"] - arrivals["s3/Y"])
+    assert third.sta_stage_ps == pytest.approx(third.sta_gate_ps + third.sta_wire_ps)
+    assert result.error_pct == pytest.approx((result.sta_ps - result.spice_ps) / result.spice_ps * 100)
+
+
+@pytest.mark.ngspice
+def test_one_spice_delay_scaled_by_1p2_misses_the_gate(long_m1):
+    result, playback, timing = long_m1
+    arrivals = dict(playback.arrivals)
+    # the second stage's SPICE gate delay, 1.2 times longer, delays every later pin by the extra
+    extra = 0.2 * (arrivals["s2/Y"] - arrivals["s2/A"])
+    names = list(arrivals)
+    for pin in names[names.index("s2/Y"):]:
+        arrivals[pin] += extra
+    scaled = correlate.compare(timing, arrivals)
+    assert scaled.stages[1].spice_gate_ps == pytest.approx(1.2 * result.stages[1].spice_gate_ps)
+    row = correlate.result_row(scaled, "rho4", "0" * 16)
+    copied = pd.DataFrame([row, {**row, "design": "copy", "spice_ps": 1.2 * row["spice_ps"],
+                                 "error_pct": correlate.path_error_pct(row["sta_ps"], 1.2 * row["spice_ps"])}])
+    missed = path_report.misses(path_report.check_rows(copied, "copy"), BOUND)
+    assert "copy" in list(missed["design"])
+
+
+def test_compare_without_a_spice_arrival_fails(long_m1):
+    _, playback, timing = long_m1
+    arrivals = dict(playback.arrivals)
+    del arrivals["s4/B"]
+    with pytest.raises(CorrelateError, match="no SPICE arrival at s4/B"):
+        correlate.compare(timing, arrivals)
+
+
+# the gate and the committed results
+
+def frame(errors, digest="0123456789abcdef", off=None):
+    rows = []
+    for index, error in enumerate(errors):
+        spice = 100.0
+        rows.append({"flavour": "R", "design": f"d{index}", "seed": index, "stages": 4, "group": "m1",
+                     "length_um": 0.162, "scenario": "rho4", "sta_ps": spice * (1 + error / 100), "spice_ps": spice,
+                     "error_pct": error, "worst_stage": "1 INVx1_ASAP7_75t_R A->Y", "worst_stage_error_ps": 0.1,
+                     "off_table": (off or {}).get(index, ""), "library_digest": digest})
+    return pd.DataFrame(rows, columns=correlate.RESULT_COLUMNS)
+
+
+def test_bound_is_the_locked_spec_row():
+    assert BOUND == 10
+
+
+def test_just_past_the_bound_misses_in_either_sense():
+    missed = path_report.misses(frame([BOUND - 0.01, BOUND + 0.01, -(BOUND + 0.01), -(BOUND - 0.01)]), BOUND)
+    assert list(missed["design"]) == ["d1", "d2"]
+
+
+def test_off_table_paths_are_not_judged():
+    rows = frame([3.0, 25.0], off={1: "slew 3000 outside 5..2560"})
+    assert list(path_report.judged(rows)["design"]) == ["d0"]
+    assert path_report.misses(rows, BOUND).empty
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_path_is_the_largest_error_in_size(order):
+    rows = frame([4.0, -7.5, 6.0][::order])
+    assert path_report.worst(rows)["error_pct"] == -7.5
+
+
+def committed(tmp_path, rows, digest="0123456789abcdef") -> Path:
+    path = tmp_path / "paths_nominal.csv"
+    path_report.write_csv(rows, path, path_report.stamp("abc1234", digest))
+    return path
+
+
+def test_committed_results_read_back(tmp_path):
+    run, rows = path_report.committed_for(committed(tmp_path, frame([1.0, -2.0])), "0123456789abcdef")
+    assert run == "abc1234" and list(rows["error_pct"]) == pytest.approx([1.0, -2.0])
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda text: text.replace("0123456789abcdef", "fedcba9876543210"), "made with libraries fedcba9876543210"),
+    (lambda text: "\n".join(text.splitlines()[1:]), "no stamp"),
+    (lambda text: text.replace(",100,", ",1x0,", 1), "garbled spice_ps"),
+    (lambda text: text.replace(",-2,", ",-3,", 1), "not STA minus SPICE"),
+    (lambda text: text.splitlines()[0] + "\n", "no rows|garbled"),
+], ids=["other libraries", "no stamp", "garbled", "wrong error", "no rows"])
+def test_committed_results_that_do_not_hold_fail(tmp_path, change, match):
+    path = committed(tmp_path, frame([1.0, -2.0]))
+    path.write_text(change(path.read_text()))
+    with pytest.raises(path_report.ReportError, match=match):
+        path_report.committed_for(path, "0123456789abcdef")
+
+
+def test_missing_committed_results_fail(tmp_path):
+    with pytest.raises(path_report.ReportError, match="cannot read"):
+        path_report.committed_for(tmp_path / "none.csv", "0123456789abcdef")
+
+
+def test_missing_result_of_a_design_fails(tmp_path):
+    with pytest.raises(path_report.ReportError, match="no result"):
+        path_report.read_results([tmp_path / "d0" / "result.csv"])
+
+
+# the pin figure chosen on paths
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figure_with_the_smallest_worst_path_error_is_chosen(order):
+    figures = [("full", frame([15.6, 2.0])), ("delay", frame([-3.2, 1.0])), ("slew", frame([13.4, 2.0]))][::order]
+    assert path_report.choose_figure(dict(figures)) == "delay"
+
+
+def test_figures_that_tie_fail():
+    with pytest.raises(path_report.ReportError, match="tie"):
+        path_report.choose_figure({"full": frame([3.201]), "delay": frame([-3.2])})
+
+
+def test_committed_figure_choice_is_the_written_figure():
+    from oswirepath.cells import pincap, pinstudy
+    run, digest, chosen = path_report.read_figure_choice(ROOT / "doc" / "results" / "pin_figure_paths.csv")
+    assert chosen == pincap.WRITTEN_FIGURE
+    assert digest == pinstudy.figures_digest(pinstudy.library_figures(ROOT / "lib" / "cells")), \
+        "the pin figures changed after the path comparison; run make pin-figures again"
+
+
+# the design set
+
+def test_design_set_holds_every_cell_kind_of_each_flavour(tmp_path):
+    chains = designmod.read_set(ROOT / "designs" / "set.toml")
+    for flavour in kitmod.FLAVOURS:
+        library = flavour_library(flavour, tmp_path / flavour)
+        drawn = designmod.draw_set([chain for chain in chains if chain.flavour == flavour], tmp_path / flavour,
+                                   groups=["m1"], lengths=[200.0])
+        assert len(drawn) == 4
+        kinds = {kitmod.split_cell_name(stage.cell)[0] for design in drawn for stage in design.stages}
+        held = {kitmod.split_cell_name(cell)[0] for cell in designmod.library_cells(library)}
+        assert kinds == held, flavour
+
+
+def test_design_set_draws_the_committed_sample_again(tmp_path):
+    library = flavour_library("SL", tmp_path)
+    [chain] = [chain for chain in designmod.read_set(ROOT / "designs" / "set.toml") if (chain.flavour, chain.seed) == ("SL", 3)]
+    [design] = designmod.draw_set([chain], tmp_path, groups=["m2m3"], lengths=[90.6])
+    text = designmod.design_text(design, designmod.command_words(design, chain.stages))
+    assert text == (CASES / "designs" / "path_SL_3_m2m3_90p6.toml").read_text()
+
+
+@pytest.mark.parametrize("text, match", [
+    ('[[chain]]\nflavour = "R"\nseeds = [1, 1]\n', "distinct"),
+    ('[[chain]]\nflavour = "X"\nseeds = [1]\n', "unknown or given twice"),
+    ('[[chain]]\nflavour = "R"\nseeds = [1]\nstages = { 1 = 13 }\n', "13 stages"),
+    ('[[chain]]\nflavour = "R"\nseeds = [1]\n[[chain]]\nflavour = "R"\nseeds = [2]\n', "given twice"),
+    ("chain = 3\n", "needs"),
+    ("[[chain\n", "cannot read"),
+], ids=["repeated seed", "unknown flavour", "too many stages", "flavour twice", "not a table", "garbled"])
+def test_garbled_design_set_fails(tmp_path, text, match):
+    path = tmp_path / "set.toml"
+    path.write_text(text)
+    with pytest.raises(designmod.DesignError, match=match):
+        designmod.read_set(path)
