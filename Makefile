@@ -184,18 +184,30 @@ build/paths/rho4/%/result.csv: build/paths/designs/%.toml $(FLATS) $(LIBS) $(PAT
 paths: $(foreach design,$(PATH_DESIGNS),build/paths/rho4/$(design)/result.csv)
 	$(OSW) paths-report build/paths/rho4 $(PATH_DESIGNS) --out doc/results --run "$$(git describe --always --dirty)"
 
-# The CI sample timed with each pin figure written and played back, which chose the written figure
+# The chains of the set that the CI sample does not use, timed with each pin figure written and
+# played back, which chose the written figure; the sample's chains stay out, so the paths bench
+# judges the figure on paths it was not chosen on
 PIN_FIGURES := full delay slew
+SAMPLE_CHAINS := $(foreach chain,$(DESIGN_CHAINS),$(call chain_name,$(chain))_%)
+FIGURE_DESIGNS = $(filter-out $(SAMPLE_CHAINS),$(PATH_DESIGNS))
+
+ifneq ($(filter pin-figures,$(MAKECMDGOALS)),)
+include build/paths/designs.mk
+endif
 
 build/figures/%/oswirepath_R_tt.lib: $(LIBS)
 	$(OSW) figure-library $* --out build/figures/$*
 
-build/figures/%/done: build/figures/%/oswirepath_R_tt.lib $(FLATS) $(PATH_SOURCES)
-	$(RUN) $(OSW) playback $(TIMING_SAMPLE) --libraries build/figures/$* --out build/figures/$*/paths
-	touch $@
+define figure_rule
+build/figures/$(1)/paths/rho4/%/result.csv: build/paths/designs/%.toml build/figures/$(1)/oswirepath_R_tt.lib \
+		$(FLATS) $(PATH_SOURCES)
+	$$(RUN) $$(OSW) playback $$< --libraries build/figures/$(1) --out build/figures/$(1)/paths
+endef
+$(foreach figure,$(PIN_FIGURES),$(eval $(call figure_rule,$(figure))))
 
-pin-figures: $(foreach figure,$(PIN_FIGURES),build/figures/$(figure)/done)
-	$(OSW) figures-report build/figures $(PIN_FIGURES) --designs $(TIMING_SAMPLE) --out doc/results \
+pin-figures: $(foreach figure,$(PIN_FIGURES),$(foreach design,$(FIGURE_DESIGNS),\
+		build/figures/$(figure)/paths/rho4/$(design)/result.csv))
+	$(OSW) figures-report build/figures $(PIN_FIGURES) --designs $(FIGURE_DESIGNS) --out doc/results \
 		--run "$$(git describe --always --dirty)"
 
 # the longest playback of the plan, 12 stages over 200 um of metals 2-3 at rho5, against its 60 s budget

@@ -33,7 +33,10 @@ First round
      - Nominal (rho4) paths are an accuracy gate with no pending rows. Misses under rho1,
        rho2, rho3 and rho5 are listed as ``stress:SCENARIO/DESIGN/LENGTH``, narrowed from
        the locked ``stress:*``.
-     - Comes with the resistivity study (``stress:*``).
+     - At rho4, ``test_one_spice_delay_scaled_by_1p2_misses_the_gate`` scales one SPICE
+       delay of ``path_R_8_m1_200`` by 1.2 and the copy is a miss past the locked bound, which
+       fails the ``paths`` bench and ``make paths``. The rho5 half comes with the resistivity
+       study (``stress:*``).
    * - 2
      - The kit's grids stop short of the study. BUFx8 starts at 5.76 fF but drives 0.34 to
        2 fF on M1, and a 200 um metals 2-3 net at rho5 gives about 1.7 ns and 33.9 fF
@@ -52,8 +55,10 @@ First round
      - medium
      - ``set_input_transition 20`` on every input port.
      - ``test_sample_ports_constrained`` (every port of the 24 sample designs) and
-       ``test_launch_slew_is_input_transition`` (20 ps at the launch stage). The
-       playback half comes with path correlation (``oswirepath:spec:path_error``).
+       ``test_launch_slew_is_input_transition`` (20 ps at the launch stage).
+       ``test_deck_ramp_is_the_input_transition_over_0p8`` reads 25 ps in the deck of
+       ``path_R_2_m1_0p162``, ``test_launch_stage_agrees_with_sta`` holds its launch stage
+       within 0.5 ps, and every playback checks the ramp.
    * - 4
      - ``report_dcalc`` prints one block per arc of a pin pair, the default arc first with
        no ``when`` label (37.17 ps against the 30.23 ps that the path used for AOI22xp33 A1).
@@ -69,7 +74,10 @@ First round
      - high
      - The deck's ``.tran`` is rewritten to a 1 ps step with a 2 ps limit, and wires use 4
        to 20 pi sections.
-     - Comes with path correlation (``oswirepath:spec:path_deck``).
+     - ``test_rewrite_sets_transient_temperature_load_and_measures``, and
+       ``test_half_the_step_limit_moves_no_arrival`` (a 0.5 ps limit moves no arrival of
+       ``path_R_8_m1_200`` by more than 0.5%). ``make bench-paths``: the 12-stage 200 um
+       metals 2-3 path at rho5 took 15.6 CPU s, 0.26 of the 60 s budget.
    * - 6
      - Weak drivers at nominal resistance never cross within 200 um, and on M1 the wire delay
        depends on the receiver, so interpolation has no bracket.
@@ -135,15 +143,18 @@ Second round
      - high
      - A project test fails when ``signoff/pending`` names a spec row whose bench is
        configured.
-     - ``tests/test_pending.py``, with the ``spef`` bench configured and its row dropped.
+     - ``tests/test_pending.py``, with the ``spef`` and ``paths`` benches configured and
+       their rows dropped.
    * - 4
      - The rho4 gate saw only 0.162 and 200 um, while the wire matches a BUFx8 driver near
        18 um and an INVx1 driver near 140 um.
      - high
      - The CI sample adds 18.6 and 90.6 um, and the ``paths`` bench reads the full nominal
        results with their library digest.
-     - ``make timing`` in ``.ci/run`` times the sample at 0.162, 18.6, 90.6 and 200 um in both
-       layer groups. The gate comes with path correlation (``oswirepath:spec:path_error``).
+     - The ``paths`` bench plays back the 24 sample designs at 0.162, 18.6, 90.6 and 200 um in
+       both layer groups, takes the worst over them and the committed 240-path run, and fails
+       on another library digest (``test_committed_results_that_do_not_hold_fail``), an
+       off-table sample path or no judged path.
    * - 5
      - Shards by input pin would load the models three or four times per cell.
      - medium

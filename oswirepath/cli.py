@@ -332,7 +332,7 @@ def command_playback(args):
             failed.append(f"{path}: {error}")
             continue
         folder = Path(args.out) / args.scenario / result.design.name
-        pd.DataFrame([correlate.result_row(result, args.scenario, digest)]).to_csv(
+        pd.DataFrame([correlate.result_row(result, args.scenario, digest, playback.retried)]).to_csv(
             folder / "result.csv", index=False, float_format="%.6g")
         print(f"[{number}/{len(args.designs)}] {correlate.format_stages(result)}", flush=True)
         if args.of:
@@ -381,12 +381,13 @@ def command_paths_report(args):
         digest = digests.pop()
         top = path_report.worst(path_report.judged(frame))
         table = correlate.format_stages(correlate.read_compare(folder / top["design"]))
+        slews = path_report.receiving_slews([folder / name for name in args.designs])
     except (path_report.ReportError, correlate.CorrelateError) as error:
         raise SystemExit(f"oswirepath paths-report: {error}")
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     path_report.write_csv(frame, out / "paths_nominal.csv", path_report.stamp(args.run_name, digest))
-    (out / "paths_nominal.rst").write_text(path_report.report_text(frame, args.run_name, digest, bound, table))
+    (out / "paths_nominal.rst").write_text(path_report.report_text(frame, slews, args.run_name, digest, bound, table))
     path_report.plot(frame, out / "paths_nominal.png", args.run_name)
     print(table)
     missed = path_report.misses(frame, bound)
@@ -410,8 +411,8 @@ def command_figures_report(args):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     rows = pd.concat([frame.assign(figure=figure) for figure, frame in frames.items()], ignore_index=True)
-    path_report.write_csv(rows[["figure", "design", "group", "length_um", "sta_ps", "spice_ps", "error_pct",
-                                "off_table"]], out / "pin_figure_paths.csv",
+    path_report.write_csv(rows[["figure", "flavour", "seed", "design", "group", "length_um", "sta_ps", "spice_ps",
+                                "error_pct", "slew_error_worst_pct", "off_table"]], out / "pin_figure_paths.csv",
                           path_report.figure_stamp(args.run_name, digest, chosen))
     (out / "pin_figure_paths.rst").write_text(path_report.figures_text(frames, args.run_name, digest, chosen))
     print(f"pin figure on the path sample: {chosen}; the library writes {pincapmod.WRITTEN_FIGURE}")
@@ -458,6 +459,8 @@ def command_paths_bench(args):
     # the committed nominal run counts when it was made with these libraries and this pin figure
     try:
         run, committed = path_report.committed_for(Path(args.committed), digest)
+        path_report.check_complete(committed, designmod.set_names(designmod.read_set(Path(args.set))),
+                                   str(args.committed))
         gated = path_report.judged(committed)
         errors += [(abs(value), name) for value, name in zip(gated["error_pct"], gated["design"])]
         print(f"committed nominal run {run}: {len(gated)} of {len(committed)} paths judged", flush=True)
@@ -467,7 +470,9 @@ def command_paths_bench(args):
             failures.append(f"{args.figures} judged pin figures {figures_digest}, the library holds {current}")
         if chosen != pincapmod.WRITTEN_FIGURE:
             failures.append(f"{args.figures} chose {chosen}, the library writes {pincapmod.WRITTEN_FIGURE}")
-    except (path_report.ReportError, pinstudy.StudyError) as error:
+        path_report.check_held_out(path_report.figure_chains(Path(args.figures)),
+                                   {designmod.chain_of(design_name(path)) for path in args.designs}, str(args.figures))
+    except (path_report.ReportError, pinstudy.StudyError, designmod.DesignError) as error:
         failures.append(str(error))
 
     if not errors:
@@ -645,6 +650,7 @@ def main(argv=None):
     paths_bench.add_argument("--cells", default="lib/cells")
     paths_bench.add_argument("--committed", default="doc/results/paths_nominal.csv")
     paths_bench.add_argument("--figures", default="doc/results/pin_figure_paths.csv")
+    paths_bench.add_argument("--set", default="designs/set.toml")
     paths_bench.add_argument("--out", help="work folder (default: $SIGNOFF_DIR)")
     paths_bench.set_defaults(run=command_paths_bench)
 

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import re
 import shutil
 import subprocess
@@ -35,6 +36,17 @@ def pending_rows(path: Path) -> dict[str, str]:
             key, _, reason = line.strip().partition(" ")
             rows[key] = reason.strip()
     return rows
+
+
+def finite_number(text: str, where: str, error=ValueError) -> float:
+    """A finite number read from a tool's output; anything else raises the caller's error."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: {text!r} is not a finite number")
+    return value
 
 
 class ToolWarning(ToolError):

@@ -3,6 +3,9 @@
 .include "{{ cells }}"
 .temp {{ temp }}
 .option klu
+{% if gear %}
+.option method=gear
+{% endif %}
 
 * supplies
 vvdd vdd 0 {{ vdd }}

@@ -24,14 +24,6 @@ VDD = 0.7
 
 
 @pytest.fixture(scope="module")
-def kit():
-    try:
-        return kitmod.find_kit("asap7")
-    except kitmod.KitError as error:
-        pytest.fail(f"the kit is needed: {error}")
-
-
-@pytest.fixture(scope="module")
 def rc(kit):
     return read_rc(kit.setrc)
 

@@ -25,14 +25,6 @@ BOUND = path_report.spec_bound("path_error", ROOT / "signoff" / "oswirepath.limi
 
 
 @pytest.fixture(scope="module")
-def kit():
-    try:
-        return kitmod.find_kit("asap7")
-    except kitmod.KitError as error:
-        pytest.fail(f"the kit is needed: {error}")
-
-
-@pytest.fixture(scope="module")
 def setup(kit, tmp_path_factory):
     folder = tmp_path_factory.mktemp("paths")
     flavour_library("R", folder / "lib")
@@ -161,8 +153,11 @@ def test_rewrite_sets_transient_temperature_load_and_measures(setup, four):
     assert ".tran 1p 401p 0 2p" in text and ".temp 25" in text and ".option klu" in text
     assert "cport_load out 0 0.72f" in text and ".print" not in text
     measures = [line for line in text.splitlines() if line.startswith(".meas")]
-    assert len(measures) == len(timing.points)
-    assert all(f"v({point.pin})=0.35 {point.edge}=1" in line for point, line in zip(timing.points, measures))
+    assert len(measures) == 3 * len(timing.points)
+    for point, (half, early, late) in zip(timing.points, zip(measures[0::3], measures[1::3], measures[2::3])):
+        first, second = ("0.07", "0.63") if point.edge == "rise" else ("0.63", "0.07")
+        assert f"v({point.pin})=0.35 {point.edge}=1" in half
+        assert f"v({point.pin})={first} {point.edge}=1" in early and f"v({point.pin})={second} {point.edge}=1" in late
     with pytest.raises(PlaybackError, match="one .tran"):
         pathsim.rewrite(deck + ".tran 1p 2p\n", timing.points, timing.design, 0.7, 25.0, 100.0)
 
@@ -179,7 +174,7 @@ def test_ramp_other_than_the_transition_fails(ramp, match):
 # the comparison (review finding 1)
 
 def stage(number: int, sta: float, spice: float) -> StageCompare:
-    return StageCompare(number, f"s{number}", "INVx1_ASAP7_75t_R", "A->Y", "default", "rise", 20.0, 0.5,
+    return StageCompare(number, f"s{number}", "INVx1_ASAP7_75t_R", "A->Y", "default", "rise", 20.0, 20.0, 0.0, 0.5,
                         sta, sta, 0.0, spice, 0.0, sta - spice, 0.0, sta, spice, (sta - spice) / spice * 100, "")
 
 
@@ -209,9 +204,9 @@ def test_one_spice_delay_scaled_by_1p2_misses_the_gate(long_m1):
     names = list(arrivals)
     for pin in names[names.index("s2/Y"):]:
         arrivals[pin] += extra
-    scaled = correlate.compare(timing, arrivals)
+    scaled = correlate.compare(timing, arrivals, playback.slews)
     assert scaled.stages[1].spice_gate_ps == pytest.approx(1.2 * result.stages[1].spice_gate_ps)
-    row = correlate.result_row(scaled, "rho4", "0" * 16)
+    row = correlate.result_row(scaled, "rho4", "0" * 16, False)
     copied = pd.DataFrame([row, {**row, "design": "copy", "spice_ps": 1.2 * row["spice_ps"],
                                  "error_pct": correlate.path_error_pct(row["sta_ps"], 1.2 * row["spice_ps"])}])
     missed = path_report.misses(path_report.check_rows(copied, "copy"), BOUND)
@@ -223,7 +218,7 @@ def test_compare_without_a_spice_arrival_fails(long_m1):
     arrivals = dict(playback.arrivals)
     del arrivals["s4/B"]
     with pytest.raises(CorrelateError, match="no SPICE arrival at s4/B"):
-        correlate.compare(timing, arrivals)
+        correlate.compare(timing, arrivals, playback.slews)
 
 
 # the gate and the committed results
@@ -235,7 +230,8 @@ def frame(errors, digest="0123456789abcdef", off=None):
         rows.append({"flavour": "R", "design": f"d{index}", "seed": index, "stages": 4, "group": "m1",
                      "length_um": 0.162, "scenario": "rho4", "sta_ps": spice * (1 + error / 100), "spice_ps": spice,
                      "error_pct": error, "worst_stage": "1 INVx1_ASAP7_75t_R A->Y", "worst_stage_error_ps": 0.1,
-                     "off_table": (off or {}).get(index, ""), "library_digest": digest})
+                     "slew_error_worst_pct": -5.0, "off_table": (off or {}).get(index, ""), "retried": 0,
+                     "library_digest": digest})
     return pd.DataFrame(rows, columns=correlate.RESULT_COLUMNS)
 
 
@@ -351,3 +347,85 @@ def test_garbled_design_set_fails(tmp_path, text, match):
     path.write_text(text)
     with pytest.raises(designmod.DesignError, match=match):
         designmod.read_set(path)
+
+
+@pytest.mark.ngspice
+def test_negative_stage_delay_is_judged_over_its_size(long_m1):
+    _, playback, timing = long_m1
+    arrivals = dict(playback.arrivals)
+    # a slow ramp into the receiver lets its output cross 50% before its input
+    arrivals["s7/Y"] = arrivals["out"] = arrivals["s7/A"] - 2.0
+    last = correlate.compare(timing, arrivals, playback.slews).stages[-1]
+    assert last.spice_stage_ps == pytest.approx(-2.0)
+    assert last.stage_error_pct == pytest.approx((last.sta_stage_ps + 2.0) / 2.0 * 100)
+
+
+# slews at the pins
+
+def test_slew_runs_between_the_thresholds_in_the_edge_order():
+    output = ("early0 = 2.5e-12\nlate0 = 2.25e-11\nearly1 = 3.0e-12\nlate1 = 2.3e-11\n"
+              "early2 = 1.8e-11\nlate2 = 2.9e-11\nearly3 = 1.9e-11\nlate3 = 3.0e-11\n")
+    slews = pathsim.parse_slews(output, points(), "deck")
+    assert slews == pytest.approx({"in": 20.0, "s1/A": 20.0, "s1/Y": 11.0, "out": 11.0})
+
+
+@pytest.mark.parametrize("output, match", [
+    ("early0 = 2.5e-12\nlate0 = 2.25e-11\nearly1 = 3.0e-12\nlate1 = 2.3e-11\nearly2 = 1.8e-11\n"
+     "early3 = 1.9e-11\nlate3 = 3.0e-11\n", "no fall late slew threshold measured at s1/Y"),
+    ("early0 = 2.5e-12\nlate0 = 2.25e-11\nearly1 = 3.0e-12\nlate1 = 2.3e-11\nearly2 = 2.9e-11\n"
+     "late2 = 1.8e-11\nearly3 = 1.9e-11\nlate3 = 3.0e-11\n", "cross out of order"),
+], ids=["missing", "out of order"])
+def test_missing_or_reversed_slew_fails(output, match):
+    with pytest.raises(PlaybackError, match=match):
+        pathsim.parse_slews(output, points(), "deck")
+
+
+@pytest.mark.ngspice
+def test_slew_error_by_hand(long_m1):
+    result, playback, timing = long_m1
+    fourth = result.stages[3]
+    spice = playback.slews["s4/B"]
+    assert fourth.spice_input_slew_ps == pytest.approx(spice)
+    assert fourth.slew_error_pct == pytest.approx((fourth.input_slew_ps - spice) / spice * 100)
+    assert result.slew_error_worst_pct == max((row.slew_error_pct for row in result.stages[1:]), key=abs)
+
+
+# the nominal run is the whole set, and the figure was chosen off the sample
+
+def test_committed_run_holds_exactly_the_set():
+    names = designmod.set_names(designmod.read_set(ROOT / "designs" / "set.toml"))
+    rows = frame([1.0] * 3)
+    rows["design"] = names[:3]
+    path_report.check_complete(rows, names[:3], "run")
+    with pytest.raises(path_report.ReportError, match="lacking"):
+        path_report.check_complete(rows.iloc[1:], names[:3], "run")
+    with pytest.raises(path_report.ReportError, match="not in the set"):
+        path_report.check_complete(rows, names[:2], "run")
+
+
+def test_committed_nominal_run_is_the_set():
+    _, _, rows = path_report.read_committed(ROOT / "doc" / "results" / "paths_nominal.csv")
+    path_report.check_complete(rows, designmod.set_names(designmod.read_set(ROOT / "designs" / "set.toml")), "run")
+
+
+def test_figure_chosen_on_the_sample_fails():
+    path_report.check_held_out({("R", 1), ("L", 2)}, {("R", 8), ("L", 7)}, "choice")
+    with pytest.raises(path_report.ReportError, match="sample's chains"):
+        path_report.check_held_out({("R", 1), ("R", 8)}, {("R", 8), ("L", 7)}, "choice")
+
+
+def test_committed_figure_choice_is_held_out_from_the_sample():
+    sample = {designmod.chain_of(path.stem) for path in (CASES / "designs").glob("*.toml")}
+    assert len(sample) == 3
+    path_report.check_held_out(path_report.figure_chains(ROOT / "doc" / "results" / "pin_figure_paths.csv"),
+                               sample, "choice")
+
+
+@pytest.mark.parametrize("name, chain", [("path_SL_3_m2m3_90p6", ("SL", 3)), ("path_R_12_m1_0p162", ("R", 12))])
+def test_chain_of_a_design_name(name, chain):
+    assert designmod.chain_of(name) == chain
+
+
+def test_chain_of_another_name_fails():
+    with pytest.raises(designmod.DesignError, match="not the name"):
+        designmod.chain_of("xor_states_R")

@@ -23,7 +23,8 @@ from .sta import PathDeck, Timing, TimingError
 from .wires import WireError, WireRC, scenario
 
 RESULT_COLUMNS = ("flavour", "design", "seed", "stages", "group", "length_um", "scenario", "sta_ps", "spice_ps",
-                  "error_pct", "worst_stage", "worst_stage_error_ps", "off_table", "library_digest")
+                  "error_pct", "worst_stage", "worst_stage_error_ps", "slew_error_worst_pct", "off_table", "retried",
+                  "library_digest")
 
 
 class CorrelateError(Exception):
@@ -39,6 +40,8 @@ class StageCompare:
     when: str
     edge: str
     input_slew_ps: float
+    spice_input_slew_ps: float
+    slew_error_pct: float
     load_ff: float
     sta_gate_ps: float
     dcalc_ps: float
@@ -72,6 +75,11 @@ class PathCompare:
     def worst_stage(self) -> StageCompare:
         return worst_stage(self.stages)
 
+    @property
+    def slew_error_worst_pct(self) -> float:
+        """The slew error of largest size at the receiving pins, which the launch ramp leaves out."""
+        return max((row.slew_error_pct for row in self.stages[1:]), key=abs, default=0.0)
+
 
 def path_error_pct(sta_ps: float, spice_ps: float) -> float:
     if not (math.isfinite(sta_ps) and math.isfinite(spice_ps)) or spice_ps <= 0:
@@ -86,13 +94,13 @@ def worst_stage(rows: list[StageCompare]) -> StageCompare:
     return max(rows, key=lambda row: abs(row.sta_stage_ps - row.spice_stage_ps))
 
 
-def compare(timing: Timing, arrivals: dict[str, float]) -> PathCompare:
+def compare(timing: Timing, arrivals: dict[str, float], slews: dict[str, float]) -> PathCompare:
     """Each stage's STA and SPICE delays. A gate runs from its input pin to its output pin, a wire
     from the driver pin to the receiver pin, and a stage from its input pin to the next input pin."""
     design = timing.design
     start = timing.points[0].arrival_ps
     sta = {point.pin: point.arrival_ps - start for point in timing.points}
-    missing = [pin for pin in sta if pin not in arrivals]
+    missing = [pin for pin in sta if pin not in arrivals or pin not in slews]
     if missing:
         raise CorrelateError(f"{design.name}: no SPICE arrival at {', '.join(missing)}")
 
@@ -104,12 +112,15 @@ def compare(timing: Timing, arrivals: dict[str, float]) -> PathCompare:
         spice_gate = arrivals[pin_out] - arrivals[pin_in]
         spice_wire = arrivals[receiver] - arrivals[pin_out]
         sta_stage, spice_stage = sta[receiver] - sta[pin_in], spice_gate + spice_wire
-        if spice_stage <= 0:
-            raise CorrelateError(f"{design.name} stage {index + 1}: SPICE stage delay {spice_stage:.4f} ps")
+        # a slow ramp into a light load can cross 50% at the output before the input, so a stage
+        # delay may be negative; its error is taken over its size
+        if spice_stage == 0.0:
+            raise CorrelateError(f"{design.name} stage {index + 1}: SPICE stage delay is zero")
+        spice_slew = slews[pin_in]
         rows.append(StageCompare(
             row.stage, row.instance, row.cell, f"{row.input}->{row.output}", row.when, row.edge, row.input_slew_ps,
-            row.load_ff, row.gate_ps, row.dcalc_ps, row.wire_ps, spice_gate, spice_wire, row.gate_ps - spice_gate,
-            row.wire_ps - spice_wire, sta_stage, spice_stage, (sta_stage - spice_stage) / spice_stage * 100.0,
+            spice_slew, (row.input_slew_ps - spice_slew) / spice_slew * 100.0, row.load_ff, row.gate_ps, row.dcalc_ps, row.wire_ps, spice_gate, spice_wire, row.gate_ps - spice_gate,
+            row.wire_ps - spice_wire, sta_stage, spice_stage, (sta_stage - spice_stage) / abs(spice_stage) * 100.0,
             row.off_table))
     return PathCompare(design, rows, sta[OUTPUT_PORT] - sta[INPUT_PORT], arrivals[OUTPUT_PORT] - arrivals[INPUT_PORT])
 
@@ -126,7 +137,7 @@ def library_digest(libraries: Path) -> str:
     return digest.hexdigest()[:16]
 
 
-def result_row(result: PathCompare, scenario_name: str, digest: str) -> dict:
+def result_row(result: PathCompare, scenario_name: str, digest: str, retried: bool) -> dict:
     design = result.design
     worst = result.worst_stage
     return {"flavour": design.flavour, "design": design.name, "seed": design.seed, "stages": len(design.stages),
@@ -134,17 +145,18 @@ def result_row(result: PathCompare, scenario_name: str, digest: str) -> dict:
             "sta_ps": result.sta_ps, "spice_ps": result.spice_ps, "error_pct": result.error_pct,
             "worst_stage": f"{worst.stage} {worst.cell} {worst.arc}",
             "worst_stage_error_ps": worst.sta_stage_ps - worst.spice_stage_ps,
-            "off_table": result.off_table, "library_digest": digest}
+            "slew_error_worst_pct": result.slew_error_worst_pct, "off_table": result.off_table,
+            "retried": int(retried), "library_digest": digest}
 
 
 def format_stages(result: PathCompare) -> str:
     lines = [f"{result.design.name}: STA {result.sta_ps:.3f} ps, SPICE {result.spice_ps:.3f} ps, "
              f"error {result.error_pct:+.2f}%",
-             f"{'stage':>5} {'cell':24} {'arc':8} {'edge':4} {'slew ps':>8} {'gate STA':>9} {'dcalc':>8} "
-             f"{'SPICE':>8} {'wire STA':>9} {'SPICE':>8} {'stage %':>8}  off-table"]
+             f"{'stage':>5} {'cell':24} {'arc':8} {'edge':4} {'slew STA':>8} {'SPICE':>8} {'gate STA':>9} "
+             f"{'dcalc':>8} {'SPICE':>8} {'wire STA':>9} {'SPICE':>8} {'stage %':>8}  off-table"]
     for row in result.stages:
         lines.append(f"{row.stage:>5} {row.cell:24} {row.arc:8} {row.edge:4} {row.input_slew_ps:8.3f} "
-                     f"{row.sta_gate_ps:9.3f} {row.dcalc_ps:8.3f} {row.spice_gate_ps:8.3f} {row.sta_wire_ps:9.3f} "
+                     f"{row.spice_input_slew_ps:8.3f} {row.sta_gate_ps:9.3f} {row.dcalc_ps:8.3f} {row.spice_gate_ps:8.3f} {row.sta_wire_ps:9.3f} "
                      f"{row.spice_wire_ps:8.3f} {row.stage_error_pct:+8.2f}  {row.off_table or '-'}")
     return "\n".join(lines)
 
@@ -167,9 +179,12 @@ def play_one(path: Path, scenario_name: str, libraries: Path, cells: Path, flat:
                           rc, scenario(scenario_name))
         deck = PathDeck((folder / "path").resolve(), Path(flat[design.flavour]).resolve(), kit.models().resolve())
         timing = stamod.time_design(design, library, files["verilog"], files["sdc"], spef, folder, cells, deck)
+        shares = (header.slew_lower_threshold_pct_rise / 100.0, header.slew_upper_threshold_pct_rise / 100.0)
+        if shares != (header.slew_lower_threshold_pct_fall / 100.0, header.slew_upper_threshold_pct_fall / 100.0):
+            raise CorrelateError(f"{library}: rise and fall slew thresholds differ")
         playback = pathsim.play(deck.deck, deck.cells, timing.points, design, header.voltage, header.temperature,
-                                timing.arrival_ps, folder / "spice", kit.osdi, log)
-        result = compare(timing, playback.arrivals)
+                                timing.arrival_ps, folder / "spice", kit.osdi, log, slew_shares=shares)
+        result = compare(timing, playback.arrivals, playback.slews)
     except (DesignError, TimingError, WireError, HeaderError, PlaybackError) as error:
         raise CorrelateError(str(error)) from None
     pd.DataFrame([asdict(row) for row in result.stages]).to_csv(folder / "correlation.csv", index=False,
@@ -201,12 +216,16 @@ def deck_crosscheck(timing: Timing, playback: pathsim.Playback, flat: Path, rc: 
     design = timing.design
     first, last = timing.points[0], timing.points[-1]
     measures = [("arrival0", first.pin, first.edge), ("arrival1", last.pin, last.edge)]
+    # our deck runs as the playback ran, with Gear and half the limit where the playback needed them
+    def deck_for(limit: float, gear: bool) -> str:
+        return owndeck.deck_text(design, Path(flat).resolve(), kit.models(), rc, scenario(scenario_name),
+                                 playback.vdd, playback.temp_c, first.edge, first.slew_ps,
+                                 pathsim.stop_ps(timing.arrival_ps), limit, measures, gear or playback.retried)
+
+    limit = pathsim.LIMIT_PS / 2 if playback.retried else pathsim.LIMIT_PS
     try:
-        text = owndeck.deck_text(design, Path(flat).resolve(), kit.models(), rc, scenario(scenario_name), playback.vdd,
-                                 playback.temp_c, first.edge, first.slew_ps, pathsim.stop_ps(timing.arrival_ps),
-                                 pathsim.LIMIT_PS, measures)
-        output = pathsim.run_deck(text, folder, "own", kit.osdi, f"{design.name} own deck")
-        arrival = pathsim.parse_arrivals(output, [first, last], f"{design.name} own deck")[last.pin]
+        run = pathsim.run_transient(deck_for, folder, "own", kit.osdi, f"{design.name} own deck", limit)
+        arrival = pathsim.parse_arrivals(run.output, [first, last], f"{design.name} own deck")[last.pin]
     except (owndeck.OwnDeckError, PlaybackError, WireError) as error:
         raise CorrelateError(str(error)) from None
     return arrival, abs(arrival - playback.arrival_ps) / playback.arrival_ps * 100.0

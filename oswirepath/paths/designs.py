@@ -263,7 +263,7 @@ def draw(flavour: str, seed: int, library: Path, group: str, length_um: float,
         state = generator.choice(arc_states(facts.functions[output], output))
         chosen.append(Stage(f"s{index + 1}", cell, state.pin, output, state.side, state.sense))
     wires = tuple(WireSpec(f"n{index + 1}", group, length_um) for index in range(count - 1))
-    name = f"path_{flavour}_{seed}_{group}_{length_label(length_um)}"
+    name = design_name(flavour, seed, group, length_um)
     return Design(name, flavour, seed, output_load_ff, tuple(chosen), wires)
 
 
@@ -427,6 +427,28 @@ def draw_set(chains: list[Chain], libraries: Path, groups=None, lengths=LENGTHS_
     return [draw(chain.flavour, chain.seed, flavour_library(libraries, chain.flavour), group, length,
                  chain.stages)
             for chain in chains for group in (groups or GROUPS) for length in lengths]
+
+
+def design_name(flavour: str, seed: int, group: str, length_um: float) -> str:
+    return f"path_{flavour}_{seed}_{group}_{length_label(length_um)}"
+
+
+_NAME = re.compile(r"^path_(" + "|".join(kitmod.FLAVOURS) + r")_(\d+)_")
+
+
+def chain_of(name: str) -> tuple[str, int]:
+    """The flavour and seed that a drawn design's name carries."""
+    match = _NAME.match(name)
+    if match is None:
+        raise DesignError(f"{name!r} is not the name of a drawn design")
+    return match.group(1), int(match.group(2))
+
+
+def set_names(chains: list[Chain], lengths=LENGTHS_UM) -> list[str]:
+    """The name of every design of the set, with no library needed."""
+    from .wires import GROUPS
+    return [design_name(chain.flavour, chain.seed, group, length)
+            for chain in chains for group in GROUPS for length in lengths]
 
 
 def command_words(design: Design, stages: int | None) -> str:

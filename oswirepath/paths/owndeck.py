@@ -79,7 +79,7 @@ def _instance(stage: Stage, ports: list[str], flat_file: Path) -> tuple[list[str
 
 def deck_text(design: Design, flat_file: Path, models: Path, rc: WireRC, scenario: Scenario, vdd: float,
               temp_c: float, start_edge: str, transition_ps: float, stop_ps: float, limit_ps: float,
-              measures: list[tuple[str, str, str]]) -> str:
+              measures: list[tuple[str, str, str]], gear: bool = False) -> str:
     """measures: (measurement name, pin as OpenSTA names it e.g. 's3/A2', 'in' or 'out', edge 'rise'|'fall')"""
     if start_edge not in EDGES:
         raise OwnDeckError(f"{design.name}: start edge {start_edge!r} is not one of {', '.join(EDGES)}")
@@ -125,4 +125,4 @@ def deck_text(design: Design, flat_file: Path, models: Path, rc: WireRC, scenari
         ramp_from=low, ramp_to=high, ramp_ps=_number(transition_ps / SLEW_SPAN), start_edge=start_edge,
         launch=pin_node(f"{first.instance}/{first.input}"), capture=pin_node(f"{last.instance}/{last.output}"),
         load=_number(design.output_load_ff * 1e-15), sources=sources, instances=instances, nets=nets,
-        measures=lines, half=_number(vdd / 2), stop=_number(stop_ps), limit=_number(limit_ps))
+        measures=lines, half=_number(vdd / 2), stop=_number(stop_ps), limit=_number(limit_ps), gear=gear)

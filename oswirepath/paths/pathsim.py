@@ -12,6 +12,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..tools import finite_number
 from .designs import INPUT_PORT, OUTPUT_PORT, Design
 from .sta import Point
 
@@ -30,7 +31,8 @@ _PRINT = re.compile(r"^\.print\s.*$", re.MULTILINE | re.IGNORECASE)
 _END = re.compile(r"^\.end\s*$", re.MULTILINE | re.IGNORECASE)
 _SOURCE = re.compile(r"^v\S*\s+" + INPUT_PORT + r"\s+0\s+pwl\(\s*\n((?:\+.*\n)+?)\+\)", re.MULTILINE | re.IGNORECASE)
 _PAIR = re.compile(r"^\+\s*(\S+)\s+(\S+)\s*$")
-_MEASURE = re.compile(r"^\s*(arrival\d+)\s*=\s*(\S+)", re.MULTILINE)
+_MEASURE = re.compile(r"^\s*((arrival|early|late)(\d+))\s*=\s*(\S+)", re.MULTILINE)
+SLEW_SHARES = (0.1, 0.9)
 
 
 class PlaybackError(Exception):
@@ -39,9 +41,11 @@ class PlaybackError(Exception):
 
 @dataclass(frozen=True)
 class Playback:
-    """SPICE arrivals in ps at every pin of the path, from the input port's 50% crossing."""
+    """SPICE arrivals in ps at every pin of the path, from the input port's 50% crossing, and the
+    slew at every pin."""
 
     arrivals: dict[str, float]
+    slews: dict[str, float]
     runs: int
     cpu_s: float
     retried: bool
@@ -54,13 +58,7 @@ class Playback:
 
 
 def _number(text: str, where: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise PlaybackError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise PlaybackError(f"{where}: {text!r} is not a finite number")
-    return value
+    return finite_number(text, where, PlaybackError)
 
 
 def input_ramp(text: str, where: str) -> list[tuple[float, float]]:
@@ -126,8 +124,9 @@ def stop_ps(arrival_ps: float) -> float:
 
 
 def rewrite(text: str, points: list[Point], design: Design, vdd: float, temp_c: float, arrival_ps: float,
-            limit_ps: float = LIMIT_PS, gear: bool = False) -> str:
-    """The deck with our transient, temperature, solver, port load and one measurement per path pin."""
+            limit_ps: float = LIMIT_PS, gear: bool = False, slew_shares: tuple[float, float] = SLEW_SHARES) -> str:
+    """The deck with our transient, temperature, solver and port load, and at every path pin the
+    50% crossing and the two slew thresholds in the edge STA reported."""
     where = design.name
     if len(_TRAN.findall(text)) != 1 or len(_END.findall(text)) != 1:
         raise PlaybackError(f"{where}: the deck needs one .tran and one .end")
@@ -142,29 +141,50 @@ def rewrite(text: str, points: list[Point], design: Design, vdd: float, temp_c: 
              f"cport_load {OUTPUT_PORT} 0 {design.output_load_ff!r}f"]
     text = _TRAN.sub("\n".join(head), text)
     text = _PRINT.sub("", text)
-    measures = [f".meas tran arrival{index} when v({point.pin})={vdd / 2:g} {point.edge}=1"
-                for index, point in enumerate(points)]
+    measures = []
+    for index, point in enumerate(points):
+        first, second = slew_shares if point.edge == "rise" else slew_shares[::-1]
+        measures += [f".meas tran arrival{index} when v({point.pin})={vdd / 2:g} {point.edge}=1",
+                     f".meas tran early{index} when v({point.pin})={vdd * first:g} {point.edge}=1",
+                     f".meas tran late{index} when v({point.pin})={vdd * second:g} {point.edge}=1"]
     return _END.sub("\n".join(measures) + "\n.end", text)
 
 
-def parse_arrivals(output: str, points: list[Point], where: str) -> dict[str, float]:
-    """Arrival at each pin in ps from the input port's crossing; a missing or garbled one fails."""
-    found: dict[str, float] = {}
-    for name, value in _MEASURE.findall(output):
-        index = int(name[len("arrival"):])
+def _measured(output: str, points: list[Point], kind: str, where: str) -> list[float]:
+    """One measurement of each pin in ps; a missing, repeated or garbled one fails."""
+    found: dict[int, float] = {}
+    for name, found_kind, number, value in _MEASURE.findall(output):
+        if found_kind != kind:
+            continue
+        index = int(number)
         if index >= len(points):
             raise PlaybackError(f"{where}: measurement {name} names no pin of the path")
-        if name in found:
+        if index in found:
             raise PlaybackError(f"{where}: measurement {name} printed twice")
-        found[name] = _number(value, f"{where} arrival at {points[index].pin}") * 1e12
-    times = []
-    for index, point in enumerate(points):
-        if f"arrival{index}" not in found:
-            raise PlaybackError(f"{where}: no {point.edge} crossing measured at {point.pin}")
-        times.append(found[f"arrival{index}"])
+        found[index] = _number(value, f"{where} {kind} at {points[index].pin}") * 1e12
+    missing = [point for index, point in enumerate(points) if index not in found]
+    if missing:
+        what = "crossing" if kind == "arrival" else f"{kind} slew threshold"
+        raise PlaybackError(f"{where}: no {missing[0].edge} {what} measured at {missing[0].pin}")
+    return [found[index] for index in range(len(points))]
+
+
+def parse_arrivals(output: str, points: list[Point], where: str) -> dict[str, float]:
+    """Arrival at each pin in ps from the input port's crossing."""
     if points[0].pin != INPUT_PORT:
         raise PlaybackError(f"{where}: the path starts at {points[0].pin}, not at {INPUT_PORT}")
+    times = _measured(output, points, "arrival", where)
     return {point.pin: moment - times[0] for point, moment in zip(points, times)}
+
+
+def parse_slews(output: str, points: list[Point], where: str) -> dict[str, float]:
+    """Slew at each pin in ps, between the thresholds in the edge's order."""
+    early, late = _measured(output, points, "early", where), _measured(output, points, "late", where)
+    slews = {point.pin: second - first for point, first, second in zip(points, early, late)}
+    wrong = [pin for pin, slew in slews.items() if slew <= 0]
+    if wrong:
+        raise PlaybackError(f"{where}: the slew thresholds at {wrong[0]} cross out of order")
+    return slews
 
 
 def _run(deck: Path) -> tuple[str, int, float]:
@@ -181,52 +201,61 @@ def _run(deck: Path) -> tuple[str, int, float]:
     return output, done.returncode, cpu
 
 
-def run_deck(text: str, folder: Path, name: str, osdi: Path, where: str) -> str:
-    """Run one deck of ours in its own folder; an ngspice error or a numerical stop fails."""
+@dataclass(frozen=True)
+class Run:
+    output: str
+    runs: int
+    cpu_s: float
+    retried: bool
+
+
+def run_transient(deck_for, folder: Path, name: str, osdi: Path, where: str, limit_ps: float = LIMIT_PS,
+                  log=print) -> Run:
+    """Run the deck that deck_for(limit_ps, gear) writes, in its own folder. A numerical stop runs
+    once more with Gear and half the limit, and the retry is logged; an ngspice error or a second
+    stop fails."""
     if shutil.which("ngspice") is None:
         raise PlaybackError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\n")
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    output, status, _ = _run(path)
-    if status != 0 or NUMERICAL_STOP in output.lower():
-        raise PlaybackError(f"{where}: ngspice failed on {path} (exit {status})")
-    return output
-
-
-def play(deck: Path, subckt: Path, points: list[Point], design: Design, vdd: float, temp_c: float,
-         arrival_ps: float, folder: Path, osdi: Path, log=print, limit_ps: float = LIMIT_PS) -> Playback:
-    """Run the rewritten deck in its own folder; a numerical stop runs once more with Gear and half the limit."""
-    if shutil.which("ngspice") is None:
-        raise PlaybackError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\n")
-    text = Path(deck).read_text()
-    if Path(subckt).resolve() != (folder / Path(subckt).name).resolve():
-        shutil.copy(subckt, folder / Path(subckt).name)
 
     runs, cpu, retried = 0, 0.0, False
     for limit, gear in ((limit_ps, False), (limit_ps / 2, True)):
-        path = folder / ("playback_gear.sp" if gear else "playback.sp")
-        path.write_text(rewrite(text, points, design, vdd, temp_c, arrival_ps, limit, gear))
+        path = folder / (f"{name}_gear.sp" if gear else f"{name}.sp")
+        path.write_text(deck_for(limit, gear))
         output, status, seconds = _run(path)
         runs, cpu = runs + 1, cpu + seconds
         stopped = NUMERICAL_STOP in output.lower()
         if not (stopped and not gear):
             break
-        log(f"  {design.name}: ngspice stopped on a time step too small, run again with Gear and a "
+        log(f"  {where}: ngspice stopped on a time step too small, run again with Gear and a "
             f"{limit_ps / 2:g} ps limit")
         retried = True
 
     if status != 0 or stopped:
         first = next((line.strip() for line in output.splitlines() if NUMERICAL_STOP in line.lower()),
                      f"exit {status}")
-        raise PlaybackError(f"{design.name}: ngspice failed on {path}: {first}")
+        raise PlaybackError(f"{where}: ngspice failed on {path}: {first}")
     errors = [line.strip() for line in output.splitlines()
               if re.match(r"\s*error\b", line, re.IGNORECASE) and not re.match(r"\s*error: measure\b", line, re.IGNORECASE)]
     if errors:
-        raise PlaybackError(f"{design.name}: ngspice printed {errors[0]!r} on {path}")
-    return Playback(parse_arrivals(output, points, f"{design.name} ({path})"), runs, cpu, retried, vdd, temp_c)
+        raise PlaybackError(f"{where}: ngspice printed {errors[0]!r} on {path}")
+    return Run(output, runs, cpu, retried)
+
+
+def play(deck: Path, subckt: Path, points: list[Point], design: Design, vdd: float, temp_c: float,
+         arrival_ps: float, folder: Path, osdi: Path, log=print, limit_ps: float = LIMIT_PS,
+         slew_shares: tuple[float, float] = SLEW_SHARES) -> Playback:
+    """Run the rewritten deck in its own folder beside a copy of its subcircuits."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = Path(deck).read_text()
+    if Path(subckt).resolve() != (folder / Path(subckt).name).resolve():
+        shutil.copy(subckt, folder / Path(subckt).name)
+    run = run_transient(lambda limit, gear: rewrite(text, points, design, vdd, temp_c, arrival_ps, limit, gear,
+                                                    slew_shares),
+                        folder, "playback", osdi, design.name, limit_ps, log)
+    where = f"{design.name} ({folder})"
+    return Playback(parse_arrivals(run.output, points, where), parse_slews(run.output, points, where), run.runs,
+                    run.cpu_s, run.retried, vdd, temp_c)

@@ -57,11 +57,14 @@ def read_results(paths: list[Path]) -> pd.DataFrame:
 
 
 def check_rows(frame: pd.DataFrame, where: str) -> pd.DataFrame:
-    for column in ("length_um", "sta_ps", "spice_ps", "error_pct", "worst_stage_error_ps"):
+    for column in ("length_um", "sta_ps", "spice_ps", "error_pct", "worst_stage_error_ps", "slew_error_worst_pct",
+                   "retried"):
         values = pd.to_numeric(frame[column], errors="coerce")
         if values.isna().any() or not values.map(math.isfinite).all():
             raise ReportError(f"{where}: garbled {column} in {', '.join(frame.loc[values.isna(), 'design'])}")
         frame[column] = values
+    if not frame["retried"].isin([0, 1]).all():
+        raise ReportError(f"{where}: retried must be 0 or 1")
     if frame["design"].duplicated().any():
         raise ReportError(f"{where}: designs listed twice: {', '.join(frame.loc[frame['design'].duplicated(), 'design'])}")
     if (frame["spice_ps"] <= 0).any():
@@ -134,14 +137,50 @@ def committed_for(path: Path, digest: str) -> tuple[str, pd.DataFrame]:
     return run, frame
 
 
-def summary(frame: pd.DataFrame) -> list[list[str]]:
+def check_complete(frame: pd.DataFrame, expected: list[str], where: str) -> None:
+    """The committed run must hold exactly the designs of the set."""
+    lacking = sorted(set(expected) - set(frame["design"]))
+    extra = sorted(set(frame["design"]) - set(expected))
+    if lacking or extra:
+        raise ReportError(f"{where} holds {len(frame)} designs, the set {len(expected)}"
+                          + (f"; lacking {', '.join(lacking[:3])}" if lacking else "")
+                          + (f"; not in the set {', '.join(extra[:3])}" if extra else ""))
+
+
+def check_held_out(chosen_on: set[tuple[str, int]], sample: set[tuple[str, int]], where: str) -> None:
+    """The pin figure must have been chosen on chains that the gated sample does not use."""
+    shared = chosen_on & sample
+    if shared:
+        raise ReportError(f"{where} chose the figure on the sample's chains {sorted(shared)}")
+
+
+def summary(frame: pd.DataFrame, slews: pd.DataFrame) -> list[list[str]]:
+    """Per flavour and layer group: paths, off-table paths, Gear retries, the worst and median path
+    error, and the worst and median STA slew error at the receiving pins."""
     rows = []
     for (flavour, group), part in frame.groupby(["flavour", "group"], sort=False):
         gated = judged(part)
-        rows.append([flavour, group, str(len(part)), str(len(part) - len(gated)),
+        pins = slews[slews["design"].isin(part["design"])]["slew_error_pct"]
+        rows.append([flavour, group, str(len(part)), str(len(part) - len(gated)), str(int(part["retried"].sum())),
                      f"{worst(gated)['error_pct']:+.2f}" if not gated.empty else "-",
-                     f"{gated['error_pct'].abs().median():.2f}" if not gated.empty else "-"])
+                     f"{gated['error_pct'].abs().median():.2f}" if not gated.empty else "-",
+                     f"{pins.loc[pins.abs().idxmax()]:+.1f}" if not pins.empty else "-",
+                     f"{pins.median():+.1f}" if not pins.empty else "-"])
     return rows
+
+
+def receiving_slews(folders: list[Path]) -> pd.DataFrame:
+    """The slew error at every receiving pin (each stage's input but the launch stage's) of the designs."""
+    frames = []
+    for folder in folders:
+        try:
+            stages = pd.read_csv(Path(folder) / "correlation.csv")
+        except (OSError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
+            raise ReportError(f"{folder}: no stage table ({error})") from None
+        if "slew_error_pct" not in stages.columns or len(stages) < 2:
+            raise ReportError(f"{folder}: the stage table has no slew errors")
+        frames.append(pd.DataFrame({"design": Path(folder).name, "slew_error_pct": stages["slew_error_pct"][1:]}))
+    return pd.concat(frames, ignore_index=True)
 
 
 LINESTYLES = {"R": "-", "L": "--", "SL": ":"}
@@ -173,7 +212,8 @@ def plot(frame: pd.DataFrame, path: Path, run: str) -> None:
     figure.savefig(path, dpi=110)
 
 
-def report_text(frame: pd.DataFrame, run: str, digest: str, bound: float, stage_table: str) -> str:
+def report_text(frame: pd.DataFrame, slews: pd.DataFrame, run: str, digest: str, bound: float,
+                stage_table: str) -> str:
     gated = judged(frame)
     top = worst(gated)
     lines = [f".. {stamp(run, digest)[2:]}", "",
@@ -182,18 +222,21 @@ def report_text(frame: pd.DataFrame, run: str, digest: str, bound: float, stage_
              f"with write_path_spice and played it back in ngspice. The error is STA minus SPICE over SPICE, from "
              f"the input port to the output port. {len(frame) - len(gated)} paths have an off-table stage and are "
              f"not judged. The worst judged path is {top['design']} at {top['error_pct']:+.2f}%, against the "
-             f"specification's bound of {bound:g}%.", "",
-             *rst_table(["flavour", "group", "paths", "off-table", "worst %", "median size %"], summary(frame)),
+             f"specification's bound of {bound:g}%. Gear counts the playbacks that stopped on a time step too "
+             f"small and ran again with Gear and half the limit. The slew error is STA's input slew minus "
+             f"SPICE's (10 to 90%) over SPICE's, at every receiving pin.", "",
+             *rst_table(["flavour", "group", "paths", "off-table", "Gear", "worst %", "median size %",
+                         "slew worst %", "slew median %"], summary(frame, slews)),
              "Stage table of the worst path (ps; a stage runs from its input pin to the next input pin):", "",
              "::", ""]
     lines += ["   " + line for line in stage_table.splitlines()]
     lines += ["", ".. image:: paths_nominal.png", "", "Every path:", ""]
     rows = [[row["design"], f"{row['length_um']:g}", f"{row['sta_ps']:.2f}", f"{row['spice_ps']:.2f}",
              f"{row['error_pct']:+.2f}", row["worst_stage"], f"{row['worst_stage_error_ps']:+.2f}",
-             row["off_table"] or "-"]
+             f"{row['slew_error_worst_pct']:+.1f}", row["off_table"] or "-"]
             for row in frame.sort_values(["flavour", "seed", "group", "length_um"]).to_dict("records")]
     lines.extend(rst_table(["design", "length um", "STA ps", "SPICE ps", "error %", "worst stage",
-                            "its error ps", "off-table"], rows))
+                            "its error ps", "slew worst %", "off-table"], rows))
     return "\n".join(lines) + "\n"
 
 
@@ -214,6 +257,19 @@ def read_figure_choice(path: Path) -> tuple[str, str, str]:
     return match.group(1), match.group(2), match.group(3)
 
 
+def figure_chains(path: Path) -> set[tuple[str, int]]:
+    """The chains (flavour, seed) whose designs chose the pin figure."""
+    from io import StringIO
+    try:
+        lines = Path(path).read_text().splitlines()
+        frame = pd.read_csv(StringIO("\n".join(lines[1:])))
+    except (OSError, UnicodeDecodeError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
+        raise ReportError(f"{path}: cannot read ({error})") from None
+    if not {"flavour", "seed"} <= set(frame.columns) or frame.empty:
+        raise ReportError(f"{path}: no flavour and seed of the designs that chose the figure")
+    return {(str(flavour), int(seed)) for flavour, seed in zip(frame["flavour"], frame["seed"])}
+
+
 def choose_figure(frames: dict[str, pd.DataFrame]) -> str:
     """The figure whose library gives the smallest worst path error; a tie within the printed
     hundredth fails, because the sample could not tell them apart."""
@@ -229,11 +285,15 @@ def figures_text(frames: dict[str, pd.DataFrame], run: str, digest: str, chosen:
         for group in GROUPS:
             part = judged(frame[frame["group"] == group])
             rows.append([figure, group, str(len(part)), f"{worst(part)['error_pct']:+.2f}",
-                         f"{part['error_pct'].abs().median():.2f}", worst(part)["design"]])
+                         f"{part['error_pct'].abs().median():.2f}", worst(part)["design"],
+                         f"{part['slew_error_worst_pct'].abs().median():.1f}"])
     lines = [f".. {figure_stamp(run, digest, chosen)[2:]}", "",
              "Pin figure on paths", "===================", "",
-             f"Run {run} timed the CI sample of path designs at rho4 with each pin capacitance figure written as "
-             f"the library's capacitance and played every worst path back in ngspice. The library writes the "
-             f"figure with the smallest worst path error, **{chosen}**.", "",
-             *rst_table(["figure", "group", "paths", "worst %", "median size %", "worst path"], rows)]
+             f"Run {run} timed the designs of the nine chains of the design set that the CI sample does not "
+             f"use, at rho4, with each pin capacitance figure written as the library's capacitance, and played "
+             f"every worst path back in ngspice. The library writes the figure with the smallest worst path "
+             f"error, **{chosen}**. The CI sample's three chains took no part, so the paths bench judges the "
+             f"figure on paths it was not chosen on.", "",
+             *rst_table(["figure", "group", "paths", "worst %", "median size %", "worst path",
+                         "median of each path's worst slew error size %"], rows)]
     return "\n".join(lines) + "\n"

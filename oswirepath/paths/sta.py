@@ -2,14 +2,13 @@
 
 from __future__ import annotations
 
-import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .designs import INPUT_PORT, OUTPUT_PORT, Design, unused_outputs
 from ..cells.header import HeaderError, TimingGroup, read_timing_groups
-from ..tools import ToolError, ToolWarning, render, run_tool
+from ..tools import ToolError, ToolWarning, finite_number, render, run_tool
 
 MATCH_PS = 0.01
 SUM_PS = 0.01
@@ -136,13 +135,7 @@ class StageRow:
 
 
 def _number(text: str, where: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise TimingError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise TimingError(f"{where}: {text!r} is not a finite number")
-    return value
+    return finite_number(text, where, TimingError)
 
 
 def parse_points(text: str) -> list[Point]:
