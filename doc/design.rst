@@ -473,16 +473,32 @@ sample, by up to +15.6% (``path_SL_3_m1_200``) at rho4, past the 10% gate, and b
 the R and SL paths with almost no wire. The table's own stages into the real pin show why: over 0.162 um an
 AOI22xp33 R stage into XOR2xp5 R pin B took 15.43 ps in STA and 14.38 ps in ngspice, with an
 output slew of 31.96 against 24.82 ps, so the extra charge slows both the stage and the next one.
-``make pin-figures`` therefore times the 24 sample designs with each figure written and plays back
-every worst path. Run 7a8394a (``doc/results/pin_figure_paths.rst``) gave a worst error of +15.60%
-for ``full``, +13.39% for ``slew`` and +3.85% for ``delay`` (-3.17% on metal 1), so the library
-writes ``delay``, the charge up to the delay threshold over half the swing, which is the figure the
-driver's 50% crossing sees. The 240 paths of the nominal run confirm it (see `Path playback`_). The
-choice was made on the same sample that the ``paths`` bench judges, so the nominal run, whose 216
-other paths played no part in it, is the independent check. The comparison's page carries a digest
-of every pin figure, and the ``paths`` bench fails when the digest or the choice differs from the
-library's. Because ``delay`` is not the charge over the full swing, the sign-off configuration
-declares ``differs = {capacitance = ...}``, and our own second simulations hold the figure instead.
+``make pin-figures`` therefore times the designs of the nine chains of the design set that the CI
+sample does not use (180 designs) with each figure written and plays back every worst path. Run
+16025c7 (``doc/results/pin_figure_paths.rst``) gave a worst error of +19.34% for ``full``, +23.56%
+for ``slew`` and +9.03% for ``delay`` on metal 1, and +10.18%, +13.81% and +4.73% on metals 2-3, so
+the library writes ``delay``, the charge up to the delay threshold over half the swing, which is
+the figure the driver's 50% crossing sees. The sample's three chains took no part in the choice, so
+the ``paths`` bench judges the figure on 60 paths it was not chosen on, where its worst error is
++3.85% (``path_R_8_m2m3_200``). A first comparison on the 24 sample paths themselves chose
+``delay`` as well, but ranked ``full`` and ``slew`` the other way round (+15.60% and +13.39%), which
+is why the choice moved off the sample. The comparison's page carries a digest of every pin figure
+and lists its chains, and the ``paths`` bench fails when the digest or the choice differs from the
+library's or when a chain is the sample's. Because ``delay`` is not the charge over the full swing,
+the sign-off configuration declares ``differs = {capacitance = ...}``, and our own second
+simulations hold the figure instead.
+
+The price is the slew. OpenSTA also takes the pin capacitance for the slew at the receiving pin,
+and with ``delay`` its slews there fall short of ngspice's: in the nominal run the median error
+at the receiving pins is -9.8% to -13.1% on metal 1 and -3.3% to -4.5% on metals 2-3, and the
+worst -44.1%. The arrivals hold because a stage's delay follows the charge that its driver sees
+up to its 50% point, while the charge after it, which sets the tail of the pin's edge and so its
+10 to 90% slew, is left out. A stage's slew, and with it the split of its delay between gate and
+wire, is therefore less trustworthy than the path arrival. No figure meets the path gate and the
+slews together: with ``full`` the tenth review round measured a median slew error of -2.1% on
+metal 1, but its paths miss the gate by up to 9.3 points. CCS receiver capacitances, which keep
+the two apart, are not in our libraries.
+
 Each capacitance range runs from the smallest figure up to the written one, so it collapses to
 the written value on every pin but one edge, XOR2xp5 SL pin B rise, where ``delay`` (0.9018 fF)
 lies just above ``full`` (0.8990 fF).
@@ -1062,41 +1078,50 @@ Our own deck of a design (``oswirepath.paths.owndeck``, ``templates/path.sp``) w
 circuit from the description: the flat subcircuits, every SPEF ladder as R and C elements, the
 same ramp, load and transient. The ``paths`` bench plays ``path_SL_3_m2m3_18p6`` (12 stages over
 metals 2-3, with FAx1's spare output bare) through both decks and prints their difference as
-``deck_crosscheck_pct``. It was 0.0018% (384.334 against 384.341 ps), against the bound of 1%.
+``deck_crosscheck_pct``. It was 0.0039% (384.326 against 384.341 ps), against the bound of 1%. Our
+deck runs with the method and step limit that its playback needed. At this design's stop time of
+974 ps our deck, unlike the playback, stopped on "timestep too small" at the very end of the run,
+so it took the Gear retry.
 
 The design set (``designs/set.toml``) holds four chains per flavour, the CI sample's and the lowest
 seeds that put every cell kind of the flavour in the set (R 8, 1, 2, 3; L 7, 1, 2, 3; SL 3 with 12
 stages, 1, 2, 4), each at the ten study lengths in both layer groups, 240 designs. ``make -j8 paths``
-plays every one back at rho4, one make target and folder per design, and writes
-``doc/results/paths_nominal.rst``, ``paths_nominal.csv`` (with a digest of the three libraries)
-and ``paths_nominal.png``. It fails when a path without an off-table stage misses the bound of
-the locked ``path_error`` row, which the report reads from the limits file. Run 7a8394a took 2 min
-5 s on 8 cores and 847 CPU s:
+plays every one back at rho4, one make target and folder per design, printing after each how
+many are done and left, and writes ``doc/results/paths_nominal.rst``, ``paths_nominal.csv`` (with
+a digest of the three libraries) and ``paths_nominal.png``. It fails when a path without an
+off-table stage misses the bound of the locked ``path_error`` row, which the report reads from the
+limits file. Each row says whether its playback needed the Gear retry, and the page gives the
+slew error at the receiving pins beside the path error. Run 16025c7 took 2 min 12 s on 8 cores and
+974 CPU s, and no playback needed the retry:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 16 26 26
+   :widths: 14 14 14 20 18 20
 
    * - Flavour
      - Group
      - Paths
      - Worst error
      - Median size
+     - Median slew error
    * - R
      - m1 / m2m3
      - 40 / 40
      - +5.77% / +4.73%
      - 2.26% / 2.20%
+     - -13.1% / -3.4%
    * - L
      - m1 / m2m3
      - 40 / 40
      - +7.46% / +4.52%
      - 2.26% / 2.36%
+     - -10.8% / -4.5%
    * - SL
      - m1 / m2m3
      - 40 / 40
      - +9.03% / +4.44%
      - 1.60% / 1.59%
+     - -9.8% / -3.3%
 
 No stage was off its table. The worst path, ``path_SL_1_m1_90p6`` at +9.03%, loses most on two
 stages that drive 90.6 um of metal 1 (an INVx1 at +12.97% and an AOI22xp33 A1->Y rise at +18.78%),
@@ -1106,8 +1131,8 @@ larger at 200 um than at 0.162 um, by 0.8 to 4.7 points, which is the resistive-
 
 The ``paths`` bench of the sign-off (``oswirepath paths-bench``) plays back the 24 sample designs
 at rho4 in its own folder, fails on a failed or off-table sample path, reads the committed nominal
-results and fails when their library digest is not that of ``build/lib``, checks the committed pin
-figure choice, and prints ``paths_judged``, ``path_error_worst_pct`` (the largest size of error
+results and fails when their library digest is not that of ``build/lib`` or when they do not hold
+exactly the designs of ``designs/set.toml``, checks the committed pin figure choice, and prints ``paths_judged``, ``path_error_worst_pct`` (the largest size of error
 over both sets) and ``deck_crosscheck_pct``, which the locked rows ``path_error`` and
 ``path_deck`` hold. ``make bench-paths`` plays back the plan's longest case, ``path_SL_3_m2m3_200``
 at rho5, and prints its CPU time against the 60 s budget: one transient, 15.6 CPU s, 0.26 of it.

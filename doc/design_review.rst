@@ -783,3 +783,87 @@ and reasoned the others from the code. Rows 10 and 11 came from runs before the 
      - high
      - The pin run is a transient of its own at 0.05 ps.
      - ``test_pin_run_is_its_own_transient_at_the_fine_step``, ``test_sense_edges_match_the_library``
+
+
+Tenth round: review of the path playback and the pin figure chosen on paths
+---------------------------------------------------------------------------
+
+One fresh reviewer read the playback change (``pathsim``, ``correlate``, ``owndeck``, ``report``,
+the ``paths`` bench, the Makefile and the committed results) against the plan on commit 0113ad3
+with the uncommitted tree, and hunted faults in three passes (ordinary operation, limits and
+errors, budgets). It reproduced rows 1, 2, 3, 4, 5 and 7 by running the project's code (among
+them 360 playbacks of the 180 designs outside the sample with ``full`` and ``slew`` written, and
+slews added to 330 decks) and reasoned row 6 from the code and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Our own deck of ``path_SL_3_m2m3_18p6`` stopped on "timestep too small" exactly at its
+       stop time (974 ps), and it had no retry, so the ``paths`` bench failed and sign-off gave
+       FAIL. The same stop at the end of the run caused every Gear retry seen, and the result rows
+       did not say which playbacks were retried.
+     - high
+     - One runner serves both decks and retries a numerical stop once with Gear and half the
+       limit. Our deck runs with the method and limit that its playback needed, and each result
+       row carries ``retried``.
+     - the ``paths`` bench in ``.ci/run``, ``test_our_own_deck_gives_the_same_output_arrival``
+   * - 2
+     - The pin figure was chosen on the 24 sample paths that the gate then judges. On the 180
+       paths of the nine other chains the reviewer got ``delay`` +9.03%, ``full`` +19.34% and
+       ``slew`` +23.56%, so the choice held, but ``full`` and ``slew`` swapped places and the
+       margin to the bound fell from 6.15 to 0.97 points.
+     - high
+     - ``make pin-figures`` chooses on the 180 designs of the nine chains that the sample does
+       not use, and the sample's three chains are held out. The committed choice lists its chains
+       and the ``paths`` bench fails when they meet the sample's.
+     - ``test_committed_figure_choice_is_held_out_from_the_sample``,
+       ``test_figure_chosen_on_the_sample_fails``
+   * - 3
+     - OpenSTA also takes the pin capacitance for the slew at the receiving pin. With ``delay``
+       written its slews there are short of ngspice's, by a median of -10.5% on metal 1 at rho4
+       and -17.7% at 90.6 to 200 um (worst -44.1%), against -2.1% for ``full``. The path errors
+       stay within the gate because the stage errors cancel, but a figure that needs the slew
+       (the next gate's delay split, the boundary) is off.
+     - medium
+     - The playback measures the slew at every pin, the stage table gives STA's and SPICE's
+       input slew and their error, and the nominal page gives the worst and median slew error
+       per flavour and layer group. The under-reported slew stays a property of the written
+       figure, named in the design document, because no figure meets both the path gate and
+       the slews.
+     - ``test_slew_error_by_hand``, the slew columns of ``doc/results/paths_nominal.rst``
+   * - 4
+     - The committed nominal run was accepted with two metal 1 rows removed (its worst fell from
+       9.03% to 7.46%) or with one row left.
+     - medium
+     - The ``paths`` bench requires exactly the designs that ``designs/set.toml`` names. The
+       library digest is the only digest, because a digest of the code would send every
+       refactor back to ``make paths``. Off-table rows stay in the committed run with their
+       flag, as the issue asks, and a sample path off its table fails the bench.
+     - ``test_committed_run_holds_exactly_the_set``, ``test_committed_nominal_run_is_the_set``
+   * - 5
+     - A negative stage delay failed the path: ``make bench-paths`` (``path_SL_3_m2m3_200`` at
+       rho5) stopped on "stage 12: SPICE stage delay -15.5100 ps", where a 1.7 ns ramp into
+       0.72 fF lets the receiver's output cross first.
+     - medium
+     - A stage delay may be negative, and its error is taken over its size. Only a zero stage
+       delay fails.
+     - ``test_negative_stage_delay_is_judged_over_its_size``, ``make bench-paths``
+   * - 6
+     - The rewrite has no 0.05 ps print step, which the plan names together with ``.option
+       klu``. The capacitance ranges do not span the three figures.
+     - low
+     - The print step comes with the resistivity study's FAx1 playback, whose issue asks for it.
+       The ranges end at the written figure for the reason of round 9, row 10.
+     - the resistivity study issue; ``test_opensta_times_max_paths_at_the_written_figure``
+   * - 7
+     - The change gave no CI time on two cores.
+     - low
+     - Measured with ``taskset -c 0,1``.
+     - ``.ci/run`` on two cores, in the closing note of the playback issue

@@ -415,7 +415,7 @@ def command_figures_report(args):
                                 "error_pct", "slew_error_worst_pct", "off_table"]], out / "pin_figure_paths.csv",
                           path_report.figure_stamp(args.run_name, digest, chosen))
     (out / "pin_figure_paths.rst").write_text(path_report.figures_text(frames, args.run_name, digest, chosen))
-    print(f"pin figure on the path sample: {chosen}; the library writes {pincapmod.WRITTEN_FIGURE}")
+    print(f"pin figure on the held-out chains: {chosen}; the library writes {pincapmod.WRITTEN_FIGURE}")
 
 
 # the path of the deck cross-check: twelve stages over metals 2-3, with FAx1's spare output bare

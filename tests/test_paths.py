@@ -429,3 +429,11 @@ def test_chain_of_a_design_name(name, chain):
 def test_chain_of_another_name_fails():
     with pytest.raises(designmod.DesignError, match="not the name"):
         designmod.chain_of("xor_states_R")
+
+
+@pytest.mark.ngspice
+def test_our_own_deck_gives_the_same_output_arrival(setup, kit, long_m1):
+    folder, flat, rc = setup
+    _, playback, timing = long_m1
+    arrival, difference = correlate.deck_crosscheck(timing, playback, flat["R"], rc, "rho4", kit, folder / "own")
+    assert difference < 0.05, (arrival, playback.arrival_ps)
