@@ -1134,8 +1134,11 @@ at rho4 in its own folder, fails on a failed or off-table sample path, reads the
 results and fails when their library digest is not that of ``build/lib`` or when they do not hold
 exactly the designs of ``designs/set.toml``, checks the committed pin figure choice, and prints ``paths_judged``, ``path_error_worst_pct`` (the largest size of error
 over both sets) and ``deck_crosscheck_pct``, which the locked rows ``path_error`` and
-``path_deck`` hold. ``make bench-paths`` plays back the plan's longest case, ``path_SL_3_m2m3_200``
-at rho5, and prints its CPU time against the 60 s budget: one transient, 15.6 CPU s, 0.26 of it.
+``path_deck`` hold. In ``.ci/run`` on two cores (``taskset -c 0,1``, a fresh clone and an empty
+HOME, commit 1b8dc5f) the bench printed 9.03445% and 0.00390%, the ``spec`` check took 47 s and
+the whole run 1,172 s, against the plan's 45 minutes. ``make bench-paths`` plays back the plan's longest case, ``path_SL_3_m2m3_200``
+at rho5, and prints its CPU time against the 60 s budget. On commit 1b8dc5f it took one transient
+and 22.4 to 27.1 CPU s in three runs, 0.37 to 0.45 of the budget, while CI ran on two other cores.
 
 
 
@@ -1152,7 +1155,6 @@ playback`_), and its ``[[fault]]`` entries plant a fault in a copy of the projec
 ``[models]`` table declares ``differs = {capacitance = ...}``, because the library writes the
 ``delay`` pin figure rather than the charge over the full swing that the ``arcs`` check compares
 (see `Pin capacitance`_).
-The FAx1 fault below is written but has no entry yet (see the end of this section).
 
 .. list-table::
    :header-rows: 1

@@ -77,7 +77,7 @@ First round
      - ``test_rewrite_sets_transient_temperature_load_and_measures``, and
        ``test_half_the_step_limit_moves_no_arrival`` (a 0.5 ps limit moves no arrival of
        ``path_R_8_m1_200`` by more than 0.5%). ``make bench-paths``: the 12-stage 200 um
-       metals 2-3 path at rho5 took 15.6 CPU s, 0.26 of the 60 s budget.
+       metals 2-3 path at rho5 took 22.4 to 27.1 CPU s, 0.37 to 0.45 of the 60 s budget.
    * - 6
      - Weak drivers at nominal resistance never cross within 200 um, and on M1 the wire delay
        depends on the receiver, so interpolation has no bracket.

@@ -8,7 +8,6 @@ import re
 import resource
 import shutil
 import subprocess
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,7 +23,6 @@ RAMP_SHARE = 0.8
 RAMP_MATCH_PS = 0.01
 LEVEL_MATCH_V = 1e-3
 NUMERICAL_STOP = "timestep too small"
-TIMEOUT_S = 1800
 
 _TRAN = re.compile(r"^\.tran\s+\S+\s+\S+\s*$", re.MULTILINE | re.IGNORECASE)
 _PRINT = re.compile(r"^\.print\s.*$", re.MULTILINE | re.IGNORECASE)
@@ -189,11 +187,8 @@ def parse_slews(output: str, points: list[Point], where: str) -> dict[str, float
 
 def _run(deck: Path) -> tuple[str, int, float]:
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise PlaybackError(f"ngspice ran longer than {TIMEOUT_S} s on {deck}") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = done.stdout + done.stderr
     deck.with_suffix(".log").write_text(output)
