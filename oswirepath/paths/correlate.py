@@ -118,8 +118,9 @@ def compare(timing: Timing, arrivals: dict[str, float], slews: dict[str, float])
             raise CorrelateError(f"{design.name} stage {index + 1}: SPICE stage delay is zero")
         spice_slew = slews[pin_in]
         rows.append(StageCompare(
-            row.stage, row.instance, row.cell, f"{row.input}->{row.output}", row.when, row.edge, row.input_slew_ps,
-            spice_slew, (row.input_slew_ps - spice_slew) / spice_slew * 100.0, row.load_ff, row.gate_ps, row.dcalc_ps, row.wire_ps, spice_gate, spice_wire, row.gate_ps - spice_gate,
+            row.stage, row.instance, row.cell, f"{row.input}->{row.output}", row.when, row.edge,
+            row.input_slew_ps, spice_slew, (row.input_slew_ps - spice_slew) / spice_slew * 100.0, row.load_ff,
+            row.gate_ps, row.dcalc_ps, row.wire_ps, spice_gate, spice_wire, row.gate_ps - spice_gate,
             row.wire_ps - spice_wire, sta_stage, spice_stage, (sta_stage - spice_stage) / abs(spice_stage) * 100.0,
             row.off_table))
     return PathCompare(design, rows, sta[OUTPUT_PORT] - sta[INPUT_PORT], arrivals[OUTPUT_PORT] - arrivals[INPUT_PORT])
@@ -156,14 +157,14 @@ def format_stages(result: PathCompare) -> str:
              f"{'dcalc':>8} {'SPICE':>8} {'wire STA':>9} {'SPICE':>8} {'stage %':>8}  off-table"]
     for row in result.stages:
         lines.append(f"{row.stage:>5} {row.cell:24} {row.arc:8} {row.edge:4} {row.input_slew_ps:8.3f} "
-                     f"{row.spice_input_slew_ps:8.3f} {row.sta_gate_ps:9.3f} {row.dcalc_ps:8.3f} {row.spice_gate_ps:8.3f} {row.sta_wire_ps:9.3f} "
-                     f"{row.spice_wire_ps:8.3f} {row.stage_error_pct:+8.2f}  {row.off_table or '-'}")
+                     f"{row.spice_input_slew_ps:8.3f} {row.sta_gate_ps:9.3f} {row.dcalc_ps:8.3f} "
+                     f"{row.spice_gate_ps:8.3f} {row.sta_wire_ps:9.3f} {row.spice_wire_ps:8.3f} "
+                     f"{row.stage_error_pct:+8.2f}  {row.off_table or '-'}")
     return "\n".join(lines)
 
 
 def play_one(path: Path, scenario_name: str, libraries: Path, cells: Path, flat: dict[str, Path], out: Path,
-             rc: WireRC,
-             kit: kitmod.Kit, log=print) -> tuple[PathCompare, pathsim.Playback, Timing]:
+             rc: WireRC, kit: kitmod.Kit, log=print) -> tuple[PathCompare, pathsim.Playback, Timing]:
     """Time one design with its deck written, play the deck back and compare stage by stage.
 
     The design's folder is emptied first, so no table of an earlier run sits beside the new one.

@@ -232,8 +232,10 @@ def run_transient(deck_for, folder: Path, name: str, osdi: Path, where: str, lim
         first = next((line.strip() for line in output.splitlines() if NUMERICAL_STOP in line.lower()),
                      f"exit {status}")
         raise PlaybackError(f"{where}: ngspice failed on {path}: {first}")
+    # a failed measurement is reported with its pin when the arrivals are read
     errors = [line.strip() for line in output.splitlines()
-              if re.match(r"\s*error\b", line, re.IGNORECASE) and not re.match(r"\s*error: measure\b", line, re.IGNORECASE)]
+              if re.match(r"\s*error\b", line, re.IGNORECASE)
+              and not re.match(r"\s*error: measure\b", line, re.IGNORECASE)]
     if errors:
         raise PlaybackError(f"{where}: ngspice printed {errors[0]!r} on {path}")
     return Run(output, runs, cpu, retried)

@@ -66,7 +66,8 @@ def check_rows(frame: pd.DataFrame, where: str) -> pd.DataFrame:
     if not frame["retried"].isin([0, 1]).all():
         raise ReportError(f"{where}: retried must be 0 or 1")
     if frame["design"].duplicated().any():
-        raise ReportError(f"{where}: designs listed twice: {', '.join(frame.loc[frame['design'].duplicated(), 'design'])}")
+        twice = frame.loc[frame["design"].duplicated(), "design"]
+        raise ReportError(f"{where}: designs listed twice: {', '.join(twice)}")
     if (frame["spice_ps"] <= 0).any():
         raise ReportError(f"{where}: a SPICE arrival is not positive")
     # the error is judged from the arrivals, so a row whose error column disagrees is garbled
