@@ -308,7 +308,7 @@ def command_timing(args):
 
 
 def flat_files(folder: Path) -> dict[str, Path]:
-    """The flat subcircuit file of each flavour, as make netlist-FLAVOUR wrote it."""
+    """The flat subcircuit file of each flavour, as make writes them into build/flat."""
     files = {flavour: Path(folder) / f"{flavour}.sp" for flavour in kitmod.FLAVOURS}
     missing = [str(path) for path in files.values() if not path.is_file()]
     if missing:

@@ -437,3 +437,19 @@ def test_our_own_deck_gives_the_same_output_arrival(setup, kit, long_m1):
     _, playback, timing = long_m1
     arrival, difference = correlate.deck_crosscheck(timing, playback, flat["R"], rc, "rho4", kit, folder / "own")
     assert difference < 0.05, (arrival, playback.arrival_ps)
+
+
+# libraries with another pin figure written
+
+@pytest.mark.parametrize("cell", ["XOR2xp5_ASAP7_75t_SL", "FAx1_ASAP7_75t_R"])
+def test_refigure_changes_only_the_input_capacitances(cell):
+    from oswirepath.cells import pincap, pinstudy
+    from oswirepath.cells.liberty import refigure
+    path = ROOT / "lib" / "cells" / f"{cell}.lib"
+    text = path.read_text()
+    pins = {pin: values for (name, pin), values in pinstudy.library_figures(path.parent).items() if name == cell}
+    assert refigure(text, pins, pincap.WRITTEN_FIGURE, str(path)) == text
+    other = refigure(text, pins, "full", str(path))
+    changed = [(old, new) for old, new in zip(text.splitlines(), other.splitlines()) if old != new]
+    assert changed and all("capacitance" in old and "capacitance" in new for old, new in changed)
+    assert len(other.splitlines()) == len(text.splitlines())
