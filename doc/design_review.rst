@@ -821,8 +821,9 @@ slews added to 330 decks) and reasoned row 6 from the code and the plan.
        margin to the bound fell from 6.15 to 0.97 points.
      - high
      - ``make pin-figures`` chooses on the 180 designs of the nine chains that the sample does
-       not use, and the sample's three chains are held out. The committed choice lists its chains
-       and the ``paths`` bench fails when they meet the sample's.
+       not use, and the sample's three chains are held out. The committed choice carries the flavour
+       and seed of every design it judged, and the ``paths`` bench fails when one of those chains
+       is the sample's.
      - ``test_committed_figure_choice_is_held_out_from_the_sample``,
        ``test_figure_chosen_on_the_sample_fails``
    * - 3

@@ -450,8 +450,9 @@ def command_paths_bench(args):
         errors.append((abs(result.error_pct), result.design.name))
         if result.design.name == CROSSCHECK_DESIGN:
             try:
-                arrival, crosscheck = correlate.deck_crosscheck(timing, playback, flat[result.design.flavour], rc,
-                                                                "rho4", kit, folder / "own")
+                arrival, crosscheck = correlate.deck_crosscheck(
+                    timing, playback, flavour_library(libraries, result.design.flavour),
+                    flat[result.design.flavour], rc, "rho4", kit, folder / "own")
                 print(f"  our own deck: {arrival:.3f} ps against {playback.arrival_ps:.3f} ps", flush=True)
             except correlate.CorrelateError as error:
                 failures.append(f"{CROSSCHECK_DESIGN} cross-check: {error}")

@@ -29,8 +29,12 @@ def rc(kit):
 
 
 @pytest.fixture(scope="module")
-def designs(tmp_path_factory):
-    library = MERGED if MERGED.is_file() else flavour_library("R", tmp_path_factory.mktemp("libraries"))
+def library(tmp_path_factory):
+    return MERGED if MERGED.is_file() else flavour_library("R", tmp_path_factory.mktemp("libraries"))
+
+
+@pytest.fixture(scope="module")
+def designs(library):
     return {"short": read_design(SHORT, library), "long": read_design(LONG, library)}
 
 
@@ -50,11 +54,11 @@ def path_pins(design, start_edge: str = "rise") -> list[tuple[str, str]]:
     return pins + [("out", edge)]
 
 
-def deck(design, flat, kit, rc, **changes) -> str:
+def deck(design, library, flat, kit, rc, **changes) -> str:
     values = dict(vdd=VDD, temp_c=25.0, start_edge="rise", transition_ps=20.0, stop_ps=1000.0, limit_ps=1.0,
                   measures=[(f"m{index}", pin, edge) for index, (pin, edge) in enumerate(path_pins(design))])
     values.update(changes)
-    return deck_text(design, flat, kit.models(), rc, scenario("rho4"), **values)
+    return deck_text(design, library, flat, kit.models(), rc, scenario("rho4"), **values)
 
 
 def elements(text: str, prefix: str) -> list[list[str]]:
@@ -64,9 +68,9 @@ def elements(text: str, prefix: str) -> list[list[str]]:
 # wires
 
 @pytest.mark.parametrize("name", ["short", "long"])
-def test_net_totals_match_spef(designs, flat, kit, rc, name):
+def test_net_totals_match_spef(designs, library, flat, kit, rc, name):
     design = designs[name]
-    text = deck(design, flat, kit, rc)
+    text = deck(design, library, flat, kit, rc)
     for wire in design.wire_plan():
         parasitics = network(wire, rc, scenario("rho4"))
         ohms = sum(float(words[3]) for words in elements(text, f"r{wire.net}_"))
@@ -75,33 +79,33 @@ def test_net_totals_match_spef(designs, flat, kit, rc, name):
         assert farads * 1e15 == pytest.approx(parasitics.total_capacitance, rel=1e-8), wire.net
 
 
-def test_m1_200_um_by_hand(designs, flat, kit, rc):
-    text = deck(designs["long"], flat, kit, rc)
+def test_m1_200_um_by_hand(designs, library, flat, kit, rc):
+    text = deck(designs["long"], library, flat, kit, rc)
     ohms = sum(float(words[3]) for words in elements(text, "rn1_"))
     assert ohms == pytest.approx(200 * rc.layer("M1")[0] * 1000, rel=1e-8)
     assert ohms == pytest.approx(14084, rel=1e-3), f"200 um of M1 gives {ohms} ohm"
 
 
-def test_wire_ends_on_pin_nodes(designs, flat, kit, rc):
-    resistors = elements(deck(designs["short"], flat, kit, rc), "rn2_")
+def test_wire_ends_on_pin_nodes(designs, library, flat, kit, rc):
+    resistors = elements(deck(designs["short"], library, flat, kit, rc), "rn2_")
     assert resistors[0][1] == "s2_Y" and resistors[-1][2] == "s3_B"
 
 
 # stage pins
 
 @pytest.mark.parametrize("swap", [False, True])
-def test_side_input_levels(designs, flat, kit, rc, swap):
+def test_side_input_levels(designs, library, flat, kit, rc, swap):
     design = designs["short"]
     if swap:
         first, second, third, *rest = design.stages
         design = replace(design, stages=(first, third, second, *rest))
-    text = deck(design, flat, kit, rc, measures=[])
+    text = deck(design, library, flat, kit, rc, measures=[])
     assert "vs2_A s2_A 0 0.7" in text.splitlines(), "NAND2 side A = 1 is not at vdd"
     assert "vs3_A s3_A 0 0" in text.splitlines(), "XOR2 side A = 0 is not at 0"
 
 
-def test_unused_output_on_own_node(designs, flat, kit, rc):
-    text = deck(designs["short"], flat, kit, rc, measures=[])
+def test_unused_output_on_own_node(designs, library, flat, kit, rc):
+    text = deck(designs["short"], library, flat, kit, rc, measures=[])
     users = [line for line in text.splitlines() if "s4_SN" in line.split()]
     assert users == ["xs4 vss vdd s4_A s4_B s4_CI s4_CON s4_SN FAx1_ASAP7_75t_R"]
 
@@ -109,8 +113,8 @@ def test_unused_output_on_own_node(designs, flat, kit, rc):
 # input ramp
 
 @pytest.mark.parametrize("edge, ramp", [("rise", "pwl(0 0 25p 0.7)"), ("fall", "pwl(0 0.7 25p 0)")])
-def test_ramp(designs, flat, kit, rc, edge, ramp):
-    text = deck(designs["short"], flat, kit, rc, start_edge=edge, measures=[])
+def test_ramp(designs, library, flat, kit, rc, edge, ramp):
+    text = deck(designs["short"], library, flat, kit, rc, start_edge=edge, measures=[])
     assert f"vin in 0 {ramp}" in text.splitlines()
 
 
@@ -121,13 +125,13 @@ def test_ramp(designs, flat, kit, rc, edge, ramp):
     (("INVx1_ASAP7_75t_R VSS VDD A Y", "INVx1_ASAP7_75t_R VSS VDD A Y EN"), "port EN of INVx1.*faulty.sp"),
     (("XOR2xp5_ASAP7_75t_R VSS VDD A B Y", "XOR2xp5_ASAP7_75t_R VSS VDD A2 B Y"), "A is not a port of XOR2xp5"),
 ], ids=["missing cell", "unknown port", "side input not a port"])
-def test_flat_file_fault_fails(designs, flat, kit, rc, tmp_path, fault, message):
+def test_flat_file_fault_fails(designs, library, flat, kit, rc, tmp_path, fault, message):
     text = flat.read_text()
     assert fault[0] in text
     faulty = tmp_path / "faulty.sp"
     faulty.write_text(text.replace(*fault))
     with pytest.raises(OwnDeckError, match=message):
-        deck(designs["short"], faulty, kit, rc)
+        deck(designs["short"], library, faulty, kit, rc)
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -136,9 +140,9 @@ def test_flat_file_fault_fails(designs, flat, kit, rc, tmp_path, fault, message)
     (dict(measures=[("m", "s2/B", "up")]), "edge 'up'"),
     (dict(transition_ps=0.0), "transition"),
 ])
-def test_bad_request_fails(designs, flat, kit, rc, changes, message):
+def test_bad_request_fails(designs, library, flat, kit, rc, changes, message):
     with pytest.raises(OwnDeckError, match=message):
-        deck(designs["short"], flat, kit, rc, **changes)
+        deck(designs["short"], library, flat, kit, rc, **changes)
 
 
 def test_pin_node():
@@ -150,10 +154,10 @@ def test_pin_node():
 # simulation
 
 @pytest.mark.ngspice
-def test_deck_runs_in_ngspice(designs, flat, kit, rc, tmp_path):
+def test_deck_runs_in_ngspice(designs, library, flat, kit, rc, tmp_path):
     design = designs["short"]
     measures = [(f"m{index}", pin, edge) for index, (pin, edge) in enumerate(path_pins(design))]
-    (tmp_path / "path.sp").write_text(deck(design, flat, kit, rc, measures=measures))
+    (tmp_path / "path.sp").write_text(deck(design, library, flat, kit, rc, measures=measures))
     (tmp_path / ".spiceinit").write_text(f"osdi {kit.osdi}\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "path.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]

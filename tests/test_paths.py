@@ -435,7 +435,8 @@ def test_chain_of_another_name_fails():
 def test_our_own_deck_gives_the_same_output_arrival(setup, kit, long_m1):
     folder, flat, rc = setup
     _, playback, timing = long_m1
-    arrival, difference = correlate.deck_crosscheck(timing, playback, flat["R"], rc, "rho4", kit, folder / "own")
+    arrival, difference = correlate.deck_crosscheck(timing, playback, folder / "lib" / "oswirepath_R_tt.lib",
+                                                    flat["R"], rc, "rho4", kit, folder / "own")
     assert difference < 0.05, (arrival, playback.arrival_ps)
 
 

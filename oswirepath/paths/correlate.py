@@ -210,8 +210,8 @@ def read_compare(folder: Path) -> PathCompare:
     return PathCompare(design, rows, float(result.loc[0, "sta_ps"]), float(result.loc[0, "spice_ps"]))
 
 
-def deck_crosscheck(timing: Timing, playback: pathsim.Playback, flat: Path, rc: WireRC, scenario_name: str,
-                    kit: kitmod.Kit, folder: Path) -> tuple[float, float]:
+def deck_crosscheck(timing: Timing, playback: pathsim.Playback, library: Path, flat: Path, rc: WireRC,
+                    scenario_name: str, kit: kitmod.Kit, folder: Path) -> tuple[float, float]:
     """The output arrival of our own deck of the design, with the same ramp, load and transient, and
     its difference from the write_path_spice deck's in percent."""
     design = timing.design
@@ -219,7 +219,7 @@ def deck_crosscheck(timing: Timing, playback: pathsim.Playback, flat: Path, rc: 
     measures = [("arrival0", first.pin, first.edge), ("arrival1", last.pin, last.edge)]
     # our deck runs as the playback ran, with Gear and half the limit where the playback needed them
     def deck_for(limit: float, gear: bool) -> str:
-        return owndeck.deck_text(design, Path(flat).resolve(), kit.models(), rc, scenario(scenario_name),
+        return owndeck.deck_text(design, library, Path(flat).resolve(), kit.models(), rc, scenario(scenario_name),
                                  playback.vdd, playback.temp_c, first.edge, first.slew_ps,
                                  pathsim.stop_ps(timing.arrival_ps), limit, measures, gear or playback.retried)
 

@@ -18,7 +18,7 @@ from ..cells import kit as kitmod
 from ..cells.arcs import ArcError, ArcState, arc_states, sense_in_state
 from ..cells.header import HeaderError, library_cells, read_pins
 from .spef import PinRef, Wire
-from .wires import LENGTHS_UM, WireError, check_group
+from .wires import GROUPS, LENGTHS_UM, WireError, check_group
 
 STAGES_MIN = 4
 STAGES_MAX = 12
@@ -423,7 +423,6 @@ def read_set(path: Path) -> list[Chain]:
 
 def draw_set(chains: list[Chain], libraries: Path, groups=None, lengths=LENGTHS_UM) -> list[Design]:
     """Every chain at every length in every layer group."""
-    from .wires import GROUPS
     return [draw(chain.flavour, chain.seed, flavour_library(libraries, chain.flavour), group, length,
                  chain.stages)
             for chain in chains for group in (groups or GROUPS) for length in lengths]
@@ -446,7 +445,6 @@ def chain_of(name: str) -> tuple[str, int]:
 
 def set_names(chains: list[Chain], lengths=LENGTHS_UM) -> list[str]:
     """The name of every design of the set, with no library needed."""
-    from .wires import GROUPS
     return [design_name(chain.flavour, chain.seed, group, length)
             for chain in chains for group in GROUPS for length in lengths]
 

@@ -3,24 +3,18 @@
 from __future__ import annotations
 
 import math
-import re
 from pathlib import Path
 
-from ..cells import kit as kitmod
+from ..cells.header import HeaderError, read_pins
+from ..cells.measure import EDGES
+from ..cells.netlist import NetlistError, read_subckts
 from ..tools import templates
 from .designs import INPUT_PORT, OUTPUT_PORT, Design, Stage
+from .pathsim import RAMP_SHARE
 from .spef import network
 from .wires import Scenario, WireRC
 
-EDGES = ("rise", "fall")
 SUPPLIES = ("VDD", "VSS")
-SLEW_SPAN = 0.8
-
-# A SPICE port list carries no direction, so the outputs of the kit's path cells are listed here.
-OUTPUTS = {"FAx1": ("CON", "SN")}
-SINGLE_OUTPUT = ("Y",)
-
-_SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
 
 
 class OwnDeckError(Exception):
@@ -42,23 +36,13 @@ def _number(value: float) -> str:
 
 def _port_orders(flat_file: Path) -> dict[str, list[str]]:
     try:
-        text = Path(flat_file).read_text()
-    except (OSError, UnicodeDecodeError) as error:
+        return {name: subckt.ports for name, subckt in read_subckts(Path(flat_file).read_text()).items()}
+    except (OSError, UnicodeDecodeError, NetlistError) as error:
         raise OwnDeckError(f"{flat_file}: cannot read ({error})") from None
-    orders = {}
-    for line in text.splitlines():
-        match = _SUBCKT.match(line.strip())
-        if match:
-            orders[match.group(1)] = match.group(2).split()
-    return orders
 
 
-def _instance(stage: Stage, ports: list[str], flat_file: Path) -> tuple[list[str], list[str]]:
+def _instance(stage: Stage, ports: list[str], outputs: tuple[str, ...], flat_file: Path) -> tuple[list[str], list[str]]:
     """The deck nodes of one stage in port order, and the pins that sit on them."""
-    try:
-        base, _ = kitmod.split_cell_name(stage.cell)
-    except kitmod.KitError as error:
-        raise OwnDeckError(f"{stage.instance}: {error}") from None
     side = {pin for pin, _ in stage.side}
     for pin in sorted(side | {stage.input, stage.output}):
         if pin not in ports:
@@ -69,7 +53,7 @@ def _instance(stage: Stage, ports: list[str], flat_file: Path) -> tuple[list[str
         if port.upper() in SUPPLIES:
             nodes.append(port.lower())
             continue
-        if port not in side | {stage.input, stage.output} | set(OUTPUTS.get(base, SINGLE_OUTPUT)):
+        if port not in side | {stage.input} | set(outputs):
             raise OwnDeckError(f"{stage.instance}: port {port} of {stage.cell} in {flat_file} is neither "
                                f"supply, input, output, side input nor another output")
         pins.append(f"{stage.instance}/{port}")
@@ -77,7 +61,7 @@ def _instance(stage: Stage, ports: list[str], flat_file: Path) -> tuple[list[str
     return nodes, pins
 
 
-def deck_text(design: Design, flat_file: Path, models: Path, rc: WireRC, scenario: Scenario, vdd: float,
+def deck_text(design: Design, library: Path, flat_file: Path, models: Path, rc: WireRC, scenario: Scenario, vdd: float,
               temp_c: float, start_edge: str, transition_ps: float, stop_ps: float, limit_ps: float,
               measures: list[tuple[str, str, str]], gear: bool = False) -> str:
     """measures: (measurement name, pin as OpenSTA names it e.g. 's3/A2', 'in' or 'out', edge 'rise'|'fall')"""
@@ -93,7 +77,11 @@ def deck_text(design: Design, flat_file: Path, models: Path, rc: WireRC, scenari
     for stage in design.stages:
         if stage.cell not in orders:
             raise OwnDeckError(f"{design.name}: cell {stage.cell} has no .subckt in {flat_file}")
-        nodes, pins = _instance(stage, orders[stage.cell], flat_file)
+        try:
+            outputs = read_pins(library, stage.cell).outputs
+        except HeaderError as error:
+            raise OwnDeckError(f"{design.name}: {error}") from None
+        nodes, pins = _instance(stage, orders[stage.cell], outputs, flat_file)
         instances.append((f"x{stage.instance}", nodes, stage.cell))
         sources += [(stage.side_port(pin), _number(level * vdd)) for pin, level in stage.side]
         known.update(pins)
@@ -122,7 +110,7 @@ def deck_text(design: Design, flat_file: Path, models: Path, rc: WireRC, scenari
     low, high = ("0", _number(vdd)) if start_edge == "rise" else (_number(vdd), "0")
     return templates().get_template("path.sp").render(
         title=design.name, models=models, cells=flat_file, temp=_number(temp_c), vdd=_number(vdd),
-        ramp_from=low, ramp_to=high, ramp_ps=_number(transition_ps / SLEW_SPAN), start_edge=start_edge,
+        ramp_from=low, ramp_to=high, ramp_ps=_number(transition_ps / RAMP_SHARE), start_edge=start_edge,
         launch=pin_node(f"{first.instance}/{first.input}"), capture=pin_node(f"{last.instance}/{last.output}"),
         load=_number(design.output_load_ff * 1e-15), sources=sources, instances=instances, nets=nets,
         measures=lines, half=_number(vdd / 2), stop=_number(stop_ps), limit=_number(limit_ps), gear=gear)

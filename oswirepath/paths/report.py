@@ -5,6 +5,7 @@ from __future__ import annotations
 import math
 import re
 import tomllib
+from io import StringIO
 from pathlib import Path
 
 import pandas as pd
@@ -106,21 +107,26 @@ def write_csv(frame: pd.DataFrame, path: Path, first_line: str) -> None:
         frame.to_csv(handle, index=False, float_format="%.6g")
 
 
-def read_committed(path: Path) -> tuple[str, str, pd.DataFrame]:
-    """The run, the library digest and the rows of a committed result file."""
+def _stamped(path: Path) -> tuple[str, pd.DataFrame]:
+    """The first line of a committed result file and the CSV rows below it."""
     try:
         lines = Path(path).read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise ReportError(f"{path}: cannot read ({error})") from None
-    match = _STAMP.match(lines[0]) if lines else None
-    if match is None:
-        raise ReportError(f"{path}: the first line carries no stamp of {GENERATOR}")
-    from io import StringIO
     try:
         frame = pd.read_csv(StringIO("\n".join(lines[1:])), dtype={"off_table": str, "library_digest": str},
                             keep_default_na=False)
     except (pd.errors.ParserError, pd.errors.EmptyDataError) as error:
         raise ReportError(f"{path}: garbled ({error})") from None
+    return (lines[0] if lines else ""), frame
+
+
+def read_committed(path: Path) -> tuple[str, str, pd.DataFrame]:
+    """The run, the library digest and the rows of a committed result file."""
+    first, frame = _stamped(path)
+    match = _STAMP.match(first)
+    if match is None:
+        raise ReportError(f"{path}: the first line carries no stamp of {GENERATOR}")
     if tuple(frame.columns) != RESULT_COLUMNS or frame.empty:
         raise ReportError(f"{path}: columns are not {', '.join(RESULT_COLUMNS)}, or no rows")
     frame = check_rows(frame, str(path))
@@ -260,12 +266,7 @@ def read_figure_choice(path: Path) -> tuple[str, str, str]:
 
 def figure_chains(path: Path) -> set[tuple[str, int]]:
     """The chains (flavour, seed) whose designs chose the pin figure."""
-    from io import StringIO
-    try:
-        lines = Path(path).read_text().splitlines()
-        frame = pd.read_csv(StringIO("\n".join(lines[1:])))
-    except (OSError, UnicodeDecodeError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
-        raise ReportError(f"{path}: cannot read ({error})") from None
+    _, frame = _stamped(path)
     if not {"flavour", "seed"} <= set(frame.columns) or frame.empty:
         raise ReportError(f"{path}: no flavour and seed of the designs that chose the figure")
     return {(str(flavour), int(seed)) for flavour, seed in zip(frame["flavour"], frame["seed"])}
