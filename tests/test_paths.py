@@ -454,3 +454,308 @@ def test_refigure_changes_only_the_input_capacitances(cell):
     changed = [(old, new) for old, new in zip(text.splitlines(), other.splitlines()) if old != new]
     assert changed and all("capacitance" in old and "capacitance" in new for old, new in changed)
     assert len(other.splitlines()) == len(text.splitlines())
+
+
+# limits just inside and just past, and inputs that cannot be read
+
+@pytest.mark.parametrize("ramp, passes", [(25.009, True), (25.011, False), (24.991, True), (24.989, False)])
+def test_ramp_limit(ramp, passes):
+    points = [(0.0, 0.0), (ramp, 0.7)]
+    if passes:
+        pathsim.check_ramp(points, 20.0, "rise", 0.7, "deck")
+    else:
+        with pytest.raises(PlaybackError, match="input ramp takes"):
+            pathsim.check_ramp(points, 20.0, "rise", 0.7, "deck")
+
+
+@pytest.mark.parametrize("level, passes", [(0.6991, True), (0.6989, False)])
+def test_ramp_level_limit(level, passes):
+    points = [(0.0, 0.0), (25.0, level)]
+    if passes:
+        pathsim.check_ramp(points, 20.0, "rise", 0.7, "deck")
+    else:
+        with pytest.raises(PlaybackError, match="no rise ramp"):
+            pathsim.check_ramp(points, 20.0, "rise", 0.7, "deck")
+
+
+@pytest.mark.parametrize("source, match", [
+    ("v1 in 0 pwl(\n+0.000e+00 0.000e+00\n+2.5e-11 seven\n+)\n", "not a number"),
+    ("v1 in 0 pwl(\n+0.000e+00\n+)\n", "unreadable PWL point"),
+    ("v1 other 0 pwl(\n+0 0\n+)\n", "0 PWL sources"),
+], ids=["garbled level", "half a point", "no source on in"])
+def test_garbled_input_source_fails(source, match):
+    with pytest.raises(PlaybackError, match=match):
+        pathsim.input_ramp(source, "deck")
+
+
+def xor_deck(level: str) -> str:
+    return (".subckt stage3 s2/Y s3/B s3/Y\n* Gate s3 B -> Y\nxs3 s3/VSS s3/VDD s3/A s3/B s3/Y XOR2xp5_ASAP7_75t_R\n"
+            f"v1 s3/VSS 0 0.000\nv2 s3/VDD 0 0.700\nv3 s3/A 0 {level}\n.ends\n")
+
+
+def xor_design():
+    stage = designmod.Stage("s3", "XOR2xp5_ASAP7_75t_R", "B", "Y", (("A", 1),), "negative_unate")
+    return designmod.Design("xor", "R", 0, 0.72, (stage,), ())
+
+
+@pytest.mark.parametrize("level, passes", [("0.6991", True), ("0.6989", False), ("0.7009", True), ("0.7011", False)])
+def test_side_input_level_limit(level, passes):
+    if passes:
+        pathsim.check_side_inputs(xor_deck(level), xor_design(), 0.7, "deck")
+    else:
+        with pytest.raises(PlaybackError, match="s3/A is tied to"):
+            pathsim.check_side_inputs(xor_deck(level), xor_design(), 0.7, "deck")
+
+
+@pytest.mark.parametrize("deck, match", [
+    (xor_deck("0.700").replace("v3 s3/A 0 0.700\n", ""), "s3/A has no source"),
+    (xor_deck("0.700").replace("* Gate s3", "* Gate s9"), "no gate s3"),
+    (xor_deck("high"), "not a number"),
+], ids=["no source", "no gate", "garbled level"])
+def test_side_input_missing_or_garbled_fails(deck, match):
+    with pytest.raises(PlaybackError, match=match):
+        pathsim.check_side_inputs(deck, xor_design(), 0.7, "deck")
+
+
+# the retry on a numerical stop
+
+STOP = "doAnalyses: TRAN:  Timestep too small; time = 9.74e-10\n"
+
+
+def fake_runs(monkeypatch, outputs):
+    calls = []
+
+    def run(path):
+        calls.append(path.read_text())
+        return outputs[len(calls) - 1], 0, 1.0
+    monkeypatch.setattr(pathsim, "_run", run)
+    monkeypatch.setattr(pathsim.shutil, "which", lambda name: "/usr/bin/ngspice")
+    return calls
+
+
+def test_numerical_stop_runs_once_more_with_gear_and_half_the_limit(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, [STOP, "arrival0 = 1e-11\n"])
+    run = pathsim.run_transient(lambda limit, gear: f"limit {limit} gear {gear}", tmp_path, "deck", Path("x.osdi"),
+                                "deck", log=lambda text: None)
+    assert calls == ["limit 2.0 gear False", "limit 1.0 gear True"]
+    assert (run.runs, run.retried, run.cpu_s) == (2, True, 2.0)
+
+
+def test_second_numerical_stop_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, [STOP, STOP])
+    with pytest.raises(PlaybackError, match="Timestep too small"):
+        pathsim.run_transient(lambda limit, gear: "", tmp_path, "deck", Path("x.osdi"), "deck", log=lambda text: None)
+
+
+def test_clean_run_is_not_retried(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, ["arrival0 = 1e-11\n", STOP])
+    run = pathsim.run_transient(lambda limit, gear: "", tmp_path, "deck", Path("x.osdi"), "deck")
+    assert len(calls) == 1 and not run.retried
+
+
+@pytest.mark.parametrize("output, status, match", [
+    ("Error: unknown subckt: xs1\n", 0, "ngspice printed"),
+    ("", 1, "exit 1"),
+], ids=["error line", "exit status"])
+def test_ngspice_error_or_exit_fails(monkeypatch, tmp_path, output, status, match):
+    monkeypatch.setattr(pathsim, "_run", lambda path: (output, status, 1.0))
+    monkeypatch.setattr(pathsim.shutil, "which", lambda name: "/usr/bin/ngspice")
+    with pytest.raises(PlaybackError, match=match):
+        pathsim.run_transient(lambda limit, gear: "", tmp_path, "deck", Path("x.osdi"), "deck")
+
+
+def test_missing_ngspice_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(pathsim.shutil, "which", lambda name: None)
+    with pytest.raises(PlaybackError, match="not on PATH"):
+        pathsim.run_transient(lambda limit, gear: "", tmp_path, "deck", Path("x.osdi"), "deck")
+
+
+# the comparison's own figures
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_slew_error_leaves_out_the_launch_ramp(order):
+    rows = [replace(stage(1, 10.0, 10.0), slew_error_pct=-30.0)]
+    rows += [replace(stage(number, 10.0, 10.0), slew_error_pct=error)
+             for number, error in zip((2, 3, 4), [-5.0, 7.0, -9.0][::order])]
+    result = correlate.PathCompare(xor_design(), rows, 40.0, 40.0)
+    assert result.slew_error_worst_pct == -9.0
+
+
+@pytest.mark.parametrize("sta, spice", [(10.0, 0.0), (10.0, -1.0), (math.nan, 10.0)])
+def test_path_error_without_a_positive_spice_arrival_fails(sta, spice):
+    with pytest.raises(CorrelateError, match="no path error"):
+        correlate.path_error_pct(sta, spice)
+
+
+@pytest.mark.ngspice
+def test_zero_stage_delay_fails(long_m1):
+    _, playback, timing = long_m1
+    arrivals = dict(playback.arrivals)
+    arrivals["s7/Y"] = arrivals["out"] = arrivals["s7/A"]
+    with pytest.raises(CorrelateError, match="stage 7: SPICE stage delay is zero"):
+        correlate.compare(timing, arrivals, playback.slews)
+
+
+def test_library_digest_of_a_missing_library_fails(tmp_path):
+    with pytest.raises(CorrelateError, match="cannot read"):
+        correlate.library_digest(tmp_path)
+
+
+@pytest.mark.ngspice
+def test_stage_table_reads_back_and_garbled_fails(long_m1, tmp_path):
+    result, _, timing = long_m1
+    folder = tmp_path / "read"
+    shutil.copytree(timing.folder, folder)
+    pd.DataFrame([correlate.result_row(result, "rho4", "0" * 16, False)]).to_csv(folder / "result.csv", index=False)
+    read = correlate.read_compare(folder)
+    assert [row.cell for row in read.stages] == [row.cell for row in result.stages]
+    assert [row.stage_error_pct for row in read.stages] == pytest.approx([row.stage_error_pct for row in result.stages],
+                                                                          rel=1e-5)
+    assert read.sta_ps == pytest.approx(result.sta_ps) and read.spice_ps == pytest.approx(result.spice_ps)
+    (folder / "correlation.csv").write_text("stage,cell\n1,INVx1\n")
+    with pytest.raises(CorrelateError, match="garbled"):
+        correlate.read_compare(folder)
+    (folder / "result.csv").unlink()
+    with pytest.raises(CorrelateError, match="no stage table"):
+        correlate.read_compare(folder)
+
+
+# the report's inputs
+
+@pytest.mark.parametrize("text, match", [
+    ('[[spec]]\nname = "other"\nmax = 1\n', "no single spec row"),
+    ('[[spec]]\nname = "path_error"\nmin = 1\n', "no single spec row"),
+    ("[[spec\n", "cannot read"),
+], ids=["no row", "no max", "garbled"])
+def test_spec_bound_that_cannot_be_read_fails(tmp_path, text, match):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(path_report.ReportError, match=match):
+        path_report.spec_bound("path_error", limits)
+
+
+def test_duplicate_or_garbled_result_rows_fail():
+    rows = frame([1.0, 2.0])
+    rows.loc[1, "design"] = "d0"
+    with pytest.raises(path_report.ReportError, match="listed twice"):
+        path_report.check_rows(rows, "rows")
+    rows = frame([1.0])
+    rows["retried"] = 2
+    with pytest.raises(path_report.ReportError, match="retried must be 0 or 1"):
+        path_report.check_rows(rows, "rows")
+
+
+@pytest.mark.parametrize("delta, passes", [(0.0009, True), (0.0011, False)])
+def test_error_column_limit(delta, passes):
+    rows = frame([2.0])
+    rows["error_pct"] = 2.0 + delta
+    if passes:
+        path_report.check_rows(rows, "rows")
+    else:
+        with pytest.raises(path_report.ReportError, match="not STA minus SPICE"):
+            path_report.check_rows(rows, "rows")
+
+
+@pytest.mark.parametrize("apart, chosen", [(0.006, "delay"), (0.004, None)])
+def test_figure_tie_limit(apart, chosen):
+    figures = {"full": frame([3.2 + apart]), "delay": frame([-3.2])}
+    if chosen:
+        assert path_report.choose_figure(figures) == chosen
+    else:
+        with pytest.raises(path_report.ReportError, match="tie"):
+            path_report.choose_figure(figures)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("# no stamp\nfigure,flavour,seed\nfull,R,1\n", "no figure choice"),
+    ("", "cannot read"),
+], ids=["no stamp", "empty"])
+def test_figure_choice_without_a_stamp_fails(tmp_path, text, match):
+    path = tmp_path / "choice.csv"
+    path.write_text(text)
+    with pytest.raises(path_report.ReportError, match=match):
+        path_report.read_figure_choice(path)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("# stamp\nfigure,design\nfull,d0\n", "no flavour and seed"),
+    ("# stamp\n", "garbled"),
+], ids=["no chains", "no rows"])
+def test_figure_chains_that_cannot_be_read_fail(tmp_path, text, match):
+    path = tmp_path / "choice.csv"
+    path.write_text(text)
+    with pytest.raises(path_report.ReportError, match=match):
+        path_report.figure_chains(path)
+
+
+def test_missing_figure_choice_fails(tmp_path):
+    with pytest.raises(path_report.ReportError, match="cannot read"):
+        path_report.figure_chains(tmp_path / "none.csv")
+
+
+def test_receiving_slews_of_a_missing_stage_table_fail(tmp_path):
+    with pytest.raises(path_report.ReportError, match="no stage table"):
+        path_report.receiving_slews([tmp_path / "d0"])
+    (tmp_path / "d1").mkdir()
+    (tmp_path / "d1" / "correlation.csv").write_text("stage,cell\n1,INVx1\n2,INVx1\n")
+    with pytest.raises(path_report.ReportError, match="no slew errors"):
+        path_report.receiving_slews([tmp_path / "d1"])
+
+
+# the paths bench as sign-off runs it, with the playback replaced
+
+def bench(monkeypatch, tmp_path, capsys, play, digest=None):
+    from types import SimpleNamespace
+
+    from oswirepath import cli
+    _, committed_digest, _ = path_report.read_committed(ROOT / "doc" / "results" / "paths_nominal.csv")
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(cli, "write_flat", lambda netlist, cells, out: out)
+    monkeypatch.setattr(correlate, "library_digest", lambda libraries: digest or committed_digest)
+    monkeypatch.setattr(correlate, "deck_crosscheck", lambda *args: (100.0, 0.25))
+
+    def played(path, *args):
+        name = Path(path).stem
+        design = SimpleNamespace(name=name, flavour=designmod.chain_of(name)[0])
+        return play(SimpleNamespace(design=design, sta_ps=100.0, spice_ps=100.0)), SimpleNamespace(arrival_ps=100.0), None
+    monkeypatch.setattr(correlate, "play_one", played)
+    designs = [str(CASES / "designs" / f"{name}.toml") for name in ("path_R_8_m1_200", cli.CROSSCHECK_DESIGN)]
+    try:
+        cli.main(["paths-bench", *designs, "--out", str(tmp_path)])
+        code = 0
+    except SystemExit as stop:
+        code = stop.code
+    out = capsys.readouterr()
+    return code, out.out, out.err
+
+
+def sample_result(error, off=""):
+    def make(result):
+        result.error_pct, result.off_table = error, off
+        return result
+    return make
+
+
+def test_bench_takes_the_worst_of_sample_and_committed_run(monkeypatch, tmp_path, capsys):
+    code, out, _ = bench(monkeypatch, tmp_path, capsys, sample_result(-12.5))
+    assert code == 0 and "path_error_worst_pct = 12.5" in out and "deck_crosscheck_pct = 0.25" in out
+    code, out, _ = bench(monkeypatch, tmp_path, capsys, sample_result(1.0))
+    assert code == 0 and "path_error_worst_pct = 9.03445" in out and "paths_judged = 242" in out
+
+
+def test_bench_fails_on_an_off_table_sample_path(monkeypatch, tmp_path, capsys):
+    code, _, err = bench(monkeypatch, tmp_path, capsys, sample_result(1.0, "slew 3000 outside 5..2560"))
+    assert code == 1 and "off-table stages in the sample" in err
+
+
+def test_bench_fails_on_a_sample_path_with_no_result(monkeypatch, tmp_path, capsys):
+    def fails(result):
+        raise CorrelateError(f"{result.design.name}: no fall crossing measured at s3/Y")
+    code, _, err = bench(monkeypatch, tmp_path, capsys, fails)
+    assert code == 1 and "path_R_8_m1_200.toml: path_R_8_m1_200: no fall crossing" in err
+    assert "no cross-check of path_SL_3_m2m3_18p6" in err
+
+
+def test_bench_fails_on_other_libraries(monkeypatch, tmp_path, capsys):
+    code, _, err = bench(monkeypatch, tmp_path, capsys, sample_result(1.0), digest="fedcba9876543210")
+    assert code == 1 and "made with libraries" in err
