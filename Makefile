@@ -25,7 +25,7 @@ TIMING_SAMPLE := $(foreach chain,$(DESIGN_CHAINS),$(foreach group,$(DESIGN_GROUP
 	tests/cases/designs/$(call chain_name,$(chain))_$(group)_$(subst .,p,$(length)).toml)))
 
 .PHONY: all lib cells merge pins pincap-study pincap-sample sample test bench bench-sample signoff report designs timing \
-	paths pin-figures bench-paths clean
+	paths pin-figures bench-paths boundary boundary-pins clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -120,6 +120,31 @@ build/pinsample/%/result.csv: build/pins/INVx1_ASAP7_75t_R/pincap.csv build/pins
 pincap-sample: $(foreach key,$(PINCAP_SAMPLE),build/pinsample/$(key)/result.csv)
 	$(OSW) pinstudy-sample build/pinsample
 
+# The boundary benches: every key (flavour, driver, receiving pin, layer group, scenario) is one
+# ngspice process over the 16 lengths to 1 mm. The key list, slowest first, comes from the
+# committed cells, and each key depends on its receiving cell's file and pin run, whose side state
+# the receiving pin is held in.
+ifneq ($(filter boundary boundary-pins signoff,$(MAKECMDGOALS)),)
+include build/boundary/keys.mk
+endif
+
+# the bench side alone, so that a change of the prediction or the page runs no ngspice again
+BOUNDARY_SOURCES := $(wildcard oswirepath/tools.py oswirepath/cells/*.py oswirepath/paths/wires.py oswirepath/paths/spef.py \
+	templates/stage.sp templates/stage_runs.sp oswirepath/study/__init__.py oswirepath/study/boundary.py)
+
+build/boundary/keys.mk: $(VENV)/stamp $(wildcard lib/cells/*.lib) oswirepath/study/boundary.py
+	mkdir -p $(@D)
+	$(OSW) boundary-keys > $@
+
+build/boundary/%/result.csv: $(BOUNDARY_SOURCES)
+	$(RUN) $(OSW) boundary-run $* --out build/boundary/$* --of $(words $(BOUNDARY_KEYS))
+
+boundary: $(foreach key,$(BOUNDARY_KEYS),build/boundary/$(key)/result.csv) $(LIBS)
+	$(OSW) boundary-report build/boundary --out doc/results --run "$$(git describe --always --dirty)"
+
+# the pin runs of the receiving cells of the boundary bench's sample, which sign-off runs
+boundary-pins: $(BOUNDARY_SAMPLE_PINS)
+
 # libraries of each flavour from the committed cells, with a lookup template for each table shape
 .SECONDEXPANSION:
 build/lib/oswirepath_%_tt.head: $(VENV)/stamp $$(sort $$(wildcard lib/cells/*_$$*.lib))
@@ -142,7 +167,7 @@ bench: $(addprefix build/char/,$(addsuffix /measure.csv,$(CELLS)))
 bench-sample: $(addprefix build/char/,$(addsuffix /measure.csv,$(SAMPLE)))
 	$(OSW) bench $(SAMPLE)
 
-signoff: merge sample
+signoff: merge sample boundary-pins
 	signoff run signoff/oswirepath.toml
 
 # error tables and histograms from the last sign-off run; run it right after that sign-off,

@@ -28,6 +28,7 @@ from .paths.designs import DesignError, flavour_library
 from .paths.spefcheck import SpefCheckError, run_bench
 from .paths.sta import TimingError
 from .paths.wires import SCENARIOS, WireError, read_rc
+from .study import boundary, boundary_report, crossing, elmore
 from .tools import PendingError, pending_rows
 
 
@@ -533,6 +534,90 @@ def command_spef_bench(args):
     print(f"hand_error_pct = {worst:.6g}")
 
 
+def command_boundary_keys(args):
+    print(boundary.keys_make(Path(args.library)), end="")
+
+
+def command_boundary_run(args):
+    key = boundary.parse_key(args.key)
+    out = Path(args.out)
+    frame = boundary.run_key(key, Path(args.library), Path(args.pins), out / "run", kit=kitmod.find_kit(args.kit))
+    frame.to_csv(out / "result.csv", index=False, float_format="%.6g")
+    if args.of:
+        done = len(list(out.parent.glob("*/result.csv")))
+        print(f"{key.name}: {done} of {args.of} keys done, {args.of - done} left", flush=True)
+
+
+def command_boundary_report(args):
+    kit = kitmod.find_kit(args.kit)
+    library = Path(args.library)
+    folder = Path(args.results)
+    keys = boundary.library_keys(library)
+    digest = correlate.library_digest(Path(args.libraries))
+
+    def progress(done: int, of: int) -> None:
+        if done % 50 == 0 or done == of:
+            print(f"boundary report: {done} of {of} keys predicted, {of - done} left", flush=True)
+
+    frame, runs = boundary_report.results_frame(folder, keys, library, read_rc(kit.setrc), kit, digest, progress)
+    seconds = pinstudy.bench_seconds([folder / key.name for key in keys], "run/stats.json")
+    bound = path_report.spec_bound("boundary_prediction")
+    boundary_report.write_report(frame, runs, Path(args.out), args.run_name, digest, bound, seconds)
+    inside = boundary_report.judged(frame)
+    print(f"boundary: {len(frame)} keys, {len(inside)} cross inside {boundary.LONGEST_UM:g} um, worst prediction "
+          f"error {boundary_report.worst_error(frame):+.2f}%, {seconds['transients']:.0f} transients, "
+          f"{seconds['cpu']:.0f} CPU s")
+
+
+def command_boundary_bench(args):
+    """Run the fixed sample of boundary keys, hold it to the committed results, and print the worst
+    prediction error over the keys that cross inside the range."""
+    kit = kitmod.find_kit(args.kit)
+    rc = read_rc(kit.setrc)
+    library = Path(args.library)
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or "build/boundary_bench")
+    digest = correlate.library_digest(Path(args.libraries))
+    keys = boundary.sample_keys(library)
+    rows, failures = [], []
+    for number, key in enumerate(keys, 1):
+        try:
+            run = boundary.run_key(key, library, Path(args.pins), folder / key.name, kit=kit)
+            row = boundary_report.key_row(key, run, elmore.predictor(key, library, rc, kit), digest)
+        except (boundary.BoundaryError, pinstudy.StudyError, CharacterizeError, HeaderError) as error:
+            failures.append(f"{key.name}: {error}")
+            continue
+        rows.append(row)
+        measured = (f"{row['boundary_um']:.4g} um, predicted {row['predicted_um']:.4g} um, error "
+                    f"{row['error_pct']:+.2f}%" if row["place"] == crossing.INSIDE else
+                    f"{row['place']} the range, predicted {row['predicted_um']:.4g} um")
+        print(f"[{number}/{len(keys)}] {key.name}: {measured}", flush=True)
+    frame = pd.DataFrame(rows, columns=list(boundary_report.BOUNDARY_COLUMNS))
+
+    # the committed results must be this library's and agree with the fresh sample
+    try:
+        run, made_with, committed = boundary_report.read_committed(Path(args.committed))
+        if made_with != digest:
+            failures.append(f"{args.committed} was made with libraries {made_with}, these are {digest}; "
+                            f"run make boundary again")
+        boundary_report.check_complete(committed, boundary.library_keys(library), str(args.committed))
+        failures += [f"{args.committed}: {problem}" for problem in boundary_report.check_sample(frame, committed)]
+        print(f"committed boundary run {run}: {len(committed)} keys", flush=True)
+    except boundary.BoundaryError as error:
+        failures.append(str(error))
+
+    inside = boundary_report.judged(frame)
+    if inside.empty:
+        failures.append("no key of the sample crosses inside the range, so no prediction is judged")
+    if failures:
+        for line in failures:
+            print(f"oswirepath boundary-bench: {line}", file=sys.stderr)
+        raise SystemExit(1)
+    worst = boundary_report.worst_error(frame)
+    print(f"worst key: {inside.loc[inside['error_pct'] == worst, 'key'].iloc[0]} at {worst:+.2f}%")
+    print(f"keys_judged = {len(inside)}")
+    print(f"prediction_error_worst_pct = {abs(worst):.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="oswirepath")
     parser.add_argument("--kit", default="asap7")
@@ -684,11 +769,40 @@ def main(argv=None):
     study_sample.add_argument("--committed", default="doc/results/pin_capacitance_sample.csv")
     study_sample.set_defaults(run=command_pinstudy_sample)
 
+    boundary_keys = sub.add_parser("boundary-keys", help="the boundary benches' keys, as make variables")
+    boundary_keys.add_argument("--library", default="lib/cells")
+    boundary_keys.set_defaults(run=command_boundary_keys)
+
+    boundary_run = sub.add_parser("boundary-run", help="one key of the boundary benches, every length")
+    boundary_run.add_argument("key", help="FLAVOUR-DRIVER-RECEIVER.PIN-GROUP-SCENARIO")
+    boundary_run.add_argument("--out", required=True)
+    boundary_run.add_argument("--library", default="lib/cells")
+    boundary_run.add_argument("--pins", default="build/pins", help="folder of the pin runs, one per cell")
+    boundary_run.add_argument("--of", type=int, help="number of keys in the whole run, for the progress line")
+    boundary_run.set_defaults(run=command_boundary_run)
+
+    boundary_report = sub.add_parser("boundary-report", help="boundaries, predictions, page and plots")
+    boundary_report.add_argument("results")
+    boundary_report.add_argument("--library", default="lib/cells")
+    boundary_report.add_argument("--libraries", default="build/lib")
+    boundary_report.add_argument("--out", default="doc/results")
+    boundary_report.add_argument("--run", required=True, dest="run_name", help="name of the run, such as the commit")
+    boundary_report.set_defaults(run=command_boundary_report)
+
+    boundary_bench = sub.add_parser("boundary-bench", help="the fixed boundary sample, held to the committed run")
+    boundary_bench.add_argument("--library", default="lib/cells")
+    boundary_bench.add_argument("--libraries", default="build/lib")
+    boundary_bench.add_argument("--pins", default="build/pins", help="folder of the pin runs, one per cell")
+    boundary_bench.add_argument("--committed", default="doc/results/boundary.csv")
+    boundary_bench.add_argument("--out", help="work folder (default: $SIGNOFF_DIR)")
+    boundary_bench.set_defaults(run=command_boundary_bench)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (kitmod.KitError, HeaderError, NetlistError, CharacterizeError, LibertyError, TableError,
-            DesignError, TimingError, WireError, SpefCheckError, PendingError, pinstudy.StudyError) as error:
+            DesignError, TimingError, WireError, SpefCheckError, PendingError, pinstudy.StudyError,
+            boundary.BoundaryError, correlate.CorrelateError, path_report.ReportError) as error:
         print(f"oswirepath {args.command}: {error}", file=sys.stderr)
         raise SystemExit(1) from None
 

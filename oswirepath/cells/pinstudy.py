@@ -591,14 +591,14 @@ def check_sample(built: pd.DataFrame, committed_path: Path, library: Path) -> li
     return problems
 
 
-def bench_seconds(folders) -> dict:
+def bench_seconds(folders, pattern: str = "state*/stats.json") -> dict:
     """CPU seconds and transients that the bench spent over every key."""
     cpu = transients = 0.0
     paths = []
     for folder in folders:
-        found = sorted(Path(folder).glob("state*/stats.json"))
+        found = sorted(Path(folder).glob(pattern))
         if not found:
-            raise StudyError(f"{folder}: no bench stats of any state")
+            raise StudyError(f"{folder}: no bench stats matching {pattern}")
         paths += found
     for path in paths:
         try:

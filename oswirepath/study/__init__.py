@@ -1,0 +1,1 @@
+"""Resistivity study: the driver and wire boundary, and later the stress runs and the ranking."""
