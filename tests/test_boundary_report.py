@@ -34,7 +34,9 @@ class FakePredictor:
         self.lengths = lengths
 
     def boundary(self, model: str = "ramp") -> elmore.Prediction:
-        return elmore.Prediction(self.lengths[model], 10.0, 10.0, 0.1, 6.8, 6.3, 9.0, 12.0, 12.1, 33.0, 5e-8, 0.25)
+        return elmore.Prediction(gate_ps=10.0, wire_ps=10.0, effective_ff=0.1, drive_kohm=6.8, intercept_ps=6.3,
+                                 source_ramp_ps=9.0, elmore_ps=12.0, lumped_gate_ps=12.1,
+                                 length_um=self.lengths[model], wire_kohm=33.0, wire_ff=5e-8, pin_ff=0.25)
 
 
 def row(key: StudyKey = KEY, wire_per_um: float = 0.105, lengths=None) -> dict:

@@ -16,7 +16,7 @@ from ..cells.report import rst_table, worst
 from ..paths import wires
 from .boundary import (DRIVE_ARCS, LENGTHS_UM, LONGEST_UM, SAMPLE_DRIVERS, SAMPLE_FLAVOUR, SAMPLE_SCENARIOS,
                        SHORTEST_UM, BoundaryError)
-from .crossing import ABOVE, BELOW, INSIDE, find_crossing, mean_delays, read_run
+from .crossing import ABOVE, BELOW, INSIDE, find_crossing, mean_delays, numbers, read_run
 from .elmore import MODELS, Predictor, predictor
 
 # the columns of each model's boundary and error: the prediction first
@@ -151,11 +151,7 @@ def read_committed(path: Path) -> tuple[str, str, pd.DataFrame]:
         frame[column] = values
     if (frame.loc[inside, "boundary_um"] <= 0).any():
         raise BoundaryError(f"{path}: a boundary is not positive")
-    for column in NUMBERS:
-        values = pd.to_numeric(frame[column], errors="coerce")
-        if values.isna().any() or not values.map(math.isfinite).all():
-            raise BoundaryError(f"{path}: garbled or missing {column}")
-        frame[column] = values
+    numbers(frame, NUMBERS, path)
 
     # each error is judged from the two boundaries, so a row whose error disagrees is garbled
     for length_column, error_column in MODEL_COLUMNS.values():

@@ -14,6 +14,15 @@ from .boundary import EDGES, LENGTHS_UM, NUMERIC_RUN_COLUMNS, RUN_COLUMNS, Bound
 INSIDE, ABOVE, BELOW = "inside", "above", "below"
 
 
+def numbers(frame: pd.DataFrame, columns, where) -> None:
+    """Each column as finite numbers, in place; an empty or garbled entry fails."""
+    for column in columns:
+        values = pd.to_numeric(frame[column], errors="coerce")
+        if values.isna().any() or not values.map(math.isfinite).all():
+            raise BoundaryError(f"{where}: garbled or missing {column}")
+        frame[column] = values
+
+
 def read_run(path: Path, lengths=LENGTHS_UM) -> pd.DataFrame:
     """One key's bench rows at exactly the given lengths; a missing file, a missing or garbled
     figure, a length missing or not asked for, or a length without both driver edges fails."""
@@ -23,11 +32,7 @@ def read_run(path: Path, lengths=LENGTHS_UM) -> pd.DataFrame:
         raise BoundaryError(f"{path}: cannot be read ({error}); run make boundary") from None
     if tuple(frame.columns) != RUN_COLUMNS or frame.empty:
         raise BoundaryError(f"{path}: columns are not {', '.join(RUN_COLUMNS)}, or no rows")
-    for column in NUMERIC_RUN_COLUMNS:
-        values = pd.to_numeric(frame[column], errors="coerce")
-        if values.isna().any() or not values.map(math.isfinite).all():
-            raise BoundaryError(f"{path}: garbled or missing {column}")
-        frame[column] = values
+    numbers(frame, NUMERIC_RUN_COLUMNS, path)
     if frame["key"].nunique() != 1:
         raise BoundaryError(f"{path}: rows of {frame['key'].nunique()} keys")
     if not frame["driver_edge"].isin(EDGES).all():

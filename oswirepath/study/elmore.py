@@ -9,6 +9,7 @@ Elmore delay of the wire into the pin."""
 from __future__ import annotations
 
 import bisect
+import dataclasses
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -282,18 +283,10 @@ class Edge:
 
 
 @dataclass(frozen=True)
-class Prediction:
-    """The mean of both edges at one length."""
+class Prediction(Edge):
+    """The mean of both edges at one length, with the wire and the pin."""
 
     length_um: float
-    gate_ps: float
-    wire_ps: float
-    effective_ff: float
-    drive_kohm: float
-    intercept_ps: float
-    source_ramp_ps: float
-    elmore_ps: float
-    lumped_gate_ps: float
     wire_kohm: float
     wire_ff: float
     pin_ff: float
@@ -347,13 +340,11 @@ class Predictor:
         pieces = wire_pieces(self.group, length_um, self.rc, self.scenario)
         edges = [self.edge(edge, pieces, wire) for edge in EDGES]
 
-        def mean(name: str) -> float:
-            return sum(getattr(found, name) for found in edges) / len(edges)
-
-        return Prediction(length_um, mean("gate_ps"), mean("wire_ps"), mean("effective_ff"), mean("drive_kohm"),
-                          mean("intercept_ps"), mean("source_ramp_ps"), mean("elmore_ps"), mean("lumped_gate_ps"),
-                          sum(resistance for resistance, _ in pieces), sum(capacitance for _, capacitance in pieces),
-                          sum(self.pin_ff[edge] for edge in EDGES) / len(EDGES))
+        means = {field.name: sum(getattr(found, field.name) for found in edges) / len(edges)
+                 for field in dataclasses.fields(Edge)}
+        return Prediction(**means, length_um=length_um, wire_kohm=sum(resistance for resistance, _ in pieces),
+                          wire_ff=sum(capacitance for _, capacitance in pieces),
+                          pin_ff=sum(self.pin_ff[edge] for edge in EDGES) / len(EDGES))
 
     def gap(self, length_um: float, model: str = MODELS[0]) -> float:
         """Wire minus gate delay of one model: the prediction, the Elmore delay against the table at the
