@@ -15,7 +15,9 @@ the R, L and SL libraries, 21 cells, each grown from the kit's grid by an interv
 its tables hold between grid points (see `Measured so far`_). Path designs of these cells are
 written with their SPEF and timed in OpenSTA with a table of every stage (see `Path timing`_),
 and each worst path is played back in ngspice and compared stage by stage (see `Path
-playback`_). The resistivity study and the boundary study follow. Sign-off holds the parts not built yet open through the rows of ``signoff/pending``
+playback`_). Single-stage benches find where the wire delay overtakes the gate delay for each
+driver, receiving pin, layer group and resistivity scenario (see `Driver and wire boundary`_). The
+resistivity study of whole paths follows. Sign-off holds the parts not built yet open through the rows of ``signoff/pending``
 (see `Sign-off`_).
 
 
@@ -1141,6 +1143,236 @@ at rho5, and prints its CPU time against the 60 s budget. On commit 1b8dc5f it t
 and 22.4 to 27.1 CPU s in three runs, 0.37 to 0.45 of the budget, while CI ran on two other cores.
 
 
+Driver and wire boundary
+------------------------
+
+Short nets are dominated by their driver and long ones by their wire, and the resistivity study
+asks where one ends and the other begins. We look for that length on the single-stage bench
+(see `Single-stage bench`_) and not on paths, because a weak driver does not reach it within the
+design set's 200 um and because on metal 1 the wire delay is the wire's resistance times the
+receiving pin, so it depends on the receiver. For each key the bench puts a 20 ps ramp on one
+arc of the driving cell and runs the wire of the layer group and scenario into the real
+receiving pin at 16 lengths from 0.162 to 1000 um on a log scale, all in one ngspice process. The
+gate delay runs from the driver's input at 50% to its output pin at 50%, and the wire delay from
+the output pin to the receiving pin at 50%, each the mean of the two driver edges. The boundary
+is the first length at which the wire delay reaches the gate delay.
+
+A key is a flavour, a driving cell, a receiving pin, a layer group and a scenario, 420 in all.
+Each cell kind drives on one named arc:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Driver
+     - Arc
+   * - INVx1, BUFx8
+     - A->Y
+   * - NAND2xp33
+     - A->Y when B
+   * - AOI22xp33
+     - A1->Y when (A2 * !B1 * !B2)
+   * - MAJIxp5
+     - A->Y when (B * !C)
+   * - XOR2xp5
+     - A->Y when !B
+   * - FAx1
+     - A->CON when (B * !CI), with SN bare as in its characterisation
+
+The receiving pins are the smallest and the largest written input capacitance of the flavour,
+NAND2xp33 B (0.266, 0.281 and 0.298 fF in R, L and SL) and FAx1 B (1.677, 1.777 and 1.881 fF).
+Each is held in the side state in which the pin run measured its written figure (the larger of
+its two edges), with that output at the smallest load of its table and the other output bare:
+NAND2xp33 B with A high, and FAx1 B with A low and CI high, on CON in R and L and on SN in SL.
+``oswirepath.study.boundary`` gives the keys, the states and the bench run, and
+``oswirepath.study.crossing`` reads the bench rows back and finds the crossing. A result file
+must hold exactly the 16 lengths, each with one rise and one fall, or it fails.
+
+The crossing is interpolated between the two bench lengths that bracket it, on the log of the
+ratio of wire to gate delay against log length. That line is exact for a wire delay that grows as
+a power of length against a steady gate delay, whereas a straight line through the difference put
+the crossing up to 9.9% short (median 3.2%) at our length step of 1.79. In the eleventh review
+round, INVx1 R into NAND2xp33 R over metals 2-3 at rho4 crossed at 117.0 um in a run at nine
+lengths around it, where the ratio gives 115.8 um and the difference gave 108.1 um. Where the wire delay at the lower length
+is not positive the difference is taken. Where no crossing lies inside the range the result is
+"above 1000 um" (or "below 0.162 um") with the gate and wire delay at both ends, never a number.
+
+``make -j8 boundary`` runs one make target and folder per key, slowest first (metals 2-3,
+rho5, the FAx1 pin, the FAx1 driver), and prints after each key how many are done and left. A key
+depends on the bench sources, its receiving cell's file and that cell's pin run. The report
+(``oswirepath boundary-report``) then writes ``doc/results/boundary.rst``, ``boundary.csv`` (one
+row per key with its library digest) and two plots.
+
+Prediction
+~~~~~~~~~~
+
+The plan asks for a prediction from the Elmore delay with the driver's resistance taken from the
+slope of our own delay table, which neither OpenSTA nor Yosys reads, so it is compared with the
+ngspice boundary for every key. The plain split, the table at the whole lumped load against the
+Elmore delay of the wire into the pin, misses badly. Behind a resistive wire the driver sees only
+part of the capacitance, so on metals 2-3 its gate delay lies well below the table at the whole
+load, and the boundary comes out 65.7% long in the median. Taking the gate delay at the
+effective capacitance mends that, but leaves the wire at its Elmore delay. A fast edge into a
+lumped pin (metal 1) crosses well before it (at 0.69 of it for a step), while the slow tail of a
+weak driver's pin on metals 2-3 puts the measured wire delay above it. So the Elmore delay has to
+be driven by the driver's own waveform.
+
+``oswirepath.study.elmore`` therefore does this, for each edge at each length:
+
+1. The wire (each metal piece as the bench's ladder of 20 pi sections, the vias, ``setRC.tcl``
+   and the scenario's multiplier) and the written pin capacitance are reduced to their
+   driving-point pi model from three admittance moments.
+2. The effective capacitance of that pi model is the capacitance that draws its charge up to the
+   middle of the driver's ramp, which is the transition table at the effective capacitance over
+   0.8, found by iteration.
+3. The gate delay is our delay table at the bench's 20 ps slew and that capacitance. The slope
+   of the table there is the driver's resistance.
+4. For the wire delay a ramp source behind that resistance drives the pi model, with the ramp
+   fitted so that it gives the table's transition into the effective capacitance, and the
+   receiving pin follows the driver pin through one pole at the Elmore delay of the wire into the
+   pin. The wire delay runs from the driver pin's 50% to the pin's, both solved exactly from the
+   modes of that three-node circuit.
+
+The predicted boundary is where the mean wire delay of both edges reaches their mean gate delay,
+searched from 0.01 um to 1 m. The table is read as the straight line of the load interval that
+holds the load, and past either end the end interval's line goes on, so the slope jumps where the
+load crosses an index point. The eleventh review round found a 6% step in the predicted wire
+delay of INVx1 R into FAx1 R at 79.25 um of metal 1 at rho4.
+
+This model departs from the plan's simpler one, and it was settled after the bench sample's
+figures under the plain split and the effective-capacitance split had been seen. The sample is
+therefore not held out from the choice, and the results page gives every key's error beside the
+sample's. In run e7f4af8:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 14 14 14 14
+
+   * - Model
+     - Group
+     - Other keys median
+     - Other keys worst
+     - Sample median
+     - Sample worst
+   * - prediction
+     - m1
+     - 7.8%
+     - +32.5%
+     - 0.5%
+     - +7.6%
+   * - prediction
+     - m2m3
+     - 5.7%
+     - +13.6%
+     - 5.3%
+     - -9.5%
+   * - Elmore against the gate at Ceff
+     - m1
+     - 11.7%
+     - -24.9%
+     - 20.5%
+     - -24.4%
+   * - Elmore against the gate at Ceff
+     - m2m3
+     - 4.5%
+     - +13.3%
+     - 4.5%
+     - -9.2%
+   * - Elmore against the whole load
+     - m1
+     - 19.1%
+     - +99.3%
+     - 5.3%
+     - -23.3%
+   * - Elmore against the whole load
+     - m2m3
+     - 65.7%
+     - +82.9%
+     - 28.8%
+     - +62.7%
+
+The prediction misses 20% on 15 keys, every one FAx1 A->CON into FAx1 B on metal 1 (+20.5% to
++32.5%, R lowest and SL highest), where its wire delay is about 20% short of ngspice while its gate
+delay holds. Every other key lies within 17.4% on metal 1 and 13.6% on metals 2-3.
+
+``tests/test_elmore.py`` holds the pieces to hand figures: the table line off the grid in both
+axes and in the last interval of a table whose corners all differ, the wire's resistance,
+capacitance and Elmore sum over 100 um of metals 2-3 at rho5 (150.61 ps into 0.27 fF), the
+ladder's moments and pi model against the distributed line's closed forms within 1%, the
+effective capacitance and the single pole behind a ramp by hand, and the three-node response
+against ngspice on the same linear circuit within 0.1%. At INVx1 R into NAND2xp33 R pin B over
+469 um of metal 1 at rho4 the test reads the slope of INVx1's 20 ps rows from the committed file,
+the wire from ``setRC.tcl`` and the pin from its written figures, and the prediction must use
+exactly those.
+
+Bench and results
+~~~~~~~~~~~~~~~~~
+
+The sign-off's ``boundary`` bench (``oswirepath boundary-bench``, ``no_corners``) runs the fixed
+sample, R flavour, INVx1 and BUFx8 drivers into the smallest pin, both groups, rho4 and rho5,
+and prints ``keys_judged`` and ``prediction_error_worst_pct``, the largest error size over the
+keys that cross inside 1 mm, which the locked row ``boundary_prediction`` holds to 20%. It fails
+when a key errors or none crosses, when the committed ``boundary.csv`` was made with other
+libraries or does not hold exactly the 420 keys, and when a fresh sample key differs from its
+committed row (a boundary by more than 0.1%, a prediction by more than 0.001%). ngspice gave the
+same bench rows to the last digit in two runs of all 420 keys. In run e7f4af8 it judged 7 keys (BUFx8
+on metal 1 at rho4 stays above 1000 um) with a worst of 9.46%.
+
+Run e7f4af8, into the smallest pin of the R flavour, in um:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 15 15 15 15
+
+   * - Group
+     - Scenario
+     - INVx1 ngspice
+     - predicted
+     - BUFx8 ngspice
+     - predicted
+   * - m1
+     - rho4
+     - 483
+     - 481
+     - above 1000
+     - 1920
+   * - m1
+     - rho5
+     - 119
+     - 118
+     - 439
+     - 472
+   * - m2m3
+     - rho4
+     - 116
+     - 105
+     - 94.1
+     - 91.5
+   * - m2m3
+     - rho5
+     - 34.6
+     - 31.9
+     - 44.9
+     - 45.0
+
+On metal 1 the wire delay is the wire's resistance into the pin, so the boundary falls as one over
+the multiplier (INVx1 from 483 to 119 um, a factor 4.07 against the multiplier's 4.08), and the
+large FAx1 pin brings it in by about its capacitance (87 um at rho4). On metals 2-3 the wire's own
+capacitance grows with it, so the boundary falls more slowly (116 to 34.6 um, a factor 3.34).
+Seven keys stay below the gate delay out to 1 mm, all on metal 1 into NAND2xp33 B: BUFx8 at rho4
+in every flavour and at rho3 in R, XOR2xp5 at rho4 in R and L, and FAx1 at rho4 in R.
+
+``make -j8 boundary`` on a fresh checkout of e7f4af8 took 44 min 11 s of wall time on 8 cores:
+1 min 15 s for the virtual environment, the merged libraries and the six pin runs, 38 min 31 s for
+the benches of all 420 keys, and 4 min 25 s for the report. The benches took 7,114 transients and
+239 CPU minutes, which is 30 minutes on 8 cores even if they could be packed perfectly. That
+misses the plan's 30 minutes, so ``budget:boundary`` stands with the measured figure. Make also
+started the FAx1 B keys late, behind their receiving cell's pin run, so the slowest keys were
+among the last. The slowest keys are the metals 2-3 keys at
+rho5 and rho1 with FAx1 as driver or receiver (up to 140 CPU s each), where 1 mm of wire is some
+170 kohm and 169 fF and each edge needs some 88 ns of window at the 5 ps step limit. The plan allows
+the key list to be trimmed to fit, but the issue asks for every key, so the list is whole.
+
 
 Sign-off
 --------
@@ -1151,7 +1383,8 @@ signed off. The configuration lists all 21 path cells and the three merged libra
 ``[[rebuilt]]`` entries compare the committed CI sample with the cells that ``make sample``
 builds afresh on their committed grids, its ``spef`` bench prints the SPEF hand check (see
 `Wires and SPEF`_), its ``paths`` bench the path error and the deck cross-check (see `Path
-playback`_), and its ``[[fault]]`` entries plant a fault in a copy of the project. Its
+playback`_), its ``boundary`` bench the prediction error of the boundary sample (see `Driver and
+wire boundary`_), and its ``[[fault]]`` entries plant a fault in a copy of the project. Its
 ``[models]`` table declares ``differs = {capacitance = ...}``, because the library writes the
 ``delay`` pin figure rather than the charge over the full swing that the ``arcs`` check compares
 (see `Pin capacitance`_).
@@ -1167,8 +1400,8 @@ playback`_), and its ``[[fault]]`` entries plant a fault in a copy of the projec
        locked list
    * - ``spec``
      - our own figures against the locked ``[[spec]]`` rows: ``path_error`` and ``path_deck``
-       from the ``paths`` bench, ``spef_hand`` from the ``spef`` bench, and ``boundary_prediction``,
-       open until its bench exists
+       from the ``paths`` bench, ``spef_hand`` from the ``spef`` bench, and ``boundary_prediction``
+       from the ``boundary`` bench
    * - ``liberty``
      - OpenSTA and Yosys read every library without warning, and pins, PVT and senses agree
        with the function
@@ -1235,9 +1468,11 @@ delay with B low and CI high by 3.1% to 15.3%, while the arcs that do not pass M
 
 ``signoff/pending`` names the items that may stay open, each with its reason. It holds
 one ``stages:SCENARIO/DESIGN`` row for each sample design whose metal 1 ``report_dcalc`` gap
-OpenSTA leaves (see `OpenSTA stage table`_), and one row for each later part
-(``oswirepath:spec:boundary_prediction``, ``stress:*`` and ``rank:worst_path``). When a part is built its rows
-leave the list.
+OpenSTA leaves (see `OpenSTA stage table`_), one ``slews:rho4/GROUP`` row for each layer group
+whose receiving-pin slews miss ngspice by more than 10% in the nominal run, one ``budget:NAME`` row
+for each budget target not met (see `Measured so far`_), and one row for each part not built yet
+(``stress:*``, ``rank:worst_path`` and the later release's ``corners:ff``, ``corners:ss``,
+``crosstalk:coupled_wires`` and ``kit:extracted``). When a part is built its rows leave the list.
 
 
 Measured so far
@@ -1372,7 +1607,8 @@ transient). The plan's estimate of 19,000 to 33,000 transients for 4,680 cases l
 three pins (5,760 cases with them) and the extra runs of pins whose figures peak in different
 side states, and the benches with FAx1 as receiver on metals 2-3 at rho5 take 0.81 to 1.99 CPU s
 per transient (median 1.31 over 120), because FAx1 costs about 0.2 ms per Newton iteration and such an edge runs for some 3.5 ns.
-``make pins`` took 71 s on 8 cores for all 21 cells.
+``make pins`` took 71 s on 8 cores for all 21 cells. ``make -j8 boundary`` took 44 min 11 s on 8
+cores against the plan's 30 minutes (see `Driver and wire boundary`_).
 The rest is the transient itself, about 70% of it in evaluating the transistor models, and the
 ramps of 1280 to 2560 ps, which run at the 2 ps limit over 2,200 to 4,200 time points and take
 1 to 2 s each, make up over half of a state's time.

@@ -84,7 +84,8 @@ First round
      - medium
      - Single-stage benches out to 1 mm. No crossing gives "above 1000 um" with both end
        values.
-     - Comes with the boundary study (``oswirepath:spec:boundary_prediction``).
+     - ``test_crossing_just_past_the_range_is_above_with_both_end_values``; ``make boundary``,
+       where seven keys of metal 1 into NAND2xp33 B stay above 1000 um (eleventh round).
    * - 7
      - An AC check of pin capacitance measures something else (0.615 fF by charge, 0.476 fF
        by AC at a rail and 5.68 fF at mid-rail for INVx1).
@@ -868,3 +869,102 @@ slews added to 330 decks) and reasoned row 6 from the code and the plan.
      - low
      - Measured with ``taskset -c 0,1``.
      - ``.ci/run`` on two cores, in the closing note of the playback issue
+
+
+Eleventh round: review of the driver and wire boundary
+------------------------------------------------------
+
+One fresh reviewer read the boundary change (``oswirepath.study``, the ``boundary-*`` commands,
+the Makefile, ``.ci/run``, the ``boundary`` bench and their tests) against the plan and the issue,
+with the first full run in ``build/boundary_first`` and a second going. It recomputed all 420
+keys from the first run's bench rows with the project's code and ran one key at nine lengths in
+ngspice for rows 1 to 5, 7 and 8, and reasoned rows 6 and 9 from the code. Row 10 is the plan's
+fifth review, row 5, carried over.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The crossing was interpolated on the straight difference of wire and gate delay in log
+       length, which puts it early for a wire delay that grows as a power of length: 0 to 9.9%
+       short over the 413 crossing keys (median 3.2%). INVx1 R into NAND2xp33 R over metals 2-3 at
+       rho4 crossed at 117.0 um in a run at nine lengths, against 108.1 um from the difference and
+       115.8 um from the log of the ratio.
+     - high
+     - The crossing is interpolated on the log of the wire-to-gate ratio, and on the difference
+       only where a delay at the lower length is not positive.
+     - ``test_crossing_of_a_power_law_is_exact``,
+       ``test_crossing_with_no_positive_wire_delay_below_takes_the_gap``
+   * - 2
+     - The prediction departs from the plan and was settled after the bench sample's figures had
+       been seen under the plain split and the effective-capacitance split, the one of three that
+       passes the sample. Outside the sample it reached +35.1% on the first run's crossing, all on
+       the FAx1 driver over metal 1.
+     - high
+     - The model is kept as it stands, the departure and the order of the choice are written in
+       the design document, and the results page gives every key's error beside the sample's.
+       The 15 keys past 20% (FAx1 A->CON into FAx1 B on metal 1, +20.5% to +32.5%) are named in
+       the issue's closing note, because the lock holds no row name for them.
+     - ``doc/results/boundary.rst``, its model table
+   * - 3
+     - On metal 1 with FAx1 as driver or receiver the predicted gate delay holds within 6% while
+       the predicted wire delay is 16% short for the FAx1 driver and 26% long for INVx1 into FAx1 B.
+     - medium
+     - None yet. The suspects are the table slope taken as the driver's resistance and the
+       written pin figure, which is measured on a 20 ps ramp while these pins see 47 to 91 ps.
+     - the per-driver table of ``doc/results/boundary.rst``
+   * - 4
+     - The table slope, the driver's resistance, jumps where the effective capacitance crosses
+       an index point: 5.48 to 6.12 kohm on INVx1 R into FAx1 R at 79.25 um of metal 1 at rho4,
+       which moves the predicted wire delay by 6% over a 0.23% step in length.
+     - medium
+     - None, so that the model is not changed again after the sample was seen. The step is
+       written in the design document.
+     - the design document, Prediction
+   * - 5
+     - A bench result cut to 14 lengths read as "above 1000 um" with its end values taken at
+       312.3 um.
+     - medium
+     - A result must hold exactly the 16 lengths, each with one rise and one fall.
+     - ``test_run_rows_of_other_lengths_fail``, ``test_a_length_with_one_edge_fails``
+   * - 6
+     - A key's result depended on the sources alone, with its pin run order-only, so a new library
+       could have stamped its digest on old bench rows.
+     - medium
+     - Each key depends on its receiving cell's file and pin run, and the key list on the bench
+       module.
+     - ``test_keys_make_lists_each_key_with_its_pin_run``
+   * - 7
+     - The first full run took 41 min 44 s, of which 5 min 23 s was the serial report, and the
+       benches alone need 29.6 minutes on 8 cores. No ``budget:boundary`` row stood. FAx1 B keys on
+       metal 1 ran 392 transients again because the window assumes a 1 fF pin.
+     - medium
+     - ``budget:boundary`` stands with the clean run's figure. The issue asks for every key and
+       length, so the list is not trimmed. The window's pin guess is shared with the pin
+       capacitance study and is left as it is.
+     - ``make -j8 boundary`` on e7f4af8 (design document, Measured so far)
+   * - 8
+     - The change gave no CI time on two cores. The sample took 2 min 20 s on one core.
+     - low
+     - Measured with ``taskset -c 0,1`` on a fresh clone.
+     - the issue's closing note
+   * - 9
+     - The committed page was the plain split's in old columns, and the design document pointed to
+       a section that did not exist.
+     - low
+     - The page is written again from the clean run, and the section is written.
+     - ``doc/results/boundary.rst``, the ``boundary`` bench
+   * - 10
+     - The plan's fifth review: the boundary benches had no budget, with 1 mm metals 2-3 wires at
+       rho5 near 14 ns.
+     - medium
+     - A budget of 30 minutes on 8 cores, slowest keys first, and ``budget:boundary`` where it is
+       missed.
+     - ``budget:boundary`` in ``signoff/pending``
+

@@ -2,7 +2,7 @@
 
 oswirepath asks whether OpenSTA still tracks SPICE on ASAP7 paths once local wire resistance rises well above its nominal value. It characterises its own NLDM tables for the path cells in ngspice, so that the timing models and the reference simulator share one device model, and later times generated paths in OpenSTA and plays the worst ones back in ngspice under the resistivity scenarios of the 7 nm size-effects study.
 
-Built so far: INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5, FAx1 and BUFx8 in the R, L and SL flavours, 21 cells with their Liberty in `lib/cells/`. Each input pin carries three pin capacitance figures from its own pin run. A single-stage study in ngspice compares them with the real pin (`doc/results/pin_capacitance.rst`), and played-back paths of the chains outside the CI sample chose the one the libraries write, the charge up to the delay threshold (`doc/results/pin_figure_paths.rst`). Path designs of these cells are drawn from seeds, written as Verilog, SDC and SPEF on metal 1 or metals 2-3, timed in OpenSTA with a table of every stage, and their worst paths are played back in ngspice from OpenSTA's `write_path_spice` deck. At nominal resistance all 240 designs of the committed set agree with ngspice within 9.03% (`doc/results/paths_nominal.rst`). The resistivity study comes next. The design is described in `doc/design.rst`, and what is still open stands in `signoff/pending`.
+Built so far: INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5, FAx1 and BUFx8 in the R, L and SL flavours, 21 cells with their Liberty in `lib/cells/`. Each input pin carries three pin capacitance figures from its own pin run. A single-stage study in ngspice compares them with the real pin (`doc/results/pin_capacitance.rst`), and played-back paths of the chains outside the CI sample chose the one the libraries write, the charge up to the delay threshold (`doc/results/pin_figure_paths.rst`). Path designs of these cells are drawn from seeds, written as Verilog, SDC and SPEF on metal 1 or metals 2-3, timed in OpenSTA with a table of every stage, and their worst paths are played back in ngspice from OpenSTA's `write_path_spice` deck. At nominal resistance all 240 designs of the committed set agree with ngspice within 9.03% (`doc/results/paths_nominal.rst`). Single-stage benches out to 1 mm find, for each driver, receiving pin, layer group and resistivity scenario, the length where the wire delay overtakes the gate delay, and a prediction from our own tables and the Elmore delay is held against them (`doc/results/boundary.rst`). The resistivity study of whole paths comes next. The design is described in `doc/design.rst`, and what is still open stands in `signoff/pending`.
 
 ## Set-up
 
@@ -29,7 +29,7 @@ The kit is found through `$FLOW_HOME` (OpenROAD-flow-scripts, for the ASAP7 Libe
 
 ## Sign-off
 
-`signoff run signoff/oswirepath.toml` judges the libraries against fresh ngspice runs and against the kit's own tables, and holds our own figures (the SPEF hand check, the path error at nominal resistance and the deck cross-check) to the locked specification. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make signoff` characterises the CI sample, merges the libraries and runs it.
+`signoff run signoff/oswirepath.toml` judges the libraries against fresh ngspice runs and against the kit's own tables, and holds our own figures (the SPEF hand check, the path error at nominal resistance, the deck cross-check and the boundary prediction) to the locked specification. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make signoff` characterises the CI sample, merges the libraries, runs the pin runs that the `boundary` bench needs and runs it.
 
 ## Other targets
 
@@ -49,4 +49,6 @@ The kit is found through `$FLOW_HOME` (OpenROAD-flow-scripts, for the ASAP7 Libe
 | `make paths` | the nominal run: every design of `designs/set.toml` (four chains per flavour, ten lengths, both layer groups, 240 designs) timed at rho4, played back in ngspice and compared stage by stage, one target per design; writes `doc/results/paths_nominal.rst`, `.csv` and `.png` and fails on a path past the `path_error` bound |
 | `make pin-figures` | times and plays back the 180 designs of the nine chains that the CI sample does not use, with each pin capacitance figure written, and writes the choice to `doc/results/pin_figure_paths.rst` |
 | `make bench-paths` | plays back the 12-stage 200 um metals 2-3 design at rho5 and prints its transients and CPU time against the 60 s playback budget |
+| `make boundary` | the driver and wire boundary: 420 single-stage benches (every flavour, the seven drivers, the smallest and largest input pin, both layer groups, five scenarios) at 16 lengths to 1 mm, one ngspice process per key, and the prediction against each; writes `doc/results/boundary.rst`, `.csv` and two plots |
+| `make boundary-pins` | the pin runs of the receiving cells that the sign-off's `boundary` bench needs |
 | `make report` | writes `doc/results/kit_error.rst` and one error histogram per flavour from the last sign-off run |
