@@ -271,3 +271,10 @@ def test_an_unknown_model_fails(kit):
     key = StudyKey("R", "INVx1", "NAND2xp33", "B", "m1", "rho4")
     with pytest.raises(BoundaryError, match="unknown model"):
         elmore.predictor(key, LIBRARY, wires.read_rc(kit.setrc), kit).gap(10.0, "nokit")
+
+
+def test_a_node_that_never_crosses_fails():
+    response = StageResponse(2.0, 30.0, 5.0, 0.0, 0.0, 4.0)
+    response.weights["pin"] = [0.0 for _ in response.rates]
+    with pytest.raises(BoundaryError, match="no bound found for the pin node's 0.5 crossing"):
+        response.crossing_ps("pin")

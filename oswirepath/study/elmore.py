@@ -47,7 +47,9 @@ CEFF_SETTLED_FF = 1e-9
 # of the far capacitance there, whose time constant is far below a femtosecond.
 NEAR_FLOOR_SHARE = 1e-4
 
-BISECTIONS = 100
+# iterations of a root search, and doublings of its bracket
+ITERATIONS = 100
+DOUBLINGS = 200
 
 Table = tuple[tuple[float, ...], tuple[float, ...], tuple[tuple[float, ...], ...]]
 
@@ -166,7 +168,7 @@ def ramp_crossing_ps(tau_ps: float, ramp_ps: float, share: float) -> float:
     # on the ramp: t - tau (1 - exp(-t/tau)) = share ramp, convex in t, so Newton from the ramp's end
     # comes down on it from above
     time = ramp_ps
-    for _ in range(BISECTIONS):
+    for _ in range(ITERATIONS):
         excess = time + tau_ps * math.expm1(-time / tau_ps) - share * ramp_ps
         step = excess / -math.expm1(-time / tau_ps)
         time -= step
@@ -190,9 +192,8 @@ def source_ramp_ps(tau_ps: float, slew_ps: float) -> float:
     if slew_ps <= ramp_slew_ps(tau_ps, 0.0):
         return 0.0
     low, high = 0.0, slew_ps / RAMP_SHARE
-    while ramp_slew_ps(tau_ps, high) < slew_ps:
-        high *= 2
-    for _ in range(BISECTIONS):
+    high = bracket(lambda ramp: ramp_slew_ps(tau_ps, ramp) >= slew_ps, high, f"a ramp for a {slew_ps:g} ps slew")
+    for _ in range(ITERATIONS):
         middle = (low + high) / 2
         if ramp_slew_ps(tau_ps, middle) < slew_ps:
             low = middle
@@ -201,16 +202,26 @@ def source_ramp_ps(tau_ps: float, slew_ps: float) -> float:
     return (low + high) / 2
 
 
+def bracket(reached, start: float, what: str) -> float:
+    """A bound at which reached() holds, doubling from start."""
+    bound = start
+    for _ in range(DOUBLINGS):
+        if reached(bound):
+            return bound
+        bound *= 2
+    raise BoundaryError(f"no bound found for {what} after {DOUBLINGS} doublings from {start:g}")
+
+
 class StageResponse:
     """A ramp source behind the drive resistance into the pi model, and the receiving pin one pole of
     the Elmore delay behind the driver pin: the node voltages as shares of the swing."""
 
     def __init__(self, drive_kohm: float, ramp_ps: float, near_ff: float, pi_kohm: float, far_ff: float,
-                 elmore: float):
+                 elmore_ps: float):
         if drive_kohm <= 0:
             raise BoundaryError(f"drive resistance {drive_kohm:g} kohm is not positive")
         self.ramp_ps = ramp_ps
-        elmore = max(elmore, 1e-9)
+        elmore = max(elmore_ps, 1e-9)
         if pi_kohm > 0 and far_ff > 0:
             near = max(near_ff, NEAR_FLOOR_SHARE * far_ff)
             matrix = numpy.array([[-(1 / drive_kohm + 1 / pi_kohm) / near, 1 / (pi_kohm * near), 0.0],
@@ -254,10 +265,9 @@ class StageResponse:
     def crossing_ps(self, node: str, share: float = MIDDLE) -> float:
         """The first time the node reaches the share; every node of an RC network rises monotonically."""
         high = max(self.ramp_ps, max(-1 / rate for rate in self.rates))
-        while self.value(node, high) < share:
-            high *= 2
+        high = bracket(lambda time: self.value(node, time) >= share, high, f"the {node} node's {share:g} crossing")
         low = 0.0
-        for _ in range(BISECTIONS):
+        for _ in range(ITERATIONS):
             middle = (low + high) / 2
             if self.value(node, middle) < share:
                 low = middle
