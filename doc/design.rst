@@ -1188,14 +1188,15 @@ NAND2xp33 B with A high, and FAx1 B with A low and CI high, on CON in R and L an
 ``oswirepath.study.crossing`` reads the bench rows back and finds the crossing. A result file
 must hold exactly the 16 lengths, each with one rise and one fall, or it fails.
 
-The crossing is interpolated between the two bench lengths that bracket it, on the log of the
-ratio of wire to gate delay against log length. That line is exact for a wire delay that grows as
-a power of length against a steady gate delay, whereas a straight line through the difference put
-the crossing up to 9.9% short (median 3.2%) at our length step of 1.79. In the eleventh review
-round, INVx1 R into NAND2xp33 R over metals 2-3 at rho4 crossed at 117.0 um in a run at nine
-lengths around it, where the ratio gives 115.8 um and the difference gave 108.1 um. Where the wire delay at the lower length
-is not positive the difference is taken. Where no crossing lies inside the range the result is
-"above 1000 um" (or "below 0.162 um") with the gate and wire delay at both ends, never a number.
+The crossing is interpolated between the two bench lengths that bracket it, on the log of the ratio
+of wire to gate delay against log length. That line is exact for a wire delay that grows as a power
+of length against a steady gate delay, whereas a straight line through the difference put the
+crossing up to 9.9% short (median 3.2%) at our length step of 1.79. In the eleventh review round,
+INVx1 R into NAND2xp33 R over metals 2-3 at rho4 crossed at 117.0 um in a run at nine lengths around
+it, where the ratio gives 115.8 um and the difference gave 108.1 um. Where the wire delay at the
+lower length is not positive the difference is taken. Where no crossing lies inside the range the
+result is "above 1000 um" (or "below 0.162 um") with the gate and wire delay at both ends, never a
+number.
 
 ``make -j8 boundary`` runs one make target and folder per key, slowest first (metals 2-3,
 rho5, the FAx1 pin, the FAx1 driver), and prints after each key how many are done and left. A key
