@@ -129,8 +129,9 @@ include build/boundary/keys.mk
 endif
 
 # the bench side alone, so that a change of the prediction or the page runs no ngspice again
-BOUNDARY_SOURCES := $(wildcard oswirepath/tools.py oswirepath/cells/*.py oswirepath/paths/wires.py oswirepath/paths/spef.py \
-	templates/stage.sp templates/stage_runs.sp oswirepath/study/__init__.py oswirepath/study/boundary.py)
+BOUNDARY_SOURCES := $(wildcard oswirepath/tools.py oswirepath/cells/*.py oswirepath/paths/wires.py \
+	oswirepath/paths/spef.py templates/stage.sp templates/stage_runs.sp oswirepath/study/__init__.py \
+	oswirepath/study/boundary.py)
 
 build/boundary/keys.mk: $(VENV)/stamp $(wildcard lib/cells/*.lib) oswirepath/study/boundary.py
 	mkdir -p $(@D)
