@@ -562,7 +562,7 @@ def command_boundary_report(args):
     frame, runs = boundary_report.results_frame(folder, keys, library, read_rc(kit.setrc), kit, digest, progress)
     seconds = pinstudy.bench_seconds([folder / key.name for key in keys], "run/stats.json")
     bound = path_report.spec_bound("boundary_prediction")
-    boundary_report.write_report(frame, runs, Path(args.out), args.run_name, digest, bound, seconds)
+    boundary_report.write_report(frame, runs, library, Path(args.out), args.run_name, digest, bound, seconds)
     inside = boundary_report.judged(frame)
     print(f"boundary: {len(frame)} keys, {len(inside)} cross inside {boundary.LONGEST_UM:g} um, worst prediction "
           f"error {boundary_report.worst_error(frame):+.2f}%, {seconds['transients']:.0f} transients, "

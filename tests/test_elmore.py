@@ -45,7 +45,7 @@ def test_table_line_goes_on_past_the_last_load_and_before_the_first():
 
 def test_table_line_on_a_grid_point_is_the_entry():
     assert TableLine(TABLE, 40.0).at(2.0)[0] == pytest.approx(11.0)
-    assert elmore.table_line(TABLE, 10.0, 1.0) == pytest.approx((3.0, 2.0))
+    assert TableLine(TABLE, 10.0).at(1.0) == pytest.approx((5.0, 3.0, 2.0))
 
 
 def test_table_line_off_the_slew_axis_fails():

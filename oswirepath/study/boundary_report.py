@@ -10,12 +10,12 @@ from pathlib import Path
 
 import pandas as pd
 
-from ..cells.kit import FLAVOURS
+from ..cells.kit import FLAVOURS, split_cell_name
 from ..cells.pinstudy import StudyKey
 from ..cells.report import rst_table, worst
 from ..paths import wires
 from .boundary import (DRIVE_ARCS, LENGTHS_UM, LONGEST_UM, SAMPLE_DRIVERS, SAMPLE_FLAVOUR, SAMPLE_SCENARIOS,
-                       SHORTEST_UM, BoundaryError)
+                       SHORTEST_UM, BoundaryError, receiving_pins, sample_keys, written_pins)
 from .crossing import ABOVE, BELOW, INSIDE, find_crossing, mean_delays, numbers, read_run
 from .elmore import MODELS, Predictor, predictor
 
@@ -228,15 +228,11 @@ def cell_text(row: dict) -> str:
     return f"> {LONGEST_UM:g}" if row["place"] == ABOVE else f"< {SHORTEST_UM:g}"
 
 
-def receivers_named(frame: pd.DataFrame) -> dict[tuple[str, str], str]:
-    """'smallest' and 'largest' for each flavour's two receiving pins."""
-    names = {}
-    for flavour, part in frame.groupby("flavour", sort=False):
-        pins = part.drop_duplicates(["receiver", "pin"])
-        ordered = sorted(zip(pins["pin_ff"], pins["receiver"], pins["pin"]))
-        for label, (_, receiver, pin) in zip(("smallest", "largest"), (ordered[0], ordered[-1])):
-            names[(flavour, f"{receiver}.{pin}")] = label
-    return names
+def receiver_sizes(library: Path) -> dict[tuple[str, str], str]:
+    """'smallest' and 'largest' for each flavour's two receiving pins, as the keys were drawn."""
+    pins = written_pins(library)
+    return {(flavour, f"{split_cell_name(cell)[0]}.{pin}"): size for flavour in FLAVOURS
+            for size, (cell, pin) in zip(("smallest", "largest"), receiving_pins(pins, flavour))}
 
 
 def ordered(frame: pd.DataFrame) -> pd.DataFrame:
@@ -256,17 +252,8 @@ def scenario_columns(frame: pd.DataFrame, value) -> list[list[str]]:
     return rows
 
 
-def sample_names(frame: pd.DataFrame) -> set[str]:
-    named = receivers_named(frame)
-    return {row["key"] for row in frame.to_dict("records")
-            if row["flavour"] == SAMPLE_FLAVOUR and row["driver"] in SAMPLE_DRIVERS
-            and row["scenario"] in SAMPLE_SCENARIOS
-            and named[(row["flavour"], f"{row['receiver']}.{row['pin']}")] == "smallest"}
-
-
-def model_summary(frame: pd.DataFrame) -> list[list[str]]:
+def model_summary(frame: pd.DataFrame, sample: set[str]) -> list[list[str]]:
     """Median and worst error of each model per group, over the bench's sample and over the rest."""
-    sample = sample_names(frame)
     inside = judged(frame)
     rows = []
     for model, (_, column) in MODEL_COLUMNS.items():
@@ -293,7 +280,8 @@ def driver_summary(frame: pd.DataFrame) -> list[list[str]]:
     return rows
 
 
-def report_text(frame: pd.DataFrame, run: str, digest: str, bound: float | None, seconds: dict) -> str:
+def report_text(frame: pd.DataFrame, named: dict, sample: set[str], run: str, digest: str, bound: float | None,
+                seconds: dict) -> str:
     inside = judged(frame)
     scenarios = scenario_order()
     header = ["flavour", "driver", "receiving pin", "group"] + scenarios
@@ -311,7 +299,7 @@ def report_text(frame: pd.DataFrame, run: str, digest: str, bound: float | None,
              f"largest written input capacitance of each flavour, each held in the side state where that figure "
              f"was measured, with its output at the smallest load of its table. Of {len(frame)} keys, "
              f"{len(inside)} cross inside the range.", "",
-             *_answer(frame),
+             *_answer(frame, named),
              f"Boundary in um, scenarios by rising metal 1 multiplier ({multipliers}). ``> {LONGEST_UM:g}`` "
              f"means that the wire delay stays below the gate delay out to 1 mm, and its end values follow in the "
              f"last table.", "",
@@ -331,7 +319,7 @@ def report_text(frame: pd.DataFrame, run: str, digest: str, bound: float | None,
              "capacitance, and the Elmore delay against the table at the whole load. Error size in %, median and "
              "worst with its sign, over the keys outside the bench's sample and over the sample:", "",
              *rst_table(["model", "group", "other keys", "median", "worst", "sample keys", "median", "worst"],
-                        model_summary(frame)),
+                        model_summary(frame, sample)),
              "The prediction per driver over every key that crosses, error size in %:", "",
              *rst_table(["group", "driver", "keys", "median", "worst"], driver_summary(frame)),
              "Prediction error in %, per scenario:", "",
@@ -352,9 +340,8 @@ def report_text(frame: pd.DataFrame, run: str, digest: str, bound: float | None,
     return "\n".join(lines)
 
 
-def _answer(frame: pd.DataFrame) -> list[str]:
+def _answer(frame: pd.DataFrame, named: dict) -> list[str]:
     """The sample drivers' boundaries into the smallest pin of the R flavour."""
-    named = receivers_named(frame)
     rows = []
     for group in wires.GROUPS:
         for scenario in SAMPLE_SCENARIOS:
@@ -385,11 +372,10 @@ def scenario_axis(axis) -> None:
     axis.xaxis.set_minor_formatter(NullFormatter())
 
 
-def plot_delays(runs: pd.DataFrame, frame: pd.DataFrame, path: Path, run: str) -> None:
+def plot_delays(runs: pd.DataFrame, named: dict, path: Path, run: str) -> None:
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
-    named = receivers_named(frame)
     figure = Figure(figsize=(9, 6.4))
     FigureCanvasAgg(figure)
     axes = figure.subplots(len(SAMPLE_DRIVERS), len(wires.GROUPS), sharex=True)
@@ -428,11 +414,10 @@ def plot_delays(runs: pd.DataFrame, frame: pd.DataFrame, path: Path, run: str) -
 LINESTYLES = {"R": "-", "L": "--", "SL": ":"}
 
 
-def plot_multiplier(frame: pd.DataFrame, path: Path, run: str) -> None:
+def plot_multiplier(frame: pd.DataFrame, named: dict, path: Path, run: str) -> None:
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
-    named = receivers_named(frame)
     figure = Figure(figsize=(9, 6.8))
     FigureCanvasAgg(figure)
     axes = figure.subplots(2, len(wires.GROUPS), sharey=True)
@@ -464,13 +449,15 @@ def plot_multiplier(frame: pd.DataFrame, path: Path, run: str) -> None:
     figure.savefig(path, dpi=90, metadata={"Software": GENERATOR})
 
 
-def write_report(frame: pd.DataFrame, runs: pd.DataFrame, out: Path, run: str, digest: str,
+def write_report(frame: pd.DataFrame, runs: pd.DataFrame, library: Path, out: Path, run: str, digest: str,
                  bound: float | None = None, seconds: dict | None = None) -> list[Path]:
+    named = receiver_sizes(library)
+    sample = {key.name for key in sample_keys(library)}
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     paths = [out / "boundary.csv", out / "boundary.rst", out / "boundary_delays.png", out / "boundary_multiplier.png"]
     write_csv(ordered(frame), paths[0], run, digest)
-    paths[1].write_text(report_text(frame, run, digest, bound, seconds or {}))
-    plot_delays(runs, frame, paths[2], run)
-    plot_multiplier(frame, paths[3], run)
+    paths[1].write_text(report_text(frame, named, sample, run, digest, bound, seconds or {}))
+    plot_delays(runs, named, paths[2], run)
+    plot_multiplier(frame, named, paths[3], run)
     return paths

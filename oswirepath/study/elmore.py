@@ -76,11 +76,6 @@ class TableLine:
         return intercept + slope * load, intercept, slope
 
 
-def table_line(table: Table, slew: float, load: float) -> tuple[float, float]:
-    """Intercept and slope of a table at one slew and load."""
-    return TableLine(table, slew).at(load)[1:]
-
-
 # wire
 
 def wire_pieces(group: str, length_um: float, rc: wires.WireRC,
