@@ -44,7 +44,6 @@ def test_crossing_of_a_power_law_is_exact():
     found = boundary_crossing(lengths, [10.0] * 4, [10.0 * (length / 30.0) ** 2 for length in lengths])
     assert found.place == INSIDE
     assert found.length_um == pytest.approx(30.0, rel=1e-12)
-    assert found.text() == "30 um"
 
 
 def test_crossing_with_no_positive_wire_delay_below_takes_the_gap():
@@ -64,16 +63,13 @@ def test_crossing_just_past_the_range_is_above_with_both_end_values():
     found = crossing((-9.0, -6.0, -3.0, -0.001), gate=(5.0, 6.0, 7.0, 8.0))
     assert found.place == ABOVE
     assert found.length_um is None
-    assert found.text() == "above 1000 um"
     assert found.shortest == (1.0, 5.0, -4.0)
     assert found.longest == (1000.0, 8.0, pytest.approx(7.999))
-    assert "gate 5 ps, wire -4 ps at 1 um" in found.ends()
-    assert "gate 8 ps, wire 7.999 ps at 1000 um" in found.ends()
 
 
 def test_wire_at_the_gate_delay_on_the_shortest_length_is_below():
     found = crossing((0.0, 1.0, 2.0, 3.0))
-    assert (found.place, found.length_um, found.text()) == (BELOW, None, "below 1 um")
+    assert (found.place, found.length_um) == (BELOW, None)
 
 
 def test_crossing_just_inside_the_first_interval():

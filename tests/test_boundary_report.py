@@ -9,7 +9,7 @@ from oswirepath.cells.pinstudy import StudyKey
 from oswirepath.paths import correlate
 from oswirepath.study import boundary, boundary_report, elmore
 from oswirepath.study.boundary import BoundaryError
-from oswirepath.study.crossing import ABOVE, INSIDE
+from oswirepath.study.crossing import ABOVE, BELOW, INSIDE
 from oswirepath.study.boundary_report import BOUNDARY_COLUMNS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -91,6 +91,16 @@ def test_worst_error_with_one_missing_fails():
     frame.loc[1, "error_pct"] = math.nan
     with pytest.raises(BoundaryError, match="has no prediction error"):
         boundary_report.worst_error(frame)
+
+
+@pytest.mark.parametrize("place, length, text, end", [(INSIDE, 30.0, "30", None), (ABOVE, math.nan, "> 1000", 1000.0),
+                                                       (BELOW, math.nan, "< 0.162", 0.162)],
+                         ids=["inside", "above", "below"])
+def test_page_text_of_each_place(place, length, text, end):
+    found = {"place": place, "boundary_um": length}
+    assert boundary_report.cell_text(found) == text
+    if end is not None:
+        assert boundary_report.end_um(found) == end
 
 
 # the committed results

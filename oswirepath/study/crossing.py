@@ -72,16 +72,6 @@ class Crossing:
     shortest: tuple[float, float, float]
     longest: tuple[float, float, float]
 
-    def text(self) -> str:
-        if self.place == INSIDE:
-            return f"{self.length_um:.3g} um"
-        end = self.longest if self.place == ABOVE else self.shortest
-        return f"{self.place} {end[0]:g} um"
-
-    def ends(self) -> str:
-        return "; ".join(f"gate {gate:.4g} ps, wire {wire:.4g} ps at {length:g} um"
-                         for length, gate, wire in (self.shortest, self.longest))
-
 
 def find_crossing(lengths, gate, wire, where: str = "crossing") -> Crossing:
     """The first length at which the wire delay reaches the gate delay from below, interpolated in
