@@ -74,6 +74,20 @@ rechar-%: $(VENV)/stamp
 		$(if $(RECHAR_PAIRS_$*),--keep lib/cells/$*.lib)
 	$(MAKE) merge
 
+# the pin pairs of one committed cell characterised again on their committed grids with the
+# interval check, which may refine them, and written with every other group of the committed file
+# kept; install puts it in lib/cells, or leaves the cell out with its row where a table misses.
+# FAx1's SN pairs were run so when SN's arcs took CON at SN's load.
+RECHECK_PAIRS_FAx1 := A->SN B->SN CI->SN
+
+recheck-%: $(VENV)/stamp
+	$(if $(RECHECK_PAIRS_$(firstword $(subst _ASAP7_, ,$*))),,$(error no RECHECK_PAIRS_ entry names the pairs of $*))
+	rm -rf build/recheck/$* build/cells/$*.lib build/cells/$*.miss
+	$(RUN) $(OSW) characterize $* --out build/recheck/$* --grid lib/cells/$*.lib --check \
+		--pairs $(foreach pair,$(RECHECK_PAIRS_$(firstword $(subst _ASAP7_, ,$*))),'$(pair)')
+	$(OSW) liberty $* --char build/recheck/$* --out build/cells/$*.lib --keep lib/cells/$*.lib
+	$(OSW) install $*
+
 # the code and decks that the pin runs and the study's results come from
 STUDY_SOURCES := $(wildcard oswirepath/*.py oswirepath/cells/*.py oswirepath/paths/*.py templates/*.sp)
 

@@ -12,7 +12,9 @@ from pathlib import Path
 import pandas as pd
 
 from .cells import kit as kitmod
-from .cells.characterize import CharacterizeError, Characterizer, Setup, count_cap, select_pairs, write_results
+from .cells.arcs import LOADED_WITH
+from .cells.characterize import (CharacterizeError, Characterizer, Setup, count_cap, loads_follow_rule, select_pairs,
+                                  write_results)
 from .cells.header import CHECK_PREFIX, HeaderError, read_cell, read_check_line, read_grids, read_header
 from .cells.liberty import LibertyError, cell_text, header_text, refigure, splice_pairs, splice_pins, templates_of
 from .cells.measure import pincap_columns
@@ -110,6 +112,9 @@ def command_characterize(args):
     # A committed cell keeps its grid and skips the interval check.
     if args.pins_only and not args.grid:
         raise CharacterizeError(f"{args.cell}: a pin run alone takes the committed grid, so --pins-only needs --grid")
+    if args.check and (args.pins_only or args.grid_only or not args.grid):
+        raise CharacterizeError(f"{args.cell}: --check checks a committed grid (--grid), so it takes neither "
+                                f"--pins-only nor --grid-only")
     grids = read_grids(Path(args.grid), args.cell) if args.grid else {}
     committed_check = read_check_line(Path(args.grid)) if args.grid else None
     states = []
@@ -117,7 +122,8 @@ def command_characterize(args):
         grids, states = select_pairs(args.cell, facts, grids, args.pairs, args.grid)
     setup = Setup(cell=args.cell, ports=flat.ports, facts=facts, header=header, slews=grid[0], loads=grid[1],
                   models=kit.models(), osdi=kit.osdi, netlist=netlist.resolve(), grids=grids,
-                  states=states, check=not grids and not args.grid_only, pins_only=args.pins_only)
+                  states=states, check=(not grids or args.check) and not args.grid_only,
+                  pins_only=args.pins_only)
     characterizer = Characterizer(setup, folder / "run")
     source = f"the committed grid of {args.grid}" if grids else f"{len(grid[0])} x {len(grid[1])} points"
     print(f"{args.cell}: {len(setup.states)} arc states, {source}", flush=True)
@@ -161,6 +167,13 @@ def command_liberty(args):
         print(f"{args.cell} is left out of the library, its tables miss between points:\n{row}", file=sys.stderr)
         return
     miss.unlink(missing_ok=True)
+    # a run that measured an output with companions must show in its own commands that it loaded them
+    ruled = set(LOADED_WITH.get(kitmod.split_cell_name(args.cell)[0], {}))
+    if not args.pins_only and ruled & set(measures["output"]):
+        try:
+            loads_follow_rule(folder / "run", args.cell)
+        except CharacterizeError as error:
+            raise LibertyError(str(error)) from None
     if args.pins_only and not args.keep:
         raise LibertyError(f"{args.cell}: pin capacitances alone go into a committed file, so --pins-only needs --keep")
     if args.keep:
@@ -173,7 +186,7 @@ def command_liberty(args):
                                        source=f"a pin run of {args.cell}"))
         else:
             out.write_text(splice_pairs(committed, facts, measures, committed_name=args.keep,
-                                        source=f"a characterisation run of {args.cell}"))
+                                        source=f"a characterisation run of {args.cell}", check=check))
         return
     out.write_text(cell_text(facts, area, measures, pincaps, source=f"a characterisation run of {args.cell}",
                              check=check))
@@ -419,7 +432,7 @@ def command_figures_report(args):
     print(f"pin figure on the held-out chains: {chosen}; the library writes {pincapmod.WRITTEN_FIGURE}")
 
 
-# the path of the deck cross-check: twelve stages over metals 2-3, with FAx1's spare output bare
+# the path of the deck cross-check: twelve stages over metals 2-3, with FAx1's spare output's copy
 CROSSCHECK_DESIGN = "path_SL_3_m2m3_18p6"
 
 
@@ -631,9 +644,12 @@ def main(argv=None):
     characterize = sub.add_parser("characterize", help="measure one cell's arcs and pin capacitances")
     characterize.add_argument("cell")
     characterize.add_argument("--out", required=True)
-    characterize.add_argument("--grid", help="committed cell Liberty whose grid is reused, with no interval check")
+    characterize.add_argument("--grid", help="committed cell Liberty whose grid is reused, with no interval check "
+                                             "unless --check is given")
     characterize.add_argument("--pairs", nargs="+", metavar="PIN->OUTPUT",
                               help="only these pin pairs, on the committed grid")
+    characterize.add_argument("--check", action="store_true",
+                              help="run the interval check on the committed grid of --grid too, which it may refine")
     characterize.add_argument("--grid-only", action="store_true",
                               help="stop after the grid, with no interval check; liberty refuses such a run")
     characterize.add_argument("--pins-only", action="store_true",

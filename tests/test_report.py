@@ -4,7 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from oswirepath.cells.report import ReportError, kit_summaries, main, read_reference, read_report, worst, write_report
+import pandas as pd
+
+from oswirepath.cells.report import (ReportError, kit_summaries, main, read_reference, read_report, state_medians,
+                                   worst, write_report)
 
 CASES = Path(__file__).parent / "cases" / "report"
 FLAVOURS = ("R", "SL")
@@ -167,3 +170,40 @@ def test_flavour_without_rows(signoff, tmp_path, capsys):
 def test_run_must_be_named(signoff, tmp_path):
     with pytest.raises(ReportError, match=r"report\.json: holds no time or commit"):
         write_report(signoff, tmp_path / "results", None, FLAVOURS)
+
+
+# FAx1 SN arcs one by one
+
+def sn_frame(first_errors, second_errors):
+    """Two SN arcs of FAx1 R with the given percent errors on cell_rise and cell_fall, and one CON arc."""
+    rows = []
+    for arc, errors in (("A-SN@(!B&CI)", first_errors), ("A-SN", second_errors), ("A-CON", [90.0, 90.0])):
+        for table in ("cell_rise", "cell_fall"):
+            for error in errors:
+                rows.append({"base": "FAx1", "flavour": "R", "arc": arc, "table": table, "error_pct": error})
+    return pd.DataFrame(rows)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_state_medians_by_hand(swap):
+    # medians of the sizes: |-2|, 4, |-30| give 4; 1, |-12|, 20 give 12; CON's arc stays out
+    first, second = [-2.0, 4.0, -30.0], [1.0, -12.0, 20.0]
+    frame = sn_frame(*((second, first) if swap else (first, second)))
+    found = dict(state_medians(frame, "FAx1", "SN"))
+    assert set(found) == {"A-SN@(!B&CI)", "A-SN"}
+    expected = (12.0, 4.0) if swap else (4.0, 12.0)
+    assert found["A-SN@(!B&CI)"][("R", "cell_rise")] == pytest.approx(expected[0])
+    assert found["A-SN"][("R", "cell_fall")] == pytest.approx(expected[1])
+
+
+def test_state_missing_from_a_flavour_fails():
+    frame = sn_frame([1.0], [2.0])
+    other = frame.assign(flavour="SL")
+    other = other[other["arc"] != "A-SN"]
+    with pytest.raises(ReportError, match=r"FAx1 SL has no cell_rise rows of A-SN"):
+        state_medians(pd.concat([frame, other]), "FAx1", "SN")
+
+
+def test_no_sn_rows_fail():
+    with pytest.raises(ReportError, match="no FAx1 SN delay rows"):
+        state_medians(sn_frame([1.0], [2.0]).assign(arc="A-CON"), "FAx1", "SN")

@@ -29,6 +29,35 @@ class ArcError(Exception):
     pass
 
 
+# Outputs that carry the measured output's load while it is measured. FAx1 builds SN from CON
+# inside the cell, so where CON switches too SN's edge waits for CON's and its delay depends on
+# what CON drives; NLDM cannot express that, and we follow the kit: every SN arc is measured with
+# CON at SN's load, and CON's arcs with SN bare (section Arcs and side states of the plan).
+LOADED_WITH = {"FAx1": {"SN": ("CON",)}}
+
+
+def companion_loads(cell: str, outputs, measured: str, load: float) -> dict[str, float]:
+    """The load on each output while the measured output drives the given load."""
+    companions = LOADED_WITH.get(cell.split("_ASAP7_")[0], {}).get(measured, ())
+    unknown = [name for name in (measured, *companions) if name not in outputs]
+    if unknown:
+        raise ArcError(f"{cell}: no output {', '.join(unknown)} among {', '.join(outputs)}")
+    return {output: (load if output == measured or output in companions else 0.0) for output in outputs}
+
+
+def load_convention(cell: str) -> str | None:
+    """The comment that a cell's Liberty group carries where an output is measured with another
+    output loaded, or None."""
+    rules = LOADED_WITH.get(cell.split("_ASAP7_")[0], {})
+    if not rules:
+        return None
+    parts = [f"{output} arcs characterised with {' and '.join(others)} at {output}'s load"
+             for output, others in sorted(rules.items())]
+    loaded = {name for others in rules.values() for name in others}
+    parts += [f"{name} arcs with {' and '.join(sorted(rules))} bare" for name in sorted(loaded - set(rules))]
+    return "/* " + "; ".join(parts) + ", as the kit's tables are */"
+
+
 @dataclass(frozen=True)
 class _Token:
     kind: str

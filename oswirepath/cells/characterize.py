@@ -3,13 +3,14 @@
 from __future__ import annotations
 
 import json
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import pandas as pd
 
 from .. import tools
-from .arcs import ArcState, arc_states
+from .arcs import LOADED_WITH, ArcError, ArcState, arc_states, companion_loads
 from .header import CHECK_PREFIX, CellFacts, HeaderFacts
 from .measure import (FIRST_STEP_PS, MAX_DOUBLINGS, PIN_STEP_PS, PINCAP_SLEW_PS, PROBE_STEP_PS, RAMP_SEGMENTS, START_PS, Point,
                       charge_windows, pincap_columns, read_rows, step_ps, tran_stop_ps)
@@ -63,6 +64,49 @@ Grid = tuple[tuple[float, ...], tuple[float, ...]]
 def count_cap(cell: str) -> int:
     base = cell.split("_ASAP7_")[0]
     return COUNT_CAP.get(base, COUNT_CAP_DEFAULT)
+
+
+_LABEL = re.compile(r"^\* (\S+) arc (\S+)->(\S+) state ")
+_LOAD = re.compile(r"^alterparam load_(\w+)=(\S+)f$")
+
+
+def loads_follow_rule(folder: Path, cell: str) -> int:
+    """The count of runs in a characterisation's piped commands (NAME.cmd) that measure an output
+    with companions; each must load every companion as the measured output. A run that does not,
+    or a folder with no such run, fails."""
+    rules = LOADED_WITH.get(cell.split("_ASAP7_")[0], {})
+    files = sorted(Path(folder).glob("*.cmd"))
+    if not files:
+        raise CharacterizeError(f"{cell}: no piped commands in {folder}, so the output loads cannot be shown")
+    count = 0
+    for path in files:
+        label, loads = None, {}
+        for line in path.read_text().splitlines() + ["reset"]:
+            match = _LABEL.match(line)
+            if match:
+                label, loads = match, {}
+            elif (found := _LOAD.match(line.strip())) is not None:
+                loads[found.group(1)] = found.group(2)
+            elif line.strip() == "reset" and label is not None:
+                output = label.group(3)
+                for companion in rules.get(output, ()):
+                    if loads.get(companion.lower()) != loads.get(output.lower()):
+                        raise CharacterizeError(
+                            f"{cell}: {path.name} runs {label.group(2)}->{output} with {companion} at "
+                            f"{loads.get(companion.lower())} fF and {output} at {loads.get(output.lower())} fF")
+                count += bool(rules.get(output))
+                label = None
+    if rules and not count:
+        raise CharacterizeError(f"{cell}: no run in {folder} measures {', '.join(sorted(rules))}")
+    return count
+
+
+def output_loads(cell: str, outputs, measured: str, load: float) -> dict[str, float]:
+    """The load on each output while the measured output drives the given load."""
+    try:
+        return companion_loads(cell, outputs, measured, load)
+    except ArcError as error:
+        raise CharacterizeError(str(error)) from None
 
 
 @dataclass
@@ -166,7 +210,7 @@ class Characterizer(CheckRounds):
         low = {pin: vdd * side.get(pin, 0) for pin in setup.facts.inputs}
         high = dict(low)
         low[state.pin], high[state.pin] = 0.0, vdd
-        loads = {output: (point.load if output == state.output else 0.0) for output in setup.facts.outputs}
+        loads = output_loads(setup.cell, setup.facts.outputs, state.output, point.load)
         return {
             "id": run_id, "label": point.label(setup.cell), "pin": state.pin, "output": state.output,
             "slew_ps": f"{point.slew:g}", "hold_ps": f"{hold:.6g}", "loads": {k: f"{v:g}" for k, v in loads.items()},

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..tools import templates
-from .arcs import POSITIVE, arc_states
+from .arcs import POSITIVE, ArcError, arc_states, companion_loads
 from .header import HeaderError, _cell_file_group, _text, read_cell, read_grids, read_header
 from .kit import Kit, split_cell_name
 from .measure import EDGES, FIGURES, PINCAP_SLEW_PS, SETTLE_SHARE, START_PS, tran_stop_ps
@@ -284,12 +284,16 @@ def state_runs(kit: Kit, cell: str, committed: Path, folder: Path) -> dict[str, 
             if (output, state.pin) not in grids:
                 raise CharacterizeError(f"{committed}: no grid for {state.pin}->{output}")
             load = min(grids[(output, state.pin)][1])
+            try:
+                loads = companion_loads(cell, facts.outputs, output, load)
+            except ArcError as error:
+                raise CharacterizeError(str(error)) from None
             levels = state.side_levels()
             runs[state.pin].append(PinRun(
                 cell=cell, pin=state.pin, ports=flat.ports, netlist=netlist.resolve(), models=kit.models(),
                 osdi=kit.osdi, vdd=vdd, temp=header.temperature,
                 side={name: vdd * levels.get(name, 0) for name in facts.inputs if name != state.pin},
-                loads={name: (load if name == output else 0.0) for name in facts.outputs},
+                loads=loads,
                 output=output, sense=state.sense, when=state.when))
     return runs
 

@@ -350,7 +350,8 @@ def key_rows(key: StudyKey, state: dict, judged: list[tuple[str, str, float]], r
 def run_key(key: StudyKey, library: Path, pins: Path, folder: Path, slews=SLEWS_PS, lengths=None,
             kit=None) -> pd.DataFrame:
     """Each figure and edge judged on the real pin in the state where the figure is largest, at the
-    pin run's own loads: the state's output at its pin pair's smallest load, the other outputs bare."""
+    pin run's own loads: the state's output at its pin pair's smallest load, the other outputs bare
+    but for FAx1's CON in an SN state, which carries the same load."""
     kit = kit or find_kit()
     where = key.name
     figures = library_figures(library).get((key.receiver_cell, key.pin))
@@ -370,8 +371,8 @@ def run_key(key: StudyKey, library: Path, pins: Path, folder: Path, slews=SLEWS_
     drive = Drive.from_state(key.driver_cell, driver_arc(driver_facts))
     rows = []
     for number, (row, judged) in enumerate(states.values()):
-        receive = Receive.from_state(key.receiver_cell, receiver_arc(receiver_facts, row, where),
-                                     float(row["load_ff"]), others_ff=0.0)
+        receive = Receive.as_pin_run(key.receiver_cell, receiver_arc(receiver_facts, row, where),
+                                     float(row["load_ff"]))
         cases = key_cases([value for _, _, value in judged], slews, lengths or LENGTHS_UM[key.group])
         results = stage.run_key(StageKey(drive, receive, key.group, key.scenario), cases,
                                 Path(folder) / f"state{number}", kit=kit)
@@ -499,7 +500,8 @@ def report_text(results: pd.DataFrame, errors: pd.DataFrame, run: str, digest: s
              f"{edges // 2} cases (each a slew and a length) and both driver edges of each, with four drivers into "
              f"every input pin of the seven cell kinds at rho4 and rho5. Each figure and edge is judged on the real "
              f"pin in the side state where it is largest, whose value the library holds, at the pin run's loads "
-             f"(the state's output at its smallest table load, the other outputs bare). Errors are capacitor minus "
+             f"(the state's output at its smallest table load, the other outputs bare but for FAx1's CON in an SN "
+             f"state, which carries the same load). Errors are capacitor minus "
              f"real pin, given as worst (with its sign) and median size, in percent of the real pin's figure or in "
              f"ps. The stage to the receiving pin is given in ps, because its delay is near zero or negative for a "
              f"fast driver on a slow ramp over a short wire.", "",

@@ -162,6 +162,29 @@ def kit_summaries(frame: pd.DataFrame, flavour: str) -> tuple[Summary, list[tupl
     return overall, parts
 
 
+def state_medians(frame: pd.DataFrame, base: str, output: str) -> list[tuple[str, dict]]:
+    """The median size of the delay error in percent of each arc of one output of a cell kind, per
+    flavour and table: [(arc, {(flavour, table): median})], the arcs in the order the frame gives
+    them. An arc that a flavour lacks fails."""
+    rows = frame[(frame["base"] == base) & (frame["table"].isin(DELAY_TABLES))
+                 & (frame["arc"].str.split("@").str[0].str.endswith(f"-{output}"))]
+    if rows.empty:
+        raise ReportError(f"no {base} {output} delay rows")
+    arcs = list(dict.fromkeys(rows["arc"]))
+    flavours = list(dict.fromkeys(rows["flavour"]))
+    found = []
+    for arc in arcs:
+        medians = {}
+        for flavour in flavours:
+            for table in DELAY_TABLES:
+                part = rows[(rows["arc"] == arc) & (rows["flavour"] == flavour) & (rows["table"] == table)]
+                if part.empty:
+                    raise ReportError(f"{base} {flavour} has no {table} rows of {arc}")
+                medians[(flavour, table)] = float(numpy.median(numpy.abs(part["error_pct"])))
+        found.append((arc, medians))
+    return found
+
+
 # sign-off report
 
 def _number(value) -> bool:
@@ -338,6 +361,21 @@ def rst_text(run: Run, run_text: str | None, kit: pd.DataFrame, arcs: pd.DataFra
             "end bins.",
             "",
         ]
+
+    lines += _heading("FAx1 SN arcs", "-")
+    lines += [
+        "Every SN arc of FAx1 is characterised with CON at SN's load, as the kit's tables are, so each "
+        "state is compared here on its own: the median size of the delay error against the kit, in "
+        "percent, per flavour and table. An arc without a state is the default arc.",
+        "",
+    ]
+    if "FAx1" in set(kit["base"]):
+        states = state_medians(kit, "FAx1", "SN")
+        lines += rst_table(["Arc"] + [f"{flavour} {table}" for flavour in flavours for table in DELAY_TABLES],
+                           [[f"``{arc}``"] + [f"{medians[(flavour, table)]:.2f}" for flavour in flavours
+                                              for table in DELAY_TABLES] for arc, medians in states])
+    else:
+        lines += ["This sign-off run compared no FAx1 table with the kit, so no state is given.", ""]
 
     lines += _heading("Tables against ngspice", "-")
     lines += [
