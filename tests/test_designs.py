@@ -156,10 +156,9 @@ def test_wire_plan_missing_fails(tmp_path):
         read_wire_plan(tmp_path / "absent.csv")
 
 
-# unused output
+# spare outputs
 
-# The library holds pins and functions only: a description and its Verilog read no timing tables.
-def test_unused_output_left_unconnected():
+def test_spare_output_drives_its_copy():
     library = TIMING_CASES / "fax1_pins.lib"
     design = read_design(TIMING_CASES / "path_R_fax1_con.toml", library)
     verilog = verilog_text(design, library)
@@ -167,12 +166,62 @@ def test_unused_output_left_unconnected():
     lines = [line.strip() for line in verilog.splitlines() if line.strip().startswith("FAx1_ASAP7_75t_R s2 (")]
     assert len(lines) == 1, f"no single FAx1 instance in:\n{verilog}"
     assert ".CON(n2)" in lines[0], f"CON does not drive n2: {lines[0]}"
-    assert ".SN()" in lines[0], f"SN is not left unconnected: {lines[0]}"
+    assert ".SN(s2_SN)" in lines[0], f"SN does not drive its copy: {lines[0]}"
+    assert "  INVx1_ASAP7_75t_R s2_SN_load (.A(s2_SN), .Y());" in verilog.splitlines(), verilog
+    assert "  wire s2_SN;" in verilog.splitlines(), verilog
 
 
 def test_unconnected_outputs_are_named():
     library = TIMING_CASES / "fax1_pins.lib"
-    assert unused_outputs(read_design(TIMING_CASES / "path_R_fax1_con.toml", library), library) == {"s2/SN"}
+    assert unused_outputs(read_design(TIMING_CASES / "path_R_fax1_con.toml", library), library) == {"s2_SN_load/Y"}
+
+
+@pytest.mark.parametrize("flavour, seed, stages", [("SL", 3, 12), ("R", 2, None)])
+def test_fax1_design_drawn_again_loads_its_spare_output(libraries, flavour, seed, stages):
+    # the CI sample's SL chain and one chain of the set hold FAx1; its spare output drives a copy
+    # of the used output's wire into an INVx1 of the flavour
+    design = draw(flavour, seed, libraries[flavour], "m2m3", 90.6, stages)
+    adders = [(index, stage) for index, stage in enumerate(design.stages) if stage.cell.startswith("FAx1_")]
+    assert adders, f"{design.name} holds no FAx1"
+    assert len(design.spares) == len(adders)
+    plan = {wire.net: wire for wire in design.wire_plan()}
+    for (index, stage), spare in zip(adders, design.spares):
+        other = {"SN": "CON", "CON": "SN"}[stage.output]
+        assert (spare.instance, spare.output) == (stage.instance, other)
+        used, copy = plan[f"n{index + 1}"], plan[f"{stage.instance}_{other}"]
+        assert (copy.group, copy.length_um) == (used.group, used.length_um) == ("m2m3", 90.6)
+        assert copy.driver.node == f"{stage.instance}:{other}"
+        assert (copy.receiver.instance, copy.receiver.pin, copy.receiver.cell) == \
+            (f"{stage.instance}_{other}_load", "A", f"INVx1_ASAP7_75t_{flavour}")
+    assert unused_outputs(design, libraries[flavour]) == {f"{spare.receiver}/Y" for spare in design.spares}
+
+
+def _fax1_text(spare: str) -> str:
+    head = (TIMING_CASES / "path_R_fax1_con.toml").read_text()
+    head = head[:head.index("[[spare]]")]
+    # a plain key goes before the first table, a table at the end
+    return spare + head if not spare.startswith("[[") else head + spare
+
+
+@pytest.mark.parametrize("spare, problem", [
+    ("", "spare outputs s2_SN carry no copy of the used output's wire"),
+    ('[[spare]]\ninstance = "s2"\noutput = "SN"\nnet = "s2_SN"\nreceiver = "s2_SN_load"\ngroup = "m1"\n'
+     'length_um = 0.5\n', "spare s2_SN is m1 0.5 um, the used output's wire is m1 0.162 um"),
+    ('[[spare]]\ninstance = "s2"\noutput = "SN"\nnet = "s2_SN"\nreceiver = "s2_SN_load"\ngroup = "m2m3"\n'
+     'length_um = 0.162\n', "spare s2_SN is m2m3 0.162 um, the used output's wire is m1 0.162 um"),
+    ('[[spare]]\ninstance = "s2"\noutput = "CON"\nnet = "s2_CON"\nreceiver = "s2_CON_load"\ngroup = "m1"\n'
+     'length_um = 0.162\n', "spare s2_CON is not an output that its stage leaves unused"),
+    ('[[spare]]\ninstance = "s2"\noutput = "SN"\nnet = "n9"\nreceiver = "s2_SN_load"\ngroup = "m1"\n'
+     'length_um = 0.162\n', "net 'n9' should be 's2_SN'"),
+    ('[[spare]]\ninstance = "s2"\noutput = "SN"\nnet = "s2_SN"\nreceiver = "s2_SN_load"\ngroup = "m1"\n'
+     'length_um = 0.162\n' * 2, "a spare output is given twice"),
+    ('[[spare]]\ninstance = "s2"\noutput = "SN"\nnet = "s2_SN"\ngroup = "m1"\nlength_um = 0.162\n',
+     "receiver missing"),
+    ('spare = 3\n', "spare is not a list of tables"),
+])
+def test_bad_spare_fails(spare, problem):
+    with pytest.raises(DesignError, match=re.escape(problem)):
+        parse_design(_fax1_text(spare), TIMING_CASES / "fax1_pins.lib")
 
 
 def test_chain_without_fax1_has_no_unconnected_output(libraries):

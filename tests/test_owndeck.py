@@ -104,10 +104,16 @@ def test_side_input_levels(designs, library, flat, kit, rc, swap):
     assert "vs3_A s3_A 0 0" in text.splitlines(), "XOR2 side A = 0 is not at 0"
 
 
-def test_unused_output_on_own_node(designs, library, flat, kit, rc):
+def test_spare_output_drives_its_copy(designs, library, flat, kit, rc):
     text = deck(designs["short"], library, flat, kit, rc, measures=[])
-    users = [line for line in text.splitlines() if "s4_SN" in line.split()]
-    assert users == ["xs4 vss vdd s4_A s4_B s4_CI s4_CON s4_SN FAx1_ASAP7_75t_R"]
+    users = [line.split()[0] for line in text.splitlines() if "s4_SN" in line.split()]
+    assert users == ["xs4", "rs4_SN_1"], f"s4_SN is on {users}"
+    resistors = elements(text, "rs4_SN_")
+    assert resistors[-1][2] == "s4_SN_load_A", f"the copy ends on {resistors[-1][2]}"
+    receivers = [line for line in text.splitlines() if line.startswith("xs4_SN_load ")]
+    assert receivers == ["xs4_SN_load vss vdd s4_SN_load_A s4_SN_load_Y INVx1_ASAP7_75t_R"]
+    assert not [line for line in text.splitlines() if "s4_SN_load_Y" in line.split() and line not in receivers], \
+        "the spare receiver's output is not left open"
 
 
 # input ramp

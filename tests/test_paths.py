@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 from dataclasses import replace
 from pathlib import Path
@@ -13,7 +14,8 @@ from oswirepath.paths import report as path_report
 from oswirepath.paths.correlate import CorrelateError, StageCompare
 from oswirepath.paths.pathsim import PlaybackError
 from oswirepath.paths.sta import Point
-from oswirepath.paths.wires import read_rc
+from oswirepath.paths.spef import network
+from oswirepath.paths.wires import read_rc, scenario
 from libraries import flavour_library
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -438,6 +440,85 @@ def test_our_own_deck_gives_the_same_output_arrival(setup, kit, long_m1):
     arrival, difference = correlate.deck_crosscheck(timing, playback, folder / "lib" / "oswirepath_R_tt.lib",
                                                     flat["R"], rc, "rho4", kit, folder / "own")
     assert difference < 0.05, (arrival, playback.arrival_ps)
+
+
+# the spare output's copy in the played deck
+
+@pytest.mark.ngspice
+def test_played_deck_holds_the_spare_outputs_copy(setup, kit, four):
+    folder, flat, rc = setup
+    _, _, timing = four
+    design = timing.design
+    assert [(spare.instance, spare.output) for spare in design.spares] == [("s2", "SN")]
+    wire = design.wire_plan()[-1]
+    parasitics = network(wire, rc, scenario("rho4"))
+    text = (timing.folder / "spice" / "playback.sp").read_text()
+    block = re.search(r"^\.subckt stage\d+ .*?^\* Gate s2 .*?^\.ends", text, re.MULTILINE | re.DOTALL).group(0)
+    resistors = [line.split() for line in block.splitlines() if line.startswith("rs2_SN_")]
+    capacitors = [line.split() for line in block.splitlines() if line.startswith("cs2_SN_")]
+    assert resistors[0][1] == "s2/SN" and resistors[-1][2] == "s2_SN_load/A"
+    assert sum(float(words[3]) for words in resistors) == \
+        pytest.approx(sum(ohms for _, _, ohms in parasitics.resistors), rel=1e-5)
+    assert sum(float(words[3]) for words in capacitors) * 1e15 == \
+        pytest.approx(parasitics.total_capacitance, rel=1e-5)
+    assert "xs2_SN_load s2_SN_load/VSS s2_SN_load/VDD s2_SN_load/A s2_SN_load/Y INVx1_ASAP7_75t_R" \
+        in block.splitlines()
+    assert not re.search(r"s2_SN_load/Y", text.replace(
+        "xs2_SN_load s2_SN_load/VSS s2_SN_load/VDD s2_SN_load/A s2_SN_load/Y", "")), "the receiver's Y is not open"
+
+
+@pytest.mark.ngspice
+def test_our_own_deck_with_the_copy_gives_the_same_output_arrival(setup, kit, four):
+    # our deck writes the copy from the design, the playback from the SPEF; a deck without it
+    # leaves SN's edge early (FAx1 R CI->SN waits for CON)
+    folder, flat, rc = setup
+    _, playback, timing = four
+    arrival, difference = correlate.deck_crosscheck(timing, playback, folder / "lib" / "oswirepath_R_tt.lib",
+                                                    flat["R"], rc, "rho4", kit, folder / "own_four")
+    assert difference < 0.05, (arrival, playback.arrival_ps)
+
+
+@pytest.mark.parametrize("change, match", [
+    (("* Gate s2 ", "* Gate s9 "), "0 stages of gate s2"),
+    (("s2/SN FAx1", "s2/XX FAx1"), "has no s2/SN node"),
+])
+def test_deck_without_the_spare_gate_fails(four, change, match):
+    _, _, timing = four
+    design = timing.design
+    text = (timing.folder / "path_1.sp").read_text()
+    assert change[0] in text
+    wire = design.wire_plan()[-1]
+    with pytest.raises(pathsim.PlaybackError, match=match):
+        pathsim.add_spares(text.replace(*change), design, [(wire, None)], {"INVx1_ASAP7_75t_R": ["VSS", "VDD", "A", "Y"]},
+                           0.7, design.name)
+
+
+def test_deck_without_the_receiver_cell_fails(four):
+    _, _, timing = four
+    design = timing.design
+    text = (timing.folder / "path_1.sp").read_text()
+    with pytest.raises(pathsim.PlaybackError, match="no INVx1_ASAP7_75t_R for the spare s2_SN"):
+        pathsim.add_spares(text, design, [(design.wire_plan()[-1], None)], {}, 0.7, design.name)
+
+
+@pytest.mark.parametrize("which", ["none", "path net"])
+def test_spare_networks_that_are_not_the_spares_fail(four, tmp_path, which):
+    _, _, timing = four
+    plan = timing.design.wire_plan()
+    spares = [] if which == "none" else [(plan[0], None)]
+    with pytest.raises(pathsim.PlaybackError, match=r"are not those of the spare outputs \['s2_SN'\]"):
+        pathsim.play(timing.folder / "path_1.sp", timing.folder / "path_1.subckt", timing.points, timing.design, 0.7,
+                     25.0, timing.arrival_ps, tmp_path, Path("none.osdi"), spares=spares)
+
+
+def test_spare_node_already_loaded_fails(four):
+    _, _, timing = four
+    design = timing.design
+    text = (timing.folder / "path_1.sp").read_text()
+    loaded = text.replace("* Gate s2 ", "cextra s2/SN 0 1f\n* Gate s2 ", 1)
+    with pytest.raises(pathsim.PlaybackError, match="s2/SN is on 2 elements of the deck"):
+        pathsim.add_spares(loaded, design, [(design.wire_plan()[-1], None)], {"INVx1_ASAP7_75t_R": ["VSS", "VDD", "A", "Y"]},
+                           0.7, design.name)
 
 
 # libraries with another pin figure written

@@ -18,7 +18,7 @@ from . import sta as stamod
 from .designs import INPUT_PORT, OUTPUT_PORT, DesignError, flavour_library
 from . import owndeck
 from .pathsim import PlaybackError
-from .spef import write_spef
+from .spef import network, write_spef
 from .sta import PathDeck, Timing, TimingError
 from .wires import WireError, WireRC, scenario
 
@@ -176,15 +176,19 @@ def play_one(path: Path, scenario_name: str, libraries: Path, cells: Path, flat:
         folder = Path(out) / scenario_name / design.name
         shutil.rmtree(folder, ignore_errors=True)
         files = designmod.write_design_files(design, library, folder)
-        spef = write_spef(folder / f"{design.name}.spef", design.name, designmod.read_wire_plan(files["wires"]),
-                          rc, scenario(scenario_name))
+        plan = designmod.read_wire_plan(files["wires"])
+        spef = write_spef(folder / f"{design.name}.spef", design.name, plan, rc, scenario(scenario_name))
         deck = PathDeck((folder / "path").resolve(), Path(flat[design.flavour]).resolve(), kit.models().resolve())
         timing = stamod.time_design(design, library, files["verilog"], files["sdc"], spef, folder, cells, deck)
         shares = (header.slew_lower_threshold_pct_rise / 100.0, header.slew_upper_threshold_pct_rise / 100.0)
         if shares != (header.slew_lower_threshold_pct_fall / 100.0, header.slew_upper_threshold_pct_fall / 100.0):
             raise CorrelateError(f"{library}: rise and fall slew thresholds differ")
+        # the spare outputs' copies, as the SPEF that OpenSTA read holds them
+        nets = {spare.net for spare in design.spares}
+        spares = [(wire, network(wire, rc, scenario(scenario_name))) for wire in plan if wire.net in nets]
         playback = pathsim.play(deck.deck, deck.cells, timing.points, design, header.voltage, header.temperature,
-                                timing.arrival_ps, folder / "spice", kit.osdi, log, slew_shares=shares)
+                                timing.arrival_ps, folder / "spice", kit.osdi, log, slew_shares=shares,
+                                spares=spares)
         result = compare(timing, playback.arrivals, playback.slews)
     except (DesignError, TimingError, WireError, HeaderError, PlaybackError) as error:
         raise CorrelateError(str(error)) from None

@@ -25,6 +25,8 @@ STAGES_MAX = 12
 INPUT_TRANSITION_PS = 20.0
 OUTPUT_LOAD_FF = 0.72
 LAUNCH = "INVx1"
+# the receiving cell of a spare output's copy of the used output's wire
+SPARE_RECEIVER = "INVx1"
 INPUT_PORT = "in"
 OUTPUT_PORT = "out"
 
@@ -61,6 +63,26 @@ class WireSpec:
 
 
 @dataclass(frozen=True)
+class Spare:
+    """An output of a stage that the path does not use, loaded like the used one: it drives a copy
+    of the used output's wire (same layer group and length) into a receiving INVx1 whose output is
+    left open. FAx1's SN tables hold with CON at SN's load, and a design loads CON so too."""
+
+    instance: str
+    output: str
+    group: str
+    length_um: float
+
+    @property
+    def net(self) -> str:
+        return f"{self.instance}_{self.output}"
+
+    @property
+    def receiver(self) -> str:
+        return f"{self.instance}_{self.output}_load"
+
+
+@dataclass(frozen=True)
 class Design:
     name: str
     flavour: str
@@ -68,6 +90,7 @@ class Design:
     output_load_ff: float
     stages: tuple[Stage, ...]
     wires: tuple[WireSpec, ...]
+    spares: tuple[Spare, ...] = ()
     source: str = ""
 
     def net_after(self, index: int) -> str:
@@ -84,12 +107,25 @@ class Design:
     def input_ports(self) -> list[str]:
         return [INPUT_PORT] + [port for port, _ in self.side_ports]
 
+    @property
+    def spare_receiver(self) -> str:
+        return kitmod.cell_name(SPARE_RECEIVER, self.flavour)
+
+    def spare_stages(self) -> list[Stage]:
+        """The receiving INVx1 of each spare output, input A on the copy, output Y left open."""
+        return [Stage(spare.receiver, self.spare_receiver, "A", "Y", (), "negative_unate") for spare in self.spares]
+
     def wire_plan(self) -> list[Wire]:
+        """The path's wires in stage order, then each spare output's copy."""
         plan = []
         for index, spec in enumerate(self.wires):
             driver, receiver = self.stages[index], self.stages[index + 1]
             plan.append(Wire(spec.net, PinRef(driver.instance, driver.output, driver.cell),
                              PinRef(receiver.instance, receiver.input, receiver.cell), spec.group, spec.length_um))
+        cells = {stage.instance: stage.cell for stage in self.stages}
+        for spare in self.spares:
+            plan.append(Wire(spare.net, PinRef(spare.instance, spare.output, cells[spare.instance]),
+                             PinRef(spare.receiver, "A", self.spare_receiver), spare.group, spare.length_um))
         return plan
 
 
@@ -170,7 +206,7 @@ def parse_design(text: str, library: Path | Callable[[str], Path], source: str =
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{source}: not TOML ({error})") from None
-    unknown = set(table) - {"name", "flavour", "seed", "output_load_ff", "stage", "wire"}
+    unknown = set(table) - {"name", "flavour", "seed", "output_load_ff", "stage", "wire", "spare"}
     if unknown:
         raise DesignError(f"{source}: unknown keys {', '.join(sorted(unknown))}")
 
@@ -220,7 +256,56 @@ def parse_design(text: str, library: Path | Callable[[str], Path], source: str =
             raise DesignError(f"{where}: {error}") from None
         length = _positive(_require(entry, "length_um", float, where), f"{where}: length_um")
         wires.append(WireSpec(net, group, length))
-    return Design(name, flavour, seed, load, stages, tuple(wires), source)
+    spares = _spares(table.get("spare", []), stages, wires, library, source)
+    return Design(name, flavour, seed, load, stages, tuple(wires), spares=spares, source=source)
+
+
+def spares_of(stages, wires, library: Path) -> tuple[Spare, ...]:
+    """Every output that a stage leaves unused, with a copy of the wire after that stage."""
+    spares = []
+    for index, stage in enumerate(stages):
+        for pin in read_pins(library, stage.cell).outputs:
+            if pin != stage.output:
+                if index >= len(wires):
+                    raise DesignError(f"{stage.instance} {stage.cell}: the last stage has a spare output {pin}")
+                spares.append(Spare(stage.instance, pin, wires[index].group, wires[index].length_um))
+    return tuple(spares)
+
+
+def _spares(entries, stages, wires, library: Path, source: str) -> tuple[Spare, ...]:
+    """The spare outputs as the description gives them, which must be exactly those the stages leave
+    unused, each with the used output's layer group and length."""
+    if not isinstance(entries, list):
+        raise DesignError(f"{source}: spare is not a list of tables")
+    given = []
+    for number, entry in enumerate(entries, 1):
+        where = f"{source} spare {number}"
+        if not isinstance(entry, dict):
+            raise DesignError(f"{where}: not a table")
+        unknown = set(entry) - {"instance", "output", "net", "receiver", "group", "length_um"}
+        if unknown:
+            raise DesignError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+        spare = Spare(_require(entry, "instance", str, where), _require(entry, "output", str, where),
+                      _require(entry, "group", str, where),
+                      _positive(_require(entry, "length_um", float, where), f"{where}: length_um"))
+        for key, value in (("net", spare.net), ("receiver", spare.receiver)):
+            if _require(entry, key, str, where) != value:
+                raise DesignError(f"{where}: {key} {entry[key]!r} should be {value!r}")
+        given.append(spare)
+    expected = spares_of(stages, wires, library)
+    for spare in given:
+        if spare not in expected:
+            match = [other for other in expected if (other.instance, other.output) == (spare.instance, spare.output)]
+            if match:
+                raise DesignError(f"{source}: spare {spare.net} is {spare.group} {spare.length_um:g} um, the used "
+                                  f"output's wire is {match[0].group} {match[0].length_um:g} um")
+            raise DesignError(f"{source}: spare {spare.net} is not an output that its stage leaves unused")
+    if len(set(given)) != len(given):
+        raise DesignError(f"{source}: a spare output is given twice")
+    missing = [spare.net for spare in expected if spare not in given]
+    if missing:
+        raise DesignError(f"{source}: spare outputs {', '.join(missing)} carry no copy of the used output's wire")
+    return tuple(spare for spare in expected)
 
 
 def read_design(path: Path, library: Path | Callable[[str], Path]) -> Design:
@@ -264,7 +349,8 @@ def draw(flavour: str, seed: int, library: Path, group: str, length_um: float,
         chosen.append(Stage(f"s{index + 1}", cell, state.pin, output, state.side, state.sense))
     wires = tuple(WireSpec(f"n{index + 1}", group, length_um) for index in range(count - 1))
     name = design_name(flavour, seed, group, length_um)
-    return Design(name, flavour, seed, output_load_ff, tuple(chosen), wires)
+    return Design(name, flavour, seed, output_load_ff, tuple(chosen), wires,
+                  spares=spares_of(chosen, wires, library))
 
 
 # writing
@@ -285,6 +371,10 @@ def design_text(design: Design, generator: str) -> str:
                   f"side = {{ {side} }}" if side else "side = {}"]
     for wire in design.wires:
         lines += ["", "[[wire]]", f'net = "{wire.net}"', f'group = "{wire.group}"', f"length_um = {wire.length_um!r}"]
+    for spare in design.spares:
+        lines += ["", "[[spare]]", f'instance = "{spare.instance}"', f'output = "{spare.output}"',
+                  f'net = "{spare.net}"', f'receiver = "{spare.receiver}"', f'group = "{spare.group}"',
+                  f"length_um = {spare.length_um!r}"]
     return "\n".join(lines) + "\n"
 
 
@@ -295,22 +385,30 @@ def verilog_text(design: Design, library: Path) -> str:
     lines += [f"  input {port};" for port in design.input_ports]
     lines.append(f"  output {OUTPUT_PORT};")
     lines += [f"  wire {wire.net};" for wire in design.wires]
+    lines += [f"  wire {spare.net};" for spare in design.spares]
     for index, stage in enumerate(design.stages):
         facts = read_pins(library, stage.cell)
         connections = {stage.input: design.net_before(index), stage.output: design.net_after(index)}
         connections.update({pin: stage.side_port(pin) for pin, _ in stage.side})
-        # an output the path does not use is left unconnected, so it carries no load
+        connections.update({spare.output: spare.net for spare in design.spares if spare.instance == stage.instance})
         pins = [f".{pin}({connections[pin]})" for pin in facts.inputs]
-        pins += [f".{pin}({connections.get(pin, '')})" for pin in facts.outputs]
+        pins += [f".{pin}({connections[pin]})" for pin in facts.outputs]
         lines.append(f"  {stage.cell} {stage.instance} ({', '.join(pins)});")
+    # each spare output's receiver, whose own output is left unconnected, so it carries no load
+    for spare, stage in zip(design.spares, design.spare_stages()):
+        lines.append(f"  {stage.cell} {stage.instance} (.{stage.input}({spare.net}), .{stage.output}());")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
 
 def unused_outputs(design: Design, library: Path) -> set[str]:
-    """The output pins that the path leaves unconnected, as INSTANCE/PIN."""
-    return {f"{stage.instance}/{pin}" for stage in design.stages
-            for pin in read_pins(library, stage.cell).outputs if pin != stage.output}
+    """The output pins that the design leaves unconnected, as INSTANCE/PIN: those of the spare
+    outputs' receivers, and any other output that no stage uses and no spare carries."""
+    spare = {(spare.instance, spare.output) for spare in design.spares}
+    return {f"{stage.instance}/{pin}" for stage in (*design.stages, *design.spare_stages())
+            for pin in read_pins(library, stage.cell).outputs
+            if pin != stage.output and (stage.instance, pin) not in spare} \
+        | {f"{stage.instance}/{stage.output}" for stage in design.spare_stages()}
 
 
 def sdc_text(design: Design, period_ps: float = 100000.0) -> str:

@@ -74,7 +74,8 @@ def deck_text(design: Design, library: Path, flat_file: Path, models: Path, rc: 
     # instances
     orders = _port_orders(flat_file)
     instances, sources, known = [], [], {INPUT_PORT, OUTPUT_PORT}
-    for stage in design.stages:
+    # the path's stages, then the receiver of each spare output's copy
+    for stage in (*design.stages, *design.spare_stages()):
         if stage.cell not in orders:
             raise OwnDeckError(f"{design.name}: cell {stage.cell} has no .subckt in {flat_file}")
         try:

@@ -11,8 +11,10 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..cells.netlist import NetlistError, read_subckts
 from ..tools import finite_number
 from .designs import INPUT_PORT, OUTPUT_PORT, Design
+from .spef import Network, Wire
 from .sta import Point
 
 STEP_PS = 1.0
@@ -115,6 +117,54 @@ def check_side_inputs(text: str, design: Design, vdd: float, where: str) -> None
             if abs(tied[pin] - level * vdd) > LEVEL_MATCH_V:
                 raise PlaybackError(f"{where}: {stage.instance}/{pin} is tied to {tied[pin]:g} V, the stage's state "
                                     f"{stage.when} needs {level * vdd:g} V")
+
+
+def _node(node: str, wire: Wire) -> str:
+    """A node of our network as the deck names it: a pin as INSTANCE/PIN, an inner node as it is."""
+    for end in (wire.driver, wire.receiver):
+        if node == end.node:
+            return f"{end.instance}/{end.pin}"
+    return node
+
+
+def add_spares(text: str, design: Design, spares: list[tuple[Wire, Network]], ports: dict[str, list[str]],
+               vdd: float, where: str) -> str:
+    """The deck with each spare output's copy of the used output's wire and its receiving INVx1,
+    which write_path_spice leaves out, written into the stage of the gate that drives it."""
+    for wire, parasitics in spares:
+        instance, pin, cell = wire.driver.instance, wire.driver.pin, wire.receiver.cell
+        blocks = [match for match in re.finditer(r"^\.subckt stage\d+ .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+                  if re.search(r"^\* Gate " + re.escape(instance) + r" ", match.group(0), re.MULTILINE)]
+        if len(blocks) != 1:
+            raise PlaybackError(f"{where}: {len(blocks)} stages of gate {instance}, need one for its spare {pin}")
+        block = blocks[0]
+        gate = re.search(r"^x" + re.escape(instance) + r"\s+(.*)$", block.group(0), re.MULTILINE)
+        if gate is None or f"{instance}/{pin}" not in gate.group(1).split():
+            raise PlaybackError(f"{where}: the deck's gate {instance} has no {instance}/{pin} node")
+        # the spare node must be left floating, or the copy would load it a second time
+        users = [line for line in text.splitlines() if f"{instance}/{pin}" in line.split()[1:]]
+        if len(users) != 1:
+            raise PlaybackError(f"{where}: {instance}/{pin} is on {len(users)} elements of the deck, a spare output "
+                                f"is on its gate alone")
+        if cell not in ports:
+            raise PlaybackError(f"{where}: the deck's subcircuits have no {cell} for the spare {wire.net}")
+        receiver = wire.receiver.instance
+        lines = [f"* Spare output {instance}/{pin}: a copy of the used output's wire, {wire.group} "
+                 f"{wire.length_um:g} um, into {receiver} (added by {__name__})"]
+        lines += [f"r{wire.net}_{index} {_node(start, wire)} {_node(end, wire)} {ohms:.6e}"
+                  for index, (start, end, ohms) in enumerate(parasitics.resistors, 1)]
+        charged = [(node, femto) for node, femto in parasitics.capacitance.items() if femto != 0.0]
+        lines += [f"c{wire.net}_{index} {_node(node, wire)} 0 {femto * 1e-15:.6e}"
+                  for index, (node, femto) in enumerate(charged, 1)]
+        nodes = [f"{receiver}/{port}" for port in ports[cell]]
+        lines += [f"x{receiver} {' '.join(nodes)} {cell}",
+                  f"v{receiver}_vss {receiver}/VSS 0 0", f"v{receiver}_vdd {receiver}/VDD 0 {vdd:g}"]
+        if f"{receiver}/{wire.receiver.pin}" not in nodes or f"{receiver}/VDD" not in nodes \
+                or f"{receiver}/VSS" not in nodes:
+            raise PlaybackError(f"{where}: {cell} has no {wire.receiver.pin}, VDD and VSS ports")
+        end = block.end() - len(".ends")
+        text = text[:end] + "\n".join(lines) + "\n" + text[end:]
+    return text
 
 
 def stop_ps(arrival_ps: float) -> float:
@@ -243,11 +293,24 @@ def run_transient(deck_for, folder: Path, name: str, osdi: Path, where: str, lim
 
 def play(deck: Path, subckt: Path, points: list[Point], design: Design, vdd: float, temp_c: float,
          arrival_ps: float, folder: Path, osdi: Path, log=print, limit_ps: float = LIMIT_PS,
-         slew_shares: tuple[float, float] = SLEW_SHARES) -> Playback:
-    """Run the rewritten deck in its own folder beside a copy of its subcircuits."""
+         slew_shares: tuple[float, float] = SLEW_SHARES, spares: list[tuple[Wire, Network]] = ()) -> Playback:
+    """Run the rewritten deck, with the spare outputs' copies added, in its own folder beside a copy
+    of its subcircuits."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(deck).read_text()
+    given = sorted((wire.net, wire.driver.instance, wire.driver.pin) for wire, _ in spares)
+    wanted = sorted((spare.net, spare.instance, spare.output) for spare in design.spares)
+    if given != wanted:
+        raise PlaybackError(f"{design.name}: spare networks {[net for net, _, _ in given]} are not those of the "
+                            f"spare outputs {[net for net, _, _ in wanted]}")
+    if spares:
+        try:
+            ports = {name: subckt.ports for name, subckt in read_subckts(Path(subckt).read_text()).items()}
+        except (OSError, UnicodeDecodeError, NetlistError) as error:
+            raise PlaybackError(f"{subckt}: cannot read ({error})") from None
+        text = add_spares(text, design, list(spares), ports, vdd, design.name)
+        Path(deck).with_name(Path(deck).stem + "_spares.sp").write_text(text)
     if Path(subckt).resolve() != (folder / Path(subckt).name).resolve():
         shutil.copy(subckt, folder / Path(subckt).name)
     run = run_transient(lambda limit, gear: rewrite(text, points, design, vdd, temp_c, arrival_ps, limit, gear,

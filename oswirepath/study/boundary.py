@@ -176,7 +176,7 @@ def run_key(key: StudyKey, library: Path, pins: Path, folder: Path, lengths=LENG
     driver_facts = read_cell(kit.liberty(key.driver_cell), key.driver_cell)
     drive = drive_state(driver_facts.functions[DRIVE_ARCS[key.driver][1]], key.driver)
     state, load = receive_state(key, library, pins, kit)
-    receive = Receive.from_state(key.receiver_cell, state, load, others_ff=0.0)
+    receive = Receive.as_pin_run(key.receiver_cell, state, load)
     results = stage.run_key(StageKey(Drive.from_state(key.driver_cell, drive), receive, key.group, key.scenario),
                             [StageCase(SLEW_PS, length) for length in lengths], Path(folder), kit=kit)
     arc = f"{drive.pin}->{drive.output}" + (f" when {drive.when}" if drive.side else "")

@@ -57,3 +57,11 @@ length_um = 0.162
 net = "n4"
 group = "m2m3"
 length_um = 0.162
+
+[[spare]]
+instance = "s4"
+output = "SN"
+net = "s4_SN"
+receiver = "s4_SN_load"
+group = "m2m3"
+length_um = 0.162

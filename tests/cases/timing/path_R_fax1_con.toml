@@ -1,4 +1,4 @@
-# FAx1 timed from A to CON; SN is not on the path
+# FAx1 timed from A to CON; SN is not on the path and drives a copy of n2 into an INVx1
 name = "path_R_fax1_con"
 flavour = "R"
 seed = 0
@@ -44,5 +44,13 @@ length_um = 0.162
 
 [[wire]]
 net = "n3"
+group = "m1"
+length_um = 0.162
+
+[[spare]]
+instance = "s2"
+output = "SN"
+net = "s2_SN"
+receiver = "s2_SN_load"
 group = "m1"
 length_um = 0.162
