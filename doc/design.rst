@@ -185,11 +185,27 @@ That makes 44 arc states per flavour. For AOI22xp33 the arc from A1 in the state
 B1 and B2 low is written with ``when : "(A2 * !B1 * !B2)"`` and
 ``sdf_cond : "(A2&~B1&~B2)"``.
 
-FAx1 drives SN through CON inside the cell, so an SN delay depends on the load on CON. Each
-output is characterised with the other output unloaded, and path designs leave the unused
-output unloaded for the same reason. The kit times SN from CON with ``combinational_rise`` and
-``combinational_fall`` arcs, but CON is an output pin whose load the table of such an arc never
-sees, so our SN arcs run from A, B and CI as the function gives them.
+FAx1 drives SN through CON inside the cell, so in the states where CON switches too (A->SN
+when ``(!B * CI)`` or ``(B * !CI)``, and the same for B and CI) the SN edge waits for CON's edge,
+and its delay depends on what CON drives. On FAx1 R at 20 ps and 5.76 fF, A->SN rise in the
+state ``(!B * CI)`` takes 72.8 ps with CON bare and 133.8 ps with CON at the same load, against
+the kit's 128.3 ps. NLDM has no way to make one output's table depend on another output's load,
+so we follow the kit's convention: every SN arc, in every state and the default arc, is
+characterised with CON carrying the same capacitance as SN at every grid point, and CON's arcs
+with SN bare (CON's own arcs move by 0.4 ps or less with SN's load). The pin run and the
+interval check load the outputs the same way, and the cell group says so in one comment line::
+
+   /* SN arcs characterised with CON at SN's load; CON arcs with SN bare, as the kit's tables are */
+
+The rule is pessimistic where CON drives less than SN and never optimistic in a ripple adder,
+where CON drives the next CI pin. A path design loads a FAx1's spare output like its used one
+(section Path timing), so that both outputs carry similar loads there too. The kit times SN
+from CON with ``combinational_rise`` and ``combinational_fall`` arcs, but CON is an output pin
+whose load the table of such an arc never sees, so our SN arcs run from A, B and CI as the
+function gives them. ``oswirepath.cells.arcs`` holds the rule (``LOADED_WITH``), and
+``tests/test_fax1_sn.py`` shows that the deck of A->SN when ``(!B * CI)`` loads CON with the
+point's load and that the written table at 20 ps and 5.76 fF agrees with a direct run of our
+own deck within 1%.
 
 
 Deck and measurement
@@ -339,7 +355,8 @@ capacitance. We therefore measure three figures for every pin and edge and write
 which OpenSTA's paths agree best with ngspice.
 
 The pin run is a transient of its own for every arc state, at a 20 ps slew and the smallest
-load of the state's pin pair, on the other outputs no load. It runs after the grid and before
+load of the state's pin pair, on the other outputs no load (FAx1's CON carries SN's load in SN's
+states, as in the grid). It runs after the grid and before
 the interval check, so the check's rounds see it under the count cap. ngspice integrates the
 current of the pin's source over three windows of each ramp:
 
@@ -441,7 +458,8 @@ at rho4 and rho5. Each key sweeps slews of 10, 40 and 160 ps, 0.162, 18.6 and 20
 
 Each figure and edge is judged on the real pin in the side state where the pin run found it
 largest, because that state's value is the one the library writes, and at the pin run's loads:
-the state's output at the smallest load of its pin pair (0.18 fF), the other outputs bare. A key
+the state's output at the smallest load of its pin pair (0.18 fF), the other outputs bare but
+for FAx1's CON in an SN state, which carries the same load as in the pin run. A key
 whose figures peak in different states runs one bench per state. The error is the capacitor's
 delay minus the real pin's, over the real pin's, from the driver's input to the receiving
 output, which decides, and is also given at the receiving pin (in ps, because a fast driver on a
@@ -698,6 +716,13 @@ a merge never runs ngspice.
      - one committed cell characterised again on its committed grid, written and merged, the
        build of a netlist fault. For FAx1 R only the CI->CON pin pair runs again, and its
        timing groups are spliced into the committed file (see `Sign-off`_)
+   * - ``make recheck-CELL``
+     - the pin pairs that ``RECHECK_PAIRS_`` names for the cell kind (FAx1's SN pairs)
+       characterised again on their committed grids with the interval check
+       (``characterize --grid --pairs --check``), which may refine them, spliced into the
+       committed file and installed. The check line then gives the new check on those pairs
+       and keeps the first check on every pair. A pair that still misses leaves the cell out
+       of ``lib/cells`` with its row, as ``make cells`` does
    * - ``make report``
      - the kit error tables and histograms of ``doc/results`` from the last sign-off run
    * - ``make signoff``
@@ -813,8 +838,16 @@ library, so a seed fixes a chain only for the cells a library holds: when FAx1 c
 designs`` draws new sample chains, and a test that compares every committed description with
 a fresh draw shows it. The committed description, not the seed, is the design. A side input of a stage comes from its own input port (``s3_B1`` for pin B1 of
 instance ``s3``) held at the state's level with ``set_case_analysis``, so OpenSTA takes the
-``when`` arc of that state. An output that the chain does not use (a FAx1 output) is left
-unconnected, so it carries no load.
+``when`` arc of that state. An output that the chain does not use (FAx1's other output) is its
+spare output, and it is loaded like the used one, because FAx1's SN tables hold with CON at
+SN's load: it drives a copy of the used output's wire (same layer group and length, net
+``s2_CON`` for instance ``s2``) into a receiving INVx1 of the flavour (``s2_CON_load``), whose
+output is left unconnected. The description lists each copy in a ``[[spare]]`` table, and
+reading it fails when a spare output has no copy, or one of another group or length. The
+Verilog, the wire plan, the SPEF and our own deck carry the copy. ``write_path_spice`` writes
+only the path's nets, so the playback adds each copy to the deck it wrote, in the stage of the
+gate that drives it, with the SPEF's ladder and the INVx1 (section Path playback). Designs
+without FAx1 do not change.
 
 Each design is one small TOML description that names its cells, arcs, side levels, wires and
 output load, and the first line names the command that drew it, for example
@@ -1030,9 +1063,10 @@ delay of the net the stage drives)::
 At 200 um every wire adds 110 to 142 ps, from a third of the delay of the gate that drives it
 (NAND2xp33) to nearly four times it (the INVx1 launch stage), and the slowest slews reach
 945 ps, well inside the 2560 ps axis. The receiver's negative delay is the table's own: a
-641 ps ramp into 0.72 fF lets the output cross 50% before the input does. An output that the path leaves unconnected,
-such as CON here, still counts as a driver in OpenSTA's annotation report, so the expected
-drivers without parasitics are the input ports, the receiver and every such output.
+641 ps ramp into 0.72 fF lets the output cross 50% before the input does. An output that the design leaves unconnected,
+such as CON in that run and the output of each spare output's receiving INVx1 now, still counts as
+a driver in OpenSTA's annotation report, so the expected drivers without parasitics are the input
+ports, the receiver and every such output.
 
 
 Path playback
@@ -1064,6 +1098,12 @@ and runs it in a folder of its own whose ``.spiceinit`` loads ``bsimcmg.osdi`` w
      - the source must be one ramp over the input transition over 0.8 in the start edge's sense,
        and every tied input of a gate must sit at its stage's state, which guards against
        OpenSTA issue 474 (side inputs of XOR-like gates tied without regard to the arc)
+   * - each spare output's copy of the used output's wire, as the SPEF gives it, and its
+       receiving INVx1 with its own supplies, inside the stage of the gate that drives it
+     - ``write_path_spice`` writes the path's nets only and leaves FAx1's spare output floating,
+       while the library's SN tables hold with CON at SN's load; the rewritten deck is kept
+       beside the written one as ``path_1_spares.sp``, and a gate without that stage or node,
+       or subcircuits without INVx1, fail
 
 A run that stops on "timestep too small" runs once more with Gear integration and a 1 ps limit,
 and the retry is logged. Some decks stop exactly at their stop time on metals 2-3 (for example

@@ -968,3 +968,98 @@ fifth review, row 5, carried over.
        missed.
      - ``budget:boundary`` in ``signoff/pending``
 
+
+Twelfth round: FAx1's SN arcs with CON at SN's load
+---------------------------------------------------
+
+Row 1 is the plan's fifth review, finding 6, carried over. One fresh reviewer then read the
+change (the output-load rule in ``oswirepath.cells``, the ``--check`` pairs run, the splice of
+the check line and the comment, the spare outputs of the path designs and their copy in the
+played deck) against the plan and the issue, while the three FAx1 rechecks ran. It ran the new
+unit tests, the direct-run test, the spare tests of the playback, small splices on copies of the
+cell files, a library with the new lines in ``sta`` and ``yosys read_liberty``, and drawn designs
+with up to three FAx1 stages through OpenSTA and ngspice. It did not run make, the sign-off or a
+study. Rows 2 to 10 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - SN's edge waits for CON's where CON switches too, and SN was characterised with CON bare:
+       FAx1 R A->SN fall when ``(!B * CI)`` at 320 ps and 46.08 fF was 345 ps in our table and
+       996 ps with CON at SN's load, against the kit's 951 ps. Path designs agreed with the
+       tables only because they left the spare output bare.
+     - high
+     - Every SN arc is characterised with CON at SN's load, CON's arcs with SN bare, and the pin
+       run and the interval check do the same. Path designs load the spare output with a copy
+       of the used output's wire into an INVx1.
+     - ``test_written_table_agrees_with_a_direct_run``; the per-state table of
+       ``doc/results/kit_error.rst``; the nominal run with the copies
+   * - 2
+     - The first ``recheck-CELL`` wrote into ``lib/cells``, so a pair that still missed would
+       have deleted the committed file, with the new pin figures, and exited cleanly.
+     - high
+     - The recheck writes into ``build/cells`` and ``install`` copies it, or leaves the cell out
+       with its row as ``make cells`` does. The three rechecks in flight ran the old recipe and
+       none missed.
+     - ``make recheck-FAx1_ASAP7_75t_R`` and its kin; ``test_install.py``
+   * - 3
+     - The comment on the output loads came from the rule, not from the run, so a CI->CON splice
+       would have written it over SN tables measured with CON bare.
+     - medium
+     - The liberty step reads the run's own piped commands and fails where an SN run did not load
+       CON like SN. A splice adds the comment only when it writes every SN pair, and keeps it
+       otherwise.
+     - ``test_comment_comes_in_only_with_every_sn_pair``, ``test_run_that_leaves_con_off_sns_load_fails``
+   * - 4
+     - Until the rechecks landed, the pin figures followed the new rule and the SN tables the old
+       one, and the played-back CI sample ``path_SL_3_m1_0p162`` had its FAx1 stage at -22.75%.
+     - medium
+     - The landing holds all three rechecked cells, and every run that reads the libraries is
+       made again from them.
+     - the nominal run, the pin figure choice, the pin capacitance study and the boundary
+       benches of this landing
+   * - 5
+     - The issue's per-state median within 10% of the kit is printed, not checked.
+     - medium
+     - No bound is written in code, because no locked row names it. The figure is printed per
+       state and flavour and read for the closing note.
+     - the per-state table of ``doc/results/kit_error.rst``
+   * - 6
+     - ``pincap.state_runs``, which the series-resistor and sense-resistor runs use, still left
+       CON bare in SN states (0.02% on FAx1 R pin A).
+     - low
+     - It takes the loads from the same rule.
+     - ``test_states_follow_the_pin_run``
+   * - 7
+     - A later checked splice of other pairs dropped the record of the SN recheck from the check
+       line.
+     - low
+     - The line keeps every earlier record that the new pairs do not cover, and the first
+       check on every pair.
+     - ``test_spliced_check_keeps_the_first_check_and_each_other_record``
+   * - 8
+     - ``--pins-only --check`` ran the whole pin run before failing, and ``recheck-`` of a cell
+       kind with no pairs failed with a bare usage error.
+     - low
+     - Both are refused before any run, with the reason.
+     - the ``characterize`` argument check; the Makefile's ``$(error)``
+   * - 9
+     - Some docs and page texts still said the other outputs were bare.
+     - low
+     - The pin study's page text, its docstring and the design document name CON's load in SN
+       states.
+     - ``doc/results/pin_capacitance.rst`` of this landing
+   * - 10
+     - The playback matched the spare networks to the spare outputs by count alone, and did not
+       check that the deck left the spare node floating.
+     - low
+     - Networks are matched by net and driver pin, and a spare node on any element but its gate
+       fails.
+     - ``test_spare_networks_that_are_not_the_spares_fail``, ``test_spare_node_already_loaded_fails``
