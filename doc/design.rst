@@ -495,12 +495,14 @@ AOI22xp33 R stage into XOR2xp5 R pin B took 15.43 ps in STA and 14.38 ps in ngsp
 output slew of 31.96 against 24.82 ps, so the extra charge slows both the stage and the next one.
 ``make pin-figures`` therefore times the designs of the nine chains of the design set that the CI
 sample does not use (180 designs) with each figure written and plays back every worst path. Run
-16025c7 (``doc/results/pin_figure_paths.rst``) gave a worst error of +19.34% for ``full``, +23.56%
-for ``slew`` and +9.03% for ``delay`` on metal 1, and +10.18%, +13.81% and +4.73% on metals 2-3, so
+16025c7 gave a worst error of +19.34% for ``full``, +23.56% for ``slew`` and +9.03% for ``delay``
+on metal 1, and +10.18%, +13.81% and +4.73% on metals 2-3, and run cea038c
+(``doc/results/pin_figure_paths.rst``), with FAx1's SN tables at CON's load and the spare outputs
+loaded, gave the same worst errors, so
 the library writes ``delay``, the charge up to the delay threshold over half the swing, which is
 the figure the driver's 50% crossing sees. The sample's three chains took no part in the choice, so
 the ``paths`` bench judges the figure on 60 paths it was not chosen on, where its worst error is
-+3.85% (``path_R_8_m2m3_200``). A first comparison on the 24 sample paths themselves chose
++4.40% in run cea038c (``path_SL_3_m1_90p6``, +3.85% on ``path_R_8_m2m3_200`` in run 16025c7). A first comparison on the 24 sample paths themselves chose
 ``delay`` as well, but ranked ``full`` and ``slew`` the other way round (+15.60% and +13.39%), which
 is why the choice moved off the sample. The comparison's page carries a digest of every pin figure
 and lists its chains, and the ``paths`` bench fails when the digest or the choice differs from the
@@ -1134,7 +1136,10 @@ a digest of the three libraries) and ``paths_nominal.png``. It fails when a path
 off-table stage misses the bound of the locked ``path_error`` row, which the report reads from the
 limits file. Each row says whether its playback needed the Gear retry, and the page gives the
 slew error at the receiving pins beside the path error. Run 16025c7 took 2 min 12 s on 8 cores and
-974 CPU s, and no playback needed the retry:
+974 CPU s. Run cea038c, with FAx1's SN tables at CON's load and every FAx1 design carrying its
+spare output's copy, ran on three cores beside other runs, so its time is not given. No playback
+of either run needed the retry. The figures of run cea038c, with run 16025c7's in parentheses
+where they differ:
 
 .. list-table::
    :header-rows: 1
@@ -1150,26 +1155,35 @@ slew error at the receiving pins beside the path error. Run 16025c7 took 2 min 1
      - m1 / m2m3
      - 40 / 40
      - +5.77% / +4.73%
-     - 2.26% / 2.20%
-     - -13.1% / -3.4%
+     - 1.83% (2.26%) / 2.18% (2.20%)
+     - -13.1% / -3.2% (-3.4%)
    * - L
      - m1 / m2m3
      - 40 / 40
      - +7.46% / +4.52%
      - 2.26% / 2.36%
-     - -10.8% / -4.5%
+     - -10.8% / -4.3% (-4.5%)
    * - SL
      - m1 / m2m3
      - 40 / 40
      - +9.03% / +4.44%
-     - 1.60% / 1.59%
-     - -9.8% / -3.3%
+     - 1.48% (1.60%) / 1.23% (1.59%)
+     - -9.6% (-9.8%) / -2.9% (-3.3%)
 
-No stage was off its table. The worst path, ``path_SL_1_m1_90p6`` at +9.03%, loses most on two
-stages that drive 90.6 um of metal 1 (an INVx1 at +12.97% and an AOI22xp33 A1->Y rise at +18.78%),
-where OpenSTA gives both the gate and the wire more than ngspice. Its stage table is on the
-results page. Short paths lie between -4.6% and +4.5%, and in every chain the metal 1 error is
-larger at 200 um than at 0.162 um, by 0.8 to 4.7 points, which is the resistive-wire behaviour that the resistivity study will follow.
+No stage was off its table. The worst path, ``path_SL_1_m1_90p6`` at +9.03%, holds no FAx1 and
+loses most on two stages that drive 90.6 um of metal 1 (an INVx1 at +12.97% and an AOI22xp33 A1->Y
+rise at +18.78%), where OpenSTA gives both the gate and the wire more than ngspice. Its stage table
+is on the results page. The 100 designs with FAx1 lie between -4.05% and +4.40%. Short paths lie
+between -4.6% and +4.5%, and in every chain the metal 1 error is larger at 200 um than at
+0.162 um, by 0.8 to 4.7 points, which is the resistive-wire behaviour that the resistivity study
+will follow.
+
+The copy shows where one table per output falls short. In ``path_SL_3_m2m3_90p6`` the FAx1 SL
+stage (CI->SN fall when ``(A * !B)``) drives 90.6 um of metals 2-3 while CON drives the same
+wire. OpenSTA takes the SN table at SN's effective capacitance, which assumes that CON carries as
+much, and gives the gate 183.9 ps against ngspice's 213.3 ps (stage -10.7%). It also gives the
+next pin a slew of 381 ps against 239 ps, +59.4%, the worst receiving-pin slew error of the run,
+which ``slews:rho4/m2m3`` now carries. The path still lands at +1.31%.
 
 The ``paths`` bench of the sign-off (``oswirepath paths-bench``) plays back the 24 sample designs
 at rho4 in its own folder, fails on a failed or off-table sample path, reads the committed nominal
