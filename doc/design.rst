@@ -1234,10 +1234,11 @@ Each cell kind drives on one named arc:
      - A->CON when (B * !CI), with SN bare as in its characterisation
 
 The receiving pins are the smallest and the largest written input capacitance of the flavour,
-NAND2xp33 B (0.266, 0.281 and 0.298 fF in R, L and SL) and FAx1 B (1.677, 1.777 and 1.881 fF).
+NAND2xp33 B (0.266, 0.281 and 0.298 fF in R, L and SL) and FAx1 B (1.677, 1.777 and 1.880 fF).
 Each is held in the side state in which the pin run measured its written figure (the larger of
 its two edges), with that output at the smallest load of its table and the other output bare:
-NAND2xp33 B with A high, and FAx1 B with A low and CI high, on CON in R and L and on SN in SL.
+NAND2xp33 B with A high, and FAx1 B with A low and CI high, on CON in all three flavours (run e7f4af8
+held SL on SN, whose pin run then left CON bare).
 ``oswirepath.study.boundary`` gives the keys, the states and the bench run, and
 ``oswirepath.study.crossing`` reads the bench rows back and finds the crossing. A result file
 must hold exactly the 16 lengths, each with one rise and one fall, or it fails.
@@ -1346,9 +1347,10 @@ sample's. In run e7f4af8:
      - 28.8%
      - +62.7%
 
-The prediction misses 20% on 15 keys, every one FAx1 A->CON into FAx1 B on metal 1 (+20.5% to
-+32.5%, R lowest and SL highest), where its wire delay is about 20% short of ngspice while its gate
-delay holds. Every other key lies within 17.4% on metal 1 and 13.6% on metals 2-3.
+Run cea038c, on the rechecked FAx1 tables, moved only the 70 SL keys into FAx1 B (held on CON
+now), by at most 0.66 um or 0.57%. In that run the prediction misses 20% on 15 keys, every one FAx1 A->CON into FAx1 B on metal 1
+(+20.5% to +31.8%, R lowest and SL highest), where its wire delay is about 20% short of ngspice
+while its gate delay holds. Every other key lies within 19.2% on metal 1 and 13.4% on metals 2-3.
 
 ``tests/test_elmore.py`` holds the pieces to hand figures: the table line off the grid in both
 axes and in the last interval of a table whose corners all differ, the wire's resistance,
@@ -1646,6 +1648,43 @@ slew threshold, so SN's feedthrough bump no longer makes its slew table jump. Th
 the second change, on commit 478ffa9, left FAx1 R out after four rounds with CI->SN
 ``rise_transition`` at 5.625 ps and 0.45 fF 3.50 times the bound, and FAx1 L with 2.57 times the
 bound at the same slew.
+
+The SN pairs of FAx1 were characterised again with CON at SN's load on commit bca7a04
+(``make recheck-FAx1_ASAP7_75t_R`` and its kin, one process each, three at a time beside the
+boundary benches), on the committed grids with the interval check. Each passed its first check
+and no pair was refined:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 18 18 18
+
+   * - FAx1
+     - Transients
+     - Grid points
+     - CPU s
+     - CPU s per transient
+     - Worst check
+   * - R
+     - 1,680
+     - 1,512
+     - 2,218
+     - 1.32
+     - 0.621
+   * - L
+     - 2,072
+     - 1,884
+     - 2,703
+     - 1.30
+     - 0.695
+   * - SL
+     - 2,508
+     - 2,312
+     - 3,318
+     - 1.32
+     - 0.771
+
+An SN transient with CON loaded costs about twice one of the fresh run, because SN's edge now
+waits for CON's edge behind the same load.
 
 FAx1 costs 0.67 to 0.68 CPU s per transient in this run, against the plan's target of 0.6 s,
 which is not met. On FAx1 R's starting grid alone (2,268 points, one process, while the

@@ -40,6 +40,12 @@ def play(setup, kit, design: Path, name: str):
     return correlate.play_one(design, "rho4", folder / "lib", ROOT / "lib" / "cells", flat, folder / name, rc, kit)
 
 
+def spare_networks(setup, timing):
+    _, _, rc = setup
+    design = timing.design
+    return [(wire, network(wire, rc, scenario("rho4"))) for wire in design.wire_plan()[len(design.wires):]]
+
+
 @pytest.fixture(scope="module")
 def four(setup, kit):
     return play(setup, kit, FOUR_STAGES, "four")
@@ -135,7 +141,7 @@ def test_ngspice_error_fails_with_the_design_named(setup, kit, four, tmp_path):
                                                                        '.include "nosuchfile.subckt"'))
     with pytest.raises(PlaybackError, match=f"{timing.design.name}: ngspice failed"):
         pathsim.play(deck, timing.folder / "path_1.subckt", timing.points, timing.design, playback.vdd,
-                     playback.temp_c, timing.arrival_ps, tmp_path / "run", kit.osdi)
+                     playback.temp_c, timing.arrival_ps, tmp_path / "run", kit.osdi, spares=spare_networks(setup, timing))
 
 
 @pytest.mark.ngspice
@@ -145,7 +151,8 @@ def test_measurement_that_never_crosses_fails_with_the_pin_named(setup, kit, fou
     flipped[2] = replace(flipped[2], edge="rise" if flipped[2].edge == "fall" else "fall")
     with pytest.raises(PlaybackError, match=f"no {flipped[2].edge} crossing measured at {flipped[2].pin}"):
         pathsim.play(timing.folder / "path_1.sp", timing.folder / "path_1.subckt", flipped, timing.design,
-                     playback.vdd, playback.temp_c, timing.arrival_ps, tmp_path / "run", kit.osdi)
+                     playback.vdd, playback.temp_c, timing.arrival_ps, tmp_path / "run", kit.osdi,
+                     spares=spare_networks(setup, timing))
 
 
 def test_rewrite_sets_transient_temperature_load_and_measures(setup, four):
