@@ -801,12 +801,50 @@ run (tool version, verdict and a digest of ``report.json``) and the commit given
 A missing or garbled file, a report without an ``arcs`` section or a flavour with no rows stops
 the report.
 
-FAx1 lies furthest from the kit. In the sign-off of commit c1fe219 its median error is 2.3% to
-9.3% per table, but its 95th percentile reaches 51% to 62% (152 to 472 ps) on ``cell_rise`` and
-``cell_fall``, and its worst is -66% (R ``cell_fall``, 634 ps faster than the kit), while no
-table of the other six cells passes 18.4 ps at its 95th percentile. The flavour medians stay at
-2.3% to 3.0% against the reference bound of 25%. Where FAx1's tables part from the kit's has not been traced
-yet, and ``arcs`` holds our tables to our own ngspice runs within the bound at 585 items.
+FAx1 lay furthest from the kit while its SN arcs had CON bare. In the sign-off of commit c1fe219
+its median error was 2.3% to 9.3% per table, but its 95th percentile reached 51% to 62% (152 to
+472 ps) on ``cell_rise`` and ``cell_fall``, and its worst was -66% (R ``cell_fall``, 634 ps faster
+than the kit), while no table of the other six cells passed 18.4 ps at its 95th percentile. With
+CON at SN's load (sign-off of commit 2b50da7) the medians and 95th percentiles per table kind
+are, with c1fe219's in parentheses:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - FAx1 table
+     - R median / 95th
+     - L median / 95th
+     - SL median / 95th
+   * - ``cell_rise``
+     - 2.57% / 32.70 ps (2.85% / 269.86 ps)
+     - 2.24% / 13.40 ps (2.40% / 201.18 ps)
+     - 2.07% / 7.99 ps (2.69% / 152.50 ps)
+   * - ``cell_fall``
+     - 4.15% / 40.06 ps (6.52% / 471.99 ps)
+     - 3.76% / 15.79 ps (9.26% / 238.50 ps)
+     - 3.20% / 10.46 ps (8.99% / 176.12 ps)
+   * - ``rise_transition``
+     - 2.23% / 19.97 ps (2.52% / 29.53 ps)
+     - 1.68% / 12.65 ps (2.31% / 28.24 ps)
+     - 1.19% / 9.36 ps (3.08% / 27.41 ps)
+   * - ``fall_transition``
+     - 3.64% / 26.49 ps (4.46% / 53.34 ps)
+     - 2.44% / 16.24 ps (3.13% / 47.31 ps)
+     - 1.72% / 10.13 ps (2.30% / 44.13 ps)
+
+Every SN state lies within 6.0% of the kit in median delay (largest R ``cell_fall`` of B->SN
+when ``(A * CI)``), which the results page gives state by state. FAx1 R's delay tables still miss
+30 ps at the 95th percentile. The entries past 30 ps are all SN arcs in the states where CON
+switches too, at the kit's largest load, where our delay of some 920 ps is 5.5% (48 ps) above
+the kit's. The direct runs of the issue that brought this change found the same 2.2% to 5.5% on
+four such arcs, and our table agrees with our own direct run within 1%
+(``test_written_table_agrees_with_a_direct_run``), so the gap lies between our simulation of
+the kit's netlist and the kit's own characterisation, not in our tables. The flavour medians are
+2.63%, 2.14% and 1.95% against the reference bound of 25%, and ``arcs`` holds our tables to our
+own ngspice runs at 1,416 items. The sign-off simulates each SN delay item with CON from bare to
+SN's load, and of the 36 items where that range spans more than 1 ps, our table sits at 0.96 to
+1.03 of the way from its bottom to its top, where it sat at the bottom before.
 
 
 Mapping with Yosys
@@ -1120,12 +1158,13 @@ error is taken over its size. The path error is STA minus SPICE over SPICE, from
 
 Our own deck of a design (``oswirepath.paths.owndeck``, ``templates/path.sp``) writes the same
 circuit from the description: the flat subcircuits, every SPEF ladder as R and C elements, the
-same ramp, load and transient. The ``paths`` bench plays ``path_SL_3_m2m3_18p6`` (12 stages over
-metals 2-3, with FAx1's spare output bare) through both decks and prints their difference as
-``deck_crosscheck_pct``. It was 0.0039% (384.326 against 384.341 ps), against the bound of 1%. Our
-deck runs with the method and step limit that its playback needed. At this design's stop time of
-974 ps our deck, unlike the playback, stopped on "timestep too small" at the very end of the run,
-so it took the Gear retry.
+same ramp, load and transient, and each spare output's copy with its INVx1 from the description,
+where the playback adds it from the SPEF. The ``paths`` bench plays ``path_SL_3_m2m3_18p6`` (12
+stages over metals 2-3, with FAx1's spare output driving its copy) through both decks and prints
+their difference as ``deck_crosscheck_pct``. In the sign-off of commit 2b50da7 it was 0.0017%
+(415.939 against 415.946 ps), against the bound of 1%. With the spare output bare it had been
+0.0039% (384.326 against 384.341 ps, commit 1b8dc5f), so the copy adds some 31.6 ps to the path,
+in both decks alike. Our deck runs with the method and step limit that its playback needed.
 
 The design set (``designs/set.toml``) holds four chains per flavour, the CI sample's and the lowest
 seeds that put every cell kind of the flavour in the set (R 8, 1, 2, 3; L 7, 1, 2, 3; SL 3 with 12
