@@ -440,12 +440,14 @@ def test_chain_of_another_name_fails():
         designmod.chain_of("xor_states_R")
 
 
+# the four-stage design holds FAx1 with its spare output SN, which both decks carry a copy on
 @pytest.mark.ngspice
-def test_our_own_deck_gives_the_same_output_arrival(setup, kit, long_m1):
+@pytest.mark.parametrize("name", ["long_m1", "four"])
+def test_our_own_deck_gives_the_same_output_arrival(setup, kit, request, name):
     folder, flat, rc = setup
-    _, playback, timing = long_m1
+    _, playback, timing = request.getfixturevalue(name)
     arrival, difference = correlate.deck_crosscheck(timing, playback, folder / "lib" / "oswirepath_R_tt.lib",
-                                                    flat["R"], rc, "rho4", kit, folder / "own")
+                                                    flat["R"], rc, "rho4", kit, folder / f"own_{name}")
     assert difference < 0.05, (arrival, playback.arrival_ps)
 
 
@@ -472,17 +474,6 @@ def test_played_deck_holds_the_spare_outputs_copy(setup, kit, four):
         in block.splitlines()
     assert not re.search(r"s2_SN_load/Y", text.replace(
         "xs2_SN_load s2_SN_load/VSS s2_SN_load/VDD s2_SN_load/A s2_SN_load/Y", "")), "the receiver's Y is not open"
-
-
-@pytest.mark.ngspice
-def test_our_own_deck_with_the_copy_gives_the_same_output_arrival(setup, kit, four):
-    # our deck writes the copy from the design, the playback from the SPEF; a deck without it
-    # leaves SN's edge early (FAx1 R CI->SN waits for CON)
-    folder, flat, rc = setup
-    _, playback, timing = four
-    arrival, difference = correlate.deck_crosscheck(timing, playback, folder / "lib" / "oswirepath_R_tt.lib",
-                                                    flat["R"], rc, "rho4", kit, folder / "own_four")
-    assert difference < 0.05, (arrival, playback.arrival_ps)
 
 
 @pytest.mark.parametrize("change, match", [
