@@ -485,7 +485,10 @@ median error is 1.16% against 3.42% for ``full``, 22 of its 11,520 judged edges 
 miss by more than 10% against 100 for ``full``, and its worst case is a 1.4 ps error on a 10 ps
 stage (NAND2xp33 SL into INVx1 SL over 0.162 um at 160 ps), where the worst of ``full`` is 4.1 ps
 (INVx1 R into NAND2xp33 R pin B over 200 um at rho5, 10 ps). On metals 2-3 the wire's own
-capacitance hides the pin, and every figure stays within 3.8%.
+capacitance hides the pin, and every figure stays within 3.8%. Run 7b7240a repeated the study
+after FAx1's pin run took CON at SN's load, which moved FAx1's figures by up to 0.2%. Every
+worst error at the receiving output stayed as it was, and the medians moved by at most 0.03
+points.
 
 The study judges each figure as a capacitor in ngspice, not as OpenSTA uses it, and the played-back
 paths decided differently. With ``full`` written, OpenSTA was slow on every metal 1 path of the CI
