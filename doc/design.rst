@@ -486,7 +486,8 @@ miss by more than 10% against 100 for ``full``, and its worst case is a 1.4 ps e
 stage (NAND2xp33 SL into INVx1 SL over 0.162 um at 160 ps), where the worst of ``full`` is 4.1 ps
 (INVx1 R into NAND2xp33 R pin B over 200 um at rho5, 10 ps). On metals 2-3 the wire's own
 capacitance hides the pin, and every figure stays within 3.8%. Run 7b7240a repeated the study
-after FAx1's pin run took CON at SN's load, which moved FAx1's figures by up to 0.2%. Every
+after FAx1's pin run took CON at SN's load, which moved FAx1's written ``delay`` figures by at
+most 0.11% and its ``slew`` figures by up to 1.5% (SL pin B rise, 2.091 to 2.059 fF). Every
 worst error at the receiving output stayed as it was, and the medians moved by at most 0.03
 points.
 
