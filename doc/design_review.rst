@@ -1049,7 +1049,7 @@ study. Rows 2 to 10 are its findings.
        kind with no pairs failed with a bare usage error.
      - low
      - Both are refused before any run, with the reason.
-     - the ``characterize`` argument check; the Makefile's ``$(error)``
+     - ``test_check_takes_a_committed_grid_alone``; the Makefile's ``$(error)``
    * - 9
      - Some docs and page texts still said the other outputs were bare.
      - low

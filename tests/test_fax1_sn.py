@@ -222,3 +222,13 @@ def test_run_without_commands_or_sn_runs_fails(tmp_path):
     (folder / "grid0.cmd").write_text((folder / "grid0.cmd").read_text().split(f"* {CELL} arc A->SN")[0])
     with pytest.raises(CharacterizeError, match="no run in .* measures SN"):
         loads_follow_rule(folder, CELL)
+
+
+@pytest.mark.parametrize("extra", [["--pins-only"], ["--grid-only"], []], ids=["pins-only", "grid-only", "no grid"])
+def test_check_takes_a_committed_grid_alone(tmp_path, capsys, extra):
+    from oswirepath.cli import main
+    grid = [] if not extra else ["--grid", str(ROOT / "lib" / "cells" / f"{CELL}.lib")]
+    with pytest.raises(SystemExit):
+        main(["characterize", CELL, "--out", str(tmp_path / "out"), "--check", *grid, *extra])
+    assert "--check checks a committed grid" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "run").exists(), "a run started before the arguments were refused"
