@@ -238,3 +238,10 @@ def test_sample_equals_a_fresh_draw(libraries, path):
     drawn = draw(flavour, int(options["--seed"]), libraries[flavour], options["--group"], float(options["--length"]),
                  int(options["--stages"]) if "--stages" in options else None)
     assert design_text(drawn, "x").splitlines()[1:] == text.splitlines()[1:], f"{path.name} differs from its draw"
+
+
+def test_design_without_its_spare_fails_to_write():
+    library = TIMING_CASES / "fax1_pins.lib"
+    design = replace(read_design(TIMING_CASES / "path_R_fax1_con.toml", library), spares=())
+    with pytest.raises(DesignError, match="s2 FAx1_ASAP7_75t_R has no net on SN"):
+        verilog_text(design, library)

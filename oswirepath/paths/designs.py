@@ -391,8 +391,10 @@ def verilog_text(design: Design, library: Path) -> str:
         connections = {stage.input: design.net_before(index), stage.output: design.net_after(index)}
         connections.update({pin: stage.side_port(pin) for pin, _ in stage.side})
         connections.update({spare.output: spare.net for spare in design.spares if spare.instance == stage.instance})
-        pins = [f".{pin}({connections[pin]})" for pin in facts.inputs]
-        pins += [f".{pin}({connections[pin]})" for pin in facts.outputs]
+        lacking = [pin for pin in (*facts.inputs, *facts.outputs) if pin not in connections]
+        if lacking:
+            raise DesignError(f"{design.name}: {stage.instance} {stage.cell} has no net on {', '.join(lacking)}")
+        pins = [f".{pin}({connections[pin]})" for pin in (*facts.inputs, *facts.outputs)]
         lines.append(f"  {stage.cell} {stage.instance} ({', '.join(pins)});")
     # each spare output's receiver, whose own output is left unconnected, so it carries no load
     for spare, stage in zip(design.spares, design.spare_stages()):
