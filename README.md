@@ -41,6 +41,7 @@ The kit is found through `$FLOW_HOME` (OpenROAD-flow-scripts, for the ASAP7 Libe
 | `make bench` | prints transients, table points, their ratio, ngspice processes, CPU seconds and CPU seconds per transient for each cell, and fails above the count cap |
 | `make recell-CELL` | writes one committed cell again from its last characterisation in `build/char/CELL` and merges (the Liberty faults' build) |
 | `make rechar-CELL` | characterises one committed cell again on its committed grid in `build/rechar/CELL`, writes it and merges; for FAx1 R (the FAx1 fault's build) only the CI->CON pin pair runs again and the rest of the committed file is kept |
+| `make recheck-CELL` | characterises again the pin pairs that the Makefile names for the cell kind (FAx1's SN pairs) on their committed grids with the interval check, splices them into the committed file and installs it, or leaves the cell out with its row where a table still misses |
 | `make timing` | writes the SPEF of the 24 sample path designs in `tests/cases/designs` at nominal resistance, times them in OpenSTA, prints each stage table and fails on a metal 1 `report_dcalc` gap that `signoff/pending` does not list as `stages:rho4/DESIGN` with its worst gap |
 | `make pins` | runs only the pin capacitance run of every committed cell on its committed grid and writes the input pin groups into `lib/cells/CELL.lib`, keeping every timing group |
 | `make pincap-study` | the pin capacitance study: four drivers into every input pin over metal 1 and metals 2-3 at rho4 and rho5 on the stage bench, one ngspice process per key, written to `doc/results/pin_capacitance.rst` |
