@@ -12,7 +12,7 @@ from pathlib import Path
 import pandas as pd
 
 from .cells import kit as kitmod
-from .cells.arcs import LOADED_WITH
+from .cells.arcs import loaded_with
 from .cells.characterize import (CharacterizeError, Characterizer, Setup, count_cap, loads_follow_rule, select_pairs,
                                   write_results)
 from .cells.header import CHECK_PREFIX, HeaderError, read_cell, read_check_line, read_grids, read_header
@@ -168,7 +168,7 @@ def command_liberty(args):
         return
     miss.unlink(missing_ok=True)
     # a run that measured an output with companions must show in its own commands that it loaded them
-    ruled = set(LOADED_WITH.get(kitmod.split_cell_name(args.cell)[0], {}))
+    ruled = set(loaded_with(args.cell))
     if not args.pins_only and ruled & set(measures["output"]):
         try:
             loads_follow_rule(folder / "run", args.cell)

@@ -36,9 +36,14 @@ class ArcError(Exception):
 LOADED_WITH = {"FAx1": {"SN": ("CON",)}}
 
 
+def loaded_with(cell: str) -> dict[str, tuple[str, ...]]:
+    """The rule of one cell: each output measured with others loaded, and those others."""
+    return LOADED_WITH.get(cell.split("_ASAP7_")[0], {})
+
+
 def companion_loads(cell: str, outputs, measured: str, load: float) -> dict[str, float]:
     """The load on each output while the measured output drives the given load."""
-    companions = LOADED_WITH.get(cell.split("_ASAP7_")[0], {}).get(measured, ())
+    companions = loaded_with(cell).get(measured, ())
     unknown = [name for name in (measured, *companions) if name not in outputs]
     if unknown:
         raise ArcError(f"{cell}: no output {', '.join(unknown)} among {', '.join(outputs)}")
@@ -48,7 +53,7 @@ def companion_loads(cell: str, outputs, measured: str, load: float) -> dict[str,
 def load_convention(cell: str) -> str | None:
     """The comment that a cell's Liberty group carries where an output is measured with another
     output loaded, or None."""
-    rules = LOADED_WITH.get(cell.split("_ASAP7_")[0], {})
+    rules = loaded_with(cell)
     if not rules:
         return None
     parts = [f"{output} arcs characterised with {' and '.join(others)} at {output}'s load"

@@ -10,7 +10,7 @@ from pathlib import Path
 import pandas as pd
 
 from .. import tools
-from .arcs import LOADED_WITH, ArcError, ArcState, arc_states, companion_loads
+from .arcs import ArcError, ArcState, arc_states, companion_loads, loaded_with
 from .header import CHECK_PREFIX, CellFacts, HeaderFacts
 from .measure import (FIRST_STEP_PS, MAX_DOUBLINGS, PIN_STEP_PS, PINCAP_SLEW_PS, PROBE_STEP_PS, RAMP_SEGMENTS, START_PS, Point,
                       charge_windows, pincap_columns, read_rows, step_ps, tran_stop_ps)
@@ -74,7 +74,7 @@ def loads_follow_rule(folder: Path, cell: str) -> int:
     """The count of runs in a characterisation's piped commands (NAME.cmd) that measure an output
     with companions; each must load every companion as the measured output. A run that does not,
     or a folder with no such run, fails."""
-    rules = LOADED_WITH.get(cell.split("_ASAP7_")[0], {})
+    rules = loaded_with(cell)
     files = sorted(Path(folder).glob("*.cmd"))
     if not files:
         raise CharacterizeError(f"{cell}: no piped commands in {folder}, so the output loads cannot be shown")

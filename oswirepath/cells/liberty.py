@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pandas as pd
 
-from .arcs import LOADED_WITH, ArcError, ArcState, arc_states, load_convention, parse_when, sense_in_state, worst_of
+from .arcs import ArcError, ArcState, arc_states, load_convention, loaded_with, parse_when, sense_in_state, worst_of
 from .header import CHECK_PREFIX, CellFacts, HeaderFacts
 from . import pincap
 from .measure import FIGURES, pincap_columns
@@ -290,7 +290,7 @@ def splice_pairs(committed: str, facts: CellFacts, measures: pd.DataFrame, commi
         raise LibertyError(f"{committed_name}: no cell ({facts.name}) group")
     at = lines.index(cell_line) + 1
     has = lines[at] == "    " + (convention or "")
-    ruled = {(output, pin) for output in LOADED_WITH.get(facts.name.split("_ASAP7_")[0], {})
+    ruled = {(output, pin) for output in loaded_with(facts.name)
              for pin in facts.inputs if output in facts.functions}
     if convention is not None and not has and ruled <= set(pairs):
         lines.insert(at, "    " + convention)

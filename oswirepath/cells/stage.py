@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .. import tools
 from ..paths import spef, wires
-from .arcs import LOADED_WITH, ArcError, ArcState, sense_in_state
+from .arcs import ArcError, ArcState, loaded_with, sense_in_state
 from .header import HeaderFacts, read_header, read_pins
 from .kit import Kit, find_kit, split_cell_name
 from .measure import (FIRST_STEP_PS, MAX_DOUBLINGS, RAMP_SEGMENTS, SETTLE_SHARE, START_PS, STEP_CAP_PS,
@@ -122,7 +122,7 @@ class Receive:
     def as_pin_run(cls, cell: str, state: ArcState, load_ff: float) -> "Receive":
         """The receiving pin with the pin run's loads: load_ff on the state's output and on any output
         that characterisation loads with it (FAx1's CON while SN is measured), the others bare."""
-        companions = LOADED_WITH.get(split_cell_name(cell)[0], {}).get(state.output, ())
+        companions = loaded_with(cell).get(state.output, ())
         return cls.from_state(cell, state, load_ff, others_ff=load_ff if companions else 0.0)
 
     def load_of(self, output: str) -> float:
