@@ -486,7 +486,8 @@ def command_paths_bench(args):
         if chosen != pincapmod.WRITTEN_FIGURE:
             failures.append(f"{args.figures} chose {chosen}, the library writes {pincapmod.WRITTEN_FIGURE}")
         path_report.check_held_out(path_report.figure_chains(Path(args.figures)),
-                                   {designmod.chain_of(design_name(path)) for path in args.designs}, str(args.figures))
+                                   {designmod.chain_of(design_name(path)) for path in args.designs
+                                    if designmod.is_drawn(design_name(path))}, str(args.figures))
     except (path_report.ReportError, pinstudy.StudyError, designmod.DesignError) as error:
         failures.append(str(error))
 
@@ -746,8 +747,8 @@ def main(argv=None):
     figures_report.set_defaults(run=command_figures_report)
 
     paths_bench = sub.add_parser("paths-bench", help="the CI path sample at rho4 and the deck cross-check")
-    paths_bench.add_argument("designs", nargs="*", default=sorted(str(path) for path in
-                                                              Path("tests/cases/designs").glob("*.toml")))
+    paths_bench.add_argument("designs", nargs="*", default=sorted(
+        str(path) for folder in ("tests/cases/designs", "tests/cases/sn_chains") for path in Path(folder).glob("*.toml")))
     paths_bench.add_argument("--libraries", default="build/lib")
     paths_bench.add_argument("--cells", default="lib/cells")
     paths_bench.add_argument("--committed", default="doc/results/paths_nominal.csv")

@@ -783,7 +783,7 @@ def test_receiving_slews_of_a_missing_stage_table_fail(tmp_path):
 
 # the paths bench as sign-off runs it, with the playback replaced
 
-def bench(monkeypatch, tmp_path, capsys, play, digest=None):
+def bench(monkeypatch, tmp_path, capsys, play, digest=None, designs=None):
     from types import SimpleNamespace
 
     from oswirepath import cli
@@ -795,10 +795,11 @@ def bench(monkeypatch, tmp_path, capsys, play, digest=None):
 
     def played(path, *args):
         name = Path(path).stem
-        design = SimpleNamespace(name=name, flavour=designmod.chain_of(name)[0])
+        design = SimpleNamespace(name=name, flavour=name.split("_")[1])
         return play(SimpleNamespace(design=design, sta_ps=100.0, spice_ps=100.0)), SimpleNamespace(arrival_ps=100.0), None
     monkeypatch.setattr(correlate, "play_one", played)
-    designs = [str(CASES / "designs" / f"{name}.toml") for name in ("path_R_8_m1_200", cli.CROSSCHECK_DESIGN)]
+    if designs is None:
+        designs = [str(CASES / "designs" / f"{name}.toml") for name in ("path_R_8_m1_200", cli.CROSSCHECK_DESIGN)]
     try:
         cli.main(["paths-bench", *designs, "--out", str(tmp_path)])
         code = 0
@@ -820,6 +821,19 @@ def test_bench_takes_the_worst_of_sample_and_committed_run(monkeypatch, tmp_path
     assert code == 0 and "path_error_worst_pct = 12.5" in out and "deck_crosscheck_pct = 0.25" in out
     code, out, _ = bench(monkeypatch, tmp_path, capsys, sample_result(1.0))
     assert code == 0 and "path_error_worst_pct = 9.03445" in out and "paths_judged = 242" in out
+
+
+def test_bench_judges_the_written_sn_chains_by_default(monkeypatch, tmp_path, capsys):
+    chains = sorted(path.stem for path in (CASES / "sn_chains").glob("*.toml"))
+    assert chains == ["sn_L_ci_m2m3_200", "sn_R_a_m2m3_200", "sn_R_a_m2m3_90p6", "sn_R_ci_m2m3_200",
+                      "sn_R_ci_m2m3_90p6"]
+
+    def one_chain_misses(result):
+        result.error_pct, result.off_table = (20.25 if result.design.name == "sn_R_a_m2m3_200" else 1.0), ""
+        return result
+    code, out, _ = bench(monkeypatch, tmp_path, capsys, one_chain_misses, designs=[])
+    assert code == 0 and "worst path: sn_R_a_m2m3_200" in out and "path_error_worst_pct = 20.25" in out
+    assert "paths_judged = 269" in out
 
 
 def test_bench_fails_on_an_off_table_sample_path(monkeypatch, tmp_path, capsys):

@@ -535,6 +535,11 @@ def design_name(flavour: str, seed: int, group: str, length_um: float) -> str:
 _NAME = re.compile(r"^path_(" + "|".join(kitmod.FLAVOURS) + r")_(\d+)_")
 
 
+def is_drawn(name: str) -> bool:
+    """Whether a design's name is that of a drawn design, which written cases do not carry."""
+    return _NAME.match(name) is not None
+
+
 def chain_of(name: str) -> tuple[str, int]:
     """The flavour and seed that a drawn design's name carries."""
     match = _NAME.match(name)
