@@ -77,7 +77,7 @@ rechar-%: $(VENV)/stamp
 # the pin pairs of one committed cell characterised again on their committed grids with the
 # interval check, which may refine them, and written with every other group of the committed file
 # kept; install puts it in lib/cells, or leaves the cell out with its row where a table misses.
-# FAx1's SN pairs were run so when SN's arcs took CON at SN's load.
+# FAx1's SN pairs were run so when the share of SN's load on CON changed.
 RECHECK_PAIRS_FAx1 := A->SN B->SN CI->SN
 
 recheck-%: $(VENV)/stamp

@@ -219,7 +219,7 @@ def test_states_follow_the_pin_run(tmp_path):
         ("SN", "(!B * !CI)"), ("SN", "(!B * CI)"), ("SN", "(B * !CI)"), ("SN", "(B * CI)")]
     last = runs["A"][-1]
     assert last.side == {"B": VDD, "CI": VDD}
-    # SN's states load CON like SN, CON's leave SN bare, as in characterisation
+    # SN's states load CON like SN, CON's leave SN bare, as in the pin run
     assert last.loads == {"CON": 0.18, "SN": 0.18}
     assert runs["A"][0].loads == {"CON": 0.18, "SN": 0.0}
     assert (last.output_rail("rise"), last.output_rail("fall")) == (0.0, VDD)

@@ -29,25 +29,44 @@ class ArcError(Exception):
     pass
 
 
-# Outputs that carry the measured output's load while it is measured. FAx1 builds SN from CON
-# inside the cell, so where CON switches too SN's edge waits for CON's and its delay depends on
-# what CON drives; NLDM cannot express that, and we follow the kit: every SN arc is measured with
-# CON at SN's load, and CON's arcs with SN bare (section Arcs and side states of the plan).
+# Outputs that carry a share of the measured output's load while it is measured. FAx1 builds SN
+# from CON inside the cell, so where CON switches too SN's edge waits for CON's and its delay
+# depends on what CON drives, which NLDM cannot express. CON's arcs are measured with SN bare.
 LOADED_WITH = {"FAx1": {"SN": ("CON",)}}
+
+# The share of the measured output's load that its companions carry in the tables. OpenSTA reads
+# SN's table at SN's own effective capacitance and never sees CON; with CON at SN's whole load the
+# table's slope reads as a weak driver, and over long metal 2-3 wires the delay calculation falls
+# back to the whole wire (design notes, section Arcs and side states). The probe and the pin run
+# keep the whole load.
+TABLE_SHARE = {"FAx1": 0.7}
+
+
+def _base(cell: str) -> str:
+    return cell.split("_ASAP7_")[0]
 
 
 def loaded_with(cell: str) -> dict[str, tuple[str, ...]]:
     """The rule of one cell: each output measured with others loaded, and those others."""
-    return LOADED_WITH.get(cell.split("_ASAP7_")[0], {})
+    return LOADED_WITH.get(_base(cell), {})
 
 
-def companion_loads(cell: str, outputs, measured: str, load: float) -> dict[str, float]:
-    """The load on each output while the measured output drives the given load."""
+def table_share(cell: str) -> float:
+    """The share of the measured output's load on its companions in the cell's tables."""
+    return TABLE_SHARE.get(_base(cell), 1.0)
+
+
+def companion_loads(cell: str, outputs, measured: str, load: float, share: float = 1.0) -> dict[str, float]:
+    """The load on each output while the measured output drives the given load, its companions
+    carrying the given share of it."""
+    if not 0.0 < share <= 1.0:
+        raise ArcError(f"{cell}: companion share {share!r} is not in (0, 1]")
     companions = loaded_with(cell).get(measured, ())
     unknown = [name for name in (measured, *companions) if name not in outputs]
     if unknown:
         raise ArcError(f"{cell}: no output {', '.join(unknown)} among {', '.join(outputs)}")
-    return {output: (load if output == measured or output in companions else 0.0) for output in outputs}
+    return {output: (load if output == measured else load * share if output in companions else 0.0)
+            for output in outputs}
 
 
 def load_convention(cell: str) -> str | None:
@@ -56,11 +75,18 @@ def load_convention(cell: str) -> str | None:
     rules = loaded_with(cell)
     if not rules:
         return None
-    parts = [f"{output} arcs characterised with {' and '.join(others)} at {output}'s load"
+    share = table_share(cell)
+    at = f"at {share:g} of" if share != 1.0 else "at"
+    parts = [f"{output} arcs characterised with {' and '.join(others)} {at} {output}'s load"
              for output, others in sorted(rules.items())]
     loaded = {name for others in rules.values() for name in others}
     parts += [f"{name} arcs with {' and '.join(sorted(rules))} bare" for name in sorted(loaded - set(rules))]
-    return "/* " + "; ".join(parts) + ", as the kit's tables are */"
+    return "/* " + "; ".join(parts) + " */"
+
+
+def is_load_convention(line: str) -> bool:
+    """Whether a line of a cell file is an output-load comment, of this rule or an earlier one."""
+    return line.startswith("    /* ") and " arcs characterised with " in line and line.endswith(" */")
 
 
 @dataclass(frozen=True)

@@ -10,7 +10,7 @@ from pathlib import Path
 import pandas as pd
 
 from .. import tools
-from .arcs import ArcError, ArcState, arc_states, companion_loads, loaded_with
+from .arcs import ArcError, ArcState, arc_states, companion_loads, loaded_with, table_share
 from .header import CHECK_PREFIX, CellFacts, HeaderFacts
 from .measure import (FIRST_STEP_PS, MAX_DOUBLINGS, PIN_STEP_PS, PINCAP_SLEW_PS, PROBE_STEP_PS, RAMP_SEGMENTS, START_PS, Point,
                       charge_windows, pincap_columns, read_rows, step_ps, tran_stop_ps)
@@ -68,43 +68,82 @@ def count_cap(cell: str) -> int:
 
 _LABEL = re.compile(r"^\* (\S+) arc (\S+)->(\S+) state ")
 _LOAD = re.compile(r"^alterparam load_(\w+)=(\S+)f$")
+# piped command files by the companion loads of their runs: the tables' share, or all of it
+TABLE_RUNS = ("grid", "check", "refine", "probe_share")
+FULL_RUNS = ("probe", "pins")
 
 
 def loads_follow_rule(folder: Path, cell: str) -> int:
-    """The count of runs in a characterisation's piped commands (NAME.cmd) that measure an output
-    with companions; each must load every companion as the measured output. A run that does not,
-    or a folder with no such run, fails."""
+    """The count of table runs in a characterisation's piped commands (NAME.cmd) that measure an
+    output with companions. Each table run (grid, check, refine and the share probe) must load
+    every companion with the tables' share of the measured output's load, and the probe and the pin
+    run with all of it. A run that does not, a run without its reset, a file of another kind, or
+    a folder with no such table run fails."""
     rules = loaded_with(cell)
+    share = table_share(cell)
     files = sorted(Path(folder).glob("*.cmd"))
     if not files:
         raise CharacterizeError(f"{cell}: no piped commands in {folder}, so the output loads cannot be shown")
     count = 0
     for path in files:
+        expected = _file_share(path.name, share)
+        if expected is None:
+            raise CharacterizeError(f"{cell}: {path.name} is no piped command file of the characteriser")
         label, loads = None, {}
-        for line in path.read_text().splitlines() + ["reset"]:
+        for line in path.read_text().splitlines():
             match = _LABEL.match(line)
             if match:
+                if label is not None:
+                    raise CharacterizeError(f"{cell}: {path.name} starts {match.group(2)}->{match.group(3)} "
+                                            f"before the run of {label.group(2)}->{label.group(3)} is reset")
                 label, loads = match, {}
             elif (found := _LOAD.match(line.strip())) is not None:
                 loads[found.group(1)] = found.group(2)
             elif line.strip() == "reset" and label is not None:
                 output = label.group(3)
                 for companion in rules.get(output, ()):
-                    if loads.get(companion.lower()) != loads.get(output.lower()):
+                    if not _carries_share(loads.get(companion.lower()), loads.get(output.lower()), expected):
                         raise CharacterizeError(
                             f"{cell}: {path.name} runs {label.group(2)}->{output} with {companion} at "
-                            f"{loads.get(companion.lower())} fF and {output} at {loads.get(output.lower())} fF")
-                count += bool(rules.get(output))
+                            f"{loads.get(companion.lower())} fF and {output} at {loads.get(output.lower())} fF, "
+                            f"where it takes {expected:g} of it")
+                count += bool(rules.get(output)) and path.name.startswith(TABLE_RUNS)
                 label = None
+        if label is not None:
+            raise CharacterizeError(f"{cell}: {path.name} ends before the run of {label.group(2)}->{label.group(3)} "
+                                    f"is reset")
     if rules and not count:
-        raise CharacterizeError(f"{cell}: no run in {folder} measures {', '.join(sorted(rules))}")
+        raise CharacterizeError(f"{cell}: no table run in {folder} measures {', '.join(sorted(rules))}")
     return count
 
 
-def output_loads(cell: str, outputs, measured: str, load: float) -> dict[str, float]:
-    """The load on each output while the measured output drives the given load."""
+def _file_share(name: str, share: float) -> float | None:
+    """The share of the measured output's load on companions in one piped command file, by its
+    name, or None for a name the characteriser does not write."""
+    if name.startswith(TABLE_RUNS):
+        return share
+    if name.startswith(FULL_RUNS):
+        return 1.0
+    return None
+
+
+def _carries_share(companion: str | None, measured: str | None, share: float) -> bool:
+    """Whether a companion's load, as the commands print it to six digits, is the share of the
+    measured output's load, which must be positive."""
     try:
-        return companion_loads(cell, outputs, measured, load)
+        companion_ff, measured_ff = float(companion), float(measured)
+    except (TypeError, ValueError):
+        return False
+    if not measured_ff > 0.0 or companion_ff < 0.0:
+        return False
+    return abs(companion_ff - share * measured_ff) <= 1e-5 * share * measured_ff
+
+
+def output_loads(cell: str, outputs, measured: str, load: float, share: float = 1.0) -> dict[str, float]:
+    """The load on each output while the measured output drives the given load, its companions
+    carrying the given share of it (the tables' share, or all of it in a pin run)."""
+    try:
+        return companion_loads(cell, outputs, measured, load, share)
     except ArcError as error:
         raise CharacterizeError(str(error)) from None
 
@@ -185,7 +224,8 @@ class Characterizer(CheckRounds):
             return PROBE_STEP_PS / 2 ** attempt
         return step_ps(point.slew, self.edge_rate[point.state] * point.load) / 2 ** attempt
 
-    def _run_entry(self, run_id: int, point: Point, hold: float, charge: bool, attempt: int = 0) -> dict:
+    def _run_entry(self, run_id: int, point: Point, hold: float, charge: bool, attempt: int = 0,
+                   full_companions: bool | None = None) -> dict:
         setup, header, state = self.setup, self.setup.header, point.state
         step = PIN_STEP_PS / 2 ** attempt if charge else self.step(point, attempt)
         vdd = setup.vdd
@@ -210,7 +250,9 @@ class Characterizer(CheckRounds):
         low = {pin: vdd * side.get(pin, 0) for pin in setup.facts.inputs}
         high = dict(low)
         low[state.pin], high[state.pin] = 0.0, vdd
-        loads = output_loads(setup.cell, setup.facts.outputs, state.output, point.load)
+        full = charge if full_companions is None else full_companions
+        loads = output_loads(setup.cell, setup.facts.outputs, state.output, point.load,
+                             1.0 if full else table_share(setup.cell))
         return {
             "id": run_id, "label": point.label(setup.cell), "pin": state.pin, "output": state.output,
             "slew_ps": f"{point.slew:g}", "hold_ps": f"{hold:.6g}", "loads": {k: f"{v:g}" for k, v in loads.items()},
@@ -261,28 +303,43 @@ class Characterizer(CheckRounds):
         return 50.0 + 0.25 * tr + self.rate[point.state] * point.load
 
     def probe(self):
-        """Output transition at the largest load and the fastest ramp sets each state's window."""
+        """Output transition at the largest load and the fastest ramp sets each state's window and
+        time step. Companion outputs carry the whole load here, as in the pin run, whose windows
+        come from this probe too. Where the tables give companions a smaller share, a second probe
+        at that share sets the step of those states, because their edges are faster there."""
         load = max(max(loads) for _, loads in self.grids.values())
         slew = min(min(slews) for slews, _ in self.grids.values())
+        edges = self._probe_edges(list(self.setup.states), slew, load, "probe", full_companions=True)
+        fastest = {state: edge[1] for state, edge in edges.items()}
+        ruled = loaded_with(self.setup.cell)
+        shared = [state for state in self.setup.states if ruled.get(state.output)]
+        if shared and table_share(self.setup.cell) < 1.0 and not self.setup.pins_only:
+            for state, edge in self._probe_edges(shared, slew, load, "probe_share", full_companions=False).items():
+                fastest[state] = min(fastest[state], edge[1])
+        for state, (worst, _) in edges.items():
+            self.rate[state] = 3.0 * worst / load
+            # Transition grows with load from a positive value at no load, so the faster edge
+            # scaled down in proportion to the load is a lower bound for any lighter load.
+            self.edge_rate[state] = fastest[state] / load
+
+    def _probe_edges(self, states: list[ArcState], slew: float, load: float, name: str,
+                     full_companions: bool) -> dict[ArcState, tuple[float, float]]:
+        """The slower and the faster output transition of each state at one point."""
         hold = 200.0 + 100.0 * load
-        pending = list(self.setup.states)
+        pending, edges = list(states), {}
         for attempt in range(MAX_DOUBLINGS + 1):
             points = [Point(state, slew, load) for state in pending]
-            results = self._simulate(points, [hold] * len(points), f"probe{attempt}", charge=False,
-                                     attempt=attempt)
+            results = self._simulate(points, [hold] * len(points), f"{name}{attempt}", charge=False,
+                                     attempt=attempt, full_companions=full_companions)
             failed = []
             for point, values in zip(points, results):
                 if values is None:
                     failed.append(point.state)
                     continue
-                worst = max(values["rise_transition"], values["fall_transition"])
-                self.rate[point.state] = 3.0 * worst / load
-                # Transition grows with load from a positive value at no load, so the faster edge
-                # scaled down in proportion to the load is a lower bound for any lighter load.
-                fastest = min(values["rise_transition"], values["fall_transition"])
-                self.edge_rate[point.state] = fastest / load
+                edges[point.state] = (max(values["rise_transition"], values["fall_transition"]),
+                                      min(values["rise_transition"], values["fall_transition"]))
             if not failed:
-                return
+                return edges
             pending, hold = failed, hold * 2
         raise CharacterizeError("window too short after doubling three times, at half the step each time: "
                                 + "; ".join(Point(s, slew, load).label(self.setup.cell) for s in pending))
@@ -290,8 +347,10 @@ class Characterizer(CheckRounds):
     # runs
 
     def _simulate(self, points: list[Point], holds: list[float], name: str, charge,
-                  attempt: int = 0) -> list[dict | None]:
-        """One ngspice process over the points; None where a measurement is missing or unsettled."""
+                  attempt: int = 0, full_companions: bool = False) -> list[dict | None]:
+        """One ngspice process over the points; None where a measurement is missing or unsettled.
+        Companion outputs carry the tables' share of the load, or all of it in the probe and the
+        pin run."""
         if self.stats.transients + len(points) > self.setup.cap:
             raise CharacterizeError(
                 f"{self.setup.cell}: {name} would bring the count to {self.stats.transients + len(points)} "
@@ -299,7 +358,8 @@ class Characterizer(CheckRounds):
         entries = []
         for run_id, (point, hold) in enumerate(zip(points, holds)):
             wants_charge = charge(point) if callable(charge) else charge
-            entries.append(self._run_entry(run_id, point, hold, wants_charge, attempt))
+            entries.append(self._run_entry(run_id, point, hold, wants_charge, attempt,
+                                           full_companions=full_companions or wants_charge))
         output = ""
         blocks = state_blocks(entries, [point.state for point in points])
         fed = 0

@@ -7,7 +7,8 @@ import re
 import numpy as np
 import pandas as pd
 
-from .arcs import ArcError, ArcState, arc_states, load_convention, loaded_with, parse_when, sense_in_state, worst_of
+from .arcs import (ArcError, ArcState, arc_states, is_load_convention, load_convention, loaded_with, parse_when,
+                   sense_in_state, worst_of)
 from .header import CHECK_PREFIX, CellFacts, HeaderFacts
 from . import pincap
 from .measure import FIGURES, pincap_columns
@@ -282,18 +283,30 @@ def splice_pairs(committed: str, facts: CellFacts, measures: pd.DataFrame, commi
         raise LibertyError(f"{committed_name}: no check line and cell group")
     if check is not None and f"/* {check} */" != lines[1]:
         lines[1] = spliced_check(lines[1], check, names, committed_name)
-    # The comment on the output loads stays where it was, and comes in only when the run measured
-    # every pair of the outputs it names (every SN pair of FAx1) with their companions loaded.
+    # The comment on the output loads stays where it was. It comes in, or replaces an earlier rule's,
+    # only when the run measured every pair of the outputs it names (every SN pair of FAx1); a run
+    # on some of them under another rule, or under none, would mix two rules in one cell.
     convention = load_convention(facts.name)
     cell_line = f"  cell ({facts.name}) {{"
     if cell_line not in lines:
         raise LibertyError(f"{committed_name}: no cell ({facts.name}) group")
     at = lines.index(cell_line) + 1
-    has = lines[at] == "    " + (convention or "")
+    found = [number for number, line in enumerate(lines) if is_load_convention(line)]
+    if len(found) > 1:
+        raise LibertyError(f"{committed_name}: {len(found)} output-load comments, at lines "
+                           f"{', '.join(str(number + 1) for number in found)}")
     ruled = {(output, pin) for output in loaded_with(facts.name)
              for pin in facts.inputs if output in facts.functions}
-    if convention is not None and not has and ruled <= set(pairs):
-        lines.insert(at, "    " + convention)
+    every = ruled <= set(pairs)
+    present = lines[found[0]].strip() if found else None
+    if convention is not None and present != convention:
+        if ruled & set(pairs) and not every:
+            raise LibertyError(f"{committed_name}: its tables follow {present or 'no output-load rule'}, and a "
+                               f"run on {names} alone cannot change that rule")
+        if every and found:
+            lines[found[0]] = "    " + convention
+        elif every:
+            lines.insert(at, "    " + convention)
     return "\n".join(lines) + "\n"
 
 

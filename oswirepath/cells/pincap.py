@@ -285,7 +285,7 @@ def state_runs(kit: Kit, cell: str, committed: Path, folder: Path) -> dict[str, 
                 raise CharacterizeError(f"{committed}: no grid for {state.pin}->{output}")
             load = min(grids[(output, state.pin)][1])
             try:
-                loads = companion_loads(cell, facts.outputs, output, load)
+                loads = companion_loads(cell, facts.outputs, output, load, share=1.0)
             except ArcError as error:
                 raise CharacterizeError(str(error)) from None
             levels = state.side_levels()

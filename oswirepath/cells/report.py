@@ -364,9 +364,10 @@ def rst_text(run: Run, run_text: str | None, kit: pd.DataFrame, arcs: pd.DataFra
 
     lines += _heading("FAx1 SN arcs", "-")
     lines += [
-        "Every SN arc of FAx1 is characterised with CON at SN's load, as the kit's tables are, so each "
-        "state is compared here on its own: the median size of the delay error against the kit, in "
-        "percent, per flavour and table. An arc without a state is the default arc.",
+        "Every SN arc of FAx1 is characterised with CON at a share of SN's load, where the kit's tables "
+        "put CON at SN's whole load, so each state is compared here on its own: the median size of the "
+        "delay error against the kit, in percent, per flavour and table. An arc without a state is the "
+        "default arc.",
         "",
     ]
     if "FAx1" in set(kit["base"]):

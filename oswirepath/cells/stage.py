@@ -121,7 +121,7 @@ class Receive:
     @classmethod
     def as_pin_run(cls, cell: str, state: ArcState, load_ff: float) -> "Receive":
         """The receiving pin with the pin run's loads: load_ff on the state's output and on any output
-        that characterisation loads with it (FAx1's CON while SN is measured), the others bare."""
+        that the pin run loads with it (FAx1's CON while SN is measured), the others bare."""
         companions = loaded_with(cell).get(state.output, ())
         return cls.from_state(cell, state, load_ff, others_ff=load_ff if companions else 0.0)
 

@@ -66,7 +66,8 @@ class WireSpec:
 class Spare:
     """An output of a stage that the path does not use, loaded like the used one: it drives a copy
     of the used output's wire (same layer group and length) into a receiving INVx1 whose output is
-    left open. FAx1's SN tables hold with CON at SN's load, and a design loads CON so too."""
+    left open. FAx1's SN tables hold with CON at a share of SN's load, and a design loads CON with
+    all of SN's wire."""
 
     instance: str
     output: str

@@ -1,4 +1,4 @@
-* FAx1 A->SN when (!B * CI), both outputs loaded alike: a direct run written apart from the
+* FAx1 A->SN when (!B * CI), CON at a share of SN's load: a direct run written apart from the
 * characteriser's deck, which tests/test_fax1_sn.py fills in and compares with the written table
 .include "{models}"
 .include "{cells}"
@@ -11,7 +11,7 @@ va a 0 pwl(0 0 100p 0 '100p+{ramp}p' {vdd} '100p+{ramp}p+{hold}p' {vdd} '100p+2*
 vb b 0 0
 vci ci 0 {vdd}
 xfa vss vdd a b ci con sn {cell}
-ccon con 0 {load}f
+ccon con 0 {con_load}f
 csn sn 0 {load}f
 .control
 set num_threads=1
