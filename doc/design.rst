@@ -185,28 +185,46 @@ That makes 44 arc states per flavour. For AOI22xp33 the arc from A1 in the state
 B1 and B2 low is written with ``when : "(A2 * !B1 * !B2)"`` and
 ``sdf_cond : "(A2&~B1&~B2)"``.
 
-FAx1 drives SN through CON inside the cell, so in the states where CON switches too (A->SN
-when ``(!B * CI)`` or ``(B * !CI)``, and the same for B and CI) the SN edge waits for CON's edge,
-and its delay depends on what CON drives. On FAx1 R at 20 ps and 5.76 fF, A->SN rise in the
-state ``(!B * CI)`` takes 72.8 ps with CON bare and 133.8 ps with CON at the same load, against
-the kit's 128.3 ps. NLDM has no way to make one output's table depend on another output's load,
-so we follow the kit's convention: every SN arc, in every state and the default arc, is
-characterised with CON carrying the same capacitance as SN at every grid point, and CON's arcs
-with SN bare (CON's own arcs move by 0.4 ps or less with SN's load). The pin run and the
-interval check load the outputs the same way, and the cell group says so in one comment line::
+FAx1 drives SN through CON inside the cell, so in the states where CON switches too (A->SN when
+``(!B * CI)`` or ``(B * !CI)``, and the same for B and CI) the SN edge waits for CON's edge, and its
+delay depends on what CON drives. On FAx1 R at 20 ps and 5.76 fF, A->SN rise in the state
+``(!B * CI)`` takes 72.8 ps with CON bare, 116.3 ps with CON at 0.7 of that load and 133.8 ps with
+CON at the same load, against the kit's 128.3 ps. NLDM has no way to make one output's table depend
+on another output's load, so every SN arc, in every state and the default arc, is characterised with
+CON carrying a fixed share of SN's load at every grid point, and CON's arcs with SN bare (CON's own
+arcs move by 0.4 ps or less with SN's load). The share is 0.7. The grid and the interval check load
+the outputs so, and so does a second probe, which sets the time step of SN's states. The first probe
+and the pin run keep CON at SN's whole load. The cell group states the rule in one comment line::
 
-   /* SN arcs characterised with CON at SN's load; CON arcs with SN bare, as the kit's tables are */
+   /* SN arcs characterised with CON at 0.7 of SN's load; CON arcs with SN bare */
 
-The rule is pessimistic where CON drives less than SN and never optimistic in a ripple adder,
-where CON drives the next CI pin. A path design loads a FAx1's spare output like its used one
-(section Path timing), so that both outputs carry similar loads there too. The kit times SN
-from CON with ``combinational_rise`` and ``combinational_fall`` arcs, but CON is an output pin
-whose load the table of such an arc never sees, so our SN arcs run from A, B and CI as the
-function gives them. ``oswirepath.cells.arcs`` holds the rule (``LOADED_WITH``), and
-``tests/test_fax1_sn.py`` shows that the deck of A->SN when ``(!B * CI)`` loads CON with the
-point's load and that the written table at 20 ps and 5.76 fF agrees with a direct run of our
+The kit puts CON at SN's whole load. A path design loads a FAx1's spare output with a copy of the
+used output's wire (section Path timing), and ngspice gives SN the delay it has there when CON
+carries 0.78 to 0.98 of the copy's capacitance lumped instead (the played decks of eight four-stage
+chains through SN over 90.6 and 200 um of metals 2-3, commit 9a13096, with the copy replaced by a
+capacitor). OpenSTA, though, reads SN's table at the one effective capacitance it finds from SN's
+own pi model. With CON at SN's whole load the table rises by some 20 ps per fF, which the dmp
+calculator reads as a weak driver. Over 200 um of metals 2-3 its iteration failed on the path's arc
+and fell back to the whole 34.3 fF, and the default arc, where it converged, gave driver slews of
+1.23 to 1.28 ns. OpenSTA 3.1.0 sets the largest slew over the pin pair's arcs at SN, the arcs that
+case analysis disables included. The share of 0.7 makes the slope smaller. Of the shares 0.5 to 1.0
+in steps of 0.1, tried on tables interpolated between CON bare and CON at SN's whole load, it timed
+24 of the chains of ``tests/cases/sn_chains`` (section Path playback), those over 200 um of metal 1
+and 18.6 to 200 um of metals 2-3, closest to ngspice. Characterised at 0.7 (commit 6431851), the
+tables time all 48 chains within -5.04% and +9.24%. The worst is R A->SN over 200 um of metals 2-3.
+There the dmp iteration still falls back to the whole wire, but the table now gives the FAx1 stage
+as ngspice does (679.8 against 679.1 ps). The default arc's driver slew of 1.07 ns is still the
+largest at SN, so the next INVx1 times 26% slow. The tables are pessimistic where CON drives less
+than 0.7 of SN's load and optimistic where it drives more, as over short wires, where CON's copy is
+as heavy as SN's load and the chains at 0.162 um time 3.0% to 4.3% fast.
+
+The kit times SN from CON with ``combinational_rise`` and ``combinational_fall`` arcs, but CON is
+an output pin whose load the table of such an arc never sees, so our SN arcs run from A, B and CI
+as the function gives them. ``oswirepath.cells.arcs`` holds the rule (``LOADED_WITH`` and
+``TABLE_SHARE``), the liberty step checks every table run's commands against it, and
+``tests/test_fax1_sn.py`` shows that the deck of A->SN when ``(!B * CI)`` loads CON with 0.7 of
+the point's load and that the written table at 20 ps and 5.76 fF agrees with a direct run of our
 own deck within 1%.
-
 
 Deck and measurement
 --------------------
@@ -355,8 +373,8 @@ capacitance. We therefore measure three figures for every pin and edge and write
 which OpenSTA's paths agree best with ngspice.
 
 The pin run is a transient of its own for every arc state, at a 20 ps slew and the smallest
-load of the state's pin pair, on the other outputs no load (FAx1's CON carries SN's load in SN's
-states, as in the grid). It runs after the grid and before
+load of the state's pin pair, on the other outputs no load (FAx1's CON carries all of SN's load
+in SN's states, where the grid gives it 0.7). It runs after the grid and before
 the interval check, so the check's rounds see it under the count cap. ngspice integrates the
 current of the pin's source over three windows of each ramp:
 
@@ -494,25 +512,25 @@ points.
 The study judges each figure as a capacitor in ngspice, not as OpenSTA uses it, and the played-back
 paths decided differently. With ``full`` written, OpenSTA was slow on every metal 1 path of the CI
 sample, by up to +15.6% (``path_SL_3_m1_200``) at rho4, past the 10% gate, and by 8.1% and 7.6% on
-the R and SL paths with almost no wire. The table's own stages into the real pin show why: over 0.162 um an
-AOI22xp33 R stage into XOR2xp5 R pin B took 15.43 ps in STA and 14.38 ps in ngspice, with an
-output slew of 31.96 against 24.82 ps, so the extra charge slows both the stage and the next one.
-``make pin-figures`` therefore times the designs of the nine chains of the design set that the CI
-sample does not use (180 designs) with each figure written and plays back every worst path. Run
-16025c7 gave a worst error of +19.34% for ``full``, +23.56% for ``slew`` and +9.03% for ``delay``
-on metal 1, and +10.18%, +13.81% and +4.73% on metals 2-3, and run cea038c
-(``doc/results/pin_figure_paths.rst``), with FAx1's SN tables at CON's load and the spare outputs
-loaded, gave the same worst errors, so
-the library writes ``delay``, the charge up to the delay threshold over half the swing, which is
-the figure the driver's 50% crossing sees. The sample's three chains took no part in the choice, so
-the ``paths`` bench judges the figure on 60 paths it was not chosen on, where its worst error is
-+4.40% in run cea038c (``path_SL_3_m1_90p6``, +3.85% on ``path_R_8_m2m3_200`` in run 16025c7). A first comparison on the 24 sample paths themselves chose
-``delay`` as well, but ranked ``full`` and ``slew`` the other way round (+15.60% and +13.39%), which
-is why the choice moved off the sample. The comparison's page carries a digest of every pin figure
-and lists its chains, and the ``paths`` bench fails when the digest or the choice differs from the
-library's or when a chain is the sample's. Because ``delay`` is not the charge over the full swing,
-the sign-off configuration declares ``differs = {capacitance = ...}``, and our own second
-simulations hold the figure instead.
+the R and SL paths with almost no wire. The table's own stages into the real pin show why: over
+0.162 um an AOI22xp33 R stage into XOR2xp5 R pin B took 15.43 ps in STA and 14.38 ps in ngspice,
+with an output slew of 31.96 against 24.82 ps, so the extra charge slows both the stage and the next
+one. ``make pin-figures`` therefore times the designs of the nine chains of the design set that the
+CI sample does not use (180 designs) with each figure written and plays back every worst path. Run
+16025c7 gave a worst error of +19.34% for ``full``, +23.56% for ``slew`` and +9.03% for ``delay`` on
+metal 1, and +10.18%, +13.81% and +4.73% on metals 2-3, and run 6431851
+(``doc/results/pin_figure_paths.rst``), with FAx1's SN tables at 0.7 of SN's load and the spare
+outputs loaded, gave the same worst errors, so the library writes ``delay``, the charge up to the
+delay threshold over half the swing, which is the figure the driver's 50% crossing sees. The
+sample's three chains took no part in the choice, so the ``paths`` bench judges the figure on 60
+paths it was not chosen on, where its worst error is +3.85% in run 6431851 (``path_R_8_m2m3_200``,
+as in run 16025c7). A first comparison on the 24 sample paths themselves chose ``delay`` as well,
+but ranked ``full`` and ``slew`` the other way round (+15.60% and +13.39%), which is why the choice
+moved off the sample. The comparison's page carries a digest of every pin figure and lists its
+chains, and the ``paths`` bench fails when the digest or the choice differs from the library's or
+when a chain is the sample's. Because ``delay`` is not the charge over the full swing, the sign-off
+configuration declares ``differs = {capacitance = ...}``, and our own second simulations hold the
+figure instead.
 
 The price is the slew. OpenSTA also takes the pin capacitance for the slew at the receiving pin,
 and with ``delay`` its slews there fall short of ngspice's: in the nominal run the median error
@@ -790,27 +808,25 @@ Kit error report
 ----------------
 
 ``make report`` runs ``oswirepath.cells.report`` on the last sign-off run. It reads the sign-off's
-comparison of our tables with the kit's (``models/reference.tt.csv``, one row per table entry)
-and the ``table_ps`` and ``ngspice_ps`` of the ``arcs`` items in ``report.json``, and writes
-``doc/results/kit_error.rst`` with one histogram image per flavour beside it. The error against
-the kit is (ours - kit) / \|kit\|, so its sign says whether our delay is larger also where the
-kit's delay is negative. Medians and 95th percentiles are of the absolute error, the worst
-keeps its sign, and every figure is given in percent and in ps. The percent error alone
-misleads near zero: NAND2xp33 SL ``cell_fall`` reached about 1200% on a kit delay near zero
-while the median over all points was 2.5%. The histograms therefore show both, and the percent
-panel is clipped at the 99th percentile with the points beyond counted in its end bins. A
-default arc's ``ngspice_ps`` is a range over its states, and the table, which holds the largest
-state, is compared with the top of it. The generated file names its generator, the sign-off
-run (tool version, verdict and a digest of ``report.json``) and the commit given to ``--run``.
-A missing or garbled file, a report without an ``arcs`` section or a flavour with no rows stops
-the report.
+comparison of our tables with the kit's (``models/reference.tt.csv``, one row per table entry) and
+the ``table_ps`` and ``ngspice_ps`` of the ``arcs`` items in ``report.json``, and writes
+``doc/results/kit_error.rst`` with one histogram image per flavour beside it. The error against the
+kit is (ours - kit) / \|kit\|, so its sign says whether our delay is larger also where the kit's
+delay is negative. Medians and 95th percentiles are of the absolute error, the worst keeps its sign,
+and every figure is given in percent and in ps. The percent error alone misleads near zero:
+NAND2xp33 SL ``cell_fall`` reached about 1200% on a kit delay near zero while the median over all
+points was 2.5%. The histograms therefore show both, and the percent panel is clipped at the 99th
+percentile with the points beyond counted in its end bins. A default arc's ``ngspice_ps`` is a range
+over its states, and the table, which holds the largest state, is compared with the top of it. An SN
+item of FAx1 has a range over CON's load from bare to SN's whole load, so it is left out of the
+errors and its table value is placed in that range instead (0 at CON bare, 1 at SN's whole load)
+where the range is wider than 1 ps. The generated file names its generator, the sign-off run (tool
+version, verdict and a digest of ``report.json``) and the commit given to ``--run``. A missing or
+garbled file, a report without an ``arcs`` section or a flavour with no rows stops the report.
 
-FAx1 lay furthest from the kit while its SN arcs had CON bare. In the sign-off of commit c1fe219
-its median error was 2.3% to 9.3% per table, but its 95th percentile reached 51% to 62% (152 to
-472 ps) on ``cell_rise`` and ``cell_fall``, and its worst was -66% (R ``cell_fall``, 634 ps faster
-than the kit), while no table of the other six cells passed 18.4 ps at its 95th percentile. With
-CON at SN's load (sign-off of commit 2b50da7) the medians and 95th percentiles per table kind
-are, with c1fe219's in parentheses:
+FAx1's SN tables lie below the kit's where CON switches too, because the kit takes CON at SN's
+whole load and our tables take 0.7 of it. In the sign-off of commit 6431851 the medians and
+95th percentiles of FAx1 per table kind are:
 
 .. list-table::
    :header-rows: 1
@@ -821,34 +837,29 @@ are, with c1fe219's in parentheses:
      - L median / 95th
      - SL median / 95th
    * - ``cell_rise``
-     - 2.57% / 32.70 ps (2.85% / 269.86 ps)
-     - 2.24% / 13.40 ps (2.40% / 201.18 ps)
-     - 2.07% / 7.99 ps (2.69% / 152.50 ps)
+     - 2.59% / 98.41 ps
+     - 2.24% / 43.94 ps
+     - 2.44% / 37.60 ps
    * - ``cell_fall``
-     - 4.15% / 40.06 ps (6.52% / 471.99 ps)
-     - 3.76% / 15.79 ps (9.26% / 238.50 ps)
-     - 3.20% / 10.46 ps (8.99% / 176.12 ps)
+     - 5.73% / 125.95 ps
+     - 6.30% / 54.65 ps
+     - 6.46% / 42.21 ps
    * - ``rise_transition``
-     - 2.23% / 19.97 ps (2.52% / 29.53 ps)
-     - 1.68% / 12.65 ps (2.31% / 28.24 ps)
-     - 1.19% / 9.36 ps (3.08% / 27.41 ps)
+     - 2.05% / 19.41 ps
+     - 1.74% / 14.97 ps
+     - 2.27% / 10.50 ps
    * - ``fall_transition``
-     - 3.64% / 26.49 ps (4.46% / 53.34 ps)
-     - 2.44% / 16.24 ps (3.13% / 47.31 ps)
-     - 1.72% / 10.13 ps (2.30% / 44.13 ps)
+     - 3.21% / 26.35 ps
+     - 2.79% / 20.40 ps
+     - 2.26% / 12.82 ps
 
-Every SN state lies within 6.0% of the kit in median delay (largest R ``cell_fall`` of B->SN
-when ``(A * CI)``), which the results page gives state by state. FAx1 R's delay tables still miss
-30 ps at the 95th percentile. The entries past 30 ps are all SN arcs in the states where CON
-switches too, at the kit's largest load, where our delay of some 920 ps is 5.5% (48 ps) above
-the kit's. The direct runs of the issue that brought this change found the same 2.2% to 5.5% on
-four such arcs, and our table agrees with our own direct run within 1%
-(``test_written_table_agrees_with_a_direct_run``), so the gap lies between our simulation of
-the kit's netlist and the kit's own characterisation, not in our tables. The flavour medians are
-2.63%, 2.14% and 1.95% against the reference bound of 25%, and ``arcs`` holds our tables to our
-own ngspice runs at 1,416 items. The sign-off simulates each SN delay item with CON from bare to
-SN's load, and of the 36 items where that range spans more than 1 ps, our table sits at 0.96 to
-1.03 of the way from its bottom to its top, where it sat at the bottom before.
+The SN states where CON switches lie 7.7% to 12.5% from the kit in median delay, and every other
+SN state within 6.0%, as the results page gives state by state. The 95th percentiles of the
+delay tables come from those states at the kit's largest loads. The flavour medians are 2.70%,
+2.30% and 2.29% against the reference bound of 25%, and ``arcs`` holds our tables to our own
+ngspice runs at 1,416 items. Of the SN delay items whose range over CON's load is wider than
+1 ps, our tables sit at 0.68 to 1.00 of the way from CON bare to SN's whole load, with medians
+of 0.73 to 0.75 per flavour.
 
 
 Mapping with Yosys
@@ -883,8 +894,8 @@ designs`` draws new sample chains, and a test that compares every committed desc
 a fresh draw shows it. The committed description, not the seed, is the design. A side input of a stage comes from its own input port (``s3_B1`` for pin B1 of
 instance ``s3``) held at the state's level with ``set_case_analysis``, so OpenSTA takes the
 ``when`` arc of that state. An output that the chain does not use (FAx1's other output) is its
-spare output, and it is loaded like the used one, because FAx1's SN tables hold with CON at
-SN's load: it drives a copy of the used output's wire (same layer group and length, net
+spare output, and it is loaded like the used one, because FAx1's SN delay depends on what CON
+drives: it drives a copy of the used output's wire (same layer group and length, net
 ``s2_CON`` for instance ``s2``) into a receiving INVx1 of the flavour (``s2_CON_load``), whose
 output is left unconnected. The description lists each copy in a ``[[spare]]`` table, and
 reading it fails when a spare output has no copy, or one of another group or length. The
@@ -1145,7 +1156,7 @@ and runs it in a folder of its own whose ``.spiceinit`` loads ``bsimcmg.osdi`` w
    * - each spare output's copy of the used output's wire, as the SPEF gives it, and its
        receiving INVx1 with its own supplies, inside the stage of the gate that drives it
      - ``write_path_spice`` writes the path's nets only and leaves FAx1's spare output floating,
-       while the library's SN tables hold with CON at SN's load; the rewritten deck is kept
+       while SN's delay depends on what CON drives; the rewritten deck is kept
        beside the written one as ``path_1_spares.sp``, and a gate without that stage or node,
        or subcircuits without INVx1, fail
 
@@ -1165,7 +1176,7 @@ circuit from the description: the flat subcircuits, every SPEF ladder as R and C
 same ramp, load and transient, and each spare output's copy with its INVx1 from the description,
 where the playback adds it from the SPEF. The ``paths`` bench plays ``path_SL_3_m2m3_18p6`` (12
 stages over metals 2-3, with FAx1's spare output driving its copy) through both decks and prints
-their difference as ``deck_crosscheck_pct``. In the sign-off of commit 2b50da7 it was 0.0017%
+their difference as ``deck_crosscheck_pct``. In the sign-off of commit 6431851 it was 0.0017%
 (415.939 against 415.946 ps), against the bound of 1%. With the spare output bare it had been
 0.0039% (384.326 against 384.341 ps, commit 1b8dc5f), so the copy adds some 31.6 ps to the path,
 in both decks alike. Our deck runs with the method and step limit that its playback needed.
@@ -1179,10 +1190,10 @@ a digest of the three libraries) and ``paths_nominal.png``. It fails when a path
 off-table stage misses the bound of the locked ``path_error`` row, which the report reads from the
 limits file. Each row says whether its playback needed the Gear retry, and the page gives the
 slew error at the receiving pins beside the path error. Run 16025c7 took 2 min 12 s on 8 cores and
-974 CPU s. Run cea038c, with FAx1's SN tables at CON's load and every FAx1 design carrying its
-spare output's copy, ran on three cores beside other runs, so its time is not given. No playback
-of either run needed the retry. The figures of run cea038c, with run 16025c7's in parentheses
-where they differ:
+974 CPU s. Run 6431851, with FAx1's SN tables at 0.7 of SN's load and every FAx1 design carrying
+its spare output's copy, ran on five cores beside other runs, so its time is not given. No
+playback of either run needed the retry. The figures of run 6431851, with run 16025c7's in
+parentheses where they differ:
 
 .. list-table::
    :header-rows: 1
@@ -1210,34 +1221,40 @@ where they differ:
      - m1 / m2m3
      - 40 / 40
      - +9.03% / +4.44%
-     - 1.48% (1.60%) / 1.23% (1.59%)
-     - -9.6% (-9.8%) / -2.9% (-3.3%)
+     - 1.39% (1.60%) / 1.16% (1.59%)
+     - -9.6% (-9.8%) / -3.0% (-3.3%)
 
 No stage was off its table. The worst path, ``path_SL_1_m1_90p6`` at +9.03%, holds no FAx1 and
 loses most on two stages that drive 90.6 um of metal 1 (an INVx1 at +12.97% and an AOI22xp33 A1->Y
 rise at +18.78%), where OpenSTA gives both the gate and the wire more than ngspice. Its stage table
-is on the results page. The 100 designs with FAx1 lie between -4.05% and +4.40%. Short paths lie
+is on the results page. The 100 designs with FAx1 lie between -4.05% and +3.13%. Short paths lie
 between -4.6% and +4.5%, and in every chain the metal 1 error is larger at 200 um than at
 0.162 um, by 0.8 to 4.7 points, which is the resistive-wire behaviour that the resistivity study
 will follow.
 
 The copy shows where one table per output falls short. In ``path_SL_3_m2m3_90p6`` the FAx1 SL
 stage (CI->SN fall when ``(A * !B)``) drives 90.6 um of metals 2-3 while CON drives the same
-wire. OpenSTA takes the SN table at SN's effective capacitance, which assumes that CON carries as
-much, and gives the gate 183.9 ps against ngspice's 213.3 ps (stage -10.7%). It also gives the
-next pin a slew of 381 ps against 239 ps, +59.4%, the worst receiving-pin slew error of the run,
-which ``slews:rho4/m2m3`` now carries. The path still lands at +1.31%.
+wire. OpenSTA reads the SN table, which holds CON at 0.7 of SN's load, at SN's effective
+capacitance and gives the gate 163.5 ps against ngspice's 213.3 ps (stage -18.8%). It also gives
+the next pin a slew of 340 ps against 239 ps (+42.3%), and the path lands at -0.35% (run
+6431851). The worst receiving-pin slew error on metals 2-3 in that run is +43.4%, in
+``path_SL_3_m2m3_200``, which ``slews:rho4/m2m3`` carries.
 
 The ``paths`` bench of the sign-off (``oswirepath paths-bench``) plays back the 24 sample designs
-at rho4 in its own folder, fails on a failed or off-table sample path, reads the committed nominal
-results and fails when their library digest is not that of ``build/lib`` or when they do not hold
-exactly the designs of ``designs/set.toml``, checks the committed pin figure choice, and prints ``paths_judged``, ``path_error_worst_pct`` (the largest size of error
-over both sets) and ``deck_crosscheck_pct``, which the locked rows ``path_error`` and
-``path_deck`` hold. In ``.ci/run`` on two cores (``taskset -c 0,1``, a fresh clone and an empty
-HOME, commit 1b8dc5f) the bench printed 9.03445% and 0.00390%, the ``spec`` check took 47 s and
-the whole run 1,172 s, against the plan's 45 minutes. ``make bench-paths`` plays back the plan's longest case, ``path_SL_3_m2m3_200``
-at rho5, and prints its CPU time against the 60 s budget. On commit 1b8dc5f it took one transient
-and 22.4 to 27.1 CPU s in three runs, 0.37 to 0.45 of the budget, while CI ran on two other cores.
+and the 48 written chains of ``tests/cases/sn_chains`` at rho4 in its own folder. Each chain is
+INVx1, FAx1 (A->SN when ``(!B * CI)`` or CI->SN when ``(A * !B)``), INVx1 and INVx1 of one flavour
+over three equal nets of 0.162, 18.6, 90.6 or 200 um in one layer group, with CON's copy. They hold
+FAx1's SN arcs over long wires, where its tables and OpenSTA part most, and no drawn sample chain
+does. The bench fails on a failed or off-table sample path, reads the committed nominal results and
+fails when their library digest is not that of ``build/lib`` or when they do not hold exactly the
+designs of ``designs/set.toml``, checks the committed pin figure choice, and prints
+``paths_judged``, ``path_error_worst_pct`` (the largest size of error over all three sets) and
+``deck_crosscheck_pct``, which the locked rows ``path_error`` and ``path_deck`` hold. In the
+sign-off of commit 6431851 the bench printed 9.23702% (``sn_R_a_m2m3_200``) over 312 paths and
+0.00168%, and the ``spec`` check took 182 s on eight cores beside other runs. ``make bench-paths``
+plays back the plan's longest case, ``path_SL_3_m2m3_200`` at rho5, and prints its CPU time against
+the 60 s budget. On commit 1b8dc5f it took one transient and 22.4 to 27.1 CPU s in three runs, 0.37
+to 0.45 of the budget, while CI ran on two other cores.
 
 
 Driver and wire boundary
@@ -1390,8 +1407,7 @@ sample's. In run e7f4af8:
      - 28.8%
      - +62.7%
 
-Run cea038c, on the rechecked FAx1 tables, moved only the 70 SL keys into FAx1 B (held on CON
-now), by at most 0.66 um or 0.57%. In that run the prediction misses 20% on 15 keys, every one FAx1 A->CON into FAx1 B on metal 1
+In run 6431851 the prediction misses 20% on 15 keys, every one FAx1 A->CON into FAx1 B on metal 1
 (+20.5% to +31.8%, R lowest and SL highest), where its wire delay is about 20% short of ngspice
 while its gate delay holds. Every other key lies within 19.2% on metal 1 and 13.4% on metals 2-3.
 
@@ -1692,10 +1708,10 @@ the second change, on commit 478ffa9, left FAx1 R out after four rounds with CI-
 ``rise_transition`` at 5.625 ps and 0.45 fF 3.50 times the bound, and FAx1 L with 2.57 times the
 bound at the same slew.
 
-The SN pairs of FAx1 were characterised again with CON at SN's load on commit bca7a04
-(``make recheck-FAx1_ASAP7_75t_R`` and its kin, one process each, three at a time beside the
-boundary benches), on the committed grids with the interval check. Each passed its first check
-and no pair was refined:
+The SN pairs of FAx1 were characterised again with CON at 0.7 of SN's load on commit 6431851
+(``make -j3 recheck-FAx1_ASAP7_75t_R recheck-FAx1_ASAP7_75t_L recheck-FAx1_ASAP7_75t_SL``, beside
+the boundary benches), on the committed grids with the interval check. Each passed its first
+check and no pair was refined:
 
 .. list-table::
    :header-rows: 1
@@ -1708,26 +1724,26 @@ and no pair was refined:
      - CPU s per transient
      - Worst check
    * - R
-     - 1,680
+     - 1,696
      - 1,512
-     - 2,218
-     - 1.32
+     - 2,289
+     - 1.35
      - 0.621
    * - L
-     - 2,072
+     - 2,084
      - 1,884
-     - 2,703
-     - 1.30
+     - 2,894
+     - 1.39
      - 0.695
    * - SL
-     - 2,508
+     - 2,516
      - 2,312
-     - 3,318
-     - 1.32
-     - 0.771
+     - 3,369
+     - 1.34
+     - 0.695
 
-An SN transient with CON loaded costs about twice one of the fresh run, because SN's edge now
-waits for CON's edge behind the same load.
+An SN transient with CON loaded costs about twice one of the fresh run, because SN's edge waits
+for CON's edge behind CON's load.
 
 FAx1 costs 0.67 to 0.68 CPU s per transient in this run, against the plan's target of 0.6 s,
 which is not met. On FAx1 R's starting grid alone (2,268 points, one process, while the

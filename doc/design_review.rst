@@ -1063,3 +1063,10 @@ study. Rows 2 to 10 are its findings.
      - Networks are matched by net and driver pin, and a spare node on any element but its gate
        fails.
      - ``test_spare_networks_that_are_not_the_spares_fail``, ``test_spare_node_already_loaded_fails``
+
+   * - 11
+     - Chains through FAx1 R and L SN over long metals 2-3 timed 13% to 20% slow because OpenSTA
+       read the full-load slope as a weak driver.
+     - high
+     - SN tables take CON at 0.7 of SN's load.
+     - ``sn_chains`` in the paths bench

@@ -824,16 +824,16 @@ def test_bench_takes_the_worst_of_sample_and_committed_run(monkeypatch, tmp_path
 
 
 def test_bench_judges_the_written_sn_chains_by_default(monkeypatch, tmp_path, capsys):
-    chains = sorted(path.stem for path in (CASES / "sn_chains").glob("*.toml"))
-    assert chains == ["sn_L_ci_m2m3_200", "sn_R_a_m2m3_200", "sn_R_a_m2m3_90p6", "sn_R_ci_m2m3_200",
-                      "sn_R_ci_m2m3_90p6"]
+    chains = {path.stem for path in (CASES / "sn_chains").glob("*.toml")}
+    assert len(chains) == 48 and {"sn_L_ci_m2m3_200", "sn_R_a_m2m3_200", "sn_R_a_m2m3_90p6", "sn_R_ci_m2m3_200",
+                                  "sn_R_ci_m2m3_90p6"} <= chains
 
     def one_chain_misses(result):
         result.error_pct, result.off_table = (20.25 if result.design.name == "sn_R_a_m2m3_200" else 1.0), ""
         return result
     code, out, _ = bench(monkeypatch, tmp_path, capsys, one_chain_misses, designs=[])
     assert code == 0 and "worst path: sn_R_a_m2m3_200" in out and "path_error_worst_pct = 20.25" in out
-    assert "paths_judged = 269" in out
+    assert "paths_judged = 312" in out
 
 
 def test_bench_fails_on_an_off_table_sample_path(monkeypatch, tmp_path, capsys):

@@ -6,8 +6,8 @@ import pytest
 
 import pandas as pd
 
-from oswirepath.cells.report import (ReportError, kit_summaries, main, read_reference, read_report, state_medians,
-                                   worst, write_report)
+from oswirepath.cells.report import (ReportError, companion_places, kit_summaries, main, read_reference, read_report,
+                                   state_medians, worst, write_report)
 
 CASES = Path(__file__).parent / "cases" / "report"
 FLAVOURS = ("R", "SL")
@@ -207,3 +207,49 @@ def test_state_missing_from_a_flavour_fails():
 def test_no_sn_rows_fail():
     with pytest.raises(ReportError, match="no FAx1 SN delay rows"):
         state_medians(sn_frame([1.0], [2.0]).assign(arc="A-CON"), "FAx1", "SN")
+
+
+# FAx1's SN items, which the sign-off runs over CON's load from bare to SN's whole load
+
+def sn_items(first, second):
+    return [
+        {"name": "FAx1_ASAP7_75t_R/tt/delay/A-SN@(!B&CI)/rise", "status": "pass", "gate": True,
+         "table_ps": first[0], "ngspice_ps": first[1]},
+        {"name": "FAx1_ASAP7_75t_R/tt/delay/CI-SN@(A&!B)/fall", "status": "pass", "gate": True,
+         "table_ps": second[0], "ngspice_ps": second[1]},
+        {"name": "FAx1_ASAP7_75t_R/tt/slew/A-SN/fall", "status": "pass", "gate": True,
+         "table_ps": 30.5, "ngspice_ps": [30.0, 31.0]},
+        {"name": "FAx1_ASAP7_75t_R/tt/slew/B-SN@(A&CI)/fall", "status": "pass", "gate": True,
+         "table_ps": 30.5, "ngspice_ps": [30.0, 31.01]},
+        {"name": "FAx1_ASAP7_75t_R/tt/delay/A-CON@(!B&CI)/rise", "status": "pass", "gate": True,
+         "table_ps": 66.0, "ngspice_ps": [60.0, 60.0]},
+    ]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_sn_items_are_placed_in_their_range_by_hand(signoff, tmp_path, swap):
+    # (116 - 73) / (134 - 73) = 0.705 and (70 - 50) / (150 - 50) = 0.20; the slew range of 1 ps is
+    # not placed, the one of 1.01 ps is, at 0.5 / 1.01 = 0.495
+    first, second = (116.0, [73.0, 134.0]), (70.0, [50.0, 150.0])
+    items = sn_items(*((second, first) if swap else (first, second)))
+    edit_report(signoff, lambda report: report["checks"]["arcs"]["items"].extend(items))
+    _, arcs = read_report(signoff / "report.json", FLAVOURS)
+    places = companion_places(arcs, FLAVOURS)
+    assert places == [["R", "delay", "2", "2", "0.20", "0.45", "0.70"], ["R", "slew", "2", "1", "0.50", "0.50", "0.50"]]
+    con = arcs[arcs["name"] == "FAx1_ASAP7_75t_R/tt/delay/A-CON@(!B&CI)/rise"].iloc[0]
+    assert not con["companions"] and con["error_pct"] == pytest.approx(10.0)
+
+    text = write_report(signoff, tmp_path / "results", "abc123", FLAVOURS)[0].read_text()
+    assert "our tables hold CON at 0.7 of SN's load" in text
+    # the SN items stay out of the error table: R's delays are INVx1's +6% and CON's +10%, and its
+    # one slew is INVx1's
+    table = text.split("Tables against ngspice")[1]
+    assert "R        delay  2       8.00      +10.00   6.00       +6.00" in table
+    assert "R        slew   1       2.00      +2.00" in table
+
+
+def test_sn_item_with_a_garbled_range_fails(signoff):
+    items = sn_items((116.0, [134.0, 73.0]), (70.0, [50.0, 150.0]))
+    edit_report(signoff, lambda report: report["checks"]["arcs"]["items"].extend(items))
+    with pytest.raises(ReportError, match="not a rising pair of numbers"):
+        read_report(signoff / "report.json", FLAVOURS)

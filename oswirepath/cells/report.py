@@ -16,6 +16,7 @@ import pandas as pd
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
+from .arcs import loaded_with, table_share
 from .kit import FLAVOURS, PATH_CELLS, KitError, split_cell_name
 
 GENERATOR = "oswirepath.cells.report"
@@ -25,6 +26,9 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 DELAY_TABLES = ("cell_rise", "cell_fall")
 ARC_KINDS = ("delay", "slew")
 STAMP_KEYS = ("commit", "time")
+
+# an SN item whose ngspice range over CON's load is narrower than this is not placed in it
+PLACE_SPAN_PS = 1.0
 
 # The percent panel is clipped at this percentile of the absolute error, because a kit delay
 # near zero gives errors of several hundred percent that would squeeze every other bar flat.
@@ -218,9 +222,10 @@ def read_report(path: Path, flavours=FLAVOURS) -> tuple[Run, pd.DataFrame]:
     if not isinstance(items, list):
         raise ReportError(f"{path}: arcs check has no list of items")
 
-    # ngspice_ps is [lowest, highest] over the side states ngspice ran. The two are equal for an
-    # arc with a when, and a default arc's table holds the largest state, so we compare with the
-    # highest.
+    # ngspice_ps is [lowest, highest] over the side states ngspice ran, and for an output measured
+    # with companions (FAx1's SN) over the companions' load from bare to the output's whole load.
+    # A default arc's table holds the largest state, so we compare with the highest; an output
+    # with companions is placed in its range instead, because our tables load them with a share.
     rows = []
     for position, item in enumerate(items):
         name = item.get("name") if isinstance(item, dict) else None
@@ -245,9 +250,12 @@ def read_report(path: Path, flavours=FLAVOURS) -> tuple[Run, pd.DataFrame]:
         if ngspice_ps[1] == 0:
             raise ReportError(f"{path}: arcs item {name} has an ngspice value of 0 ps, "
                               "so its percent error is undefined")
-        rows.append((name, cell, kind, float(table_ps), float(ngspice_ps[1])))
+        output = parts[3].split("@")[0].split("-")[-1]
+        rows.append((name, cell, kind, float(table_ps), float(ngspice_ps[0]), float(ngspice_ps[1]),
+                     bool(loaded_with(cell).get(output))))
 
-    frame = pd.DataFrame(rows, columns=["name", "cell", "kind", "table_ps", "ngspice_ps"])
+    frame = pd.DataFrame(rows, columns=["name", "cell", "kind", "table_ps", "ngspice_low_ps", "ngspice_ps",
+                                        "companions"])
     if frame.empty:
         raise ReportError(f"{path}: arcs check has no delay or slew items")
     _split_cells(path, frame, flavours, "items")
@@ -257,7 +265,25 @@ def read_report(path: Path, flavours=FLAVOURS) -> tuple[Run, pd.DataFrame]:
                 raise ReportError(f"{path}: arcs check has no {kind} items for flavour {flavour}")
     frame["error_ps"] = frame["table_ps"] - frame["ngspice_ps"]
     frame["error_pct"] = relative_pct(frame["table_ps"], frame["ngspice_ps"])
+    span = frame["ngspice_ps"] - frame["ngspice_low_ps"]
+    frame["place"] = ((frame["table_ps"] - frame["ngspice_low_ps"]) / span).where(span > PLACE_SPAN_PS)
     return run, frame
+
+
+def companion_places(arcs: pd.DataFrame, flavours=FLAVOURS) -> list[list[str]]:
+    """Per flavour and kind, the items of outputs measured with companions, how many of them span
+    more than PLACE_SPAN_PS, and the least, median and greatest place of the table in the range."""
+    rows = []
+    for flavour in flavours:
+        for kind in ARC_KINDS:
+            group = arcs[(arcs["flavour"] == flavour) & (arcs["kind"] == kind) & arcs["companions"]]
+            if group.empty:
+                continue
+            places = group["place"].dropna()
+            cells = ([f"{places.min():.2f}", f"{places.median():.2f}", f"{places.max():.2f}"]
+                     if not places.empty else ["-", "-", "-"])
+            rows.append([flavour, kind, str(len(group)), str(len(places))] + cells)
+    return rows
 
 
 # histograms
@@ -388,12 +414,23 @@ def rst_text(run: Run, run_text: str | None, kit: pd.DataFrame, arcs: pd.DataFra
     rows = []
     for flavour in flavours:
         for kind in ARC_KINDS:
-            group = arcs[(arcs["flavour"] == flavour) & (arcs["kind"] == kind)]
+            group = arcs[(arcs["flavour"] == flavour) & (arcs["kind"] == kind) & ~arcs["companions"]]
             summary = summarise(group["error_pct"], group["error_ps"])
             rows.append([flavour, kind, str(summary.count),
                          f"{summary.median_pct:.2f}", f"{summary.worst_pct:+.2f}",
                          f"{summary.median_ps:.2f}", f"{summary.worst_ps:+.2f}"])
     lines += rst_table(["Flavour", "Kind", "Points", "Median %", "Worst %", "Median ps", "Worst ps"], rows)
+    places = companion_places(arcs, flavours)
+    if places:
+        shares = ", ".join(sorted({f"{table_share(cell):g}" for cell in arcs[arcs["companions"]]["cell"]}))
+        lines += [
+            "FAx1's SN items are not in that table. The sign-off runs each with CON from bare to SN's "
+            f"whole load, and our tables hold CON at {shares} of SN's load, so each table value is "
+            "placed in that range instead, at 0 with CON bare and at 1 with CON at SN's whole load, "
+            f"where the range is wider than {PLACE_SPAN_PS:g} ps.",
+            "",
+        ]
+        lines += rst_table(["Flavour", "Kind", "Items", "Placed", "Least", "Median", "Greatest"], places)
     return "\n".join(lines).rstrip() + "\n"
 
 
