@@ -225,7 +225,7 @@ class Characterizer(CheckRounds):
         return step_ps(point.slew, self.edge_rate[point.state] * point.load) / 2 ** attempt
 
     def _run_entry(self, run_id: int, point: Point, hold: float, charge: bool, attempt: int = 0,
-                   full_companions: bool | None = None) -> dict:
+                   full_companions: bool = False) -> dict:
         setup, header, state = self.setup, self.setup.header, point.state
         step = PIN_STEP_PS / 2 ** attempt if charge else self.step(point, attempt)
         vdd = setup.vdd
@@ -250,9 +250,9 @@ class Characterizer(CheckRounds):
         low = {pin: vdd * side.get(pin, 0) for pin in setup.facts.inputs}
         high = dict(low)
         low[state.pin], high[state.pin] = 0.0, vdd
-        full = charge if full_companions is None else full_companions
+        # the pin run and the first probe load companions fully
         loads = output_loads(setup.cell, setup.facts.outputs, state.output, point.load,
-                             1.0 if full else table_share(setup.cell))
+                             1.0 if charge or full_companions else table_share(setup.cell))
         return {
             "id": run_id, "label": point.label(setup.cell), "pin": state.pin, "output": state.output,
             "slew_ps": f"{point.slew:g}", "hold_ps": f"{hold:.6g}", "loads": {k: f"{v:g}" for k, v in loads.items()},
@@ -358,8 +358,7 @@ class Characterizer(CheckRounds):
         entries = []
         for run_id, (point, hold) in enumerate(zip(points, holds)):
             wants_charge = charge(point) if callable(charge) else charge
-            entries.append(self._run_entry(run_id, point, hold, wants_charge, attempt,
-                                           full_companions=full_companions or wants_charge))
+            entries.append(self._run_entry(run_id, point, hold, wants_charge, attempt, full_companions))
         output = ""
         blocks = state_blocks(entries, [point.state for point in points])
         fed = 0
