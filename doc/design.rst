@@ -203,20 +203,20 @@ used output's wire (section Path timing), and ngspice gives SN the delay it has 
 carries 0.78 to 0.98 of the copy's capacitance lumped instead (the played decks of eight four-stage
 chains through SN over 90.6 and 200 um of metals 2-3, commit 9a13096, with the copy replaced by a
 capacitor). OpenSTA, though, reads SN's table at the one effective capacitance it finds from SN's
-own pi model. With CON at SN's whole load the table rises by some 20 ps per fF, which the dmp
-calculator reads as a weak driver. Over 200 um of metals 2-3 its iteration failed on the path's arc
-and fell back to the whole 34.3 fF, and the default arc, where it converged, gave driver slews of
-1.23 to 1.28 ns. OpenSTA 3.1.0 sets the largest slew over the pin pair's arcs at SN, the arcs that
-case analysis disables included. The share of 0.7 makes the slope smaller. Of the shares 0.5 to 1.0
-in steps of 0.1, tried on tables interpolated between CON bare and CON at SN's whole load, it timed
-24 of the chains of ``tests/cases/sn_chains`` (section Path playback), those over 200 um of metal 1
-and 18.6 to 200 um of metals 2-3, closest to ngspice. Characterised at 0.7 (commit 6431851), the
-tables time all 48 chains within -5.04% and +9.24%. The worst is R A->SN over 200 um of metals 2-3.
-There the dmp iteration still falls back to the whole wire, but the table now gives the FAx1 stage
-as ngspice does (679.8 against 679.1 ps). The default arc's driver slew of 1.07 ns is still the
-largest at SN, so the next INVx1 times 26% slow. The tables are pessimistic where CON drives less
-than 0.7 of SN's load and optimistic where it drives more, as over short wires, where CON's copy is
-as heavy as SN's load and the chains at 0.162 um time 3.0% to 4.3% fast.
+own pi model, and the more steeply a table rises with load, the weaker the driver its dmp
+calculator takes SN for. With CON at SN's whole load, SN's table rises by some 20 ps per fF. The
+share of 0.7 makes the slope smaller. Of the shares 0.5 to 1.0 in steps of 0.1, tried on tables
+interpolated between CON bare and CON at SN's whole load, it timed 24 of the chains of
+``tests/cases/sn_chains`` (section Path playback), those over 200 um of metal 1 and 18.6 to 200
+um of metals 2-3, closest to ngspice. Characterised at 0.7 (commit 6431851), the tables time all
+48 chains within -5.04% and +9.24%. The worst is R A->SN over 200 um of metals 2-3. There the
+table gives the FAx1 stage as ngspice does (679.8 against 679.1 ps), though the dmp iteration on
+the path's arc falls back to the whole wire. The slew at SN is the default arc's driver slew of
+1.07 ns, not the state's 0.50 ns (section Path timing says why), so the next INVx1 times 26%
+slow. The tables are pessimistic where CON drives less than 0.7 of SN's load and optimistic where
+it drives more, as in a ripple adder whose sum output drives less than the next adder's CI pin,
+and over short wires, where CON's copy is as heavy as SN's load and the chains at 0.162 um time
+3.0% to 4.3% fast.
 
 The kit times SN from CON with ``combinational_rise`` and ``combinational_fall`` arcs, but CON is
 an output pin whose load the table of such an arc never sees, so our SN arcs run from A, B and CI
@@ -888,21 +888,30 @@ length. A design is a chain of 4 to 12 stages from the cells of one flavour libr
 ``oswirepath.paths.designs`` from a seed. It starts at input port ``in`` through an INVx1 launch
 stage and ends at an INVx1 receiver that drives output port ``out``. Each stage between them
 takes a cell, one output and one arc state of that output, all drawn by the seed, so the same
-seed gives the same chain in every flavour. The chain leaves FAx1 out while FAx1 is out of the
-library, so a seed fixes a chain only for the cells a library holds: when FAx1 comes in, ``make
-designs`` draws new sample chains, and a test that compares every committed description with
-a fresh draw shows it. The committed description, not the seed, is the design. A side input of a stage comes from its own input port (``s3_B1`` for pin B1 of
-instance ``s3``) held at the state's level with ``set_case_analysis``, so OpenSTA takes the
-``when`` arc of that state. An output that the chain does not use (FAx1's other output) is its
-spare output, and it is loaded like the used one, because FAx1's SN delay depends on what CON
-drives: it drives a copy of the used output's wire (same layer group and length, net
-``s2_CON`` for instance ``s2``) into a receiving INVx1 of the flavour (``s2_CON_load``), whose
-output is left unconnected. The description lists each copy in a ``[[spare]]`` table, and
-reading it fails when a spare output has no copy, or one of another group or length. The
-Verilog, the wire plan, the SPEF and our own deck carry the copy. ``write_path_spice`` writes
-only the path's nets, so the playback adds each copy to the deck it wrote, in the stage of the
-gate that drives it, with the SPEF's ladder and the INVx1 (section Path playback). Designs
-without FAx1 do not change.
+seed gives the same chain in every flavour. A seed fixes a chain only for the cells a library
+holds, so a library with another set of cells draws other chains, and a test that compares every
+committed description with a fresh draw shows it. The committed description, not the seed, is the
+design.
+
+A side input of a stage comes from its own input port (``s3_B1`` for pin B1 of instance ``s3``)
+held at the state's level with ``set_case_analysis``, so OpenSTA takes the stage's delay from the
+``when`` arc of that state. The slew it sets at the output pin is another matter: OpenSTA 3.1.0
+sets there the largest slew over every arc of the pin pair that ends in the output's edge,
+whichever edge the input takes, the default arc and the states that the case analysis disables
+included. On ``tests/cases/sn_chains/sn_R_a_m2m3_200.toml`` (FAx1 R A->SN when ``(!B * CI)`` over
+200 um of metals 2-3), ``oswirepath timing`` and ``report_dcalc -from s2/A -to s2/SN`` on the
+libraries of commit 6431851 give a falling slew at SN of 1069.8 ps, the default arc's for A rising,
+where the enabled state gives 499.9 ps. The next stage's delay is read at that slew.
+
+An output that the chain does not use (FAx1's other output) is its spare output, and it is loaded
+like the used one, because FAx1's SN delay depends on what CON drives: it drives a copy of the used
+output's wire (same layer group and length, net ``s2_CON`` for instance ``s2``) into a receiving
+INVx1 of the flavour (``s2_CON_load``), whose output is left unconnected. The description lists
+each copy in a ``[[spare]]`` table, and reading it fails when a spare output has no copy, or one of
+another group or length. The Verilog, the wire plan, the SPEF and our own deck carry the copy.
+``write_path_spice`` writes only the path's nets, so the playback adds each copy to the deck it
+wrote, in the stage of the gate that drives it, with the SPEF's ladder and the INVx1 (section Path
+playback). A design without FAx1 has no spare output.
 
 Each design is one small TOML description that names its cells, arcs, side levels, wires and
 output load, and the first line names the command that drew it, for example

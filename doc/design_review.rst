@@ -979,7 +979,8 @@ played deck) against the plan and the issue, while the three FAx1 rechecks ran. 
 unit tests, the direct-run test, the spare tests of the playback, small splices on copies of the
 cell files, a library with the new lines in ``sta`` and ``yosys read_liberty``, and drawn designs
 with up to three FAx1 stages through OpenSTA and ngspice. It did not run make, the sign-off or a
-study. Rows 2 to 10 are its findings.
+study. Rows 2 to 10 are its findings. Row 11 is the miss of chains through SN over long metals
+2-3, and row 12 two false sentences of the design notes about SN.
 
 .. list-table::
    :header-rows: 1
@@ -1070,3 +1071,9 @@ study. Rows 2 to 10 are its findings.
      - high
      - SN tables take CON at 0.7 of SN's load.
      - ``sn_chains`` in the paths bench
+   * - 12
+     - The design notes called SN's tables never optimistic in a ripple adder, and implied that
+       ``set_case_analysis`` gives the ``when`` arc's output slew.
+     - medium
+     - Both now state what holds under the 0.7 share.
+     - ``report_dcalc`` on ``sn_R_a_m2m3_200``
