@@ -35,10 +35,10 @@ class ArcError(Exception):
 LOADED_WITH = {"FAx1": {"SN": ("CON",)}}
 
 # The share of the measured output's load that its companions carry in the tables. OpenSTA reads
-# SN's table at SN's own effective capacitance and never sees CON; with CON at SN's whole load the
-# table's slope reads as a weak driver, and over long metal 2-3 wires the delay calculation falls
-# back to the whole wire (design notes, section Arcs and side states). The probe and the pin run
-# keep the whole load.
+# SN's table at SN's own effective capacitance and never sees CON. The steeper the table rises with
+# load, the weaker a driver its delay calculation takes SN for, and with CON at SN's whole load
+# chains through SN over long metal 2-3 wires timed some 20% slow (design notes, section Arcs and
+# side states). The probe and the pin run keep the whole load.
 TABLE_SHARE = {"FAx1": 0.7}
 
 
