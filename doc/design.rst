@@ -1252,9 +1252,12 @@ the next pin a slew of 340 ps against 239 ps (+42.3%), and the path lands at -0.
 The ``paths`` bench of the sign-off (``oswirepath paths-bench``) plays back the 24 sample designs
 and the 48 written chains of ``tests/cases/sn_chains`` at rho4 in its own folder. Each chain is
 INVx1, FAx1 (A->SN when ``(!B * CI)`` or CI->SN when ``(A * !B)``), INVx1 and INVx1 of one flavour
-over three equal nets of 0.162, 18.6, 90.6 or 200 um in one layer group, with CON's copy. They hold
-FAx1's SN arcs over long wires, where its tables and OpenSTA part most, and no drawn sample chain
-does. The bench fails on a failed or off-table sample path, reads the committed nominal results and
+over three equal nets of 0.162, 18.6, 90.6 or 200 um in one layer group, with CON's copy. The bench
+also plays back the nine chains of ``tests/cases/sn_hold`` (written by ``write_chains.py`` there),
+where CON holds: INVx1, then FAx1 (CI->SN when ``(!A * !B)``, or A->SN when ``(!B * !CI)``) and
+NAND2xp33 A (B high) one to five times, then INVx1, in R, L and SL, every net and every copy 200 um
+of metals 2-3. They hold FAx1's SN arcs over long wires, where its tables and OpenSTA part most,
+and no drawn sample chain does. The bench fails on a failed or off-table sample path, reads the committed nominal results and
 fails when their library digest is not that of ``build/lib`` or when they do not hold exactly the
 designs of ``designs/set.toml``, checks the committed pin figure choice, and prints
 ``paths_judged``, ``path_error_worst_pct`` (the largest size of error over all three sets) and

@@ -748,7 +748,8 @@ def main(argv=None):
 
     paths_bench = sub.add_parser("paths-bench", help="the CI path sample at rho4 and the deck cross-check")
     paths_bench.add_argument("designs", nargs="*", default=sorted(
-        str(path) for folder in ("tests/cases/designs", "tests/cases/sn_chains") for path in Path(folder).glob("*.toml")))
+        str(path) for folder in ("tests/cases/designs", "tests/cases/sn_chains", "tests/cases/sn_hold")
+        for path in Path(folder).glob("*.toml")))
     paths_bench.add_argument("--libraries", default="build/lib")
     paths_bench.add_argument("--cells", default="lib/cells")
     paths_bench.add_argument("--committed", default="doc/results/paths_nominal.csv")

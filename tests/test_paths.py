@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import re
 import shutil
@@ -833,7 +834,29 @@ def test_bench_judges_the_written_sn_chains_by_default(monkeypatch, tmp_path, ca
         return result
     code, out, _ = bench(monkeypatch, tmp_path, capsys, one_chain_misses, designs=[])
     assert code == 0 and "worst path: sn_R_a_m2m3_200" in out and "path_error_worst_pct = 20.25" in out
-    assert "paths_judged = 312" in out
+    assert "paths_judged = 321" in out
+
+
+def test_bench_judges_the_written_chains_where_con_holds_by_default(monkeypatch, tmp_path, capsys):
+    chains = {path.stem for path in (CASES / "sn_hold").glob("*.toml")}
+    assert {"hold_R_ci_4_m2m3_200", "hold_R_ci_12_m2m3_200", "hold_L_ci_12_m2m3_200",
+            "hold_SL_ci_12_m2m3_200"} <= chains
+
+    def one_chain_misses(result):
+        result.error_pct, result.off_table = (16.19 if result.design.name == "hold_R_ci_12_m2m3_200" else 1.0), ""
+        return result
+    code, out, _ = bench(monkeypatch, tmp_path, capsys, one_chain_misses, designs=[])
+    assert code == 0 and "worst path: hold_R_ci_12_m2m3_200" in out and "path_error_worst_pct = 16.19" in out
+
+
+def test_the_chains_where_con_holds_match_their_generator():
+    spec = importlib.util.spec_from_file_location("write_chains", CASES / "sn_hold" / "write_chains.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    written = {path.name: path.read_text() for path in (CASES / "sn_hold").glob("*.toml")}
+    made = {f"{generator.chain_name(*chain[:2], *chain[3:])}.toml": generator.chain_text(*chain)
+            for chain in generator.CHAINS}
+    assert written == made
 
 
 def test_bench_fails_on_an_off_table_sample_path(monkeypatch, tmp_path, capsys):
