@@ -6,6 +6,16 @@ read_sdc {{ sdc }}
 read_spef {{ spef }}
 report_parasitic_annotation -report_unannotated
 
+# Case analysis leaves every arc from a held side pin, every when arc of another state and the
+# default arc of a pin pair with when arcs disabled for the path search, but OpenSTA 3.1.0 still
+# sets the slew at a gate output over all of them. Disable them outright, so that the slew at each
+# output comes from the arcs of the state that the side inputs hold.
+foreach edge [join [get_timing_edges -of_objects [get_cells *]]] {
+    if {[$edge is_disabled_constant]} {
+        set_disable_timing $edge
+    }
+}
+
 set ends [find_timing_paths -from [get_ports {{ input }}] -to [get_ports {{ output }}] -path_delay max -group_path_count 1]
 if {[llength $ends] != 1} {
     puts "oswirepath: [llength $ends] paths from {{ input }} to {{ output }}"

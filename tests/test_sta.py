@@ -546,3 +546,27 @@ def test_metal1_report_dcalc_prints_our_table_at_c1():
     [arc] = [arc for arc in parse_edges(text) if (arc.from_pin, arc.to_pin, arc.from_edge) == ("s4/B", "s4/Y", "fall")
              and not arc.disabled]
     assert arc.delay_ps < printed - 0.01, f"graph {arc.delay_ps:.4f} ps, printed {printed:.4f} ps"
+
+
+def test_slew_at_a_held_stage_output_is_that_of_its_state(library, tmp_path):
+    """FAx1 R CI->SN when (!A * !B) over 200 um of metals 2-3: the slew at s2/SN is the driver slew of
+    the state's own arc, while the default arc and the arcs of other states print larger ones."""
+    design = read_design(CASES / "sn_hold" / "hold_R_ci_4_m2m3_200.toml", library)
+    files = write_design_files(design, library, tmp_path)
+    spef = write_spef(tmp_path / f"{design.name}.spef", design.name, read_wire_plan(files["wires"]),
+                      read_rc(find_kit().setrc), scenario("rho4"))
+    timing = time_design(design, library, files["verilog"], files["sdc"], spef, tmp_path, CELLS)
+    row = timing.rows[1]
+    assert (row.instance, row.input, row.output, row.when) == ("s2", "CI", "SN", "(!A * !B)")
+    start = next(point for point in timing.points if point.pin == "s2/CI")
+    end = next(point for point in timing.points if point.pin == "s2/SN")
+    groups = read_timing_groups(CELLS / f"{row.cell}.lib", row.cell)
+    blocks = [block for block in parse_dcalc((tmp_path / "stages.log").read_text())["s2"]
+              if block.to_edge == end.edge]
+    own = [block for block in blocks if block.from_edge == start.edge
+           and row.when in block_whens(block, groups, "s2")]
+    assert own, "no report_dcalc block of the state's arc"
+    slew = own[0].first("Driver waveform slew", "s2")
+    assert abs(end.slew_ps - slew) <= 0.01, f"slew at s2/SN {end.slew_ps:.4f} ps, the state's arc {slew:.4f} ps"
+    largest = max(block.first("Driver waveform slew", "s2") for block in blocks)
+    assert largest > slew + 100.0, f"the other arcs print at most {largest:.4f} ps, the state's {slew:.4f} ps"
