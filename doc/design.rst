@@ -205,18 +205,19 @@ chains through SN over 90.6 and 200 um of metals 2-3, commit 9a13096, with the c
 capacitor). OpenSTA, though, reads SN's table at the one effective capacitance it finds from SN's
 own pi model, and the more steeply a table rises with load, the weaker the driver its dmp
 calculator takes SN for. With CON at SN's whole load, SN's table rises by some 20 ps per fF. The
-share of 0.7 makes the slope smaller. Of the shares 0.5 to 1.0 in steps of 0.1, tried on tables
-interpolated between CON bare and CON at SN's whole load, it timed 24 of the chains of
-``tests/cases/sn_chains`` (section Path playback), those over 200 um of metal 1 and 18.6 to 200
-um of metals 2-3, closest to ngspice. Characterised at 0.7 (commit 6431851), the tables time all
-48 chains within -5.04% and +9.24%. The worst is R A->SN over 200 um of metals 2-3. There the
-table gives the FAx1 stage as ngspice does (679.8 against 679.1 ps), though the dmp iteration on
-the path's arc falls back to the whole wire. The slew at SN is the default arc's driver slew of
-1.07 ns, not the state's 0.50 ns (section Path timing says why), so the next INVx1 times 26%
-slow. The tables are pessimistic where CON drives less than 0.7 of SN's load and optimistic where
-it drives more, as in a ripple adder whose sum output drives less than the next adder's CI pin,
-and over short wires, where CON's copy is as heavy as SN's load and the chains at 0.162 um time
-3.0% to 4.3% fast.
+share of 0.7 makes the slope smaller. It was chosen from the shares 0.5 to 1.0 in steps of 0.1, on
+tables interpolated between CON bare and CON at SN's whole load, as the share that timed 24 of the
+chains of ``tests/cases/sn_chains`` (section Path playback), those over 200 um of metal 1 and 18.6
+to 200 um of metals 2-3, closest to ngspice, while OpenSTA still gave SN the largest slew of its
+pin pair (section Path timing). With each stage's output slew now its state's, the tables time
+those 48 chains, where CON switches, within -6.68% and +5.09%, and the 13 chains of
+``tests/cases/sn_hold``, where CON holds, within +0.66% and +9.87% (flow of commit 242db43). On
+``sn_R_a_m2m3_200`` the table gives the FAx1 stage as ngspice does (679.8 against 679.1 ps),
+though the dmp iteration on the path's arc falls back to the whole wire. The tables are
+pessimistic where CON drives less than 0.7 of SN's load and optimistic where it drives more, as in
+a ripple adder whose sum output drives less than the next adder's CI pin, and in the path designs,
+whose CON drives a copy of SN's wire: the chains of ``tests/cases/sn_chains`` time 3.0% to 6.7%
+fast on metals 2-3 and at 0.162 um.
 
 The kit times SN from CON with ``combinational_rise`` and ``combinational_fall`` arcs, but CON is
 an output pin whose load the table of such an arc never sees, so our SN arcs run from A, B and CI
@@ -518,13 +519,14 @@ with an output slew of 31.96 against 24.82 ps, so the extra charge slows both th
 one. ``make pin-figures`` therefore times the designs of the nine chains of the design set that the
 CI sample does not use (180 designs) with each figure written and plays back every worst path. Run
 16025c7 gave a worst error of +19.34% for ``full``, +23.56% for ``slew`` and +9.03% for ``delay`` on
-metal 1, and +10.18%, +13.81% and +4.73% on metals 2-3, and run 6431851
-(``doc/results/pin_figure_paths.rst``), with FAx1's SN tables at 0.7 of SN's load and the spare
-outputs loaded, gave the same worst errors, so the library writes ``delay``, the charge up to the
-delay threshold over half the swing, which is the figure the driver's 50% crossing sees. The
-sample's three chains took no part in the choice, so the ``paths`` bench judges the figure on 60
-paths it was not chosen on, where its worst error is +3.85% in run 6431851 (``path_R_8_m2m3_200``,
-as in run 16025c7). A first comparison on the 24 sample paths themselves chose ``delay`` as well,
+metal 1, and +10.18%, +13.81% and +4.73% on metals 2-3. Run 242db43
+(``doc/results/pin_figure_paths.rst``), with FAx1's SN tables at 0.7 of SN's load, the spare
+outputs loaded and the arcs that case analysis holds off disabled, gave +17.76%, +21.92% and
++7.28% on metal 1 and +7.38%, +10.86% and -5.99% on metals 2-3, so the library writes ``delay``,
+the charge up to the delay threshold over half the swing, which is the figure the driver's 50%
+crossing sees. The sample's three chains took no part in the choice, so the ``paths`` bench judges
+the figure on 60 paths it was not chosen on, where its worst error is -3.78% in the nominal run
+242db43 (``path_L_7_m1_0p162``). A first comparison on the 24 sample paths themselves chose ``delay`` as well,
 but ranked ``full`` and ``slew`` the other way round (+15.60% and +13.39%), which is why the choice
 moved off the sample. The comparison's page carries a digest of every pin figure and lists its
 chains, and the ``paths`` bench fails when the digest or the choice differs from the library's or
@@ -533,9 +535,9 @@ configuration declares ``differs = {capacitance = ...}``, and our own second sim
 figure instead.
 
 The price is the slew. OpenSTA also takes the pin capacitance for the slew at the receiving pin,
-and with ``delay`` its slews there fall short of ngspice's: in the nominal run the median error
-at the receiving pins is -9.8% to -13.1% on metal 1 and -3.3% to -4.5% on metals 2-3, and the
-worst -44.1%. The arrivals hold because a stage's delay follows the charge that its driver sees
+and with ``delay`` its slews there fall short of ngspice's: in the nominal run 242db43 the median
+error at the receiving pins is -12.6% to -17.3% on metal 1 and -4.8% to -5.8% on metals 2-3, and
+the worst -44.1%. The arrivals hold because a stage's delay follows the charge that its driver sees
 up to its 50% point, while the charge after it, which sets the tail of the pin's edge and so its
 10 to 90% slew, is left out. A stage's slew, and with it the split of its delay between gate and
 wire, is therefore less trustworthy than the path arrival. No figure meets the path gate and the
@@ -894,14 +896,16 @@ committed description with a fresh draw shows it. The committed description, not
 design.
 
 A side input of a stage comes from its own input port (``s3_B1`` for pin B1 of instance ``s3``)
-held at the state's level with ``set_case_analysis``, so OpenSTA takes the stage's delay from the
-``when`` arc of that state. The slew it sets at the output pin is another matter: OpenSTA 3.1.0
-sets there the largest slew over every arc of the pin pair that ends in the output's edge,
-whichever edge the input takes, the default arc and the states that the case analysis disables
-included. On ``tests/cases/sn_chains/sn_R_a_m2m3_200.toml`` (FAx1 R A->SN when ``(!B * CI)`` over
-200 um of metals 2-3), ``oswirepath timing`` and ``report_dcalc -from s2/A -to s2/SN`` on the
-libraries of commit 6431851 give a falling slew at SN of 1069.8 ps, the default arc's for A rising,
-where the enabled state gives 499.9 ps. The next stage's delay is read at that slew.
+held at the state's level with ``set_case_analysis``. Case analysis leaves out of the path search
+every arc that the held levels switch off: the arcs from a held pin, the ``when`` arcs of the other
+states and the pin pair's default arc. OpenSTA 3.1.0 still sets the slew at a gate output over all
+of them, so the stage script (``templates/sta_stages.tcl``) disables each arc that
+``is_disabled_constant`` marks with ``set_disable_timing`` before it asks for the worst path. Each
+stage then takes its delay and its output slew from the ``when`` arc of its state. On
+``tests/cases/sn_hold/hold_R_ci_4_m2m3_200.toml`` (FAx1 R CI->SN when ``(!A * !B)`` over 200 um of
+metals 2-3) the falling slew at SN is 561.6 ps, the driver slew that ``report_dcalc`` prints for
+the state's arc, and without the step it is 1067.4 ps, the default arc's for CI rising (commit
+242db43). ``tests/test_sta.py`` holds the slew at SN to the state's arc.
 
 An output that the chain does not use (FAx1's other output) is its spare output, and it is loaded
 like the used one, because FAx1's SN delay depends on what CON drives: it drives a copy of the used
@@ -1199,10 +1203,11 @@ a digest of the three libraries) and ``paths_nominal.png``. It fails when a path
 off-table stage misses the bound of the locked ``path_error`` row, which the report reads from the
 limits file. Each row says whether its playback needed the Gear retry, and the page gives the
 slew error at the receiving pins beside the path error. Run 16025c7 took 2 min 12 s on 8 cores and
-974 CPU s. Run 6431851, with FAx1's SN tables at 0.7 of SN's load and every FAx1 design carrying
-its spare output's copy, ran on five cores beside other runs, so its time is not given. No
-playback of either run needed the retry. The figures of run 6431851, with run 16025c7's in
-parentheses where they differ:
+974 CPU s. Run 242db43, with FAx1's SN tables at 0.7 of SN's load, every FAx1 design carrying its
+spare output's copy and the arcs that case analysis holds off disabled (section Path timing), ran
+on seven cores beside other runs, so its time is not given. One playback of it needed the retry
+(``path_L_7_m2m3_200``). The figures of run 242db43, with run 6431851's in parentheses where they
+differ:
 
 .. list-table::
    :header-rows: 1
@@ -1217,48 +1222,51 @@ parentheses where they differ:
    * - R
      - m1 / m2m3
      - 40 / 40
-     - +5.77% / +4.73%
-     - 1.83% (2.26%) / 2.18% (2.20%)
-     - -13.1% / -3.2% (-3.4%)
+     - -6.13% (+5.77%) / -5.99% (+4.73%)
+     - 3.15% (1.83%) / 1.92% (2.18%)
+     - -15.0% (-13.1%) / -5.2% (-3.2%)
    * - L
      - m1 / m2m3
      - 40 / 40
-     - +7.46% / +4.52%
-     - 2.26% / 2.36%
-     - -10.8% / -4.3% (-4.5%)
+     - +5.92% (+7.46%) / -4.03% (+4.52%)
+     - 2.40% (2.26%) / 1.78% (2.36%)
+     - -12.6% (-10.8%) / -5.8% (-4.3%)
    * - SL
      - m1 / m2m3
      - 40 / 40
-     - +9.03% / +4.44%
-     - 1.39% (1.60%) / 1.16% (1.59%)
-     - -9.6% (-9.8%) / -3.0% (-3.3%)
+     - +7.28% (+9.03%) / -4.00% (+4.44%)
+     - 1.77% (1.39%) / 1.63% (1.16%)
+     - -17.3% (-9.6%) / -4.8% (-3.0%)
 
-No stage was off its table. The worst path, ``path_SL_1_m1_90p6`` at +9.03%, holds no FAx1 and
-loses most on two stages that drive 90.6 um of metal 1 (an INVx1 at +12.97% and an AOI22xp33 A1->Y
-rise at +18.78%), where OpenSTA gives both the gate and the wire more than ngspice. Its stage table
-is on the results page. The 100 designs with FAx1 lie between -4.05% and +3.13%. Short paths lie
-between -4.6% and +4.5%, and in every chain the metal 1 error is larger at 200 um than at
-0.162 um, by 0.8 to 4.7 points, which is the resistive-wire behaviour that the resistivity study
-will follow.
+No stage was off its table. The worst path, ``path_SL_1_m1_200`` at +7.28%, holds no FAx1 and
+loses most on two stages that drive 200 um of metal 1 (an INVx1 at +13.43% and an AOI22xp33 A1->Y
+rise at +16.83%), where OpenSTA gives both the gate and the wire more than ngspice. Its stage
+table is on the results page. The 100 designs with FAx1 lie between -4.00% and +1.89%. Short
+paths (0.162 and 0.357 um) lie between -6.13% and +1.69%, and in every chain the metal 1 error is
+larger at 200 um than at 0.162 um, by 2.2 to 6.1 points, which is the resistive-wire behaviour
+that the resistivity study will follow.
 
 The copy shows where one table per output falls short. In ``path_SL_3_m2m3_90p6`` the FAx1 SL
 stage (CI->SN fall when ``(A * !B)``) drives 90.6 um of metals 2-3 while CON drives the same
 wire. OpenSTA reads the SN table, which holds CON at 0.7 of SN's load, at SN's effective
 capacitance and gives the gate 163.5 ps against ngspice's 213.3 ps (stage -18.8%). It also gives
-the next pin a slew of 340 ps against 239 ps (+42.3%), and the path lands at -0.35% (run
-6431851). The worst receiving-pin slew error on metals 2-3 in that run is +43.4%, in
-``path_SL_3_m2m3_200``, which ``slews:rho4/m2m3`` carries.
+the next pin a slew of 312.9 ps against 239.3 ps (+30.8%), and the path lands at -0.67% (run
+242db43). The worst receiving-pin slew error on metals 2-3 in that run is -35.7%, in
+``path_R_3_m2m3_0p162``, which ``slews:rho4/m2m3`` carries.
 
 The ``paths`` bench of the sign-off (``oswirepath paths-bench``) plays back the 24 sample designs
 and the 48 written chains of ``tests/cases/sn_chains`` at rho4 in its own folder. Each chain is
 INVx1, FAx1 (A->SN when ``(!B * CI)`` or CI->SN when ``(A * !B)``), INVx1 and INVx1 of one flavour
 over three equal nets of 0.162, 18.6, 90.6 or 200 um in one layer group, with CON's copy. The bench
-also plays back the nine chains of ``tests/cases/sn_hold`` (written by ``write_chains.py`` there),
-where CON holds: INVx1, then FAx1 (CI->SN when ``(!A * !B)``, or A->SN when ``(!B * !CI)``) and
-NAND2xp33 A (B high) one to five times, then INVx1, in R, L and SL, every net and every copy 200 um
-of metals 2-3. They hold FAx1's SN arcs over long wires, where its tables and OpenSTA part most,
-and no drawn sample chain does. The bench fails on a failed or off-table sample path, reads the committed nominal results and
-fails when their library digest is not that of ``build/lib`` or when they do not hold exactly the
+also plays back the 13 chains of ``tests/cases/sn_hold`` (written by ``write_chains.py`` there),
+where CON holds: INVx1, then FAx1 and the cell after it one to five times, then INVx1, every net
+and every copy 200 um of one layer group. Nine run FAx1 CI->SN when ``(!A * !B)`` (in R also A->SN
+when ``(!B * !CI)``) and NAND2xp33 A (B high) over metals 2-3 in R, L and SL with 4 to 12 stages.
+The other four have 12 stages: R B->SN when ``(!A * !CI)``, SL CI->SN when ``(A * B)``, SL with
+INVx1 after each FAx1, and SL A->SN when ``(B * CI)`` over metal 1. The two sets hold FAx1's SN
+arcs over long wires, where its tables and OpenSTA part most, and no drawn sample chain does. The
+bench fails on a failed or off-table sample path, reads the committed nominal results and fails
+when their library digest is not that of ``build/lib`` or when they do not hold exactly the
 designs of ``designs/set.toml``, checks the committed pin figure choice, and prints
 ``paths_judged``, ``path_error_worst_pct`` (the largest size of error over all three sets) and
 ``deck_crosscheck_pct``, which the locked rows ``path_error`` and ``path_deck`` hold. In the

@@ -980,7 +980,8 @@ unit tests, the direct-run test, the spare tests of the playback, small splices 
 cell files, a library with the new lines in ``sta`` and ``yosys read_liberty``, and drawn designs
 with up to three FAx1 stages through OpenSTA and ngspice. It did not run make, the sign-off or a
 study. Rows 2 to 10 are its findings. Row 11 is the miss of chains through SN over long metals
-2-3, and row 12 two false sentences of the design notes about SN.
+2-3, row 12 two false sentences of the design notes about SN, and row 13 the miss of chains
+through SN where CON holds.
 
 .. list-table::
    :header-rows: 1
@@ -1077,3 +1078,9 @@ study. Rows 2 to 10 are its findings. Row 11 is the miss of chains through SN ov
      - medium
      - Both now state what holds under the 0.7 share.
      - ``report_dcalc`` on ``sn_R_a_m2m3_200``
+   * - 13
+     - FAx1 SN chains where CON holds over 200 um of metals 2-3 timed up to 16.2% slow; OpenSTA took
+       SN's slew from disabled arcs.
+     - high
+     - The stage script disables those arcs.
+     - ``sn_hold`` in the paths bench; ``test_slew_at_a_held_stage_output_is_that_of_its_state``

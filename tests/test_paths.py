@@ -821,7 +821,7 @@ def test_bench_takes_the_worst_of_sample_and_committed_run(monkeypatch, tmp_path
     code, out, _ = bench(monkeypatch, tmp_path, capsys, sample_result(-12.5))
     assert code == 0 and "path_error_worst_pct = 12.5" in out and "deck_crosscheck_pct = 0.25" in out
     code, out, _ = bench(monkeypatch, tmp_path, capsys, sample_result(1.0))
-    assert code == 0 and "path_error_worst_pct = 9.03445" in out and "paths_judged = 242" in out
+    assert code == 0 and "path_error_worst_pct = 7.28378" in out and "paths_judged = 242" in out
 
 
 def test_bench_judges_the_written_sn_chains_by_default(monkeypatch, tmp_path, capsys):
@@ -834,7 +834,7 @@ def test_bench_judges_the_written_sn_chains_by_default(monkeypatch, tmp_path, ca
         return result
     code, out, _ = bench(monkeypatch, tmp_path, capsys, one_chain_misses, designs=[])
     assert code == 0 and "worst path: sn_R_a_m2m3_200" in out and "path_error_worst_pct = 20.25" in out
-    assert "paths_judged = 321" in out
+    assert "paths_judged = 325" in out
 
 
 def test_bench_judges_the_written_chains_where_con_holds_by_default(monkeypatch, tmp_path, capsys):
@@ -854,8 +854,7 @@ def test_the_chains_where_con_holds_match_their_generator():
     generator = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(generator)
     written = {path.name: path.read_text() for path in (CASES / "sn_hold").glob("*.toml")}
-    made = {f"{generator.chain_name(*chain[:2], *chain[3:])}.toml": generator.chain_text(*chain)
-            for chain in generator.CHAINS}
+    made = {f"{chain[0]}.toml": generator.chain_text(*chain) for chain in generator.CHAINS}
     assert written == made
 
 
