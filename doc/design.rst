@@ -208,16 +208,15 @@ calculator takes SN for. With CON at SN's whole load, SN's table rises by some 2
 share of 0.7 makes the slope smaller. It was chosen from the shares 0.5 to 1.0 in steps of 0.1, on
 tables interpolated between CON bare and CON at SN's whole load, as the share that timed 24 of the
 chains of ``tests/cases/sn_chains`` (section Path playback), those over 200 um of metal 1 and 18.6
-to 200 um of metals 2-3, closest to ngspice, while OpenSTA still gave SN the largest slew of its
-pin pair (section Path timing). With each stage's output slew now its state's, the tables time
-those 48 chains, where CON switches, within -6.68% and +5.09%, and the 13 chains of
-``tests/cases/sn_hold``, where CON holds, within +0.66% and +9.87% (flow of commit 242db43). On
-``sn_R_a_m2m3_200`` the table gives the FAx1 stage as ngspice does (679.8 against 679.1 ps),
-though the dmp iteration on the path's arc falls back to the whole wire. The tables are
-pessimistic where CON drives less than 0.7 of SN's load and optimistic where it drives more, as in
-a ripple adder whose sum output drives less than the next adder's CI pin, and in the path designs,
-whose CON drives a copy of SN's wire: the chains of ``tests/cases/sn_chains`` time 3.0% to 6.7%
-fast on metals 2-3 and at 0.162 um.
+to 200 um of metals 2-3, closest to ngspice, while OpenSTA still gave SN the largest slew of its pin
+pair (section Path timing). With each stage's output slew now its state's, the tables time those 48
+chains, where CON switches, within -6.68% and +5.09%, and the 13 chains of ``tests/cases/sn_hold``,
+where CON holds, within +0.66% and +9.87% (sign-off of commit 0c770cf). On ``sn_R_a_m2m3_200`` the
+table gives the FAx1 stage as ngspice does (679.8 against 679.1 ps), though the dmp iteration on the
+path's arc falls back to the whole wire. The tables are pessimistic where CON drives less than 0.7
+of SN's load and optimistic where it drives more, as in a ripple adder whose sum output drives less
+than the next adder's CI pin, and in the path designs, whose CON drives a copy of SN's wire: the
+chains of ``tests/cases/sn_chains`` time 3.0% to 6.7% fast on metals 2-3 and at 0.162 um.
 
 The kit times SN from CON with ``combinational_rise`` and ``combinational_fall`` arcs, but CON is
 an output pin whose load the table of such an arc never sees, so our SN arcs run from A, B and CI
@@ -1043,14 +1042,14 @@ OpenSTA prints one block for each arc of the pin pair, in an order of its own an
 ``when`` label. A block is known by its tables: for the delay and for the slew it prints the
 two slew and two load indices around the lookup and the four entries there, and both are matched
 with the timing groups of the cell's Liberty. The delay table alone is not enough. For AOI22xp33
-R A1 falling the fixture ``tests/fixtures/timing/path_R_aoi22_a1.stages.log`` holds four blocks
-at the same edges and input slew (59.89, 58.51, 59.89 and 48.16 ps), and the default arc's
-delay table equals that of its worst state while its slew table can come from another state.
-That slew table moves the effective capacitance, so the default block of MAJIxp5 L B->Y on
-``path_L_7_m2m3_90p6`` prints 177.33 ps against 177.40 ps for its state. The block listed for a
-stage is therefore the one whose two tables are those of the design's state. Its edges must be
-the stage's and its printed input transition must equal the path's slew at the input pin within
-0.01 ps, or the design fails.
+R A1 falling the fixture ``tests/fixtures/timing/path_R_aoi22_a1.stages.log`` holds four blocks at
+the same edges and input slew (59.89, 58.51, 59.89 and 48.16 ps), and the default arc's delay table
+equals that of its worst state while its slew table can come from another state. That slew table
+moves the effective capacitance, so the default block of MAJIxp5 L C->Y falling on
+``path_L_7_m2m3_90p6`` prints 112.28 ps against 111.71 ps for its state (run 242db43). The block
+listed for a stage is therefore the one whose two tables are those of the design's state. Its edges
+must be the stage's and its printed input transition must equal the path's slew at the input pin
+within 0.01 ps, or the design fails.
 
 The stage's STA gate delay is the delay that the timing graph holds for the enabled arc, and
 its wire delay the graph's delay of the wire arc. The table lists the ``report_dcalc`` delay
@@ -1189,7 +1188,7 @@ circuit from the description: the flat subcircuits, every SPEF ladder as R and C
 same ramp, load and transient, and each spare output's copy with its INVx1 from the description,
 where the playback adds it from the SPEF. The ``paths`` bench plays ``path_SL_3_m2m3_18p6`` (12
 stages over metals 2-3, with FAx1's spare output driving its copy) through both decks and prints
-their difference as ``deck_crosscheck_pct``. In the sign-off of commit 6431851 it was 0.0017%
+their difference as ``deck_crosscheck_pct``. In the sign-off of commit 0c770cf it was 0.0017%
 (415.939 against 415.946 ps), against the bound of 1%. With the spare output bare it had been
 0.0039% (384.326 against 384.341 ps, commit 1b8dc5f), so the copy adds some 31.6 ps to the path,
 in both decks alike. Our deck runs with the method and step limit that its playback needed.
@@ -1265,16 +1264,16 @@ when ``(!B * !CI)``) and NAND2xp33 A (B high) over metals 2-3 in R, L and SL wit
 The other four have 12 stages: R B->SN when ``(!A * !CI)``, SL CI->SN when ``(A * B)``, SL with
 INVx1 after each FAx1, and SL A->SN when ``(B * CI)`` over metal 1. The two sets hold FAx1's SN
 arcs over long wires, where its tables and OpenSTA part most, and no drawn sample chain does. The
-bench fails on a failed or off-table sample path, reads the committed nominal results and fails
-when their library digest is not that of ``build/lib`` or when they do not hold exactly the
-designs of ``designs/set.toml``, checks the committed pin figure choice, and prints
-``paths_judged``, ``path_error_worst_pct`` (the largest size of error over all three sets) and
-``deck_crosscheck_pct``, which the locked rows ``path_error`` and ``path_deck`` hold. In the
-sign-off of commit 6431851 the bench printed 9.23702% (``sn_R_a_m2m3_200``) over 312 paths and
-0.00168%, and the ``spec`` check took 182 s on eight cores beside other runs. ``make bench-paths``
-plays back the plan's longest case, ``path_SL_3_m2m3_200`` at rho5, and prints its CPU time against
-the 60 s budget. On commit 1b8dc5f it took one transient and 22.4 to 27.1 CPU s in three runs, 0.37
-to 0.45 of the budget, while CI ran on two other cores.
+bench fails on a failed or off-table sample path, reads the committed nominal results and fails when
+their library digest is not that of ``build/lib`` or when they do not hold exactly the designs of
+``designs/set.toml``, checks the committed pin figure choice, and prints ``paths_judged``,
+``path_error_worst_pct`` (the largest size of error over the sample, the committed run and both sets
+of chains) and ``deck_crosscheck_pct``, which the locked rows ``path_error`` and ``path_deck`` hold.
+In the sign-off of commit 0c770cf the bench printed 9.86816% (``hold_SL_a_bci_12_m1_200``) over 325
+paths and 0.00168%, and the ``spec`` check took 184 s on eight cores. ``make bench-paths`` plays
+back the plan's longest case, ``path_SL_3_m2m3_200`` at rho5, and prints its CPU time against the 60
+s budget. On commit 1b8dc5f it took one transient and 22.4 to 27.1 CPU s in three runs, 0.37 to 0.45
+of the budget, while CI ran on two other cores.
 
 
 Driver and wire boundary

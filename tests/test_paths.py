@@ -824,29 +824,22 @@ def test_bench_takes_the_worst_of_sample_and_committed_run(monkeypatch, tmp_path
     assert code == 0 and "path_error_worst_pct = 7.28378" in out and "paths_judged = 242" in out
 
 
-def test_bench_judges_the_written_sn_chains_by_default(monkeypatch, tmp_path, capsys):
-    chains = {path.stem for path in (CASES / "sn_chains").glob("*.toml")}
-    assert len(chains) == 48 and {"sn_L_ci_m2m3_200", "sn_R_a_m2m3_200", "sn_R_a_m2m3_90p6", "sn_R_ci_m2m3_200",
-                                  "sn_R_ci_m2m3_90p6"} <= chains
+@pytest.mark.parametrize("folder, count, named, missing", [
+    ("sn_chains", 48, {"sn_L_ci_m2m3_200", "sn_R_a_m2m3_200", "sn_R_a_m2m3_90p6", "sn_R_ci_m2m3_200",
+                       "sn_R_ci_m2m3_90p6"}, "sn_R_a_m2m3_200"),
+    ("sn_hold", 13, {"hold_R_ci_4_m2m3_200", "hold_R_ci_12_m2m3_200", "hold_L_ci_12_m2m3_200",
+                     "hold_SL_ci_12_m2m3_200"}, "hold_R_ci_12_m2m3_200"),
+])
+def test_bench_judges_the_written_chains_by_default(monkeypatch, tmp_path, capsys, folder, count, named, missing):
+    chains = {path.stem for path in (CASES / folder).glob("*.toml")}
+    assert len(chains) == count and named <= chains
 
     def one_chain_misses(result):
-        result.error_pct, result.off_table = (20.25 if result.design.name == "sn_R_a_m2m3_200" else 1.0), ""
+        result.error_pct, result.off_table = (20.25 if result.design.name == missing else 1.0), ""
         return result
     code, out, _ = bench(monkeypatch, tmp_path, capsys, one_chain_misses, designs=[])
-    assert code == 0 and "worst path: sn_R_a_m2m3_200" in out and "path_error_worst_pct = 20.25" in out
+    assert code == 0 and f"worst path: {missing}" in out and "path_error_worst_pct = 20.25" in out
     assert "paths_judged = 325" in out
-
-
-def test_bench_judges_the_written_chains_where_con_holds_by_default(monkeypatch, tmp_path, capsys):
-    chains = {path.stem for path in (CASES / "sn_hold").glob("*.toml")}
-    assert {"hold_R_ci_4_m2m3_200", "hold_R_ci_12_m2m3_200", "hold_L_ci_12_m2m3_200",
-            "hold_SL_ci_12_m2m3_200"} <= chains
-
-    def one_chain_misses(result):
-        result.error_pct, result.off_table = (16.19 if result.design.name == "hold_R_ci_12_m2m3_200" else 1.0), ""
-        return result
-    code, out, _ = bench(monkeypatch, tmp_path, capsys, one_chain_misses, designs=[])
-    assert code == 0 and "worst path: hold_R_ci_12_m2m3_200" in out and "path_error_worst_pct = 16.19" in out
 
 
 def test_the_chains_where_con_holds_match_their_generator():

@@ -2,7 +2,7 @@
 
 oswirepath asks whether OpenSTA still tracks SPICE on ASAP7 paths once local wire resistance rises well above its nominal value. It characterises its own NLDM tables for the path cells in ngspice, so that the timing models and the reference simulator share one device model, and later times generated paths in OpenSTA and plays the worst ones back in ngspice under the resistivity scenarios of the 7 nm size-effects study.
 
-Built so far: INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5, FAx1 and BUFx8 in the R, L and SL flavours, 21 cells with their Liberty in `lib/cells/`. Each input pin carries three pin capacitance figures from its own pin run. A single-stage study in ngspice compares them with the real pin (`doc/results/pin_capacitance.rst`), and played-back paths of the chains outside the CI sample chose the one the libraries write, the charge up to the delay threshold (`doc/results/pin_figure_paths.rst`). Path designs of these cells are drawn from seeds, written as Verilog, SDC and SPEF on metal 1 or metals 2-3, timed in OpenSTA with a table of every stage, and their worst paths are played back in ngspice from OpenSTA's `write_path_spice` deck. OpenSTA times each stage in the state that case analysis holds, with the arcs that the held side inputs switch off disabled. At nominal resistance all 240 designs of the committed set agree with ngspice within 7.28% (`doc/results/paths_nominal.rst`), and 61 written chains of 4 to 12 stages through FAx1's SN output within 9.87% (`tests/cases/sn_chains`, `tests/cases/sn_hold`). Single-stage benches out to 1 mm find, for each driver, receiving pin, layer group and resistivity scenario, the length where the wire delay overtakes the gate delay, and a prediction from our own tables and the Elmore delay is held against them (`doc/results/boundary.rst`). The resistivity study of whole paths comes next. The design is described in `doc/design.rst`, and what is still open stands in `signoff/pending`.
+Built so far: INVx1, NAND2xp33, AOI22xp33, MAJIxp5, XOR2xp5, FAx1 and BUFx8 in the R, L and SL flavours, 21 cells with their Liberty in `lib/cells/`. Each input pin carries three pin capacitance figures from its own pin run. A single-stage study in ngspice compares them with the real pin (`doc/results/pin_capacitance.rst`), and played-back paths of the chains outside the CI sample chose the one the libraries write, the charge up to the delay threshold (`doc/results/pin_figure_paths.rst`). Path designs of these cells are drawn from seeds, written as Verilog, SDC and SPEF on metal 1 or metals 2-3, timed in OpenSTA with a table of every stage, and their worst paths are played back in ngspice from OpenSTA's `write_path_spice` deck. OpenSTA times each stage in the state that case analysis holds, with the arcs that the held side inputs switch off disabled. At nominal resistance all 240 designs of the committed set agree with ngspice within 7.28% (`doc/results/paths_nominal.rst`), and 61 written chains of 4 to 12 stages through FAx1's SN output within 9.87% in the paths bench of the sign-off of commit 0c770cf (`tests/cases/sn_chains`, `tests/cases/sn_hold`). Single-stage benches out to 1 mm find, for each driver, receiving pin, layer group and resistivity scenario, the length where the wire delay overtakes the gate delay, and a prediction from our own tables and the Elmore delay is held against them (`doc/results/boundary.rst`). The resistivity study of whole paths comes next. The design is described in `doc/design.rst`, and what is still open stands in `signoff/pending`.
 
 ## Set-up
 
