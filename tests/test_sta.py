@@ -61,6 +61,31 @@ def test_bad_points_fail(text, problem):
 
 # report_dcalc blocks
 
+DRIVER_SLEW_BLOCK = """dcalc begin s2
+CI ^ -> SN v
+Slew = 355.8651
+Driver waveform slew = {value}
+dcalc end s2
+"""
+
+
+def test_dcalc_reads_the_driver_waveform_slew():
+    [block] = parse_dcalc(DRIVER_SLEW_BLOCK.format(value="561.5563"))["s2"]
+    assert block.first("Driver waveform slew", "s2") == 561.5563 and block.first("Slew", "s2") == 355.8651
+
+
+@pytest.mark.parametrize("value", ["5x1.2", "nan"])
+def test_garbled_driver_waveform_slew_fails(value):
+    with pytest.raises(TimingError, match="Driver waveform slew"):
+        parse_dcalc(DRIVER_SLEW_BLOCK.format(value=value))
+
+
+def test_block_without_driver_waveform_slew_fails():
+    [block] = parse_dcalc(DRIVER_SLEW_BLOCK.replace("Driver waveform slew = {value}\n", ""))["s2"]
+    with pytest.raises(TimingError, match="has no Driver waveform slew"):
+        block.first("Driver waveform slew", "s2")
+
+
 @pytest.mark.parametrize("text", [
     "dcalc begin s1\nA ^ -> Y v\nDelay = 8.9031\ndcalc begin s2\nA ^ -> Y v\ndcalc end s2\n",
     "dcalc begin s1\nA ^ -> Y v\nDelay = 8.9031\n",
