@@ -383,8 +383,8 @@ def test_bad_sdf_iopath_fails(instance, edge, problem):
 
 # OpenSTA runs
 
-def time_case(name: str, library: Path, folder: Path) -> Timing:
-    design = read_design(TIMING_CASES / f"{name}.toml", library)
+def time_case(name: str, library: Path, folder: Path, cases: Path = TIMING_CASES) -> Timing:
+    design = read_design(cases / f"{name}.toml", library)
     files = write_design_files(design, library, folder)
     rc = read_rc(find_kit().setrc)
     spef = write_spef(folder / f"{design.name}.spef", design.name, read_wire_plan(files["wires"]), rc,
@@ -576,17 +576,13 @@ def test_metal1_report_dcalc_prints_our_table_at_c1():
 def test_slew_at_a_held_stage_output_is_that_of_its_state(library, tmp_path):
     """FAx1 R CI->SN when (!A * !B) over 200 um of metals 2-3: the slew at s2/SN is the driver slew of
     the state's own arc, while the default arc and the arcs of other states print larger ones."""
-    design = read_design(CASES / "sn_hold" / "hold_R_ci_4_m2m3_200.toml", library)
-    files = write_design_files(design, library, tmp_path)
-    spef = write_spef(tmp_path / f"{design.name}.spef", design.name, read_wire_plan(files["wires"]),
-                      read_rc(find_kit().setrc), scenario("rho4"))
-    timing = time_design(design, library, files["verilog"], files["sdc"], spef, tmp_path, CELLS)
+    timing = time_case("hold_R_ci_4_m2m3_200", library, tmp_path, CASES / "sn_hold")
     row = timing.rows[1]
     assert (row.instance, row.input, row.output, row.when) == ("s2", "CI", "SN", "(!A * !B)")
     start = next(point for point in timing.points if point.pin == "s2/CI")
     end = next(point for point in timing.points if point.pin == "s2/SN")
     groups = read_timing_groups(CELLS / f"{row.cell}.lib", row.cell)
-    blocks = [block for block in parse_dcalc((tmp_path / "stages.log").read_text())["s2"]
+    blocks = [block for block in parse_dcalc((timing.folder / "stages.log").read_text())["s2"]
               if block.to_edge == end.edge]
     own = [block for block in blocks if block.from_edge == start.edge
            and row.when in block_whens(block, groups, "s2")]

@@ -37,8 +37,9 @@ LOADED_WITH = {"FAx1": {"SN": ("CON",)}}
 # The share of the measured output's load that its companions carry in the tables. OpenSTA reads
 # SN's table at SN's own effective capacitance and never sees CON. The steeper the table rises with
 # load, the weaker a driver its delay calculation takes SN for, and with CON at SN's whole load
-# chains through SN over long metal 2-3 wires timed some 20% slow (design notes, section Arcs and
-# side states). The probe and the pin run keep the whole load.
+# chains through SN over long metal 2-3 wires timed some 20% slow. The share was chosen in a flow
+# that still gave SN the largest slew of its pin pair (design notes, section Arcs and side states).
+# The probe and the pin run keep the whole load.
 TABLE_SHARE = {"FAx1": 0.7}
 
 
